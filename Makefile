@@ -1,0 +1,54 @@
+# goanna-tiles: build every layout and netlist into build/, test, and sign off.
+#   make          layouts, netlist checks, then the sign-off
+#   make test     the project's tests, then `signoff run signoff/biquad.toml`, then the
+#                 pending list
+# Needs PDK_ROOT (the process kits' folder), Magic 8.3, ngspice 45, tclsh with tcllib and
+# tcltest, and the sign-off command `signoff`.
+
+PDK      := ihp-sg13g2
+export PDK
+MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS     = pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring pair_id_n_min pair_cc_p_min
+GDS       = $(CELLS:%=build/gds/%.gds)
+SCHEMS    = $(CELLS:%=cells/%.spice)
+CONFIG    = signoff/biquad.toml
+
+.PHONY: all layout netlists signoff test clean limits check-env
+
+all: layout netlists signoff
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up for $(PDK) under PDK_ROOT ($(MAGICRC))"; exit 1; }
+
+layout: build/gds/.built
+
+build/gds/.built: $(wildcard layout/*.tcl) | check-env
+	@mkdir -p build/gds
+	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { grep -A12 'LAYOUT ERROR' build/layout.log; exit 1; }
+	@grep '^LAYOUT' build/layout.log
+	@for c in $(CELLS); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds was not written"; exit 1; }; done
+	@touch $@
+
+netlists: build/netlists/.checked
+
+build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
+	tclsh cells/netcheck.tcl $(SCHEMS)
+	@touch $@
+
+signoff: layout netlists
+	signoff run $(CONFIG)
+
+test: layout netlists
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# The locked specification's copy (a developer's step; CI compares, through signoff).
+limits:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

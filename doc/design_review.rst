@@ -1,0 +1,76 @@
+Second review of the plan
+=========================
+
+Cases found by reading the plan and the specification, entered here where they held for the
+plan. Each names what shows it and its state. The block is not built yet, so none of them is
+fixed; each stands as a row of the pending list until the part it names lands.
+
+Case 1: the lp output drives no stated load
+-------------------------------------------
+
+Port lp is the C2 node itself, driven by about 2.5 nS (20 pF at 20 Hz), and no bench loads
+it. From the plan's own Q = sqrt(gm3 gm2 C1 / C2) / gm4, a 10 pF load (an ADC input with its
+pad and trace) makes C2 = 30 pF: Q = 0.714 x sqrt(20/30) = 0.58, under the 0.6 limit, and the
+-3 dB frequency falls to about 13 Hz (natural frequency 16.3 Hz, times 0.80 for Q = 0.58).
+The trim restores fc but not Q, since one bias scales every gm. A 1 pF sampling input at
+1 kS/s is also about 1 nS of conductance, comparable to the OTAs' gm.
+
+Held by arithmetic on the plan's transfer function; nothing was simulated, as there is no
+block yet.
+
+Rule for the biquad and its benches: the datasheet states the largest capacitance and DC
+load current on lp and bp; the hand analysis sizes C and the gm ratios with that load; every
+filter bench (op, ac, trim, noise, psrr, thd, start, cal) attaches it; where a realistic ADC
+load does not fit, a buffer is added within the 1.0 uA of row core_current.
+
+State: not built yet (pending row brief:review2:lp_load).
+
+Case 2: Q is never checked with mismatch, and the trim can't correct it
+-----------------------------------------------------------------------
+
+Only the offset and fc_yield rows use mismatch samples, and the hand analysis has no
+mismatch budget for the gm ratios. A sample with gm2 and gm3 6% high and gm4 8% low gives
+Q = 0.714 x sqrt(1.06 x 1.06) / 0.92 = 0.82, over the 0.8 limit. The shared trim moves every
+gm together, so calibration brings fc into 18 to 22 Hz while Q stays at 0.82, and the sample
+counts as good in fc_yield.
+
+Held by arithmetic; nothing was simulated.
+
+Rule for the hand analysis and the benches: size.tcl carries a gm-ratio mismatch budget
+(tail and division-mirror areas from the kit's mismatch data) that keeps Q within 0.6 to 0.8
+at the budgeted spread; the cal bench reports lp_q for each of the 40 mismatch samples at the
+sample's own calibrated code, and any sample out of the row is listed as pending.
+
+State: not built yet (pending row brief:review2:q_mismatch).
+
+Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
+--------------------------------------------------------------------------------------------
+
+Every corner sets vctrl = vcm, where the varactor's oxide sees no voltage, while the
+datasheet is to allow vcm +- 0.3 V. Gate current at lp moves lp by (1 + gm4/gm2) I / gm3,
+about 2.4 I / 2.5 nS, since the current at lp also shifts bp, which OTA4 passes on.
+
+Shown by the study deck of the varactor's gate current (design study "varactor gate
+current", run on the kit's models: one sg13_lv_pmos of 10 x 10 um, gate at vcm, source,
+drain and well at vctrl, ngspice 45 operating points):
+
+======  =====  ========  =============================  ===================
+corner  temp   vcm       worst gate current             lp offset, 2.4 I/gm
+======  =====  ========  =============================  ===================
+tt      27 C   0.55 V    9.4 pA at vctrl = vcm + 0.3 V  9.0 mV
+ff      70 C   0.50 V    94.7 pA at vctrl = vcm + 0.3 V 91 mV
+ff      0 C    0.50 V    34.1 pA at vctrl = vcm + 0.3 V 33 mV
+ss      0 C    0.60 V    0.9 pA at vctrl = vcm + 0.3 V  0.9 mV
+======  =====  ========  =============================  ===================
+
+At vctrl = vcm the current is zero. The same deck, at tt with the well at 1.2 V, gives
+640 pA, against the plan's 0.6 nA. The case holds and is worse than the reviewer's estimate
+(36 pA at ff 70 C): the gate current at ff 70 C is 4.7 times the 20 pA budget (10% of a
+0.2 nA OTA output current).
+
+Rule for the varactor and the datasheet: the hand analysis budgets gate current and lp offset
+at both ends of the vctrl range at ff 70 C with the 2.4 factor, and the varactor's area, or
+the datasheet's vctrl range, is set from that result; the op bench runs at both vctrl ends at
+ff 70 C.
+
+State: not built yet (pending row brief:review2:vctrl_range).

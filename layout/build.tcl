@@ -1,0 +1,35 @@
+# Builds every cell of layout/cells.tcl into build/gds/CELL.gds. Run by Magic from the
+# project's root (see the Makefile's layout target):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
+# The environment's LAYOUT_CELLS, where set, limits the build to the cells it names. Each cell is also checked by Magic's own DRC, whose count is
+# printed as a warning (the kit's KLayout deck, run by signoff, is the sign-off). The script
+# exits 1 when a cell can't be drawn or written.
+set here [file dirname [file normalize [info script]]]
+foreach f {rules.tcl leaf.tcl tile_pair.tcl guard_ring.tcl cells.tcl} {
+    source [file join $here $f]
+}
+set out [file join [file dirname $here] build gds]
+file mkdir $out
+set failed 0
+set wanted [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : {}}]
+if {[catch {
+    foreach {cell call} $layout_cells {
+        if {[llength $wanted] && $cell ni $wanted} continue
+        eval $call
+        load $cell
+        select top cell
+        drc catchup
+        set n [drc list count total]
+        if {$n ne "" && $n > 0} {
+            puts "LAYOUT WARNING $cell: Magic's DRC finds $n errors"
+            foreach {why boxes} [drc listall why] { puts "  $why ([llength $boxes])" }
+        }
+        gds write [file join $out $cell.gds]
+        puts "LAYOUT $cell -> build/gds/$cell.gds"
+    }
+} problem]} {
+    puts "LAYOUT ERROR: $problem\n$::errorInfo"
+    set failed 1
+}
+if {$failed} { exit 1 }
+quit -noprompt

@@ -1,0 +1,38 @@
+# For developers of goanna-tiles
+
+How the work here is done, in short. The plan is the shared architecture document, its
+review the shared design review; the specification is the locked limits file, kept as an
+equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compares it).
+
+## The work
+- One issue at a time, finished when `.ci/run` is green on a clean clone with an empty HOME:
+  `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, with the shared
+  folder beside it.
+- Circuits are the project's own: no kit macro copied, no PCell or kit layout cell placed,
+  no ideal element left in a signed-off block. Only the kits under PDK_ROOT are used.
+- The field's forms: SPICE, ngspice 45 control scripts, Magic Tcl, tclsh for the checks,
+  Makefiles. PDK=ihp-sg13g2, and a copy of the kit's `.spiceinit` beside each deck.
+- Committed: sources, small views, datasheets, short reports. Never GDS, waveforms,
+  extraction output or logs. A generated file says so in its first line and names its
+  generator, which is committed beside it.
+
+## Sign-off
+- `signoff` is the sign-off; only a last line SIGNOFF PASS is signed off. The project does
+  not write, wrap, copy or test the checks it makes.
+- Where signoff is wrong or can't serve the design, the item stays open in signoff/pending
+  with a reason that starts with `tool:`, and the smallest own check stands in.
+
+## Rules
+- Anything not built or not met is a row of signoff/pending, with its reason; stretch rows
+  not met as `stretch:ROW` with the best figure, the brief's parts as `brief:...`.
+- A limit never changes, no rule is waived, no gate is eased.
+- One run folder a worker, one thread a ngspice run, fixed seeds, limits by counts.
+- A check or measurement the project writes has short tests: a case just past each limit,
+  unequal values in both orders where it picks a worst, and a missing or garbled input.
+- A planted fault is a patch in tests/faults/ that a test or signoff applies to a copy; its
+  first lines say it is a deliberate test bug.
+- A test that fails stays in, listed in tests/misses (FILE TEST reason); it is never swapped
+  for one that passes.
+- A wrong-kit test uses the made-up kit name `nokit`.
+- Files cite documents by title and section, and say what was run; a figure names the run
+  that made it.

@@ -1,0 +1,63 @@
+# goanna-tiles
+
+A layout library on IHP SG13G2 for the analog front ends of wearable EMG and EOG monitors.
+Leaf cells are drawn with Magic's `box` and `paint` on the kit's layers (no PCell, no kit
+cell); Magic 8.3 Tcl procedures tile them into matched structures with dummies and guard
+rings. The library is proved on a trimmable, sub-microwatt Gm-C Tow-Thomas biquad (1.2 V,
+sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd) that is to meet its specification over corners
+and mismatch, pass DRC and LVS, and still work after extraction.
+
+## Commands
+
+    make          builds every layout (build/gds/) and checks every netlist (build/netlists/),
+                  then runs the sign-off
+    make test     the project's tests, then `signoff run signoff/biquad.toml`, then prints
+                  signoff/pending
+
+Other targets: `make layout`, `make netlists`, `make signoff`, `make clean`, and
+`make limits`, which copies the locked specification from the shared lock.
+CI is `.ci/run`; it installs what is absent, runs `make test` with an empty HOME, and ends
+with a line `N passed, N failed`.
+
+## Tools it needs
+
+- the sign-off command `signoff`, the project's sign-off. Its last line is the verdict, and
+  only a last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that fails is
+  on the pending list;
+- Magic 8.3 (layout, extraction), Netgen and KLayout (signoff's LVS and DRC), ngspice 45;
+- tclsh 8.6 with tcltest and tcllib; make, patch;
+- the IHP SG13G2 kit under `PDK_ROOT`; the Makefile sets `PDK=ihp-sg13g2`, and each ngspice
+  deck gets a copy of the kit's `.spiceinit` beside it at run time.
+
+## What is built
+
+| cell | what | ports |
+|---|---|---|
+| pair_id_n, pair_id_p | NMOS / PMOS pair, interdigitated: one row A B A B, a dummy at each end | GA GB DA DB S, VSS (PMOS: VDD, VSS) |
+| pair_cc_n, pair_cc_p | NMOS / PMOS pair, common centroid: A B over B A, a dummy at each end of each row | as above |
+| pair_id_n_min, pair_cc_p_min | the same tiler at the kit's smallest W and L | as above |
+| guard_ring | a ptap ring alone | VSS |
+
+NMOS pairs sit in a ptap ring; PMOS pairs in an ntap ring that draws their n-well, inside a
+ptap ring that ties the substrate. Dummies have gate, drain and source on the ring's rail.
+The pairs use W = 2 um, L = 4 um, two fingers a unit and two units a device until the hand
+analysis sets the sizes.
+
+What is not built or not met yet is listed, a row each with its reason, in
+`signoff/pending`; CI prints it. No release while it holds a row.
+
+## Repository
+
+    layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, dummy, tap_ring),
+                tile_pair.tcl, guard_ring.tcl, cells.tcl (what `make layout` builds), build.tcl
+    cells/      SPICE schematic of each cell, written apart from the layout; netcheck.tcl
+    checks/     the project's own checks: empty_lvs.tcl (the guard ring's stand-in for LVS),
+                extract_flat.tcl
+    design/     hand analysis and studies (study/: the varactor gate-current study)
+    signoff/    biquad.toml, biquad.limits.toml (equal to the locked specification), pending
+    tests/      *.test (tcltest), all.tcl, misses, cases/ (inputs the project writes),
+                faults/*.patch (planted faults); files from elsewhere would go in fixtures/
+    docs/       review.md (the project's review table), ci-budget.md (stage times)
+    doc/        design_review.rst (cases of the second review of the plan)
+
+The plan is the shared architecture document; its review is the shared design review.

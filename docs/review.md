@@ -1,0 +1,23 @@
+# The project's review table
+
+One row for each finding of the design review of the architecture, first round (R1 to R11),
+naming the test or run that is to show its fix, and its state here. A row is open until that
+test or run has landed and passes. Cases of the second review of the plan are in "Second
+review of the plan" (doc folder), with their rows at the end of this table.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | open: hand analysis (build step 3), DAC and trim bench (steps 6, 8) not built |
+| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | open: build steps 3 and 8 |
+| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | open: build step 3 |
+| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at tt, ff 0 C, ff 70 C; spec rows core_current and lp_gain_1hz at 11 corners | open: build steps 3, 7, 8 |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at ff 70 C) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | open: build steps 3, 5, 8. A first study ran (second review, case 3): 94.7 pA at ff 70 C, vctrl = vcm + 0.3 V, for a 10 x 10 um varactor |
+| R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
+| R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
+| R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
+| R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
+| R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
+| R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build step 1 (skeleton and pair tiler) has landed; the other eleven steps have not |
+| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | open: biquad and benches not built (pending brief:review2:lp_load) |
+| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | open: not built (pending brief:review2:q_mismatch) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | open: a study ran and the case holds; the varactor is not drawn (pending brief:review2:vctrl_range) |
