@@ -50,13 +50,14 @@ namespace eval rules {
 
 # Values derived from the rules above, in one place.
 namespace eval rules {
-    # Via regions as Magic draws them: the cut plus 5 nm of border on each side (Mn.c).
-    variable via_region  0.20
+    variable mn_enc      0.005  ;# Mn.c: min. Metaln enclosure of Vian
+    # Via regions as Magic draws them: the cut plus the Mn.c border on each side.
+    variable via_region  [expr {$v1_size + 2*$mn_enc}]
     # Metal pad around a via region: the endcap enclosure on every side.
-    variable via_pad     [expr {0.20 + 2*0.05}]
+    variable via_pad     [expr {$via_region + 2*$mn_via_enc}]
 }
 
 # Snap a value to the manufacturing grid (rounding to the nearest 5 nm).
 proc rules::snap {v} {
-    return [expr {round($v / 0.005) * 0.005}]
+    return [expr {round($v / $rules::grid) * $rules::grid}]
 }
