@@ -40,23 +40,19 @@ proc draw::place {child x y} {
     getcell $child child 0 0 parent [draw::um $x] [draw::um $y]
 }
 
-# A via1 (metal1 to metal2) centred at (x, y), with its metal1 and metal2 pads.
-proc draw::via1 {x y} {
+# A via centred at (x, y): its cut region on layer cut, with pads of the metals below and
+# above. via1 joins metal1 and metal2, via2 metal2 and metal3.
+proc draw::via {cut lower upper x y} {
     set h [expr {$rules::via_pad / 2.0}]
     set r [expr {$rules::via_region / 2.0}]
-    draw::rect m1 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    draw::rect m2 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    draw::rect via1 [expr {$x-$r}] [expr {$y-$r}] [expr {$x+$r}] [expr {$y+$r}]
+    foreach m [list $lower $upper] {
+        draw::rect $m [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+    draw::rect $cut [expr {$x-$r}] [expr {$y-$r}] [expr {$x+$r}] [expr {$y+$r}]
 }
 
-# A via2 (metal2 to metal3) centred at (x, y), with its metal2 and metal3 pads.
-proc draw::via2 {x y} {
-    set h [expr {$rules::via_pad / 2.0}]
-    set r [expr {$rules::via_region / 2.0}]
-    draw::rect m2 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    draw::rect m3 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    draw::rect via2 [expr {$x-$r}] [expr {$y-$r}] [expr {$x+$r}] [expr {$y+$r}]
-}
+proc draw::via1 {x y} { draw::via via1 m1 m2 $x $y }
+proc draw::via2 {x y} { draw::via via2 m2 m3 $x $y }
 
 # ---------------------------------------------------------------------------------------
 # Geometry of a finger group, shared by mos_unit, dummy and the tilers.
