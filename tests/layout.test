@@ -55,4 +55,34 @@ foreach {name call} {
     } -result {OK 0}
 }
 
+# Unit sequences of the rows: the centroid style's two rows give each device the same
+# centroid in x and in y.
+namespace eval rules {}
+source [file join $::root layout tile_pair.tcl]
+test seq-id-2 "interdigitated, two units a device" -body {
+    pair::sequence interdigitated 2 0
+} -result {A B A B}
+test seq-cc-4 "centroid, four units a device: A B B A over B A A B" -body {
+    list [pair::sequence centroid 4 0] [pair::sequence centroid 4 1]
+} -result {{A B B A} {B A A B}}
+test seq-cc-2 "centroid, two units a device: A B over B A" -body {
+    list [pair::sequence centroid 2 0] [pair::sequence centroid 2 1]
+} -result {{A B} {B A}}
+foreach u {2 4 6 8 10} {
+    test seq-cc-centroid-$u "centroid, $u units a device: equal counts and centroids" -body {
+        set sum [dict create A {0 0 0} B {0 0 0}]
+        foreach r {0 1} {
+            set i 0
+            foreach d [pair::sequence centroid $u $r] {
+                lassign [dict get $sum $d] n sx sy
+                dict set sum $d [list [incr n] [expr {$sx + $i}] [expr {$sy + $r}]]
+                incr i
+            }
+        }
+        lassign [dict get $sum A] na xa ya
+        lassign [dict get $sum B] nb xb yb
+        list [expr {$na == $u && $nb == $u}] [expr {$xa == $xb}] [expr {$ya == $yb}]
+    } -result {1 1 1}
+}
+
 cleanupTests
