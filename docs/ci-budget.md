@@ -9,15 +9,16 @@ at build step 1 (the pair tiler and guard ring; seven cells, one fault, no bench
 
 | stage | what runs | 8 cores | 2 cores |
 |---|---|---|---|
-| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
-| build | `make layout netlists`: Magic draws seven cells into build/gds; ngspice runs each schematic's operating point | 1 to 2 | 1 |
-| test | `make test`, of which: | 24 | 27 |
-|  | `tclsh tests/all.tcl` (51 tests: layout, tiler parameters, guard-ring stand-in, netcheck, test runner) | 9 | 9 |
-|  | `signoff run signoff/biquad.toml` (lock, drc 6 to 8 s, lvs 1 to 2 s, pex 1 to 2 s, spec, faults 7 to 9 s) | 14 | 17 |
-| whole `.ci/run` | | 27 | 28 |
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 1 | 1 |
+| build | `make layout netlists`: Magic draws seven cells into build/gds; ngspice runs each schematic's operating point | 1 | 1 |
+| test | `make test`, of which: | 24 | 33 |
+|  | `tclsh tests/all.tcl` (63 tests: layout, tiler parameters and sequences, guard-ring stand-in, netcheck, test runner, varactor study) | about 10 | 11 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 6 (2 cores: 10), lvs 1 (2), pex 1 (2), spec 0, faults 7 (10) | about 14 | 21 |
+| whole `.ci/run` | | 25 | 35 |
 
-Runs that made these figures: `.ci/run` on a clean clone, twice (8 cores: 27 s; 2 cores,
-under taskset: 27.7 s), and the two parts of `make test` timed alone in the same clone.
-The signoff times by check are those its own output printed in the 2-core run.
+Runs that made these figures: `.ci/run` on a clean clone at the commit that added the
+varactor study test, once on 8 cores (25 s) and once under `taskset -c 0,1` (34.7 s), and
+the two parts of `make test` timed alone in the 2-core clone (11.2 s and 20.7 s). The
+8-core split of `make test` is from the stage time less signoff's own check times.
 Not measured yet: any bench, the calibration's one `signoff sim` call, the biquad's
 extraction and the other faults (none is built; see signoff/pending).
