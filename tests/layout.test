@@ -57,7 +57,6 @@ foreach {name call} {
 
 # Unit sequences of the rows: the centroid style's two rows give each device the same
 # centroid in x and in y.
-namespace eval rules {}
 source [file join $::root layout tile_pair.tcl]
 test seq-id-2 "interdigitated, two units a device" -body {
     pair::sequence interdigitated 2 0
