@@ -14,9 +14,9 @@ GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
 
-.PHONY: all layout netlists signoff test clean limits check-env
+.PHONY: all layout netlists signoff test clean limits check-env check-layout
 
-all: layout netlists signoff
+all: layout netlists check-layout signoff
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
@@ -37,10 +37,20 @@ build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
 	tclsh cells/netcheck.tcl $(SCHEMS)
 	@touch $@
 
+# The layout check: guard rings, dummies and centroids of every built cell against
+# layout/structure.tcl. Prints a line a cell and `N passed, N failed`; fails on any FAIL.
+check-layout: layout
+	@mkdir -p build/layout_check
+	@$(MAGIC) checks/layout_check.tcl > build/layout_check/run.log 2>&1; s=$$?; \
+	  grep -E '^(PASS|FAIL) |^[0-9]+ passed, [0-9]+ failed$$' build/layout_check/run.log; \
+	  if ! tail -n 5 build/layout_check/run.log | grep -qE '^[0-9]+ passed, [0-9]+ failed$$'; then \
+	    echo "check-layout: Magic ended without its count line:"; tail -n 20 build/layout_check/run.log; exit 1; fi; \
+	  exit $$s
+
 signoff: layout netlists
 	signoff run $(CONFIG)
 
-test: layout netlists
+test: layout netlists check-layout
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"

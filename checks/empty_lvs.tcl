@@ -9,40 +9,13 @@
 # Prints `PASS cell` or `FAIL cell: reason`, then `N passed, N failed`; exits 1 on a fail,
 # on a file it can't read, and on a line of the .ext it does not know.
 
-namespace eval empty_lvs {
-    # .ext keywords that describe no device and no net
-    variable ext_other {timestamp version tech style scale resistclasses parameters
-        cap merge equiv killnode port use subcap attr resist distant}
-}
+namespace eval empty_lvs {}
+source [file join [file dirname [file normalize [info script]]] ext.tcl]
 
 # Nets and device count of a flat .ext text: dict nets (names) devices (count).
 proc empty_lvs::read_ext {text} {
-    variable ext_other
-    set nets {}; set devices 0; set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set key [lindex [regexp -inline {^\S+} $line] 0]
-        switch -- $key {
-            node - substrate {
-                if {![regexp {^\S+\s+"([^"]*)"} $line -> name]} {
-                    return -code error "line $n: a $key line without a quoted name"
-                }
-                lappend nets $name
-            }
-            device - fet { incr devices }
-            default {
-                if {$key ni $ext_other} {
-                    return -code error "line $n: unknown .ext line '[string range $line 0 40]'"
-                }
-            }
-        }
-    }
-    if {$n < 2 || ![regexp -line {^tech } $text]} {
-        return -code error "not a Magic .ext file"
-    }
-    return [dict create nets $nets devices $devices]
+    set e [ext::read $text]
+    return [dict create nets [dict get $e nets] devices [llength [dict get $e devices]]]
 }
 
 # Ports and device count of subcircuit cell in a SPICE text: dict ports devices.

@@ -1,0 +1,21 @@
+# Declarations of the layout check's planted cases (tests/layout_check.test). Each case
+# cell is declared as the cell it was drawn from, so that it fails for its own reason only;
+# lc_id_as_cc, an interdigitated pair, is declared as a centroid pair; lc_missing is
+# declared and never built; lc_undeclared is built and not declared here.
+set pair_devices {A {g GA d DA} B {g GB d DB}}
+declare lc_ring_open       -rings p -dummies ends -devices $pair_devices
+declare lc_ntap_nmos       -rings p -dummies ends -devices $pair_devices
+declare lc_no_right_dummy  -rings p -dummies ends -devices $pair_devices
+declare lc_no_left_dummy   -rings p -dummies ends -devices $pair_devices
+declare lc_cc_right        -rings p -dummies ends -devices $pair_devices -centroid {{A B}}
+declare lc_cc_left         -rings p -dummies ends -devices $pair_devices -centroid {{A B}}
+declare lc_cc4             -rings p -dummies ends -devices $pair_devices -centroid {{A B}}
+declare lc_id_as_cc        -rings p -dummies ends -devices $pair_devices -centroid {{A B}}
+# lc_nested: rings and dummies only. Magic drops the labels of the cells it flattens on
+# input, so the inner pair's nets GA, GB, DA, DB have no names in the top cell and its
+# devices can't be chosen by name.
+declare lc_nested          -rings {n p} -dummies ends
+declare lc_garbled         -rings p -dummies ends
+declare lc_missing         -rings p -dummies ends
+# the guard ring cut in two (tests/cases/empty_lvs/ring_two_pieces.tcl)
+declare guard_ring         -rings p -dummies none

@@ -1,0 +1,2 @@
+# Declarations for the layout check's exit-status cases: the clean centroid case alone.
+declare lc_cc4 -rings p -dummies ends -devices {A {g GA d DA} B {g GB d DB}} -centroid {{A B}}

@@ -10,6 +10,8 @@ equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compar
   folder beside it.
 - Circuits are the project's own: no kit macro copied, no PCell or kit layout cell placed,
   no ideal element left in a signed-off block. Only the kits under PDK_ROOT are used.
+- Every cell that `make layout` builds is declared in layout/structure.tcl (its guard rings,
+  dummies and centroid pairs); `make check-layout` fails a built cell that is not.
 - The field's forms: SPICE, ngspice 45 control scripts, Magic Tcl, tclsh for the checks,
   Makefiles. PDK=ihp-sg13g2, and a copy of the kit's `.spiceinit` beside each deck.
 - Committed: sources, small views, datasheets, short reports. Never GDS, waveforms,

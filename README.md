@@ -9,10 +9,12 @@ and mismatch, pass DRC and LVS, and still work after extraction.
 
 ## Commands
 
-    make          builds every layout (build/gds/) and checks every netlist (build/netlists/),
-                  then runs the sign-off
-    make test     the project's tests, then `signoff run signoff/biquad.toml`, then prints
-                  signoff/pending
+    make               builds every layout (build/gds/), checks every netlist
+                       (build/netlists/) and every layout's structure, then runs the sign-off
+    make test          the layout check, the project's tests, then
+                       `signoff run signoff/biquad.toml`, then prints signoff/pending
+    make check-layout  the layout check alone: guard rings, dummies and centroids of every
+                       built cell against layout/structure.tcl
 
 Other targets: `make layout`, `make netlists`, `make signoff`, `make clean`, and
 `make limits`, which copies the locked specification from the shared lock.
@@ -43,16 +45,35 @@ ptap ring that ties the substrate. Dummies have gate, drain and source on the ri
 The pairs use W = 2 um, L = 4 um, two fingers a unit and two units a device until the hand
 analysis sets the sizes.
 
+## The layout check
+
+Extraction can't see a guard ring, a dummy or a centroid, and signoff's lvs drops shorted
+dummies, so `make check-layout` (checks/layout_check.tcl, run by Magic) judges each cell of
+build/gds against its declaration in layout/structure.tcl. It reads the cell flat, saves its
+geometry and extracts its devices, and fails it when a declared guard ring is not one closed
+loop of its tap type around every gate (ptap around NMOS, ntap around PMOS, rings nested in
+the declared order), when a row of gates does not end in a dummy at both ends (gate, source
+and drain on one net, its gate the size of the nearest unit's), or when a declared pair's gate-area centroids differ by more than one
+5 nm grid step in x or y. It prints `PASS cell` or `FAIL cell: reason` a cell and a last line
+`N passed, N failed`, and exits 1 on any fail, a file that is not a layout of its cell, a
+built cell that is not declared and a declared cell that was not built. Its planted cases
+are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch drops
+the rings from the pair tiler, and signoff's faults check runs `make check-layout` on it.
+A pair placed one level down in another cell is checked for rings and dummies only, not for
+its centroid (tests/misses).
+
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
 
 ## Repository
 
     layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, dummy, tap_ring),
-                tile_pair.tcl, guard_ring.tcl, cells.tcl (what `make layout` builds), build.tcl
+                tile_pair.tcl, guard_ring.tcl, cells.tcl (what `make layout` builds), build.tcl,
+                structure.tcl (what each cell must hold, for the layout check)
     cells/      SPICE schematic of each cell, written apart from the layout; netcheck.tcl
-    checks/     the project's own checks: empty_lvs.tcl (the guard ring's stand-in for LVS),
-                extract_flat.tcl
+    checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
+                plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
+                empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
     design/     hand analysis and studies (study/: the varactor gate-current study)
     signoff/    biquad.toml, biquad.limits.toml (equal to the locked specification), pending
     tests/      *.test (tcltest), all.tcl, misses, cases/ (inputs the project writes),

@@ -17,7 +17,48 @@ review of the plan" (doc folder), with their rows at the end of this table.
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
-| R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build step 1 (skeleton and pair tiler) has landed; the other eleven steps have not |
+| R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler) and 2 (the layout check) have landed; the other ten have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | open: biquad and benches not built (pending brief:review2:lp_load) |
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | open: not built (pending brief:review2:q_mismatch) |
 | S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | open: a study ran and the case holds; the varactor is not drawn (pending brief:review2:vctrl_range) |
+
+## The layout check's planted cases (build step 2)
+
+The plan's section 5 asks the layout check to fail each case below for its own reason.
+Each is a small layout that the project draws (tests/cases/layout_check, built by Magic in
+tests/layout_check.test) or a planted fault; the reason is the line that the check printed
+in that test's run, compared there in full. The figures in the centroid and dummy lines were
+worked out by hand from the pair tiler's geometry (the test file gives the sums) and agree
+with the printed ones to the nanometre.
+
+| case | what is planted | reason printed | state |
+|---|---|---|---|
+| lc_ring_open | pair_id_n with the right side of its ptap ring erased | the ptap guard ring is not one closed loop (1 piece of ptap, none closed) | fails for its reason |
+| guard_ring (cut in two) | the ring cut through its top and bottom sides; extraction sees one net (step 1's miss 2) | the ptap guard ring is not one closed loop (2 pieces of ptap, none closed) | fails for its reason |
+| lc_ntap_nmos | pair_id_n with its ring turned into ntap by an n-well over the ring only | no ptap guard ring: the devices sit in an ntap ring | fails for its reason |
+| lc_no_right_dummy | pair_id_n without its right dummy | the right-end gate (x 40.010 um) is not a dummy (gate GB, source and drain DB S) | fails for its reason |
+| lc_no_left_dummy | pair_id_n without its left dummy | the left-end gate (x 5.350 um) is not a dummy (gate GA, source and drain S DA) | fails for its reason |
+| lc_cc_right | four-unit centroid pair, first two units of the lower row swapped | A lies 4.380 um right of B's | fails for its reason |
+| lc_cc_left | the same, last two units swapped | A lies 4.380 um left of B's | fails for its reason |
+| lc_id_as_cc | an interdigitated pair declared as a centroid pair | A lies 8.760 um left of B's | fails for its reason |
+| lc_garbled | a text file named as the cell's GDS | not a layout of lc_garbled: Magic read no cell lc_garbled | fails, exit 1 |
+| lc_missing | declared, never built | declared ... but not built | fails, exit 1 |
+| lc_undeclared | built, not declared | built ... but not declared | fails, exit 1 |
+| lc_cc4, lc_nested | clean twins: the four-unit centroid pair as drawn; a PMOS centroid pair one level down | PASS | pass |
+| no_guard_ring fault | tests/faults/no_guard_ring.patch drops the ring placement from the pair tiler | signoff's faults check: the command exited with 2 and printed 'guard ring' | caught |
+| nested centroid | the PMOS centroid pair one level down, its devices declared by the inner nets' names | device A (gate GA, drain DA) has no gate in the layout (Magic drops the labels of cells flattened on input) | miss, listed in tests/misses; such a cell is checked for rings and dummies only |
+
+Beside these, tests/layout_check.test holds small layouts written as .mag and .ext text, each
+just inside and just past a limit: a ring gap of one grid step (open) and two ring pieces
+meeting edge to edge (closed), a ring closed only at a corner point (open), a ring with a bar
+across it (two holes), centroids one step apart (pass) and one and a half steps apart (fail)
+in each direction, the row ends with the extraction's devices in both orders, an end dummy
+one grid step shorter or longer than the units, and a missing or garbled .mag, .ext or
+declaration.
+
+What the check does not judge: a ring's contacts and metal, or its tie to a rail (a ptap
+loop without contacts passes); the diffusion and contacts of a device, only its gates, for
+the enclosure; a dummy's diffusion and contacts (its gate's size is compared with the
+nearest unit's); symmetry of an interdigitated pair (A B A B puts A one step left of B by
+its nature).
+
