@@ -2,10 +2,29 @@
 
 The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of 120 minutes.
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
-under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it,
-at build step 1 (the pair tiler and guard ring; seven cells, one fault, no bench yet).
+under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
-## Stage times
+## Stage times at build step 2
+
+The layout check and its planted cases added; seven cells, two faults, no bench yet.
+
+| stage | what runs | 8 cores | 2 cores |
+|---|---|---|---|
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
+| build | `make layout netlists` | 2 | 2 |
+| test | `make test`, of which: | 37 | 48 |
+|  | `make check-layout` (Magic reads, saves and extracts seven cells and judges them) | 0.8 | 1.2 |
+|  | `tclsh tests/all.tcl` (137 tests: 136 pass, one is a listed miss; 74 are the layout check's, with 19 Magic runs that draw or judge its cases) | 19.0 | 19.1 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 6 (2 cores: 12), lvs 1 (3), pex 1 (3), spec 0, faults 7 (15) | 12.8 | 27.0 |
+| whole `.ci/run` | | 39.5 | 49.6 |
+
+Runs that made these figures: `.ci/run` on a clean clone of the commit that added the layout
+check, once on 8 cores (39.5 s) and once under `taskset -c 0,1` (49.6 s); the three parts of
+`make test` were then timed alone in each clone, after the run (the 8-core ones with the
+machine otherwise idle). The faults check now builds and judges two faults: pair_spacing
+(drc) and no_guard_ring (`make layout`, then `make check-layout`).
+
+## Stage times at build step 1
 
 | stage | what runs | 8 cores | 2 cores |
 |---|---|---|---|
