@@ -41,7 +41,7 @@ build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
 # layout/structure.tcl. Prints a line a cell and `N passed, N failed`; fails on any FAIL.
 check-layout: layout
 	@mkdir -p build/layout_check
-	@$(MAGIC) checks/layout_check.tcl > build/layout_check/run.log 2>&1; s=$$?; \
+	@$(MAGIC) checks/layout_check.tcl < /dev/null > build/layout_check/run.log 2>&1; s=$$?; \
 	  grep -E '^(PASS|FAIL) |^[0-9]+ passed, [0-9]+ failed$$' build/layout_check/run.log; \
 	  if ! tail -n 5 build/layout_check/run.log | grep -qE '^[0-9]+ passed, [0-9]+ failed$$'; then \
 	    echo "check-layout: Magic ended without its count line:"; tail -n 20 build/layout_check/run.log; exit 1; fi; \

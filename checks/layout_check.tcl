@@ -197,31 +197,49 @@ proc layout_check::gates {mag ext} {
                 area $area sx $sx sy $sy]
         }
     }
+    # the gates by squares of 400 units, each gate in every square its box meets, so that a
+    # device is looked for among the gates of its square only
+    set size 400
+    set squares [dict create]
+    for {set i 0} {$i < [llength $regions]} {incr i} {
+        lassign [dict get [lindex $regions $i] box] a b c d
+        for {set qx [expr {$a / $size}]} {$qx <= $c / $size} {incr qx} {
+            for {set qy [expr {$b / $size}]} {$qy <= $d / $size} {incr qy} {
+                dict lappend squares "$qx $qy" $i
+            }
+        }
+    }
     foreach d [dict get $ext devices] {
         set x [expr {[dict get $d x] + 0.5}]
         set y [expr {[dict get $d y] + 0.5}]
         set hit -1
-        for {set i 0} {$i < [llength $regions]} {incr i} {
+        set key "[expr {[dict get $d x] / $size}] [expr {[dict get $d y] / $size}]"
+        set near [expr {[dict exists $squares $key] ? [dict get $squares $key] : {}}]
+        foreach i $near {
             if {[geom::inside [dict get [lindex $regions $i] strips] $x $y]} { set hit $i; break }
         }
         if {$hit < 0} {
             error "the extraction's device at ([dict get $d x], [dict get $d y]) lies on no gate of the layout"
         }
-        if {[dict exists [lindex $regions $hit] gate]} {
+        if {[info exists gate($hit)]} {
             error "two devices of the extraction lie on the gate at ([dict get $d x], [dict get $d y])"
         }
-        set r [lindex $regions $hit]
-        dict set r gate [dict get $d gate]
-        dict set r terms [dict get $d terms]
-        lset regions $hit $r
+        set gate($hit) [dict get $d gate]
+        set terms($hit) [dict get $d terms]
     }
+    set out {}
+    set i 0
     foreach r $regions {
-        if {![dict exists $r gate]} {
+        if {![info exists gate($i)]} {
             lassign [dict get $r box] a b
             error "the gate at ($a, $b) has no device in the extraction"
         }
+        dict set r gate $gate($i)
+        dict set r terms $terms($i)
+        lappend out $r
+        incr i
     }
-    return $regions
+    return $out
 }
 
 # A point inside a strip: its centre; inside a gate or a ring: the centre of its first strip.
