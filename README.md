@@ -45,6 +45,9 @@ ptap ring that ties the substrate. Dummies have gate, drain and source on the ri
 The pairs use W = 2 um, L = 4 um, two fingers a unit and two units a device until the hand
 analysis sets the sizes.
 
+What is not built or not met yet is listed, a row each with its reason, in
+`signoff/pending`; CI prints it. No release while it holds a row.
+
 ## The layout check
 
 Extraction can't see a guard ring, a dummy or a centroid, and signoff's lvs drops shorted
@@ -53,17 +56,14 @@ build/gds against its declaration in layout/structure.tcl. It reads the cell fla
 geometry and extracts its devices, and fails it when a declared guard ring is not one closed
 loop of its tap type around every gate (ptap around NMOS, ntap around PMOS, rings nested in
 the declared order), when a row of gates does not end in a dummy at both ends (gate, source
-and drain on one net, its gate the size of the nearest unit's), or when a declared pair's gate-area centroids differ by more than one
-5 nm grid step in x or y. It prints `PASS cell` or `FAIL cell: reason` a cell and a last line
-`N passed, N failed`, and exits 1 on any fail, a file that is not a layout of its cell, a
-built cell that is not declared and a declared cell that was not built. Its planted cases
-are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch drops
+and drain on one net, its gate the size of the nearest unit's), or when a declared pair's
+gate-area centroids differ by more than one 5 nm grid step in x or y. It prints `PASS cell`
+or `FAIL cell: reason` a cell and a last line `N passed, N failed`, and exits 1 on any fail,
+a file that is not a layout of its cell, a built cell that is not declared and a declared
+cell that was not built. Its planted cases are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch drops
 the rings from the pair tiler, and signoff's faults check runs `make check-layout` on it.
 A pair placed one level down in another cell is checked for rings and dummies only, not for
 its centroid (tests/misses).
-
-What is not built or not met yet is listed, a row each with its reason, in
-`signoff/pending`; CI prints it. No release while it holds a row.
 
 ## Repository
 
