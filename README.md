@@ -60,10 +60,10 @@ and drain on one net, its gate the size of the nearest unit's), or when a declar
 gate-area centroids differ by more than one 5 nm grid step in x or y. It prints `PASS cell`
 or `FAIL cell: reason` a cell and a last line `N passed, N failed`, and exits 1 on any fail,
 a file that is not a layout of its cell, a built cell that is not declared and a declared
-cell that was not built. Its planted cases are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch drops
-the rings from the pair tiler, and signoff's faults check runs `make check-layout` on it.
-A pair placed one level down in another cell is checked for rings and dummies only, not for
-its centroid (tests/misses).
+cell that was not built. Its planted cases are in tests/cases/layout_check; the planted
+fault tests/faults/no_guard_ring.patch drops the rings from the pair tiler, and signoff's
+faults check runs `make check-layout` on it. A pair placed one level down in another cell is
+checked for rings and dummies only, not for its centroid (tests/misses).
 
 ## Repository
 
