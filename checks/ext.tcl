@@ -7,7 +7,8 @@
 #   nets     the names of the node and substrate lines, in file order;
 #   devices  one dict a device or fet line: model, x y (the device's reference point, the
 #            lower-left corner of one of its gate tiles, in the file's units), gate (its gate
-#            net) and terms (the nets of its other terminals: source and drain);
+#            net), terms (the nets of its other terminals: source and drain) and params (its
+#            NAME=VALUE parameters, such as l and w in the file's units);
 #   unit     the size of the file's unit of length in um, from its scale line (whose third
 #            number is in centimicrons), or "" where it has none.
 # It raises an error that names the line for a line it does not know or can't take apart,
@@ -25,12 +26,16 @@ namespace eval ext {
 # Returns the device's dict, or an error message in the form {error MESSAGE}.
 proc ext::device {words} {
     set key [lindex $words 0]
+    set params [dict create]
     if {$key eq "device"} {
         set model [lindex $words 2]
         set rest [lrange $words 3 end]
         set coords [lrange $rest 0 3]
         set rest [lrange $rest 4 end]
         while {[llength $rest] && [string first = [lindex $rest 0]] > 0} {
+            set eq [string first = [lindex $rest 0]]
+            dict set params [string range [lindex $rest 0] 0 $eq-1] \
+                [string range [lindex $rest 0] $eq+1 end]
             set rest [lrange $rest 1 end]
         }
     } else {
@@ -55,7 +60,7 @@ proc ext::device {words} {
         lappend nets $name
     }
     return [dict create model $model x [lindex $coords 0] y [lindex $coords 1] \
-        gate [lindex $nets 0] terms [lrange $nets 1 end]]
+        gate [lindex $nets 0] terms [lrange $nets 1 end] params $params]
 }
 
 proc ext::read {text} {

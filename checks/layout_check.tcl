@@ -9,14 +9,20 @@
 # LAYOUT_CHECK_DIR (its work folder, default build/layout_check).
 #
 # Each cell CELL.gds of the folder is read flat, saved as CELL.mag (its geometry) and
-# extracted to CELL.ext (its devices and nets). A cell fails when:
-#   - a declared guard ring is not one closed loop of its tap type (ptap or ntap) that
-#     encloses every gate of the cell (and the ring declared inside it), or the innermost
-#     ring's tap type does not suit the cell's devices (ptap around NMOS, ntap around PMOS);
+# extracted to CELL.ext (its devices and nets). A ptap is a p+ tie in the substrate and an
+# ntap an n+ tie in an n-well (Magic's psd and nsd, or its ptap and ntap). A cell fails when:
+#   - a declared guard ring is not one closed loop of its tap type that encloses every gate
+#     of the cell and the ring declared inside it;
+#   - a gate's nearest closed tap loop is of the wrong type (NMOS need ptap, PMOS ntap);
 #   - at either end of a row of gates, the outermost gate is not a dummy's (a device whose
-#     gate, source and drain are one net), or not of the size of the unit nearest it;
+#     gate, source and drain are one net), or not of the size and height of the unit
+#     nearest it. A row is a run of gates side by side at one height whose facing edges
+#     are at most 2 um apart; it runs along the gates' length (across vertical gates, and
+#     up a column of horizontal ones);
 #   - the gate-area centroids of a declared pair of devices differ by more than one grid
-#     step (5 nm) in x or in y.
+#     step (5 nm) in x or in y, or the pair's two devices share a gate.
+# Gates are the kit's 1.2 V MOS gates (Magic's nmos and pmos); a gate of another MOS kind
+# fails the cell, and devices that are no MOS (capacitors, resistors) are left alone.
 # It prints `PASS cell` or `FAIL cell: reason; reason ...` a cell, in name order, and a last
 # line `N passed, N failed`. It exits 1 on any failed cell: one it can't read or that is not
 # a layout of its name, a built cell that is not declared, a declared cell that was not
@@ -30,13 +36,17 @@ source [file join $_here geom.tcl]
 source [file join $_here ext.tcl]
 
 namespace eval layout_check {
-    variable tap_layers  {p {ptapdiff ptapdiffcont} n {ntapdiff ntapdiffcont}}
+    variable tap_layers  {p {psubdiff psubdiffcont ptapdiff ptapdiffcont}
+                          n {nsubdiff nsubdiffcont ntapdiff ntapdiffcont}}
     variable tap_name    {p ptap n ntap}
-    variable gate_layers {nmos n pmos p}
-    # gates of the kit's other devices, which this library does not draw
+    # gate layer -> device type and the model the extraction gives it
+    variable gate_layers {nmos {n sg13_lv_nmos} pmos {p sg13_lv_pmos}}
+    # gates of the kit's other MOS devices, which this library does not draw
     variable other_gates {hvnmos hvpmos hvnmosesd hvpmosesd varactor pvaractor}
     variable dev_name    {n NMOS p PMOS}
-    variable tolerance   0.005   ;# um: one step of the manufacturing grid
+    variable need_tap    {n p p n}     ;# device type -> the tap type of its ring
+    variable tolerance   0.005         ;# um: one step of the manufacturing grid
+    variable row_gap     2.0           ;# um: the widest space between neighbours in a row
     variable decls       {}
 }
 
@@ -55,6 +65,9 @@ namespace eval layout_check {
 namespace eval structure {}
 
 proc structure::declare {cell args} {
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+        error "cell name '$cell' is not letters, digits and _ only"
+    }
     set d [dict create -devices {} -centroid {}]
     if {[llength $args] % 2} { error "$cell: options come in pairs" }
     foreach {k v} $args {
@@ -178,11 +191,15 @@ proc layout_check::to_unit {mag lambda unit} {
 # ---------------------------------------------------------------------------------------
 # Gates: the connected pieces of each gate layer, each matched with the device that the
 # extraction finds there. A list of dicts: type (n, p), strips, box {x1 y1 x2 y2}, area,
-# sx sy (the sums of area times twice the strip centres), gate, terms.
+# sx sy (the sums of area times twice the strip centres), gate, terms, dir (v: a vertical
+# gate, its length L along x; h: a horizontal one). Devices of other models are no gates.
 proc layout_check::gates {mag ext} {
     variable gate_layers
     set regions {}
-    foreach {layer type} $gate_layers {
+    set models {}
+    dict for {layer tm} $gate_layers {
+        lassign $tm type model
+        lappend models $model
         if {![dict exists $mag $layer]} continue
         foreach piece [geom::pieces [dict get $mag $layer]] {
             set area 0; set sx 0; set sy 0
@@ -193,8 +210,8 @@ proc layout_check::gates {mag ext} {
                 set sx [expr {$sx + $w * ($a + $c)}]
                 set sy [expr {$sy + $w * ($b + $d)}]
             }
-            lappend regions [dict create type $type strips $piece box [geom::bbox $piece] \
-                area $area sx $sx sy $sy]
+            lappend regions [dict create type $type model $model strips $piece \
+                box [geom::bbox $piece] area $area sx $sx sy $sy]
         }
     }
     # the gates by squares of 400 units, each gate in every square its box meets, so that a
@@ -210,6 +227,7 @@ proc layout_check::gates {mag ext} {
         }
     }
     foreach d [dict get $ext devices] {
+        if {[dict get $d model] ni $models} continue
         set x [expr {[dict get $d x] + 0.5}]
         set y [expr {[dict get $d y] + 0.5}]
         set hit -1
@@ -218,24 +236,34 @@ proc layout_check::gates {mag ext} {
         foreach i $near {
             if {[geom::inside [dict get [lindex $regions $i] strips] $x $y]} { set hit $i; break }
         }
-        if {$hit < 0} {
-            error "the extraction's device at ([dict get $d x], [dict get $d y]) lies on no gate of the layout"
+        if {$hit < 0 || [dict get [lindex $regions $hit] model] ne [dict get $d model]} {
+            error "the extraction's [dict get $d model] at ([dict get $d x], [dict get $d y]) lies on no gate of its kind"
         }
         if {[info exists gate($hit)]} {
             error "two devices of the extraction lie on the gate at ([dict get $d x], [dict get $d y])"
         }
         set gate($hit) [dict get $d gate]
         set terms($hit) [dict get $d terms]
+        set lw($hit) {}
+        foreach k {l w} {
+            lappend lw($hit) [expr {[dict exists $d params $k] ? [dict get $d params $k] : ""}]
+        }
     }
     set out {}
     set i 0
     foreach r $regions {
+        lassign [dict get $r box] a b c d
         if {![info exists gate($i)]} {
-            lassign [dict get $r box] a b
             error "the gate at ($a, $b) has no device in the extraction"
         }
         dict set r gate $gate($i)
         dict set r terms $terms($i)
+        # a gate whose box is w along x and l along y runs horizontally; any other (a square
+        # one too) is taken as vertical
+        lassign $lw($i) l w
+        set h [expr {[string is integer -strict $l] && [string is integer -strict $w] &&
+            $l != $w && $c - $a == $w && $d - $b == $l}]
+        dict set r dir [expr {$h ? "h" : "v"}]
         lappend out $r
         incr i
     }
@@ -253,57 +281,103 @@ proc layout_check::um {v unit} {
 }
 
 # ---------------------------------------------------------------------------------------
-# Guard rings. For tap type t: the connected pieces of its tap layers; the ring is a piece
-# with exactly one hole that holds a point of every gate and of the ring inside it.
-# Returns {status detail piece}: status ok, holes (a piece encloses all but has several
-# holes), short (closed pieces, none encloses all), open (no piece is closed), none (no
-# tap of this type).
-proc layout_check::find_ring {mag t points inner} {
+# Guard rings.
+
+# The closed loops of tap type t: a list of {piece holes area}, area being that of the
+# piece's bounding box (an inner loop's is the smaller).
+proc layout_check::loops {mag t} {
     variable tap_layers
     set rects {}
     foreach layer [dict get $tap_layers $t] {
         if {[dict exists $mag $layer]} { lappend rects {*}[dict get $mag $layer] }
     }
-    if {![llength $rects]} { return {none 0 {}} }
-    set pieces [geom::pieces $rects]
-    if {[llength $inner]} { lappend points [layout_check::strip_point [lindex $inner 0]] }
-    set best {open 0 {}}
-    set best_in -1
-    foreach piece $pieces {
+    set out {}
+    foreach piece [geom::pieces $rects] {
         set holes [geom::holes $piece]
+        lassign [geom::bbox $piece] a b c d
+        lappend out [list $piece $holes [expr {($c - $a) * ($d - $b)}]]
+    }
+    return $out
+}
+
+# The ring of tap type t around every point and the ring inside it: among the pieces of its
+# tap layers, the innermost with exactly one hole that holds them all. Returns
+# {status detail piece}: ok (detail 0); holes (a piece holds them all in its holes, but has
+# detail holes); short (closed pieces, the best holds detail of the points); open (no piece
+# is closed; detail pieces in all); none (no tap of this type).
+proc layout_check::find_ring {mag t points inner} {
+    set pieces [layout_check::loops $mag $t]
+    if {![llength $pieces]} { return {none 0 {}} }
+    if {[llength $inner]} { lappend points [layout_check::strip_point [lindex $inner 0]] }
+    set ok {}; set ok_area Inf
+    set best {open 0 {}}; set best_in -1
+    foreach lp $pieces {
+        lassign $lp piece holes area
         if {![llength $holes]} continue
+        set in_any 0; set in_one 0
         foreach h $holes {
             set in 0
             foreach p $points {
                 if {[geom::inside $h {*}$p]} { incr in }
             }
-            if {$in == [llength $points]} {
-                if {[llength $holes] == 1} { return [list ok 0 $piece] }
+            incr in_any $in
+            set in_one [expr {max($in_one, $in)}]
+        }
+        if {$in_one == [llength $points] && [llength $holes] == 1} {
+            if {$area < $ok_area} { set ok $piece; set ok_area $area }
+        } elseif {$in_any == [llength $points]} {
+            if {$best_in < [llength $points] || [lindex $best 0] ne "holes"} {
                 set best [list holes [llength $holes] $piece]
                 set best_in [llength $points]
-            } elseif {$in > $best_in} {
-                set best [list short $in $piece]
-                set best_in $in
             }
+        } elseif {$in_any > $best_in} {
+            set best [list short $in_any $piece]
+            set best_in $in_any
         }
     }
+    if {[llength $ok]} { return [list ok 0 $ok] }
     if {[lindex $best 0] eq "open"} { return [list open [llength $pieces] {}] }
     return $best
 }
 
-proc layout_check::ring_reasons {mag rings regions} {
-    variable tap_name
+# Each gate's nearest closed tap loop, of either type, must suit it: ptap for NMOS, ntap for
+# PMOS. Gates in no loop are left to the declared rings' reasons.
+proc layout_check::tap_type_reasons {mag regions} {
     variable dev_name
-    set reasons {}
-    set types [lsort -unique [lmap r $regions { dict get $r type }]]
-    if {[llength $types] == 1} {
-        set need [expr {$types eq "n" ? "p" : "n"}]
-        set first [lindex $rings 0]
-        if {$first ne $need} {
-            lappend reasons "the innermost declared guard ring, [dict get $tap_name $first],\
-                does not suit [dict get $dev_name $types] devices (they need [dict get $tap_name $need])"
+    variable tap_name
+    variable need_tap
+    set loops {}
+    foreach t {p n} {
+        foreach lp [layout_check::loops $mag $t] {
+            if {[llength [lindex $lp 1]]} { lappend loops [list $t {*}$lp] }
         }
     }
+    set wrong [dict create]
+    foreach r $regions {
+        set p [layout_check::strip_point [lindex [dict get $r strips] 0]]
+        set near ""; set near_area Inf
+        foreach lp $loops {
+            lassign $lp t piece holes area
+            foreach h $holes {
+                if {[geom::inside $h {*}$p] && $area < $near_area} { set near $t; set near_area $area }
+            }
+        }
+        set type [dict get $r type]
+        if {$near ne "" && $near ne [dict get $need_tap $type]} { dict incr wrong "$type $near" }
+    }
+    set reasons {}
+    dict for {k n} $wrong {
+        lassign $k type t
+        lappend reasons "$n [dict get $dev_name $type] [expr {$n == 1 ? "gate sits" : "gates sit"}]\
+            in [expr {$t eq "n" ? "an" : "a"}] [dict get $tap_name $t] ring\
+            ([dict get $dev_name $type] needs [dict get $tap_name [dict get $need_tap $type]])"
+    }
+    return $reasons
+}
+
+proc layout_check::ring_reasons {mag rings regions} {
+    variable tap_name
+    set reasons {}
     set points [lmap r $regions { layout_check::strip_point [lindex [dict get $r strips] 0] }]
     set inner {}
     set inner_name ""
@@ -314,13 +388,7 @@ proc layout_check::ring_reasons {mag rings regions} {
         switch -- $status {
             ok {}
             none {
-                set o [expr {$t eq "p" ? "n" : "p"}]
-                set other [lindex [layout_check::find_ring $mag $o $points {}] 0]
-                if {$other eq "ok" && [llength $points]} {
-                    lappend reasons "no $name guard ring: the devices sit in an [dict get $tap_name $o] ring"
-                } else {
-                    lappend reasons "no $name guard ring: the cell holds no $name"
-                }
+                lappend reasons "no $name guard ring: the cell holds no $name"
             }
             open {
                 lappend reasons "the $name guard ring is not one closed loop\
@@ -339,40 +407,67 @@ proc layout_check::ring_reasons {mag rings regions} {
         set inner_name $name
         if {$status ne "ok"} { set inner {} ; set inner_name "" }
     }
+    lappend reasons {*}[layout_check::tap_type_reasons $mag $regions]
     return $reasons
 }
 
 # ---------------------------------------------------------------------------------------
-# Rows of gates: gates whose y ranges overlap, bottom row first; each a list of region
-# numbers.
-proc layout_check::rows {regions} {
-    set order [lsort -integer -command [list layout_check::by_y $regions] \
-        [layout_check::range [llength $regions]]]
+# Rows of gates. A row runs along the gates' length: across vertical gates (in x), up a
+# column of horizontal ones (in y). Gates of one direction are taken in a frame where the
+# row runs along x ("across" is x for vertical gates and y for horizontal ones). A gate
+# joins a row when each of the two centres, its own and the row's first gate's, lies within
+# the other's height; the row then breaks wherever the facing edges of neighbours are more
+# than gap units apart. Returns a list of rows, each {dir {region numbers by position}}.
+
+# A region's box in the row frame: {along1 height1 along2 height2}.
+proc layout_check::frame_box {region} {
+    lassign [dict get $region box] a b c d
+    if {[dict get $region dir] eq "h"} { return [list $b $a $d $c] }
+    return [list $a $b $c $d]
+}
+
+proc layout_check::rows {regions gap} {
     set rows {}
-    set top ""
-    foreach i $order {
-        lassign [dict get [lindex $regions $i] box] a b c d
-        if {$top eq "" || $b >= $top} {
-            lappend rows [list $i]
-            set top $d
-        } else {
-            lset rows end [concat [lindex $rows end] $i]
-            set top [expr {max($top, $d)}]
+    foreach dir {v h} {
+        set items {}
+        for {set i 0} {$i < [llength $regions]} {incr i} {
+            set r [lindex $regions $i]
+            if {[dict get $r dir] ne $dir} continue
+            lassign [layout_check::frame_box $r] a b c d
+            lappend items [list $i $a $b $c $d [expr {$b + $d}]]
+        }
+        # by height centre (twice it, in whole units), then along
+        set items [lsort -integer -index 1 $items]
+        set items [lsort -integer -index 5 $items]   ;# lsort is stable
+        set bands {}
+        foreach it $items {
+            lassign $it i a b c d m
+            if {[llength $bands]} {
+                lassign [lindex $bands end 0] - - fb - fd fm
+                if {$fm >= 2 * $b && $fm <= 2 * $d && $m >= 2 * $fb && $m <= 2 * $fd} {
+                    lset bands end [concat [lindex $bands end] [list $it]]
+                    continue
+                }
+            }
+            lappend bands [list $it]
+        }
+        foreach band $bands {
+            set row {}
+            set reach ""
+            foreach it [lsort -integer -index 1 $band] {
+                lassign $it i a b c d
+                if {$reach ne "" && $a - $reach > $gap} {
+                    lappend rows [list $dir $row]
+                    set row {}
+                    set reach ""
+                }
+                lappend row $i
+                set reach [expr {$reach eq "" ? $c : max($reach, $c)}]
+            }
+            lappend rows [list $dir $row]
         }
     }
     return $rows
-}
-
-proc layout_check::range {n} {
-    set r {}
-    for {set i 0} {$i < $n} {incr i} { lappend r $i }
-    return $r
-}
-
-proc layout_check::by_y {regions i j} {
-    set a [lindex [dict get [lindex $regions $i] box] 1]
-    set b [lindex [dict get [lindex $regions $j] box] 1]
-    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
 proc layout_check::is_dummy {region} {
@@ -385,71 +480,78 @@ proc layout_check::is_dummy {region} {
     return 1
 }
 
+# A gate's size and height in the row frame, in um: "L x W at h" for a vertical gate, its
+# length along the row, its width across, and its lower edge across; and its area.
+proc layout_check::gate_shape {region unit} {
+    lassign [layout_check::frame_box $region] a b c d
+    set f [list [layout_check::um [expr {$c - $a}] $unit] [layout_check::um [expr {$d - $b}] $unit] \
+        [layout_check::um $b $unit]]
+    return [list [format "%s x %s at %s" {*}$f] [dict get $region area]]
+}
+
 proc layout_check::dummy_reasons {regions dummies unit} {
+    variable row_gap
     if {$dummies eq "none"} {
         if {[llength $regions]} { return [list "declared with no gate, but it holds [llength $regions]"] }
         return {}
     }
     if {![llength $regions]} { return [list "declared with dummies at the row ends, but it holds no gate"] }
-    set rows [layout_check::rows $regions]
+    set gap [expr {round($row_gap / $unit)}]
+    set rows [layout_check::rows $regions $gap]
     set reasons {}
     set k 0
-    foreach row $rows {
+    foreach dr $rows {
+        lassign $dr dir row
         incr k
-        set left ""; set right ""
+        set ends [expr {$dir eq "v" ? {left right} : {bottom top}}]
+        set first [lindex $row 0]
+        set last [lindex $row end]
+        set units {}
         foreach i $row {
-            lassign [dict get [lindex $regions $i] box] a b c d
-            if {$left eq "" || $a < $lx} { set left $i; set lx $a }
-            if {$right eq "" || $c > $rx} { set right $i; set rx $c }
+            if {![layout_check::is_dummy [lindex $regions $i]]} { lappend units $i }
         }
-        set y1 Inf; set y2 -Inf
+        set lo Inf; set hi -Inf
         foreach i $row {
-            lassign [dict get [lindex $regions $i] box] a b c d
-            set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $d)}]
+            lassign [layout_check::frame_box [lindex $regions $i]] a b c d
+            set lo [expr {min($lo, $b)}]; set hi [expr {max($hi, $d)}]
         }
-        # the units nearest each end: the leftmost and the rightmost gate that is no dummy
-        set inner_l ""; set inner_r ""
-        foreach i $row {
-            if {[layout_check::is_dummy [lindex $regions $i]]} continue
-            lassign [dict get [lindex $regions $i] box] a b c d
-            if {$inner_l eq "" || $a < $il} { set inner_l $i; set il $a }
-            if {$inner_r eq "" || $c > $ir} { set inner_r $i; set ir $c }
-        }
-        set where "row $k of [llength $rows] (y [layout_check::um $y1 $unit] to [layout_check::um $y2 $unit] um)"
-        foreach {end i x unit_i} [list left $left $lx $inner_l right $right $rx $inner_r] {
+        set across [expr {$dir eq "v" ? "y" : "x"}]
+        set along [expr {$dir eq "v" ? "x" : "y"}]
+        set where "row $k of [llength $rows] ($across [layout_check::um $lo $unit] to [layout_check::um $hi $unit] um)"
+        foreach end $ends i [list $first $last] u [list [lindex $units 0] [lindex $units end]] side {0 2} {
             set r [lindex $regions $i]
+            set pos [lindex [layout_check::frame_box $r] $side]
             if {![layout_check::is_dummy $r]} {
-                lappend reasons "$where: the $end-end gate (x [layout_check::um $x $unit] um)\
+                lappend reasons "$where: the $end-end gate ($along [layout_check::um $pos $unit] um)\
                     is not a dummy (gate [dict get $r gate], source and drain [dict get $r terms])"
                 continue
             }
-            if {$unit_i eq ""} continue
-            set dsize [layout_check::gate_size $r $unit]
-            set usize [layout_check::gate_size [lindex $regions $unit_i] $unit]
-            if {$dsize ne $usize} {
-                lappend reasons "$where: the $end-end dummy's gate ($dsize um) is not the size of\
-                    the nearest unit's ($usize um)"
+            if {$u eq ""} continue
+            lassign [layout_check::gate_shape $r $unit] dshape darea
+            lassign [layout_check::gate_shape [lindex $regions $u] $unit] ushape uarea
+            if {$dshape ne $ushape || $darea != $uarea} {
+                set more [expr {$dshape eq $ushape ? ", of another area" : ""}]
+                lappend reasons "$where: the $end-end dummy's gate ($dshape um$more) is not the shape\
+                    of the nearest unit's ($ushape um)"
             }
         }
     }
     return $reasons
 }
 
-# A gate's size as its bounding box, x by y in um (L by W for the vertical gates of the
-# tilers).
-proc layout_check::gate_size {region unit} {
-    lassign [dict get $region box] a b c d
-    return "[layout_check::um [expr {$c - $a}] $unit] x [layout_check::um [expr {$d - $b}] $unit]"
-}
-
 # ---------------------------------------------------------------------------------------
 # Centroids, in exact whole numbers: a device's centroid is sx / (2 area), so two devices'
 # centroids differ in x by (sx_A area_B - sx_B area_A) / (2 area_A area_B).
+proc layout_check::chosen {region sel} {
+    if {[dict get $region gate] ne [dict get $sel g]} { return 0 }
+    if {[dict exists $sel d] && [dict get $sel d] ni [dict get $region terms]} { return 0 }
+    return 1
+}
+
 proc layout_check::device_sum {regions sel} {
     set area 0; set sx 0; set sy 0; set n 0
     foreach r $regions {
-        if {[dict get $r gate] ne [dict get $sel g]} continue
-        if {[dict exists $sel d] && [dict get $sel d] ni [dict get $r terms]} continue
+        if {![layout_check::chosen $r $sel]} continue
         incr n
         incr area [dict get $r area]
         set sx [expr {$sx + [dict get $r sx]}]
@@ -478,6 +580,16 @@ proc layout_check::centroid_reasons {regions devices pairs unit} {
             lappend sums $s
         }
         if {[lindex $sums 0 0] == 0 || [lindex $sums 1 0] == 0} continue
+        set shared 0
+        foreach r $regions {
+            if {[layout_check::chosen $r [dict get $devices $a]] &&
+                [layout_check::chosen $r [dict get $devices $b]]} { incr shared }
+        }
+        if {$shared} {
+            lappend reasons "pair $a $b: $shared [expr {$shared == 1 ? "gate is" : "gates are"}] both\
+                devices' (their declarations choose the same gates)"
+            continue
+        }
         lassign [lindex $sums 0] - aa ax ay
         lassign [lindex $sums 1] - ba bx by
         set den [expr {2 * $aa * $ba}]
@@ -557,6 +669,15 @@ proc layout_check::purge {} {
     error "Magic still holds cells after 100 rounds of clearing: $left"
 }
 
+# The elements of a list that are not in another.
+proc layout_check::without {items drop} {
+    set out {}
+    foreach i $items {
+        if {$i ni $drop} { lappend out $i }
+    }
+    return $out
+}
+
 proc layout_check::gds_read {cell file} {
     if {[catch {gds read $file} msg]} { error "not a layout: Magic can't read $file ($msg)" }
     if {[cellname list exists $cell] eq "0"} {
@@ -576,9 +697,14 @@ proc layout_check::read_flat {cell file work} {
     layout_check::purge
     gds flatglob none
     layout_check::gds_read $cell $file
-    set others [lsearch -all -inline -not -exact \
-        [lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)] layout_check_scratch]
-    set others [lsearch -all -inline -not -exact $others $cell]
+    set mine {(UNNAMED) layout_check_scratch}
+    set tops [layout_check::without [cellname list top] $mine]
+    if {$cell ni $tops} { error "$cell is placed by another cell of $file" }
+    set tops [layout_check::without $tops [list $cell]]
+    if {[llength $tops]} {
+        error "$file holds other top cells than $cell: [join [lsort $tops] {, }]"
+    }
+    set others [layout_check::without [cellname list allcells] [concat $mine [list $cell]]]
     if {[llength $others]} {
         layout_check::purge
         foreach c $others { gds flatglob [string map {* \\* ? \\? [ \\[ ] \\] \\ \\\\} $c] }
@@ -587,8 +713,9 @@ proc layout_check::read_flat {cell file work} {
     }
     load $cell
     select top cell
-    if {[llength [cellname list childinst $cell]]} {
-        error "Magic did not read $cell flat"
+    set left [cellname list childinst $cell]
+    if {[llength $left]} {
+        error "Magic did not read $cell flat: it still places [join $left {, }]"
     }
     lassign [tech lambda] num den
     set lambda [expr {round([cif scale out] * $den / $num * 1e6) / 1e6}]
@@ -606,8 +733,13 @@ proc layout_check::read_flat {cell file work} {
         error "Magic could not save or extract $cell: $msg"
     }
     cd $old
-    foreach f [list $cell.mag $cell.ext] {
-        if {![file exists [file join $work $f]]} { error "Magic wrote no $f" }
+    if {![file exists [file join $work $cell.mag]]} { error "Magic wrote no $cell.mag" }
+    if {![file exists [file join $work $cell.ext]]} {
+        set m [layout_check::read_mag [layout_check::slurp [file join $work $cell.mag]]]
+        if {![llength [layout_check::without [dict keys [dict get $m layers]] checkpaint]]} {
+            error "the cell is empty: it holds no layout"
+        }
+        error "Magic wrote no $cell.ext"
     }
     return $lambda
 }
@@ -627,7 +759,9 @@ proc layout_check::main {} {
     foreach f [glob -nocomplain -directory $gdsdir *.gds] { lappend built [file rootname [file tail $f]] }
     set passed 0; set failed 0
     foreach cell [lsort -unique [concat [dict keys $decls] $built]] {
-        if {$cell ni [dict keys $decls]} {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+            set reasons [list "its name is not letters, digits and _ only, which the check reads"]
+        } elseif {$cell ni [dict keys $decls]} {
             set reasons [list "built ($gdsdir/$cell.gds) but not declared in $file"]
         } elseif {$cell ni $built} {
             set reasons [list "declared in $file but not built (no $gdsdir/$cell.gds)"]

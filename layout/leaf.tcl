@@ -169,10 +169,16 @@ proc dummy {type W L} {
     return $name
 }
 
-# tap_ring: a closed ring of ptap (type p) or ntap (type n, in its n-well) whose inner edge
-# is an w x h rectangle with its lower-left corner at the origin. The ring is tap diffusion
-# with a contact strip along its middle and metal1 over its whole width. An ntap ring also
-# draws the n-well over all it encloses, with the NW.e enclosure outside the ring.
+# tap_ring: a closed ring of ptap (type p: a p+ substrate tie) or ntap (type n: an n+ tie in
+# its n-well) whose inner edge is an w x h rectangle with its lower-left corner at the
+# origin. The ring is tap diffusion with a contact strip along its middle and metal1 over
+# its whole width. An ntap ring also draws the n-well over all it encloses, with the NW.e
+# enclosure outside the ring.
+# The ties are painted as Magic's psd and nsd (with psc and nsc contacts), which the kit's
+# Magic writes as Activ and its implant alone. Its ptap and ntap types are other devices'
+# ties: Magic writes the Substrate marker (40/0) under a ptap tile and nBuLay (32/0) under
+# the whole n-well that an ntap tile touches, which would put a buried n+ layer under every
+# PMOS pair (found by probing the layout check at build step 2).
 # Returns the cell name; [tap_ring_width] is the ring's width.
 proc tap_ring_width {} {
     return [expr {$rules::cnt_size + 2*0.10}]
@@ -183,9 +189,9 @@ proc tap_ring {type w h} {
     if {[draw::cell_exists $name]} { return $name }
     draw::new_cell $name
     if {$type eq "p"} {
-        set tap ptap; set tapc ptapc
+        set tap psd; set tapc psc
     } else {
-        set tap ntap; set tapc ntapc
+        set tap nsd; set tapc nsc
     }
     set rw [tap_ring_width]
     set e [expr {($rw - $rules::cnt_size)/2.0}]

@@ -133,7 +133,7 @@ test gates-unmatched "a device of the extraction on no gate can't be judged" -bo
     dict set g X {200 80 GA S DA}
     set layers [list ptapdiff $::ring nmos [rects_of [row_gates]]]
     layout_check::check_cell [decl] [mag_text $layers] [ext_text [dict values $g]] 0.01
-} -returnCodes error -result {the extraction's device at (200, 80) lies on no gate of the layout}
+} -returnCodes error -result {the extraction's sg13_lv_nmos at (200, 80) lies on no gate of its kind}
 
 test gates-no-device "a gate with no device in the extraction can't be judged" -body {
     set g [row_gates]
@@ -194,11 +194,11 @@ test ring-none "no ptap at all" -body {
 
 test ring-ntap-around-nmos "an ntap ring around NMOS, declared ptap" -body {
     judge [row_gates] [list ntapdiff $::ring]
-} -result {{no ptap guard ring: the devices sit in an ntap ring}}
+} -result {{no ptap guard ring: the cell holds no ptap} {6 NMOS gates sit in an ntap ring (NMOS needs ptap)}}
 
 test ring-declared-unsuited "an NMOS cell declared with an ntap ring" -body {
     judge [row_gates] [list ntapdiff $::ring] [decl -rings n]
-} -result {{the innermost declared guard ring, ntap, does not suit NMOS devices (they need ptap)}}
+} -result {{6 NMOS gates sit in an ntap ring (NMOS needs ptap)}}
 
 test ring-pmos-nested "PMOS in an ntap ring inside a ptap ring" -body {
     judge [row_gates] [list ntapdiff $::ring ptapdiff [ring -30 -30 330 150]] [decl -rings {n p}] pmos
@@ -206,7 +206,7 @@ test ring-pmos-nested "PMOS in an ntap ring inside a ptap ring" -body {
 
 test ring-pmos-swapped "PMOS whose ptap ring sits inside the ntap ring, declared n then p" -body {
     judge [row_gates] [list ptapdiff $::ring ntapdiff [ring -30 -30 330 150]] [decl -rings {n p}] pmos
-} -result {{the ptap guard ring does not enclose every gate and the ntap guard ring (6 of 7 inside)}}
+} -result {{the ptap guard ring does not enclose every gate and the ntap guard ring (6 of 7 inside)} {6 PMOS gates sit in a ptap ring (PMOS needs ntap)}}
 
 test ring-other-gate "a gate of a device the library does not draw" -body {
     judge [row_gates] [list ptapdiff $::ring pvaractor {{200 80 210 90}}]
@@ -235,7 +235,7 @@ test dummy-half-tied "a device with gate and one terminal on the rail is no dumm
     judge $g [list ptapdiff $::ring]
 } -match glob -result {{row 1 of 1 * the right-end gate (x 1.400 um) is not a dummy (gate VSS, source and drain VSS S)}}
 
-test dummy-size "a right-end dummy one grid step shorter than the units fails; its own size passes" -body {
+test dummy-size "a right-end dummy one grid step shorter than the units fails; its own shape passes" -body {
     set g [row_gates]
     set taps [list ptapdiff $::ring]
     set d [decl]
@@ -243,14 +243,14 @@ test dummy-size "a right-end dummy one grid step shorter than the units fails; i
     set short [layout_check::check_cell $d [mag_text [concat $taps [list nmos $small]]] \
         [ext_text [dict values $g]] 0.01]
     list $short [judge $g $taps]
-} -result {{{row 1 of 1 (y 0.200 to 0.300 um): the right-end dummy's gate (0.050 x 0.095 um) is not the size of the nearest unit's (0.050 x 0.100 um)}} {}}
+} -result {{{row 1 of 1 (y 0.200 to 0.300 um): the right-end dummy's gate (0.050 x 0.095 at 0.200 um) is not the shape of the nearest unit's (0.050 x 0.100 at 0.200 um)}} {}}
 
 test dummy-size-left "a left-end dummy one grid step longer than the units fails" -body {
     set g [row_gates]
     set big [list {16 40 27 60} {*}[lrange [rects_of [dict remove $g DL]] 0 end]]
     layout_check::check_cell [decl] [mag_text [list ptapdiff $::ring nmos $big]] \
         [ext_text [dict values $g]] 0.01
-} -result {{row 1 of 1 (y 0.200 to 0.300 um): the left-end dummy's gate (0.055 x 0.100 um) is not the size of the nearest unit's (0.050 x 0.100 um)}}
+} -result {{row 1 of 1 (y 0.200 to 0.300 um): the left-end dummy's gate (0.055 x 0.100 at 0.200 um) is not the shape of the nearest unit's (0.050 x 0.100 at 0.200 um)}}
 
 test dummy-second-row "two rows: the upper one lacks its left dummy" -body {
     set g [row_gates]
@@ -297,6 +297,134 @@ test centroid-no-device "a declared device with no gate" -body {
     judge [row_gates] [list ptapdiff $::ring] [decl -devices {A {g GA d DA} B {g GC}}]
 } -result {{device B (gate GC) has no gate in the layout}}
 
+# --- found by probing the check (each was a wrong verdict before its fix)
+
+test probe-psd-ring "a ring of Magic's psd and psc (the tiler's substrate tie) is a ptap ring" -body {
+    set r [lrange $::ring 0 2]
+    judge [row_gates] [list psubdiff $r psubdiffcont {{290 10 300 110}}]
+} -result {}
+
+test probe-nsd-ring "PMOS in a ring of nsd inside one of psd" -body {
+    judge [row_gates] [list nsubdiff $::ring psubdiff [ring -30 -30 330 150]] [decl -rings {n p}] pmos
+} -result {}
+
+test probe-other-devices "devices that are no MOS (a MIM capacitor, an rppd) are left alone" -body {
+    set g [row_gates]
+    set e [ext_text [dict values $g]]
+    append e "device msubckt cap_cmim 200 80 201 81 w=100 l=100 \"VSS\" \"T\" 400 0 \"B\" 400 0\n"
+    append e "device rsubckt rppd 220 80 221 81 w=100 l=500 \"VSS\" \"R1\" 100 0 \"R2\" 100 0\n"
+    layout_check::check_cell [decl] [mag_text [list ptapdiff $::ring nmos [rects_of $g]]] $e 0.01
+} -result {}
+
+test probe-hv-gate "a thick-oxide gate is reported, not taken for a matching error" -body {
+    set g [row_gates]
+    set e [ext_text [dict values $g]]
+    append e "device msubckt sg13_hv_nmos 200 80 201 81 l=10 w=20 \"VSS\" \"H\" 20 0 \"H1\" 10 0 \"H2\" 10 0\n"
+    layout_check::check_cell [decl] \
+        [mag_text [list ptapdiff $::ring nmos [rects_of $g] hvnmos {{200 80 210 100}}]] $e 0.01
+} -result {{it holds gates of hvnmos, a device that the library does not draw}}
+
+test probe-rings-pp "two ptap rings one inside the other, declared p p" -body {
+    judge [row_gates] [list ptapdiff [concat $::ring [ring -30 -30 330 150]]] [decl -rings {p p}]
+} -result {}
+
+foreach decl_rings {{n p n} {n p}} {
+    test probe-rings-npn-[join $decl_rings {}] "PMOS in ntap, ptap, ntap rings, declared $decl_rings" -body {
+        judge [row_gates] [list ntapdiff [concat $::ring [ring -60 -60 360 180]] \
+            ptapdiff [ring -30 -30 330 150]] [decl -rings $decl_rings] pmos
+    } -result {}
+}
+
+test probe-two-groups "two groups side by side at one height, with no dummy between them" -body {
+    set g [dict create DL {16 40 VSS VSS VSS} A1 {40 40 GA S DA} B1 {60 40 GB S DB} \
+        A2 {600 40 GA DA S} B2 {620 40 GB DB S} DR {700 40 VSS VSS VSS}]
+    judge $g [list ptapdiff [ring 0 0 800 120]] [decl -centroid {}]
+} -result {{row 1 of 2 (y 0.200 to 0.300 um): the right-end gate (x 0.350 um) is not a dummy (gate GB, source and drain S DB)} {row 2 of 2 (y 0.200 to 0.300 um): the left-end gate (x 3.000 um) is not a dummy (gate GA, source and drain DA S)}}
+
+# The widest space between neighbours in a row is 2 um, 400 units: a dummy 400 units from
+# the last unit (which ends at 170) is its neighbour, one 401 units away is not.
+foreach {name x result} {
+    at-limit   570 {}
+    past-limit 571 {{row 1 of 2 (y 0.200 to 0.300 um): the right-end gate (x 0.850 um) is not a dummy (gate GA, source and drain DA S)}}
+} {
+    test probe-far-dummy-$name "a right-end dummy [expr {$x - 170}] units from the last unit" -body {
+        set g [row_gates]
+        dict set g DR [list $x 40 VSS VSS VSS]
+        judge $g [list ptapdiff [ring 0 0 700 120]]
+    } -result $result
+}
+
+test probe-staggered "an upper row that overlaps a dummy's height only in part is a row of its own" -body {
+    set g [row_gates]
+    dict set g DM {60 55 VSS VSS VSS}
+    dict set g U1 {100 70 GA S DA}
+    dict set g U0 {80 70 VSS VSS VSS}
+    judge $g [list ptapdiff [ring 0 0 300 130]] [decl -centroid {}]
+} -result {{row 3 of 3 (y 0.350 to 0.450 um): the right-end gate (x 0.550 um) is not a dummy (gate GA, source and drain S DA)}}
+
+# The same row turned a quarter: horizontal gates (l along y, w along x) in a column.
+proc turned {gates} {
+    set out [dict create]
+    dict for {k v} $gates {
+        lassign $v x y g t1 t2
+        dict set out $k [list $y $x $g $t1 $t2]
+    }
+    return $out
+}
+proc judge_turned {gates} {
+    set rects {}
+    dict for {k v} $gates {
+        lassign $v x y
+        lappend rects [list $x $y [expr {$x+20}] [expr {$y+10}]]
+    }
+    set e [ext_text [dict values $gates]]
+    layout_check::check_cell [decl] [mag_text [list ptapdiff [ring 0 0 120 300] nmos $rects]] $e 0.01
+}
+
+test probe-turned "a row of horizontal gates (a tile turned a quarter) passes" -body {
+    judge_turned [turned [row_gates]]
+} -result {}
+
+test probe-turned-top "the turned row without its top dummy" -body {
+    judge_turned [turned [dict remove [row_gates] DR]]
+} -result {{row 1 of 1 (x 0.200 to 0.300 um): the top-end gate (y 0.850 um) is not a dummy (gate GA, source and drain DA S)}}
+
+test probe-mixed "an NMOS row and a PMOS row in one ptap ring" -body {
+    set n [row_gates]
+    set p [dict create P1 {16 80 VDD VDD VDD} P2 {100 80 GP S2 DP} P3 {270 80 VDD VDD VDD}]
+    set layers [list ptapdiff [ring 0 0 300 130] nmos [rects_of $n] pmos [rects_of $p]]
+    set e [ext_text [dict values $n]]
+    append e [join [lrange [split [ext_text [dict values $p] sg13_lv_pmos] \n] 7 end] \n]
+    layout_check::check_cell [decl] [mag_text $layers] $e 0.01
+} -result {{3 PMOS gates sit in a ptap ring (PMOS needs ntap)}}
+
+test probe-bar-between-rows "a tap bar between two rows makes two holes, each with a row" -body {
+    set g [row_gates]
+    foreach {k v} [row_gates] {
+        lassign $v x y gn t1 t2
+        dict set g U$k [list $x 90 $gn $t1 $t2]
+    }
+    judge $g [list ptapdiff [concat [ring 0 0 300 130] {{10 70 290 80}}]]
+} -result {{the ptap guard ring is not one loop: it has 2 holes}}
+
+test probe-same-selectors "a pair whose two declarations choose the same gates" -body {
+    judge [row_gates] [list ptapdiff $::ring] [decl -devices {A {g GA} B {g GA d DA}}]
+} -result {{pair A B: 2 gates are both devices' (their declarations choose the same gates)}}
+
+test probe-l-shaped-dummy "an L-shaped dummy gate with the box of a unit's is of another area" -body {
+    set g [row_gates]
+    set rects [lrange [rects_of [dict remove $g DR]] 0 end]
+    lappend rects {270 40 280 50} {270 50 275 60}
+    layout_check::check_cell [decl] [mag_text [list ptapdiff $::ring nmos $rects]] \
+        [ext_text [dict values $g]] 0.01
+} -result {{row 1 of 1 (y 0.200 to 0.300 um): the right-end dummy's gate (0.050 x 0.100 at 0.200 um, of another area) is not the shape of the nearest unit's (0.050 x 0.100 at 0.200 um)}}
+
+test probe-shifted-dummy "a dummy 20 nm higher than the units" -body {
+    set g [row_gates]
+    dict set g DR {270 44 VSS VSS VSS}
+    judge $g [list ptapdiff $::ring]
+} -result {{row 1 of 1 (y 0.200 to 0.320 um): the right-end dummy's gate (0.050 x 0.100 at 0.220 um) is not the shape of the nearest unit's (0.050 x 0.100 at 0.200 um)}}
+
 # --- declarations
 
 proc declare_text {text} {
@@ -329,6 +457,10 @@ foreach {name text result} {
         declare_text $text
     } -returnCodes error -match glob -result $result
 }
+
+test decl-cell-name "a cell name of other than letters, digits and _ is refused" -body {
+    declare_text {declare lp.v2 -rings p -dummies ends}
+} -returnCodes error -match glob -result {*cell name 'lp.v2' is not letters, digits and _ only}
 
 test decl-missing "a missing declaration file fails" -body {
     layout_check::declarations [file join $::testdir no_such_structure.tcl]
@@ -374,6 +506,8 @@ set planted {
     id_as_centroid    lc_id_as_cc
     nested_pmos       lc_nested
     undeclared        lc_undeclared
+    two_tops          lc_two
+    empty             lc_empty
     ../empty_lvs/ring_two_pieces guard_ring
 }
 set ::built_cases {}
@@ -386,6 +520,44 @@ foreach {script cell} $planted {
     }
 }
 file copy -force [file join $cases garbled_gds.txt] [file join $case_dir lc_garbled.gds]
+file copy -force [file join $case_dir lc_cc4.gds] [file join $case_dir lc.bad.gds]
+
+# GDS records: {type bytes} each, in file order (a record is a 2-byte length, a 1-byte type
+# and a 1-byte data type; type 3 is UNITS, 4 ENDLIB).
+proc gds_records {file} {
+    set f [open $file rb]; set data [read $f]; close $f
+    set out {}
+    set at 0
+    while {$at + 4 <= [string length $data]} {
+        binary scan $data @${at}Sucu len type
+        if {$len < 4} break
+        lappend out [list $type [string range $data $at [expr {$at + $len - 1}]]]
+        incr at $len
+    }
+    return $out
+}
+
+# Appends the structures of file extra to file target, before target's ENDLIB.
+proc gds_append {target extra} {
+    set head {}
+    foreach r [gds_records $target] {
+        if {[lindex $r 0] == 4} break
+        append head [lindex $r 1]
+    }
+    set body {}
+    set past_units 0
+    foreach r [gds_records $extra] {
+        if {[lindex $r 0] == 4} break
+        if {$past_units} { append body [lindex $r 1] }
+        if {[lindex $r 0] == 3} { set past_units 1 }
+    }
+    set f [open $target wb]
+    puts -nonewline $f $head$body[binary format Sucu 4 4 0]
+    close $f
+}
+if {[file exists [file join $case_dir lc_two.gds]] && [file exists [file join $case_dir lc_undeclared.gds]]} {
+    gds_append [file join $case_dir lc_two.gds] [file join $case_dir lc_undeclared.gds]
+}
 
 test cases-built "every planted case is drawn" -body {
     lsort $::built_cases
@@ -394,7 +566,10 @@ test cases-built "every planted case is drawn" -body {
 set ::case_run [check_run $case_dir [file join $cases structure.tcl] \
     [file join $::testdir layout_check cases]]
 proc case_line {cell} {
-    lsearch -inline -glob [lindex $::case_run 1] "* $cell*"
+    foreach line [lindex $::case_run 1] {
+        if {$line eq "PASS $cell" || [string first "FAIL $cell: " $line] == 0} { return $line }
+    }
+    return ""
 }
 
 set G $case_dir
@@ -409,7 +584,7 @@ set G $case_dir
 foreach {cell result} [list \
     lc_ring_open      {FAIL lc_ring_open: the ptap guard ring is not one closed loop (1 piece of ptap, none closed)} \
     guard_ring        {FAIL guard_ring: the ptap guard ring is not one closed loop (2 pieces of ptap, none closed)} \
-    lc_ntap_nmos      {FAIL lc_ntap_nmos: no ptap guard ring: the devices sit in an ntap ring} \
+    lc_ntap_nmos      {FAIL lc_ntap_nmos: no ptap guard ring: the cell holds no ptap; 10 NMOS gates sit in an ntap ring (NMOS needs ptap)} \
     lc_no_right_dummy {FAIL lc_no_right_dummy: row 1 of 1 (y 0.000 to 2.000 um): the right-end gate (x 40.010 um) is not a dummy (gate GB, source and drain DB S)} \
     lc_no_left_dummy  {FAIL lc_no_left_dummy: row 1 of 1 (y 0.000 to 2.000 um): the left-end gate (x 5.350 um) is not a dummy (gate GA, source and drain S DA)} \
     lc_cc_right       {FAIL lc_cc_right: pair A B: the gate-area centroid of A lies 4.380 um right of B's (limit 0.005 um)} \
@@ -420,15 +595,18 @@ foreach {cell result} [list \
     lc_garbled        "FAIL lc_garbled: can't be checked: not a layout of lc_garbled: Magic read no cell lc_garbled from $G/lc_garbled.gds" \
     lc_missing        "FAIL lc_missing: declared in [file join $cases structure.tcl] but not built (no $G/lc_missing.gds)" \
     lc_undeclared     "FAIL lc_undeclared: built ($G/lc_undeclared.gds) but not declared in [file join $cases structure.tcl]" \
+    lc_two            "FAIL lc_two: can't be checked: $G/lc_two.gds holds other top cells than lc_two: lc_undeclared" \
+    lc_empty          "FAIL lc_empty: can't be checked: the cell is empty: it holds no layout" \
+    lc.bad            "FAIL lc.bad: its name is not letters, digits and _ only, which the check reads" \
 ] {
     test case-$cell "planted case $cell: its own line" -body {
         case_line $cell
     } -result $result
 }
 
-test cases-count "the case run: 2 passed, 11 failed, exit 1" -body {
+test cases-count "the case run: 2 passed, 14 failed, exit 1" -body {
     list [lindex $::case_run 0] [lindex $::case_run 1 end]
-} -result {1 {2 passed, 11 failed}}
+} -result {1 {2 passed, 14 failed}}
 
 # Exit status, one condition at a time: a folder of the clean case alone, then with each
 # fault beside it.

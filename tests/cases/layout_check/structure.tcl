@@ -17,5 +17,9 @@ declare lc_id_as_cc        -rings p -dummies ends -devices $pair_devices -centro
 declare lc_nested          -rings {n p} -dummies ends
 declare lc_garbled         -rings p -dummies ends
 declare lc_missing         -rings p -dummies ends
+# a cell whose file holds a second top cell; an empty cell; lc.bad (a copy of lc_cc4.gds
+# under a name with a dot) is built and can't be declared
+declare lc_two             -rings p -dummies ends -devices $pair_devices -centroid {{A B}}
+declare lc_empty           -rings p -dummies ends
 # the guard ring cut in two (tests/cases/empty_lvs/ring_two_pieces.tcl)
 declare guard_ring         -rings p -dummies none

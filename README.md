@@ -41,7 +41,9 @@ with a line `N passed, N failed`.
 | guard_ring | a ptap ring alone | VSS |
 
 NMOS pairs sit in a ptap ring; PMOS pairs in an ntap ring that draws their n-well, inside a
-ptap ring that ties the substrate. Dummies have gate, drain and source on the ring's rail.
+ptap ring that ties the substrate. A ptap is a p+ substrate tie and an ntap an n+ well tie,
+painted as Magic's psd and nsd (its ptap and ntap types would add the kit's Substrate marker
+and a buried nBuLay under the well). Dummies have gate, drain and source on the ring's rail.
 The pairs use W = 2 um, L = 4 um, two fingers a unit and two units a device until the hand
 analysis sets the sizes.
 
@@ -53,17 +55,26 @@ What is not built or not met yet is listed, a row each with its reason, in
 Extraction can't see a guard ring, a dummy or a centroid, and signoff's lvs drops shorted
 dummies, so `make check-layout` (checks/layout_check.tcl, run by Magic) judges each cell of
 build/gds against its declaration in layout/structure.tcl. It reads the cell flat, saves its
-geometry and extracts its devices, and fails it when a declared guard ring is not one closed
-loop of its tap type around every gate (ptap around NMOS, ntap around PMOS, rings nested in
-the declared order), when a row of gates does not end in a dummy at both ends (gate, source
-and drain on one net, its gate the size of the nearest unit's), or when a declared pair's
-gate-area centroids differ by more than one 5 nm grid step in x or y. It prints `PASS cell`
-or `FAIL cell: reason` a cell and a last line `N passed, N failed`, and exits 1 on any fail,
-a file that is not a layout of its cell, a built cell that is not declared and a declared
-cell that was not built. Its planted cases are in tests/cases/layout_check; the planted
-fault tests/faults/no_guard_ring.patch drops the rings from the pair tiler, and signoff's
-faults check runs `make check-layout` on it. A pair placed one level down in another cell is
-checked for rings and dummies only, not for its centroid (tests/misses).
+geometry and extracts its devices. It fails the cell when:
+
+- a declared guard ring is not one closed loop of its tap type around every gate and the
+  ring declared inside it, or a gate's nearest closed tap loop is of the wrong type (ptap
+  around NMOS, ntap around PMOS);
+- a row of gates does not end in a dummy at both ends (gate, source and drain on one net,
+  its gate of the shape and height of the nearest unit's). A row is a run of gates side by
+  side at one height whose facing edges are at most 2 um apart, across vertical gates or
+  up a column of horizontal ones;
+- a declared pair's gate-area centroids differ by more than one 5 nm grid step in x or y,
+  or its two devices share a gate.
+
+Gates are the kit's 1.2 V MOS gates; another MOS kind fails the cell, and capacitors and
+resistors are left alone. It prints `PASS cell` or `FAIL cell: reason` a cell and a last
+line `N passed, N failed`, and exits 1 on any fail, a file that is not a layout of its cell
+alone, a built cell that is not declared and a declared cell that was not built. Its planted
+cases are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch
+drops the rings from the pair tiler, and signoff's faults check runs `make check-layout` on
+it. A pair placed one level down in another cell is checked for rings and dummies only, not
+for its centroid (tests/misses).
 
 ## Repository
 

@@ -35,7 +35,7 @@ with the printed ones to the nanometre.
 |---|---|---|---|
 | lc_ring_open | pair_id_n with the right side of its ptap ring erased | the ptap guard ring is not one closed loop (1 piece of ptap, none closed) | fails for its reason |
 | guard_ring (cut in two) | the ring cut through its top and bottom sides; extraction sees one net (step 1's miss 2) | the ptap guard ring is not one closed loop (2 pieces of ptap, none closed) | fails for its reason |
-| lc_ntap_nmos | pair_id_n with its ring turned into ntap by an n-well over the ring only | no ptap guard ring: the devices sit in an ntap ring | fails for its reason |
+| lc_ntap_nmos | pair_id_n with its ring turned into ntap by an n-well over the ring only | no ptap guard ring: the cell holds no ptap; 10 NMOS gates sit in an ntap ring (NMOS needs ptap) | fails for its reason |
 | lc_no_right_dummy | pair_id_n without its right dummy | the right-end gate (x 40.010 um) is not a dummy (gate GB, source and drain DB S) | fails for its reason |
 | lc_no_left_dummy | pair_id_n without its left dummy | the left-end gate (x 5.350 um) is not a dummy (gate GA, source and drain S DA) | fails for its reason |
 | lc_cc_right | four-unit centroid pair, first two units of the lower row swapped | A lies 4.380 um right of B's | fails for its reason |
@@ -44,6 +44,7 @@ with the printed ones to the nanometre.
 | lc_garbled | a text file named as the cell's GDS | not a layout of lc_garbled: Magic read no cell lc_garbled | fails, exit 1 |
 | lc_missing | declared, never built | declared ... but not built | fails, exit 1 |
 | lc_undeclared | built, not declared | built ... but not declared | fails, exit 1 |
+| lc_two, lc_empty, lc.bad | a second top cell in the file; an empty cell; a name with a dot | holds other top cells than lc_two: lc_undeclared; the cell is empty; its name is not letters, digits and _ only | fail for their reasons |
 | lc_cc4, lc_nested | clean twins: the four-unit centroid pair as drawn; a PMOS centroid pair one level down | PASS | pass |
 | no_guard_ring fault | tests/faults/no_guard_ring.patch drops the ring placement from the pair tiler | signoff's faults check: the command exited with 2 and printed 'guard ring' | caught |
 | nested centroid | the PMOS centroid pair one level down, its devices declared by the inner nets' names | device A (gate GA, drain DA) has no gate in the layout (Magic drops the labels of cells flattened on input) | miss, listed in tests/misses; such a cell is checked for rings and dummies only |
@@ -56,9 +57,30 @@ in each direction, the row ends with the extraction's devices in both orders, an
 one grid step shorter or longer than the units, and a missing or garbled .mag, .ext or
 declaration.
 
+### Found by probing the check
+
+A probe of the check, by small layouts written as .mag and .ext text and by cells drawn in
+Magic, found the wrong verdicts below. Each is mended, and each has its test in
+tests/layout_check.test (the tests named probe-*, and the planted cases lc_two, lc_empty and
+lc.bad).
+
+| finding | was | now |
+|---|---|---|
+| the tiler's rings were Magic's ptap and ntap types, which the kit's Magic writes with the Substrate marker (40/0) and, for ntap, nBuLay (32/0) under the whole n-well: a buried n+ layer under every PMOS pair of step 1 | signoff's drc and lvs passed them | tap_ring paints psd and nsd (p+ and n+ ties alone); the check takes both kinds as tap; signoff's drc, lvs and pex pass the seven cells again |
+| a cell with a capacitor or resistor device | can't be checked (a device on no gate) | devices that are no 1.2 V MOS are left alone; a thick-oxide gate is named |
+| rings of one type nested, or a third ring outside | the outer ring taken for the inner one, a false reason | the innermost closed loop that holds everything is the ring |
+| two groups side by side at one height; an end dummy far away; an upper row joined through a staggered dummy | passed | rows break where neighbours' facing edges are over 2 um apart; a gate joins a row only when its centre and the row's first gate's lie within each other's height |
+| a tile turned a quarter (horizontal gates) | each gate a row of its own | rows run up a column of horizontal gates (from the extraction's l and w) |
+| NMOS and PMOS in one ring | passed | each gate's nearest closed tap loop must be of its type |
+| a tap bar between two rows | "encloses 6 of 12" | "not one loop: it has 2 holes" |
+| a pair whose two declarations choose the same gates | passed | fails, naming the shared gates |
+| an L-shaped dummy with a unit's box; a dummy 20 nm higher | passed | a dummy's gate must have the unit's length, width, height and area |
+| a GDS file with a second top cell; an empty cell; a cell name with a dot | the stray cell ignored; "Magic wrote no .ext"; Tcl's own load called | each fails with its own reason; names are letters, digits and _ |
+
 What the check does not judge: a ring's contacts and metal, or its tie to a rail (a ptap
 loop without contacts passes); the diffusion and contacts of a device, only its gates, for
-the enclosure; a dummy's diffusion and contacts (its gate's size is compared with the
+the enclosure; a dummy's diffusion and contacts (its gate's shape is compared with the
 nearest unit's); symmetry of an interdigitated pair (A B A B puts A one step left of B by
-its nature).
+its nature); the direction of a square gate (W = L), which is taken as vertical; the
+centroid of a pair placed one level down (the listed miss).
 
