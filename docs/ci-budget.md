@@ -11,18 +11,21 @@ The layout check and its planted cases added; seven cells, two faults, no bench 
 | stage | what runs | 8 cores | 2 cores |
 |---|---|---|---|
 | install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
-| build | `make layout netlists` | 2 | 2 |
-| test | `make test`, of which: | 37 | 48 |
-|  | `make check-layout` (Magic reads, saves and extracts seven cells and judges them) | 0.8 | 1.2 |
-|  | `tclsh tests/all.tcl` (137 tests: 136 pass, one is a listed miss; 74 are the layout check's, with 19 Magic runs that draw or judge its cases) | 19.0 | 19.1 |
-|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 6 (2 cores: 12), lvs 1 (3), pex 1 (3), spec 0, faults 7 (15) | 12.8 | 27.0 |
-| whole `.ci/run` | | 39.5 | 49.6 |
+| build | `make layout netlists` | 2 | 1 |
+| test | `make test`, of which: | 40 | 44 |
+|  | `make check-layout` (Magic reads, saves and extracts seven cells and judges them) | 1.0 | 0.8 |
+|  | `tclsh tests/all.tcl` (159 tests: 158 pass, one is a listed miss; 96 are the layout check's, with 21 Magic runs that draw or judge its cases) | 25.1 | 19.0 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them in the CI run: lock 0, drc 7 (2 cores: 9), lvs 1 (2), pex 1 (2), spec 0, faults 7 (14) | 16.0 | 28.6 |
+| whole `.ci/run` | | 42.2 | 44.9 |
 
-Runs that made these figures: `.ci/run` on a clean clone of the commit that added the layout
-check, once on 8 cores (39.5 s) and once under `taskset -c 0,1` (49.6 s); the three parts of
-`make test` were then timed alone in each clone, after the run (the 8-core ones with the
-machine otherwise idle). The faults check now builds and judges two faults: pair_spacing
-(drc) and no_guard_ring (`make layout`, then `make check-layout`).
+Runs that made these figures: `.ci/run` on a clean clone of the commit that painted the
+rings as psd and nsd and mended the check, once on 8 cores (42.2 s) and once under
+`taskset -c 0,1` (44.9 s); the three parts of `make test` were then timed alone in each
+clone after its run. These part times vary by a few seconds from run to run on this shared
+machine (tests/all.tcl took 19.0 s on 8 cores at the commit before), so the 8-core and
+2-core columns are not a measure of the cores' effect on tests/all.tcl, which runs one file
+at a time. The faults check builds and judges two faults: pair_spacing (drc) and
+no_guard_ring (`make layout`, then `make check-layout`).
 
 ## Stage times at build step 1
 
