@@ -51,9 +51,10 @@ namespace eval layout_check {
 }
 
 # ---------------------------------------------------------------------------------------
-# Declarations. layout/structure.tcl calls structure::declare once a cell:
+# Declarations. The check reads layout/structure.tcl inside namespace structure, where it
+# calls declare (structure::declare) once a cell:
 #
-#   structure::declare CELL -rings {n p} -dummies ends|none \
+#   declare CELL -rings {n p} -dummies ends|none \
 #       ?-devices {A {g GA d DA} B {g GB d DB}}? ?-centroid {{A B} ...}?
 #
 # -rings    the guard rings from the inside out, each p (ptap) or n (ntap);
