@@ -2,6 +2,7 @@
 #   make          layouts, netlist checks, then the sign-off
 #   make test     the project's tests, then `signoff run signoff/biquad.toml`, then the
 #                 pending list
+#   make sizes    the hand analysis: design/sizes.tcl and its budgets (make techfit: the fit)
 # Needs PDK_ROOT (the process kits' folder), Magic 8.3, ngspice 45, tclsh with tcllib and
 # tcltest, and the sign-off command `signoff`.
 
@@ -14,7 +15,7 @@ GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
 
-.PHONY: all layout netlists signoff test clean limits check-env check-layout
+.PHONY: all layout netlists signoff test clean limits check-env check-layout techfit sizes
 
 all: layout netlists check-layout signoff
 
@@ -55,6 +56,17 @@ test: layout netlists check-layout
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# The hand analysis (build step 3). Both write committed, generated files: the technology fit
+# (design/techfit.csv, from design/techfit.sp run at tt 27 C, ff 0 C, ff 70 C and ss 0 C)
+# and the sizes (design/sizes.tcl, with the budgets printed; exit 1 when a budget fails that
+# signoff/pending does not list). tests/techfit.test and tests/size.test check that a fresh
+# run reproduces what is committed.
+techfit: check-env
+	tclsh design/fit.tcl
+
+sizes:
+	tclsh design/size.tcl
 
 # The locked specification's copy (a developer's step; CI compares, through signoff).
 limits:

@@ -23,7 +23,11 @@ load current on lp and bp; the hand analysis sizes C and the gm ratios with that
 filter bench (op, ac, trim, noise, psrr, thd, start, cal) attaches it; where a realistic ADC
 load does not fit, a buffer is added within the 1.0 uA of row core_current.
 
-State: not built yet (pending row brief:review2:lp_load).
+State: the hand analysis (design/size.tcl, its run on the committed technology fit) states
+the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma mismatch spread at the four
+corners and codes 0, 7 and 15: 1.1 pF on lp, 0.30 pF on bp, and 2.9 pA of DC current on lp.
+A 10 pF ADC input does not fit, so a buffer is needed; it is not designed, and no bench
+attaches a load yet (pending row brief:review2:lp_load).
 
 Case 2: Q is never checked with mismatch, and the trim can't correct it
 -----------------------------------------------------------------------
@@ -41,7 +45,10 @@ Rule for the hand analysis and the benches: size.tcl carries a gm-ratio mismatch
 at the budgeted spread; the cal bench reports lp_q for each of the 40 mismatch samples at the
 sample's own calibrated code, and any sample out of the row is listed as pending.
 
-State: not built yet (pending row brief:review2:q_mismatch).
+State: the hand analysis carries the budget (A_VT and A_beta from the kit's mismatch file,
+each device's area; the tails, the NMOS division and the PMOS output mirror of each OTA):
+sigma of Q is 2.7% to 3.8%, and Q lies in 0.626 to 0.789 at 3 sigma. The cal bench's lp_q at
+each sample's own code is not built (pending row brief:review2:q_mismatch).
 
 Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
 --------------------------------------------------------------------------------------------
@@ -73,4 +80,9 @@ at both ends of the vctrl range at ff 70 C with the 2.4 factor, and the varactor
 the datasheet's vctrl range, is set from that result; the op bench runs at both vctrl ends at
 ff 70 C.
 
-State: not built yet (pending row brief:review2:vctrl_range).
+State: the hand analysis budgets the gate current of every gate on bp and lp at both ends of
+the vctrl range, at the four corners and code 0, with an area and an edge term fitted on the
+kit's models. The varactor is 1 x 20 um and vctrl stays within vcm +- 0.2 V, where bp takes
+97% of its 10% share at ff 0 C and lp moves 8.4 mV at ff 70 C; at vcm +- 0.3 V lp would move
+54 mV at ff 70 C. The varactor is not drawn and the op bench does not run at the vctrl ends
+yet (pending row brief:review2:vctrl_range).

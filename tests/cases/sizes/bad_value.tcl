@@ -1,0 +1,6 @@
+# A sizes file with a series count that is not a whole number: the reader must fail.
+set sizes {
+  pred {
+    unit_nstk {kind device corner tt temp 27 type n unit {w 1 l 0.13} par 1 ser 10.5 vgs 0.25 vds 0.5 id 5.0e-10 gm 1.5e-8 tol 0.2}
+  }
+}

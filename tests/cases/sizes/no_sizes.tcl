@@ -1,0 +1,2 @@
+# A sizes file that sets no `sizes` (its dict has another name): the reader must fail.
+set size {pred {}}

@@ -12,6 +12,12 @@ equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compar
   no ideal element left in a signed-off block. Only the kits under PDK_ROOT are used.
 - Every cell that `make layout` builds is declared in layout/structure.tcl (its guard rings,
   dummies and centroid pairs); `make check-layout` fails a built cell that is not.
+- Sizes come from design/sizes.tcl, which `make sizes` writes; nobody retypes a number from
+  it. A device is whole units of a unit that design/techfit.sp fits (the kit's devices carry
+  a current per um of W that grows with W, so no W is scaled); ratios are made by counts.
+- A budget of the hand analysis that the design can't meet is listed in signoff/pending as
+  `brief:sizes:NAME` with its best figure; `make sizes` then prints it PENDING, and fails
+  once it holds until the row goes.
 - The field's forms: SPICE, ngspice 45 control scripts, Magic Tcl, tclsh for the checks,
   Makefiles. PDK=ihp-sg13g2, and a copy of the kit's `.spiceinit` beside each deck.
 - Committed: sources, small views, datasheets, short reports. Never GDS, waveforms,

@@ -15,6 +15,8 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        `signoff run signoff/biquad.toml`, then prints signoff/pending
     make check-layout  the layout check alone: guard rings, dummies and centroids of every
                        built cell against layout/structure.tcl
+    make sizes         the hand analysis: writes design/sizes.tcl and prints its tables and
+                       budgets (make techfit: the technology fit it reads)
 
 Other targets: `make layout`, `make netlists`, `make signoff`, `make clean`, and
 `make limits`, which copies the locked specification from the shared lock.
@@ -76,6 +78,30 @@ drops the rings from the pair tiler, and signoff's faults check runs `make check
 it. A pair placed one level down in another cell is checked for rings and dummies only, not
 for its centroid (tests/misses).
 
+## The hand analysis
+
+`make sizes` (design/size.tcl, tclsh) sizes the biquad from fc = 20 Hz and writes
+design/sizes.tcl, the generated sizes that the netlists and tilers are to read. It reads the
+technology fit, design/techfit.csv, which `make techfit` writes (design/fit.tcl runs
+design/techfit.sp, an ngspice 45 deck, at tt 27 C, ff 0 C, ff 70 C and ss 0 C, and fits each
+unit device's slope factor, specific current, threshold, Vgs = 0 current and drain factor,
+the gate current's area and edge terms, and the flicker noise, and reads the kit's mismatch,
+rppd and cap_cmim constants from its model files).
+
+Every device is whole units of one fitted unit: an NMOS chain unit of W 2 um at L 0.13 um
+(short units in series keep the threshold the halo gives them, so they leak far less than
+one long device), a long PMOS mirror unit (0.3 x 10 um) and the PMOS input units; ratios are
+made by counts. Every NMOS mirror's output is held at its diode's Vds (the chains' top units
+are cascodes). It prints each device's size and bias, the predicted fc, Q, gain, current and
+noise at codes 0, 7 and 15 of each corner, a table of gain against C, the gate current into
+bp and lp, the largest load, the area, and its budgets: the whole current, the trim span,
+Q and gain with a 3-sigma mismatch spread, each mirror's ratio error, the gate current's share,
+the inversion of pairs and diodes, headroom, start-up, area, noise, THD and the cost of the
+thd bench. It exits 1 when a budget fails that signoff/pending does not list as
+`brief:sizes:NAME`, and when the fit is missing or garbled. tests/size.test holds its limit
+cases and hand calculations; tests/sizes_sim.test simulates each kind of predicted figure at
+the point sizes.tcl names; tests/techfit.test holds the fit's.
+
 ## Repository
 
     layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, dummy, tap_ring),
@@ -85,7 +111,9 @@ for its centroid (tests/misses).
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
                 empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
-    design/     hand analysis and studies (study/: the varactor gate-current study)
+    design/     the hand analysis: techfit.sp, fit.tcl (with fitlib.tcl), techfit.csv
+                (generated), size.tcl, sizes.tcl (generated); study/: the varactor's gate
+                current, and what a transient costs a device (sim_cost.tcl)
     signoff/    biquad.toml, biquad.limits.toml (equal to the locked specification), pending
     tests/      *.test (tcltest), all.tcl, misses, cases/ (inputs the project writes),
                 faults/*.patch (planted faults); files from elsewhere would go in fixtures/
