@@ -4,6 +4,34 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 3
+
+The hand analysis added: the technology fit, design/size.tcl and their tests. No bench, no
+new cell or fault.
+
+| stage | what runs | 8 cores | 2 cores |
+|---|---|---|---|
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
+| build | `make layout netlists` | 2 | 2 |
+| test | `make test`, of which: | 258 | 231 |
+|  | tests/size.test (66 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 110 s of it) | | 180 |
+|  | tests/techfit.test (29 tests; one fresh fit, four ngspice runs side by side) | | 17 |
+|  | tests/sizes_sim.test (45 tests; twelve ngspice runs of a few devices each) | | 4 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 6 (2 cores: 9), lvs 1 (2), pex 1 (2), spec 0, faults 8 (15) | | |
+| whole `.ci/run` | | 260 | 233 |
+
+Runs that made these figures: `.ci/run` on a clean clone of the commit that added the hand
+analysis, once on 8 cores (4 min 20 s) and once under `taskset -c 0,1` (3 min 53 s; this
+machine is shared, so the 8-core run is not the faster one); the three new test files and
+`make sizes` (108 s) then timed alone in the 2-core clone. design/size.tcl runs on one core;
+its search for the array size is most of its time.
+
+Ahead: design/sizes.tcl holds 4,751 device units. design/study/sim_cost.tcl measured 14.2 us
+a device and point for an ngspice 45 transient here, so the thd bench (about 9,600 points)
+would take about 11 minutes a corner, 59 minutes for the 11 corners on 2 cores: over half the
+plan's 60-minute target for the whole CI. size.tcl keeps this as a budget (thd_bench_min,
+30 minutes), listed in signoff/pending until the benches of build steps 8 and 9 meet it.
+
 ## Stage times at build step 2
 
 The layout check and its planted cases added; seven cells, two faults, no bench yet.
