@@ -58,7 +58,7 @@ proc size::required_rows {} {
                 lappend rows [list $dev $c $t irel_vds_$v]
             }
         }
-        if {$dev ni {nstk40 pl4}} { lappend rows [list $dev tt 27 kf_vg1hz_um2] [list $dev tt 27 af] }
+        if {$dev ni {nstk40 pl4}} { lappend rows [list $dev tt 27 kf_vg1hz_um2] [list $dev tt 27 af] [list $dev tt 27 shot_ratio] }
     }
     foreach ct {{tt 27} {ff 0} {ff 70} {ss 0}} {
         lassign $ct c t
@@ -692,9 +692,12 @@ proc size::mirror_errors {r} {
 
 # ---------------------------------------------------------------------------------------
 # Noise: the input-referred density of LP (the noise row's own integral, plan section 3
-# item 2). Each OTA's output current noise is the shot noise of its branches (2 q I a
-# device in weak inversion; it over-reads moderate inversion) and each device's flicker,
-# S_vg = kf / (area f^af), referred to the OTA's input through the device's gm.
+# item 2). Each OTA's output current noise is its devices' white noise (the fit's floor,
+# shot_ratio times 2 q I: the kit's PMOS floor is about 1.8 times 2 q I) and each device's
+# flicker, S_vg = kf / (area f^af), referred to the OTA's input through the device's gm.
+# Left out: the cascodes (their noise reaches the output divided by their source
+# impedance's gain) and the tail (common to both sides of the pair); the bias line's noise
+# moves every gm together, which is a ripple of fc, not input noise.
 
 proc size::ota_noise_parts {r k} {
     variable ch; variable q
@@ -704,13 +707,20 @@ proc size::ota_noise_parts {r k} {
     set o [dict get $r $k]
     set M [division_ratio]
     set gm [dict get $o gm]
-    set npl [expr {$k eq "ota1" ? 6 : 4}]
-    set sout [expr {2 * $q * (2 * [dict get $o i_stack_a] + 2 * [dict get $o i_out_b] \
-                    + $npl * [dict get $o i_d] / ($M * $M))}]
+    # each device's white current noise is its fitted floor (shot_ratio, at tt 27 C) times
+    # 2 q I: the NMOS chain of side a and the sink, the PMOS diode and output; the pair, the
+    # NMOS diodes (and OTA1's combiners, PMOS) at the pair's level, divided by M squared
+    set dv [ota_devices $k]
+    set rn [tf shot_ratio nstk tt 27]
+    set rp [tf shot_ratio [dict get $dv pdiode fam] tt 27]
+    set rpair [tf shot_ratio [dict get $dv pair fam] tt 27]
+    set rpl [expr {2 * $rpair + 2 * $rn + ($k eq "ota1" ? 2 * $rp : 0)}]
+    set sout [expr {2 * $q * ($rn * ([dict get $o i_stack_a] + [dict get $o i_out_b]) \
+                    + $rp * ([dict get $o i_stack_a] + [dict get $o i_out_a]) \
+                    + $rpl * [dict get $o i_d] / ($M * $M))}]
     set sth [expr {$sout / ($gm * $gm)}]
     # flicker: each device's S_vg at 1 Hz referred through its gm and the share of its
     # current that reaches the output; returns {coefficient af} pairs (S = c / f^af)
-    set dv [ota_devices $k]
     set id [dict get $o i_d]
     set fl {}
     foreach {dn cur frac} [list pair $id [expr {1.0 / $M}] ndiode $id [expr {1.0 / $M}] \
@@ -1407,6 +1417,11 @@ proc size::sizes_text {res budgets status} {
     }
     append o "    noise_uvrms [fmt [lindex [dict get $res noise_worst] 0]]\n    noise_corner [lindex [dict get $res noise_worst] 1]\n"
     append o "    noise_tt_uvrms [fmt [dict get $res noise_tt]]\n"
+    append o "    noise_flicker_uvrms [fmt [dict get $res noise_flicker]]\n"
+    if {[llength [dict get $res noise_best_in_area]]} {
+        lassign [dict get $res noise_best_in_area] bu bn ba
+        append o "    noise_best_in_area {units $bu uvrms [fmt $bn] area_um2 [fmt $ba]}\n"
+    }
     append o "    thd_db [fmt [dict get $res thd_db]]\n    area_um2 [fmt [dict get $area total]]\n"
     append o "    trim_span_tt [fmt [expr {[dict get [pt $res tt 15] fc] / [dict get [pt $res tt 0] fc]}]]\n"
     append o "  }\n"
@@ -1488,8 +1503,12 @@ proc size::report {res budgets status} {
         lassign $row g c nz thd a
         puts [format "  %5.2f %8.2f %11.1f %8.1f %9.0f" $g [expr {$c * 1e12}] $nz $thd $a]
     }
-    puts [format "noise: %.1f uVrms at %s (tt %.1f uVrms); THD at 5 mV: %.1f dB (tt)" {*}[dict get $res noise_worst] \
-        [dict get $res noise_tt] [dict get $res thd_db]]
+    puts [format "noise: %.1f uVrms at %s (tt %.1f uVrms; flicker alone %.1f uVrms); THD at 5 mV: %.1f dB (tt)" {*}[dict get $res noise_worst] \
+        [dict get $res noise_tt] [dict get $res noise_flicker] [dict get $res thd_db]]
+    if {[llength [dict get $res noise_best_in_area]]} {
+        lassign [dict get $res noise_best_in_area] bu bn ba
+        puts [format "  the least noise within the area row: %.1f uVrms with %d cap units an integrator (%.0f um2)" $bn $bu $ba]
+    }
     set g [dict get $res gate]
     puts [format "vctrl range: vcm +- %g V; at ff70 code 0: bp %s (pairs %s, varactor %s), lp %s; 10%% of the smallest OTA current %s; lp offset %.2f mV" \
         [dict get $res vctrl_dv] [si [dict get $g bp] A] [si [dict get $g bp.pair] A] [si [dict get $g bp.varactor] A] [si [dict get $g lp] A] \
@@ -1558,6 +1577,27 @@ proc size::main {argv} {
     }
     dict set res noise_worst [worst max $nl]
     dict set res thd_db [thd_db [pt $res tt [dict get $ch code_centre]] 5e-3 8.544921875]
+    # the noise's flicker part at the worst corner (the floor no C lowers), and the least
+    # noise within the area row (arrays of 4 units more each, up to 120,000 um2): the design's
+    # own run only (not with -units)
+    set wc [lindex [dict get $res noise_worst] 1]
+    set wp [pt $res $wc [cal_code [dict get $res sweep $wc]]]
+    set fl {}
+    dict for {k v} [noise_parts $wp] { dict set fl $k [list 0.0 [lindex $v 1]] }
+    dict set res noise_flicker [noise_integral $wp $fl]
+    dict set res noise_best_in_area {}
+    if {$units == 0} {
+        set keep_des $des
+        set best [list [dict get $des cap_units] [lindex [dict get $res noise_worst] 0] [dict get [area_parts] total]]
+        for {set nu [expr {[dict get $des cap_units] + 4}]} {$nu <= 400} {incr nu 4} {
+            size_for $nu
+            set a [dict get [area_parts] total]
+            if {$a > 120000} break
+            set best [list $nu [lindex [noise_worst] 0] $a]
+        }
+        set des $keep_des
+        dict set res noise_best_in_area $best
+    }
     # the gain table sizes six designs anew: the design's own run only (not with -units)
     set nu [dict get $des cap_units]
     dict set res gain_table {}

@@ -12,10 +12,10 @@ set sizes {
     avc 2
     gain_ratio 2.4
     division_ratio 30
-    c_integrator_f 1.448e-11
-    cap_unit {side 20.0 units_per_integrator 24 rows 7 cols 7 dummy_ring 1}
-    vctrl_range {lo_from_vcm -0.2 hi_from_vcm 0.2}
-    largest_load {lp_f 1.096e-12 bp_f 3e-13 lp_dc_a 2.87e-12}
+    c_integrator_f 2.051e-11
+    cap_unit {side 20.0 units_per_integrator 34 rows 8 cols 9 dummy_ring 1}
+    vctrl_range {lo_from_vcm -0.25 hi_from_vcm 0.25}
+    largest_load {lp_f 1.633e-12 bp_f 4.039e-13 lp_dc_a 7.722e-13}
   }
   devices {
     ota1 {
@@ -61,10 +61,10 @@ set sizes {
     bias {
       ref_p1 {type p fit ppair w 4 l 1 par 1 ser 1}
       ref_pk {type p fit ppair w 4 l 1 par 8 ser 1}
-      ref_ndiode {type n fit nstk w 2 l 0.13 par 30 ser 6}
-      ref_ncasc_in {type n fit nstk w 2 l 0.13 par 30 ser 2}
-      ref_nmirror {type n fit nstk w 2 l 0.13 par 30 ser 6}
-      ref_ncasc_out {type n fit nstk w 2 l 0.13 par 30 ser 2}
+      ref_ndiode {type n fit nstk w 2 l 0.13 par 21 ser 6}
+      ref_ncasc_in {type n fit nstk w 2 l 0.13 par 21 ser 2}
+      ref_nmirror {type n fit nstk w 2 l 0.13 par 21 ser 6}
+      ref_ncasc_out {type n fit nstk w 2 l 0.13 par 21 ser 2}
       line_diode {type p fit pl w 0.3 l 10 par 11 ser 3}
       combiner_source {type p fit pl w 0.3 l 10 par 6 ser 3}
       startup_mirror {type n fit nstk w 2 l 0.13 par 1 ser 6}
@@ -78,64 +78,66 @@ set sizes {
       switch {type n fit nstk w 2 l 0.13 par 1 ser 1}
     }
   }
-  resistor {squares 1.241e+04 w 0.5 l_total 6205 r_tt_ohm 3.227e+06 area_um2 6705 k 8}
+  resistor {squares 1.261e+04 w 0.5 l_total 6305 r_tt_ohm 3.279e+06 area_um2 6813 k 8}
   varactor {w 1.0 l 20.0}
   predicted {
-    tt.code0 {fc_hz 7.139 q 0.7067 gain_db 7.892 i_vdd 6.461e-08 i_ref 2.084e-08 i_u 6.946e-10 gm_ota1 1.612e-09 gm_ota2 6.496e-10 gm_ota3 6.496e-10 gm_ota4 9.185e-10}
-    tt.code7 {fc_hz 20 q 0.7095 gain_db 7.823 i_vdd 8.036e-08 i_ref 2.084e-08 i_u 6.945e-10 gm_ota1 4.463e-09 gm_ota2 1.813e-09 gm_ota3 1.813e-09 gm_ota4 2.553e-09}
-    tt.code15 {fc_hz 34.91 q 0.7112 gain_db 7.757 i_vdd 9.837e-08 i_ref 2.084e-08 i_u 6.945e-10 gm_ota1 7.713e-09 gm_ota2 3.157e-09 gm_ota3 3.157e-09 gm_ota4 4.435e-09}
-    ff0.code0 {fc_hz 8.895 q 0.7064 gain_db 8.027 i_vdd 6.697e-08 i_ref 2.159e-08 i_u 7.195e-10 gm_ota1 1.837e-09 gm_ota2 7.288e-10 gm_ota3 7.288e-10 gm_ota4 1.031e-09}
-    ff0.code7 {fc_hz 24.3 q 0.7046 gain_db 7.985 i_vdd 8.328e-08 i_ref 2.159e-08 i_u 7.195e-10 gm_ota1 5.006e-09 gm_ota2 1.996e-09 gm_ota3 1.996e-09 gm_ota4 2.831e-09}
-    ff0.code15 {fc_hz 42.45 q 0.7065 gain_db 7.91 i_vdd 1.019e-07 i_ref 2.159e-08 i_u 7.195e-10 gm_ota1 8.647e-09 gm_ota2 3.477e-09 gm_ota3 3.477e-09 gm_ota4 4.918e-09}
-    ff70.code0 {fc_hz 9.65 q 0.709 gain_db 7.918 i_vdd 8.468e-08 i_ref 2.751e-08 i_u 9.198e-10 gm_ota1 1.962e-09 gm_ota2 7.873e-10 gm_ota3 7.873e-10 gm_ota4 1.108e-09}
-    ff70.code7 {fc_hz 25.68 q 0.7098 gain_db 7.862 i_vdd 1.055e-07 i_ref 2.751e-08 i_u 9.198e-10 gm_ota1 5.18e-09 gm_ota2 2.094e-09 gm_ota3 2.094e-09 gm_ota4 2.946e-09}
-    ff70.code15 {fc_hz 44.48 q 0.7104 gain_db 7.798 i_vdd 1.293e-07 i_ref 2.751e-08 i_u 9.197e-10 gm_ota1 8.898e-09 gm_ota2 3.623e-09 gm_ota3 3.623e-09 gm_ota4 5.093e-09}
-    ss0.code0 {fc_hz 6.101 q 0.7056 gain_db 7.703 i_vdd 5.421e-08 i_ref 1.748e-08 i_u 5.827e-10 gm_ota1 1.485e-09 gm_ota2 6.117e-10 gm_ota3 6.117e-10 gm_ota4 8.664e-10}
-    ss0.code7 {fc_hz 17.17 q 0.7094 gain_db 7.628 i_vdd 6.742e-08 i_ref 1.748e-08 i_u 5.827e-10 gm_ota1 4.123e-09 gm_ota2 1.713e-09 gm_ota3 1.713e-09 gm_ota4 2.412e-09}
-    ss0.code15 {fc_hz 29.88 q 0.7107 gain_db 7.569 i_vdd 8.251e-08 i_ref 1.748e-08 i_u 5.827e-10 gm_ota1 7.111e-09 gm_ota2 2.974e-09 gm_ota3 2.974e-09 gm_ota4 4.181e-09}
-    noise_uvrms 89.33
+    tt.code0 {fc_hz 7.018 q 0.7054 gain_db 7.891 i_vdd 7.323e-08 i_ref 2.051e-08 i_u 9.767e-10 gm_ota1 2.249e-09 gm_ota2 9.064e-10 gm_ota3 9.064e-10 gm_ota4 1.284e-09}
+    tt.code7 {fc_hz 20 q 0.7107 gain_db 7.784 i_vdd 9.54e-08 i_ref 2.051e-08 i_u 9.766e-10 gm_ota1 6.284e-09 gm_ota2 2.564e-09 gm_ota3 2.564e-09 gm_ota4 3.605e-09}
+    tt.code15 {fc_hz 34.76 q 0.7119 gain_db 7.701 i_vdd 1.207e-07 i_ref 2.051e-08 i_u 9.766e-10 gm_ota1 1.08e-08 gm_ota2 4.449e-09 gm_ota3 4.449e-09 gm_ota4 6.245e-09}
+    ff0.code0 {fc_hz 8.793 q 0.7055 gain_db 8.02 i_vdd 7.585e-08 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 2.574e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.447e-09}
+    ff0.code7 {fc_hz 24.25 q 0.7056 gain_db 7.943 i_vdd 9.874e-08 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 7.034e-09 gm_ota2 2.817e-09 gm_ota3 2.817e-09 gm_ota4 3.99e-09}
+    ff0.code15 {fc_hz 42.44 q 0.7078 gain_db 7.844 i_vdd 1.249e-07 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 1.213e-08 gm_ota2 4.916e-09 gm_ota3 4.916e-09 gm_ota4 6.941e-09}
+    ff70.code0 {fc_hz 9.249 q 0.7096 gain_db 7.9 i_vdd 9.411e-08 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 2.656e-09 gm_ota2 1.068e-09 gm_ota3 1.068e-09 gm_ota4 1.501e-09}
+    ff70.code7 {fc_hz 24.86 q 0.71 gain_db 7.831 i_vdd 1.226e-07 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 7.078e-09 gm_ota2 2.871e-09 gm_ota3 2.871e-09 gm_ota4 4.038e-09}
+    ff70.code15 {fc_hz 42.93 q 0.7112 gain_db 7.744 i_vdd 1.552e-07 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 1.208e-08 gm_ota2 4.949e-09 gm_ota3 4.949e-09 gm_ota4 6.953e-09}
+    ss0.code0 {fc_hz 6.117 q 0.7071 gain_db 7.68 i_vdd 6.147e-08 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 2.1e-09 gm_ota2 8.67e-10 gm_ota3 8.67e-10 gm_ota4 1.225e-09}
+    ss0.code7 {fc_hz 17.13 q 0.7103 gain_db 7.594 i_vdd 8.004e-08 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 5.795e-09 gm_ota2 2.417e-09 gm_ota3 2.417e-09 gm_ota4 3.4e-09}
+    ss0.code15 {fc_hz 29.76 q 0.7113 gain_db 7.518 i_vdd 1.013e-07 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 9.965e-09 gm_ota2 4.192e-09 gm_ota3 4.192e-09 gm_ota4 5.889e-09}
+    noise_uvrms 89.19
     noise_corner ff70
-    noise_tt_uvrms 85.73
-    thd_db -49.82
-    area_um2 7.944e+04
-    trim_span_tt 4.89
+    noise_tt_uvrms 83.4
+    noise_flicker_uvrms 45.17
+    noise_best_in_area {units 50 uvrms 78.68 area_um2 1.137e+05}
+    thd_db -49.87
+    area_um2 9.508e+04
+    trim_span_tt 4.953
   }
   budgets {
-    i_vdd {value 1.293e-07 max 1e-06 unit A at {ff70 code 15} status PASS}
-    trim_span_tt {value 4.89 min 4.3 unit 1 at {tt} status PASS}
+    i_vdd {value 1.552e-07 max 1e-06 unit A at {ff70 code 15} status PASS}
+    trim_span_tt {value 4.953 min 4.3 unit 1 at {tt} status PASS}
     fc_nonrising_steps {value 0 max 0 unit 1 at {tt} status PASS}
-    fc_window_miss_hz {value 1.034 max 2 unit Hz at {ff70} status PASS}
-    q_min {value 0.7046 min 0.6 unit 1 at {ff0 code 7} status PASS}
-    q_max {value 0.7112 max 0.8 unit 1 at {tt code 15} status PASS}
-    q_min_3sigma {value 0.6256 min 0.6 unit 1 at {ss0 code 0} status PASS}
-    q_max_3sigma {value 0.7885 max 0.8 unit 1 at {ss0 code 15} status PASS}
-    gain_min_db {value 7.569 min 0 unit dB at {ss0 code 15} status PASS}
-    gain_max_db {value 8.027 max 10 unit dB at {ff0 code 0} status PASS}
-    mirror_error {value 0.04504 max 0.05 unit 1 at {ota2.pmirror, ff0 code 0} status PASS}
-    gate_current_share {value 0.9732 max 1 unit 1 at {bp, ff0 code 0, vctrl = vcm +- 0.20 V} status PASS}
-    ic_pair_code15 {value 0.02018 max 0.05 unit 1 at {ota1, ff70 code 15} status PASS}
-    ic_ndiode_code0 {value 0.0002876 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
-    vgs_ndiode_ut_ff70 {value 2.665 min 4 unit UT at {ota2 ndiode, ff70 code 0} status PENDING}
-    ota1_branch {value 9.543e-09 max 2e-08 unit A at {combiner, ff70 code 15} status PASS}
-    headroom {value 0.155 min 0.12 unit V at {ota4 pair, ss0 code 15} status PASS}
-    startup_kick_share {value 0.003762 max 0.01 unit 1 at {ff70} status PASS}
-    thd_bench_min {value 59.37 max 30 unit min at {4751 device units, 11 corners on 2 cores} status PENDING}
-    area {value 7.944e+04 max 1.2e+05 unit um2 at {bounding box estimate} status PASS}
-    noise {value 89.33 max 100 unit uVrms at {ff70, calibrated code} status PASS}
-    thd {value -49.82 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
+    fc_window_miss_hz {value 0.3119 max 2 unit Hz at {ff70} status PASS}
+    q_min {value 0.7054 min 0.6 unit 1 at {tt code 0} status PASS}
+    q_max {value 0.7119 max 0.8 unit 1 at {tt code 15} status PASS}
+    q_min_3sigma {value 0.6273 min 0.6 unit 1 at {ss0 code 0} status PASS}
+    q_max_3sigma {value 0.7886 max 0.8 unit 1 at {ss0 code 7} status PASS}
+    gain_min_db {value 7.518 min 0 unit dB at {ss0 code 15} status PASS}
+    gain_max_db {value 8.02 max 10 unit dB at {ff0 code 0} status PASS}
+    mirror_error {value 0.03919 max 0.05 unit 1 at {ota2.stack_b, tt code 0} status PASS}
+    gate_current_share {value 0.9503 max 1 unit 1 at {bp, ff70 code 0, vctrl = vcm +- 0.25 V} status PASS}
+    ic_pair_code15 {value 0.02762 max 0.05 unit 1 at {ota1, ff70 code 15} status PASS}
+    ic_ndiode_code0 {value 0.0004041 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
+    vgs_ndiode_ut_ff70 {value 3.045 min 4 unit UT at {ota2 ndiode, ff70 code 0} status PENDING}
+    ota1_branch {value 1.306e-08 max 2e-08 unit A at {combiner, ff70 code 15} status PASS}
+    headroom {value 0.145 min 0.12 unit V at {ota4 pair, ss0 code 15} status PASS}
+    startup_kick_share {value 0.001274 max 0.01 unit 1 at {ff70} status PASS}
+    thd_bench_min {value 57.57 max 30 unit min at {4607 device units, 11 corners on 2 cores} status PENDING}
+    area {value 9.508e+04 max 1.2e+05 unit um2 at {bounding box estimate} status PASS}
+    noise {value 89.19 max 100 unit uVrms at {ff70, calibrated code} status PASS}
+    thd {value -49.87 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
   pred {
-    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.14929 vds 0.6 id 1.7282e-09 gm 5.405e-08 tol 0.2}
-    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.22496 vds 0.6 id 5.9282e-11 gm 1.615e-09 tol 0.2}
-    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 3 kind device corner tt temp 27 vgs 0.32337 vds 0.6 id 3.4596e-09 gm 8.814e-08 tol 0.2}
-    stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 1.7282e-09 vout 0.55 ratio 0.032658 tol 0.1}
-    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.2852e-09 vout 0.50 ratio 0.032896 tol 0.1}
-    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 1.4498e-09 vout 0.60 ratio 0.032601 tol 0.1}
-    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 3} out {par 5 ser 3} iin 7.6443e-09 vout 0.69929 ratio 0.4544 tol 0.1}
-    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 2.8376e-11 vout 0.50 ratio 0.98529 tol 0.1}
+    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.16019 vds 0.6 id 2.4306e-09 gm 7.6016e-08 tol 0.2}
+    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.23757 vds 0.6 id 8.3593e-11 gm 2.2798e-09 tol 0.2}
+    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 3 kind device corner tt temp 27 vgs 0.33708 vds 0.6 id 4.8663e-09 gm 1.1819e-07 tol 0.2}
+    stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.4306e-09 vout 0.55 ratio 0.032832 tol 0.1}
+    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.1295e-09 vout 0.50 ratio 0.032931 tol 0.1}
+    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.0381e-09 vout 0.60 ratio 0.032736 tol 0.1}
+    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 3} out {par 5 ser 3} iin 1.0747e-08 vout 0.71019 ratio 0.45436 tol 0.1}
+    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 3.8461e-11 vout 0.50 ratio 0.98738 tol 0.1}
     leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind leak corner ff temp 70 vds 0.50 i0 6.2034e-12 tol 0.2}
     leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 3 kind leak corner ff temp 70 vds 0.6 i0 1.1428e-11 tol 0.2}
-    gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.50 vwell 0.7 ig -2.719e-12 tol 0.2}
-    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.50 vwell 0.55577 ig -1.4874e-12 tol 0.2}
+    gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.50 vwell 0.75 ig -6.5667e-12 tol 0.2}
+    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.50 vwell 0.56718 ig -1.7919e-12 tol 0.2}
   }
 }

@@ -26,9 +26,9 @@ machine is shared, so the 8-core run is not the faster one); the three new test 
 `make sizes` (108 s) then timed alone in the 2-core clone. design/size.tcl runs on one core;
 its search for the array size is most of its time.
 
-Ahead: design/sizes.tcl holds 4,751 device units. design/study/sim_cost.tcl measured 14.2 us
+Ahead: design/sizes.tcl holds 4,607 device units. design/study/sim_cost.tcl measured 14.2 us
 a device and point for an ngspice 45 transient here, so the thd bench (about 9,600 points)
-would take about 11 minutes a corner, 59 minutes for the 11 corners on 2 cores: over half the
+would take about 10 minutes a corner, 58 minutes for the 11 corners on 2 cores: over half the
 plan's 60-minute target for the whole CI. size.tcl keeps this as a budget (thd_bench_min,
 30 minutes), listed in signoff/pending until the benches of build steps 8 and 9 meet it.
 

@@ -8,22 +8,22 @@ What the hand analysis found is in rows H1 to H5, below the table.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes): span 4.89 at tt (4.61 to 4.90 at ff 0 C, ff 70 C, ss 0 C), input pairs at IC 0.020 at most at code 15, N0 = 4; open: the DAC and trim bench (steps 7, 8), pending brief:predict:span_thd |
-| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.3 uVrms at ff 70 C (85.7 at tt) with C = 14.5 pF an integrator at a gain of 2.4; flicker alone is 44 uVrms at any C; open: .noise at tt (pending brief:predict:noise) |
-| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4 at 9.7, 14.5 and 29 pF): gain 2.4 (7.8 dB with the OTAs' conductances) and 14.5 pF chosen, 89.3 uVrms, THD -49.8 dB, 79,400 um2; the noise stretch (50 uVrms) is out of reach at any C (flicker floor 44 uVrms): best 73 uVrms within the area row (29 pF, 113,600 um2) |
-| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at tt, ff 0 C, ff 70 C; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 9.5 nA at most (ff 70 C, code 15); VDD current 129 nA at most (ff 70 C, code 15); LP gain 7.6 to 8.0 dB; open: netlists and op bench (pending brief:predict:current) |
-| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at ff 70 C) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the four corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.2 V (bp at 97% of its share at ff 0 C; lp offset 8.4 mV at ff 70 C); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test: varactor +3.7%, pair gate within 20%); open: op bench at ff 70 C |
+| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes): span 4.95 at tt (4.64 to 4.86 at ff 0 C, ff 70 C, ss 0 C), input pairs at IC 0.028 at most at code 15, N0 = 4; open: the DAC and trim bench (steps 7, 8), pending brief:predict:span_thd |
+| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.2 uVrms at ff 70 C (83.4 at tt) with C = 20.5 pF an integrator at a gain of 2.4, each device's white noise at the fit's floor (the kit's PMOS at 1.8 times 2 q I); flicker alone is 45 uVrms, which no C lowers; open: .noise at tt (pending brief:predict:noise) |
+| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4 at 13.3, 20.5 and 41 pF): gain 2.4 (7.8 dB with the OTAs' conductances) and 20.5 pF chosen, 89.2 uVrms, THD -49.9 dB, 95,100 um2 (gain 2.0 needs 41 pF for 86 uVrms, 141,700 um2); the noise stretch (50 uVrms) is out of reach at any C (flicker alone 45 uVrms): the least within the area row is 78.7 uVrms (30 pF, 113,700 um2) |
+| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at tt, ff 0 C, ff 70 C; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 13.1 nA at most (ff 70 C, code 15); VDD current 95 nA at tt, code 7, 155 nA at most (ff 70 C, code 15); LP gain 7.5 to 8.0 dB; open: netlists and op bench (pending brief:predict:current) |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at ff 70 C) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the four corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 95% of its share at ff 70 C, code 0; lp offset 15.8 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test: varactor +14.1%, pair gate -0.8%); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check) and 3 (the hand analysis) have landed; the other nine have not |
-| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 1.1 pF on lp, 0.30 pF on bp, 2.9 pA DC on lp, with Q inside 0.6 to 0.8 at 3 sigma; a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
-| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.7% to 3.8%, Q 0.626 to 0.789 at 3 sigma (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
-| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.2 V for a 1 x 20 um varactor; at +- 0.3 V the lp offset would be 54 mV at ff 70 C (the factor's own 53.9 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
-| T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio against simulation (tests/sizes_sim.test, the cascoded chains of OTA2 alone): -2.7% at tt, -1.6% at ff 70 C, -1.3% at ss 0 C; every NMOS mirror output held at its diode's Vds, mirror errors 4.5% at most; OTAs' gm and Q predicted at codes 0, 7, 15 (sizes.tcl). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); OTA netlists are step 7 |
-| T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.4% of I_ref at most |
+| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 1.6 pF on lp, 0.40 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma, and 0.8 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
+| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.7% to 3.8%, Q 0.627 to 0.789 at 3 sigma (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 40.6 mV at ff 70 C (the factor's own 41.1 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
+| T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio against simulation (tests/sizes_sim.test, the cascoded chains of OTA2 alone): -2.5% at tt, -1.8% at ff 70 C, -1.3% at ss 0 C; every NMOS mirror output held at its diode's Vds, mirror errors 3.9% at most; OTAs' gm and Q predicted at codes 0, 7, 15 (sizes.tcl). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); OTA netlists are step 7 |
+| T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | open: the mirror tiler (build step 4) |
 | T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | open: build step 8 |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make test` runs `signoff run` once; CI's build stage runs `make layout netlists` only (CI budget, "Stage times") |
@@ -35,11 +35,11 @@ of its predictions with simulation (tests/sizes_sim.test), and is mended where i
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| H1 | the kit's LV devices carry a current per um of W that grows with W: a 10-unit NMOS chain of W 14 um carries 3.3 times the current a um of one of W 1 um (tt; 2.7 at ff 70 C, 4.1 at ss 0 C) | the first sizing's division (a diode of W 7 um against a stack of W 1 um) simulated 2.4 to 3 times off its W ratio | mended: every composite is whole units of one fitted unit (design/techfit.sp fits each unit used), ratios by count; the division now within 2.7% |
-| H2 | at low oxide voltage a PMOS gate's tunnelling current flows mostly at its edges (ff 70 C, +0.1 V: 0.44 pA a um of gate width against 0.003 pA/um2) | a PMOS output mirror of 84 short units lost 24% of its current at ff 70 C, code 0, in simulation | mended: the fit parts gate current into area and edge terms (10 x 10 and 10 x 1 um devices); PMOS mirrors use a long unit (0.3 x 10 um); the mirror now +3.4%, gate currents within 20% |
+| H1 | the kit's LV devices carry a current per um of W that grows with W: a 10-unit NMOS chain of W 14 um carries 3.3 times the current a um of one of W 1 um (tt; 2.7 at ff 70 C, 4.1 at ss 0 C) | the first sizing's division (a diode of W 7 um against a stack of W 1 um) simulated 2.4 to 3 times off its W ratio | mended: every composite is whole units of one fitted unit (design/techfit.sp fits each unit used), ratios by count; the division now within 2.5% |
+| H2 | at low oxide voltage a PMOS gate's tunnelling current flows mostly at its edges (ff 70 C, +0.1 V: 0.44 pA a um of gate width against 0.003 pA/um2) | a PMOS output mirror of 84 short units lost 24% of its current at ff 70 C, code 0, in simulation | mended: the fit parts gate current into area and edge terms (10 x 10 and 10 x 1 um devices); PMOS mirrors use a long unit (0.3 x 10 um); the mirror now +2.1%, gate currents within 15% |
 | H3 | a chain's Vgs = 0 current is not 1/N of a short chain's: a drain-junction term stays (ff 70 C: 1.1 pA a NMOS column, 0.75 pA a PMOS one) | leakage predicted 41% and 27% low at ff 70 C | mended: the fit adds a 40-unit NMOS and a 4-unit PMOS chain; leakage now +19% and -1% |
 | H4 | the plan's rule for NMOS diodes (IC 0.3 or more at code 0, 4 UT at ff 70 C) is out of reach at these currents: the OTAs' output branches carry gm n UT, 30 to 80 pA | three sizing runs, below | listed: brief:sizes:ic_ndiode_code0, vgs_ndiode_ut_ff70; every NMOS mirror output is held at its diode's Vds instead |
-| H5 | the sizes that matching and the ff 70 C leakage ask for hold 4,751 device units; a transient costs 14.2 us a device and point (design/study/sim_cost.tcl, 2,500 units, 2,008 points in 71 s), so the thd bench would take about 59 minutes at 11 corners on 2 cores, against the first review's 150-transistor estimate | size.tcl's budget thd_bench_min | listed: brief:sizes:thd_bench_min, for build steps 8 and 9. One way out, not taken here: OTA2 and OTA4 share their input (bp), so that one pair and its diodes feed both outputs' chains; their gm ratio then depends on the chains alone |
+| H5 | the sizes that matching and the ff 70 C leakage ask for hold 4,607 device units; a transient costs 14.2 us a device and point (design/study/sim_cost.tcl, 2,500 units, 2,008 points in 71 s), so the thd bench would take about 58 minutes at 11 corners on 2 cores, against the first review's 150-transistor estimate | size.tcl's budget thd_bench_min | listed: brief:sizes:thd_bench_min, for build steps 8 and 9. One way out, not taken here: OTA2 and OTA4 share their input (bp), so that one pair and its diodes feed both outputs' chains; their gm ratio then depends on the chains alone |
 
 The attempts at H4, each a run of design/size.tcl with the choices named (figures at ff 70 C,
 code 0, for the worst NMOS diode):
@@ -48,8 +48,8 @@ code 0, for the worst NMOS diode):
 |---|---|---|---|---|
 | 1 | plain series division, M = 14 (diode W 7, stack W 1) | 3.3 UT | 0.0005 | mirror errors to 18%; W ratio later found unusable (H1) |
 | 2 | the chains' top halves as cascodes, the outputs held at the diode's Vds, M = 14 | 2.9 UT | 0.0003 | mirror errors 5.8% |
-| 3 | one NMOS unit (W 2, L 0.13 um), M = 30, stacks of 210 x 6 / g units, diodes g columns of 42 | 2.7 UT | 0.0003 | every other budget met; mirror errors 4.5%, Q 0.626 to 0.789 at 3 sigma |
-| (probe) | as 3 with stacks of 210 x 3 / g units | 2.2 UT | | Q at 3 sigma out |
+| 3 | one NMOS unit (W 2, L 0.13 um), M = 30, stacks of 210 x 6 / g units, diodes g columns of 42; C then chosen for the noise with the PMOS noise floor (20.5 pF) | 3.0 UT | 0.0004 | every other budget met; mirror errors 3.9%, Q 0.627 to 0.789 at 3 sigma (the design committed) |
+| (probe) | as 3 at 14.5 pF, with stacks of 210 x 3 / g units | 2.2 UT | | Q at 3 sigma out |
 
 ### Predicted figures against simulation
 
@@ -59,16 +59,16 @@ run's figures (the table the test prints):
 
 | point | figure | predicted | simulated | bound |
 |---|---|---|---|---|
-| OTA2's input device at its bias, tt | I_D, gm | 1.73 nA, 54.1 nS | -10.7%, -9.8% | 20% |
-| OTA2's sink chain at its bias, tt | I_D, gm | 59.3 pA, 1.62 nS | -13.3%, -13.4% | 20% |
-| OTA2's tail at the line's bias, tt | I_D, gm | 3.46 nA, 88.1 nS | +6.4%, +10.5% | 20% |
-| the cascoded division (OTA2), tt / ff 70 C / ss 0 C | I_out / I_in | 0.0327, 0.0329, 0.0326 | -2.7%, -1.6%, -1.3% | 10% |
-| the bias line into OTA2's tail at its output voltage, tt | ratio | 0.454 | -0.1% | 10% |
-| OTA2's PMOS output mirror, ff 70 C, code 0 | ratio | 0.985 | +3.4% | 10% |
+| OTA2's input device at its bias, tt | I_D, gm | 2.43 nA, 76.0 nS | -10.6%, -9.7% | 20% |
+| OTA2's sink chain at its bias, tt | I_D, gm | 83.6 pA, 2.28 nS | -13.2%, -13.4% | 20% |
+| OTA2's tail at the line's bias, tt | I_D, gm | 4.87 nA, 118 nS | +7.4%, +9.8% | 20% |
+| the cascoded division (OTA2), tt / ff 70 C / ss 0 C | I_out / I_in | 0.0328, 0.0329, 0.0327 | -2.5%, -1.8%, -1.3% | 10% |
+| the bias line into OTA2's tail at its output voltage, tt | ratio | 0.454 | -0.0% | 10% |
+| OTA2's PMOS output mirror, ff 70 C, code 0 | ratio | 0.987 | +2.1% | 10% |
 | OTA2's sink chain, Vgs = 0, ff 70 C | leakage | 6.20 pA | +18.8% | 20% |
 | OTA2's tail, Vgs = 0, ff 70 C | leakage | 11.4 pA | -1.0% | 20% |
-| the varactor at vctrl = vcm + 0.2 V, ff 70 C | gate current | -2.72 pA | +3.7% | 20% |
-| OTA2's input device at its code-15 bias, ff 70 C | gate current | (in the test's table) | within 20% | 20% |
+| the varactor at vctrl = vcm + 0.25 V, ff 70 C | gate current | -6.57 pA | +14.1% | 20% |
+| OTA2's input device at its code-15 bias, ff 70 C | gate current | -1.79 pA | -0.8% | 20% |
 
 The whole filter's fc, Q, gain, current and noise are predicted (sizes.tcl, `predicted`) and
 wait for the netlists (pending brief:predict:*).
