@@ -12,18 +12,19 @@ new cell or fault.
 | stage | what runs | 8 cores | 2 cores |
 |---|---|---|---|
 | install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
-| build | `make layout netlists` | 2 | 2 |
-| test | `make test`, of which: | 258 | 231 |
+| build | `make layout netlists` | 1 | 2 |
+| test | `make test`, of which: | 264 | 266 |
 |  | tests/size.test (66 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 110 s of it) | | 180 |
 |  | tests/techfit.test (29 tests; one fresh fit, four ngspice runs side by side) | | 17 |
 |  | tests/sizes_sim.test (45 tests; twelve ngspice runs of a few devices each) | | 4 |
-|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 6 (2 cores: 9), lvs 1 (2), pex 1 (2), spec 0, faults 8 (15) | | |
-| whole `.ci/run` | | 260 | 233 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 7 (2 cores: 11), lvs 1 (3), pex 1 (3), spec 0, faults 9 (15) | | |
+| whole `.ci/run` | | 265 | 268 |
 
-Runs that made these figures: `.ci/run` on a clean clone of the commit that added the hand
-analysis, once on 8 cores (4 min 20 s) and once under `taskset -c 0,1` (3 min 53 s; this
-machine is shared, so the 8-core run is not the faster one); the three new test files and
-`make sizes` (108 s) then timed alone in the 2-core clone. design/size.tcl runs on one core;
+Runs that made these figures: `.ci/run` on a clean clone of the commit that put each
+device's white noise at the fit's floor, once on 8 cores (4 min 25 s) and once under
+`taskset -c 0,1` (4 min 28 s); the three new test files and `make sizes` (108 s) were timed
+alone in a 2-core clone of the commit before it (whose whole run took 3 min 53 s under
+`taskset -c 0,1`), and size.test has grown by a minute of noise search since. design/size.tcl runs on one core;
 its search for the array size is most of its time.
 
 Ahead: design/sizes.tcl holds 4,607 device units. design/study/sim_cost.tcl measured 14.2 us
