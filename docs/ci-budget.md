@@ -14,7 +14,7 @@ new cell or fault.
 | install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
 | build | `make layout netlists` | 1 | 2 |
 | test | `make test`, of which: | 264 | 266 |
-|  | tests/size.test (66 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 110 s of it) | | 180 |
+|  | tests/size.test (66 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 110 s of it) | | 177 |
 |  | tests/techfit.test (29 tests; one fresh fit, four ngspice runs side by side) | | 17 |
 |  | tests/sizes_sim.test (45 tests; twelve ngspice runs of a few devices each) | | 4 |
 |  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 7 (2 cores: 11), lvs 1 (3), pex 1 (3), spec 0, faults 9 (15) | | |
@@ -24,7 +24,7 @@ Runs that made these figures: `.ci/run` on a clean clone of the commit that put 
 device's white noise at the fit's floor, once on 8 cores (4 min 25 s) and once under
 `taskset -c 0,1` (4 min 28 s); the three new test files and `make sizes` (108 s) were timed
 alone in a 2-core clone of the commit before it (whose whole run took 3 min 53 s under
-`taskset -c 0,1`), and size.test has grown by a minute of noise search since. design/size.tcl runs on one core;
+`taskset -c 0,1`); size.test was timed again at the final commit, 177 s. design/size.tcl runs on one core;
 its search for the array size is most of its time.
 
 Ahead: design/sizes.tcl holds 4,607 device units. design/study/sim_cost.tcl measured 14.2 us
