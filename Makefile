@@ -1,7 +1,10 @@
 # goanna-tiles: build every layout and netlist into build/, test, and sign off.
-#   make          layouts, netlist checks, then the sign-off
+#   make build    layouts, netlist checks and the layout check: no sign-off (CI's build stage)
 #   make test     the project's tests, then `signoff run signoff/biquad.toml`, then the
-#                 pending list
+#                 pending list (the one sign-off of a CI run; design review T5)
+#   make          make build, then the sign-off
+#   make netlists the schematics that the hand analysis sizes (cells/netlist.tcl writes them
+#                 from design/sizes.tcl), then every schematic through ngspice
 #   make sizes    the hand analysis: design/sizes.tcl and its budgets (make techfit: the fit)
 # Needs PDK_ROOT (the process kits' folder), Magic 8.3, ngspice 45, tclsh with tcllib and
 # tcltest, and the sign-off command `signoff`.
@@ -10,14 +13,18 @@ PDK      := ihp-sg13g2
 export PDK
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS     = pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring pair_id_n_min pair_cc_p_min
+GENCELLS  = mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump
+CELLS     = pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring pair_id_n_min pair_cc_p_min $(GENCELLS)
 GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice)
+GENSCHEMS = $(GENCELLS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
 
-.PHONY: all layout netlists signoff test clean limits check-env check-layout techfit sizes
+.PHONY: all build layout netlists signoff test clean limits check-env check-layout techfit sizes
 
-all: layout netlists check-layout signoff
+all: build signoff
+
+build: layout netlists check-layout
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
@@ -25,7 +32,7 @@ check-env:
 
 layout: build/gds/.built
 
-build/gds/.built: $(wildcard layout/*.tcl) | check-env
+build/gds/.built: $(wildcard layout/*.tcl) design/sizes.tcl | check-env
 	@mkdir -p build/gds
 	$(MAGIC) layout/build.tcl > build/layout.log 2>&1 || { grep -A12 'LAYOUT ERROR' build/layout.log; exit 1; }
 	@grep '^LAYOUT' build/layout.log
@@ -33,6 +40,11 @@ build/gds/.built: $(wildcard layout/*.tcl) | check-env
 	@touch $@
 
 netlists: build/netlists/.checked
+
+# The generated schematics are committed; this remakes them when the sizes or the generator
+# change (tests/netlist.test checks that the committed ones are what the generator writes).
+$(GENSCHEMS) &: design/sizes.tcl cells/netlist.tcl
+	tclsh cells/netlist.tcl $(GENCELLS)
 
 build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
 	tclsh cells/netcheck.tcl $(SCHEMS)

@@ -60,7 +60,10 @@ namespace eval layout_check {
 # -rings    the guard rings from the inside out, each p (ptap) or n (ntap);
 # -dummies  ends: every row of gates has a dummy at each end; none: the cell has no gate;
 # -devices  named devices, each chosen by its gate net (g) and, where given, a net of its
-#           source or drain (d);
+#           source or drain (d), or a net that its series chain reaches (via): the gates on
+#           g met by walking from that net through the devices' sources and drains, across
+#           nets that carry no label (Magic names them with a '#'), as a chain of units in
+#           series, its halves joined by a node of their own, is met from its output;
 # -centroid pairs of named devices whose gate-area centroids must coincide.
 
 namespace eval structure {}
@@ -96,8 +99,9 @@ proc structure::declare {cell args} {
             error "$cell: device $name is not chosen by {g NET ?d NET?}"
         }
         foreach k [dict keys $sel] {
-            if {$k ni {g d}} { error "$cell: device $name: unknown key '$k' (g or d)" }
+            if {$k ni {g d via}} { error "$cell: device $name: unknown key '$k' (g, d or via)" }
         }
+        if {[dict exists $sel d] && [dict exists $sel via]} { error "$cell: device $name: d and via both given" }
     }
     foreach pair [dict get $d -centroid] {
         if {[llength $pair] != 2 || [lindex $pair 0] eq [lindex $pair 1]} {
@@ -549,10 +553,52 @@ proc layout_check::chosen {region sel} {
     return 1
 }
 
+# A net that carries no label: Magic names such a net with a '#'.
+proc layout_check::unlabelled {net} {
+    return [expr {[string first # $net] >= 0}]
+}
+
+# The indices of the regions a selector chooses.
+proc layout_check::pick {regions sel} {
+    set out {}
+    if {![dict exists $sel via]} {
+        set i 0
+        foreach r $regions {
+            if {[layout_check::chosen $r $sel]} { lappend out $i }
+            incr i
+        }
+        return $out
+    }
+    # walk from the via net through sources and drains, across unlabelled nets only
+    set todo [list [dict get $sel via]]
+    set seen [dict create [dict get $sel via] 1]
+    set taken [dict create]
+    while {[llength $todo]} {
+        set net [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        set i 0
+        foreach r $regions {
+            set terms [dict get $r terms]
+            if {$net in $terms && ![dict exists $taken $i]} {
+                dict set taken $i 1
+                if {[dict get $r gate] eq [dict get $sel g]} { lappend out $i }
+                foreach t $terms {
+                    if {![dict exists $seen $t] && [layout_check::unlabelled $t]} {
+                        dict set seen $t 1
+                        lappend todo $t
+                    }
+                }
+            }
+            incr i
+        }
+    }
+    return [lsort -integer $out]
+}
+
 proc layout_check::device_sum {regions sel} {
     set area 0; set sx 0; set sy 0; set n 0
-    foreach r $regions {
-        if {![layout_check::chosen $r $sel]} continue
+    foreach i [layout_check::pick $regions $sel] {
+        set r [lindex $regions $i]
         incr n
         incr area [dict get $r area]
         set sx [expr {$sx + [dict get $r sx]}]
@@ -576,15 +622,15 @@ proc layout_check::centroid_reasons {regions devices pairs unit} {
             set sel [dict get $devices $name]
             set s [layout_check::device_sum $regions $sel]
             if {[lindex $s 0] == 0} {
-                lappend reasons "device $name (gate [dict get $sel g][expr {[dict exists $sel d] ? ", drain [dict get $sel d]" : ""}]) has no gate in the layout"
+                lappend reasons "device $name (gate [dict get $sel g][expr {[dict exists $sel d] ? ", drain [dict get $sel d]" : ""}][expr {[dict exists $sel via] ? ", via [dict get $sel via]" : ""}]) has no gate in the layout"
             }
             lappend sums $s
         }
         if {[lindex $sums 0 0] == 0 || [lindex $sums 1 0] == 0} continue
         set shared 0
-        foreach r $regions {
-            if {[layout_check::chosen $r [dict get $devices $a]] &&
-                [layout_check::chosen $r [dict get $devices $b]]} { incr shared }
+        set sb [layout_check::pick $regions [dict get $devices $b]]
+        foreach i [layout_check::pick $regions [dict get $devices $a]] {
+            if {$i in $sb} { incr shared }
         }
         if {$shared} {
             lappend reasons "pair $a $b: $shared [expr {$shared == 1 ? "gate is" : "gates are"}] both\

@@ -50,7 +50,7 @@ namespace eval size {
 # Every row that the analysis reads: device, corner-temp list, quantities.
 proc size::required_rows {} {
     set rows {}
-    foreach dev {nstk pmir ppair pm pl nstk40 pl4} {
+    foreach dev {nstk pmir ppair pm pl nstk40 pl4 nlong} {
         foreach ct {{tt 27} {ff 0} {ff 70} {ss 0}} {
             lassign $ct c t
             foreach qn {n ispec vt0 i0 lambda} { lappend rows [list $dev $c $t $qn] }
@@ -58,7 +58,7 @@ proc size::required_rows {} {
                 lappend rows [list $dev $c $t irel_vds_$v]
             }
         }
-        if {$dev ni {nstk40 pl4}} { lappend rows [list $dev tt 27 kf_vg1hz_um2] [list $dev tt 27 af] [list $dev tt 27 shot_ratio] }
+        if {$dev ni {nstk40 pl4 nlong}} { lappend rows [list $dev tt 27 kf_vg1hz_um2] [list $dev tt 27 af] [list $dev tt 27 shot_ratio] }
     }
     foreach ct {{tt 27} {ff 0} {ff 70} {ss 0}} {
         lassign $ct c t
@@ -151,7 +151,7 @@ proc size::gmfac {ic} { return [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}] }
 # made by counts of one unit. The PMOS mirror unit is long because at low oxide voltage most
 # of a gate's tunnelling current flows at its edges (the fit's jw term), which a chain of
 # short units multiplies.
-proc size::units_fit {} { return {nstk {w 2.0 l 0.13 ser 10} pm {w 0.3 l 1.0 ser 1} pl {w 0.3 l 10.0 ser 1} pmir {w 2.0 l 10.0 ser 1} ppair {w 4.0 l 1.0 ser 1}} }
+proc size::units_fit {} { return {nstk {w 2.0 l 0.13 ser 10} pm {w 0.3 l 1.0 ser 1} pl {w 0.3 l 10.0 ser 1} pmir {w 2.0 l 10.0 ser 1} ppair {w 4.0 l 1.0 ser 1} nlong {w 2.0 l 10.0 ser 1}} }
 proc size::fit_sq {dev} {
     set u [dict get [units_fit] $dev]
     return [expr {[dict get $u w] / ([dict get $u ser] * [dict get $u l])}]
@@ -166,6 +166,15 @@ proc size::comp {fam w l par ser} {
     }
     if {$par < 1 || $ser < 1 || $par != int($par) || $ser != int($ser)} { error "size: a composite needs whole counts (par $par, ser $ser)" }
     return [dict create fam $fam w $w l $l par $par ser $ser]
+}
+# A switch of another width than its family's fitted unit (same L): only bounded by the
+# analysis (its channel current scaled from the unit by W, which overestimates a narrower
+# device's, since the kit's devices carry less current per um as W shrinks: finding H1; its
+# gate current from the fit's area and edge terms), never a biased or matched device.
+proc size::switch_comp {fam w l} {
+    if {![dict exists [units_fit] $fam]} { error "size: no fitted unit $fam" }
+    if {abs($l - [dict get [units_fit] $fam l]) > 1e-9} { error "size: a $fam switch has the unit's L [dict get [units_fit] $fam l] um (asked $l)" }
+    return [dict create fam $fam w $w l $l par 1 ser 1]
 }
 proc size::sq {c} {
     dict with c {}
@@ -453,7 +462,7 @@ proc size::choices {} {
         base 210
         ninf {w 2.0 l 0.13 s_diode 42 j_stack 6 casc_frac 0.5}
         pout {ser 4}
-        tail {ser 3}
+        tail {ser 4}
         line_mult 1
         pin  {fam pm par 4}
         pin1 {fam pmir par 1}
@@ -462,6 +471,7 @@ proc size::choices {} {
         dac  {}
         res  {w 0.5 pitch 1.0 head 2.0}
         startup {pdiodes 6 pser 1 kick_ser 20}
+        cp {units 2 vout_min 0.4 vout_max 0.8}
         cap  {side 20.0 gap 2.0}
         varactor {w 1.0 l 20.0}
         sim {us_per_device_point 14.2 thd_points 9600 corners 11 cores 2 limit_min 30}
@@ -1214,6 +1224,13 @@ proc size::budgets {res} {
         lappend l [list [expr {[dict get $p i_kick] / [dict get $p i_ref]}] $cn]
     }
     lassign [worst max $l] v w; lappend b [list startup_kick_share $v max 0.01 1 $w]
+    # 10b. the charge pump's off steering devices against its current
+    set l {}
+    foreach cn $cns {
+        lassign [cp_point $res $cn] icp leak
+        lappend l [list [expr {$leak / $icp}] $cn]
+    }
+    lassign [worst max $l] v w; lappend b [list cp_leak_share $v max 0.02 1 $w]
     # 11. the thd bench's transient at every corner: its points (1.1 s settling and 4096
     # points at 5 kHz, at most 0.2 ms a step) times the block's devices times the cost of one
     # device and point that design/study/sim_cost.tcl measured here, on the CI's two cores,
@@ -1370,7 +1387,89 @@ proc size::device_table {} {
     dict set d dac unit [ref_nd b 1]
     dict set d dac unit_casc [ref_nd c 1]
     dict set d dac switch [dict get $des dac_switch]
+    dict for {n c} [cp_devices] { dict set d chargepump $n $c }
     return $d
+}
+
+# The charge pump (the next release's loop, plan section 10 step 12; build step 4 draws it).
+# Its current is the loop current: cp units of the reference's NMOS column, I_cp = cp I_u
+# (about 2 nA at tt). The line of reasoning: the pump's current must be a whole count of
+# the reference's unit, so that it comes from the bias row as one more output and tracks
+# the filter's own currents over the corners; it must stand far above what leaks onto the
+# loop's node from the steering devices (their channels when off, and the gate current of
+# the on device, which flows into its channel: budget cp_leak_share, 2% of I_cp at every
+# corner; a MOS loop capacitor's own gate current counts in the next release); and it
+# should be small, so that a slow loop (one
+# update a millisecond) needs a small capacitor: 2 nA for 1 ms moves 20 pF by 0.1 V. Two
+# units rather than one halve the units' relative mismatch in the up-down match.
+# Devices: ndiode/ncasc, the cascoded NMOS diode of ibias (the unit column of the reference:
+# par cp, 6 + 2 in series), whose 1:1:1 row also gives the down source and the PMOS diode's
+# feed; pdiode, the PMOS diode and up source (the OTAs' output-mirror chain, 4 x 10 um, par
+# cp); steer_p, the PMOS steering pair (one W 0.3 L 1 device a side: the off side's gate at
+# vdd); steer_n, the NMOS steering pair (one W 0.3 L 0.13 device a side: the off side's gate
+# at 0 V with its source at vout or above). It is narrow because the on side's gate at vdd
+# over a channel at 0.4 V tunnels into the channel, mostly at the gate's edges (the fit's
+# edge term, per um of W): a W 2 L 10 device, tried first, put 0.86 nA of gate current into
+# the 2 nA pumped down (tt, vout 0.4 V, simulated), and a W 2 L 0.13 one is predicted at
+# 190 pA at ff 70 C (7.7% of I_cp); W 0.3 um brings it to about 30 pA. inv_n, inv_p: the
+# two CMOS inverters that make upb and dnb.
+proc size::cp_devices {} {
+    variable ch
+    set k [dict get $ch cp units]
+    return [dict create \
+        ndiode [ref_nd b $k] ncasc [ref_nd c $k] \
+        pdiode [comp pl 0.3 10.0 $k [dict get $ch pout ser]] \
+        steer_p [comp pm 0.3 1.0 1 1] steer_n [switch_comp nstk 0.3 0.13] \
+        inv_p [comp pm 0.3 1.0 1 1] inv_n [comp nlong 2.0 10.0 1 1]]
+}
+
+# The charge pump at a corner: I_cp (cp units of I_u), and what its steering devices add to
+# out or take from it: with both switches off, the NMOS out device's channel at Vgs = -vout
+# (n sits above out, where the on dump device holds it) and the PMOS out device's at
+# Vsg = vout - vdd; with a switch on, its out device's gate current (the gate at vdd over an
+# NMOS channel at vout, at 0 V under a PMOS channel at vout), which flows into the channel
+# and so into the pumped current. Each at the vout of the range that makes it largest.
+# Returns {i_cp error} (A).
+proc size::cp_point {res cn} {
+    variable ch
+    set cx [dict get [corners] $cn]
+    set mc [dict get $cx mos]; set tc [dict get $cx temp]
+    set icp [expr {[dict get $ch cp units] * [dict get [pt $res $cn 7] i_u]}]
+    set d [cp_devices]
+    set vdd [dict get $ch vdd]
+    set lo [dict get $ch cp vout_min]; set hi [dict get $ch cp vout_max]
+    set ln [isat [dict get $d steer_n] $mc $tc [expr {-$lo}]]
+    set lp [isat [dict get $d steer_p] $mc $tc [expr {$hi - $vdd}]]
+    set gn [igate n $mc $tc [expr {$vdd - $lo}] [gl [dict get $d steer_n]]]
+    set gp [igate p $mc $tc [expr {-$hi}] [gl [dict get $d steer_p]]]
+    return [list $icp [expr {abs($ln) + abs($lp) + abs($gn) + abs($gp)}]]
+}
+
+# The division stack's bench (build step 4: cell stack_n, OTA2's side b): at tt, ff 70 C
+# and ss 0 C, codes 0 and 15, the input current (OTA2's diode current a side), the output
+# held at vcm, and the predicted ratio I_out / I_in; and at ff 70 C the whole chain's current
+# at Vgs = 0 (bottom and cascode in series) with its drain at vcm.
+proc size::stack_bench {res} {
+    variable ch
+    set cx [corners]
+    set dv [ota_devices ota2]
+    set d [dict get $dv ndiode]; set o [dict get $dv nstack]
+    set ci [dict get $dv ncasc_in]; set co [dict get $dv ncasc_out]
+    set t ""
+    foreach cn {tt ff70 ss0} {
+        set mc [dict get $cx $cn mos]; set tc [dict get $cx $cn temp]
+        set vout [dict get $cx $cn vcm]
+        foreach code {0 15} {
+            set iin [dict get [pt $res $cn $code] ota2 i_d]
+            lassign [mirror_c $d $o $ci $co $mc $tc $iin $vout] iout
+            append t "    $cn.code$code {corner $mc temp $tc iin [fmt $iin] vout $vout ratio [fmt [expr {$iout / $iin}]]}\n"
+        }
+    }
+    set chain [comp nstk [dict get $o w] [dict get $o l] 1 [expr {[dict get $o ser] + [dict get $co ser]}]]
+    set vout [dict get $cx ff70 vcm]
+    set i0 [expr {[isat $chain ff 70 0.0] * [irel nstk ff 70 $vout]}]
+    append t "    leak_ff70 {corner ff temp 70 vout $vout i0 [fmt $i0] iout_code0 [fmt [dict get [pt $res ff70 0] ota2 i_out_b]]}\n"
+    return $t
 }
 
 proc size::sizes_text {res budgets status} {
@@ -1405,6 +1504,10 @@ proc size::sizes_text {res budgets status} {
     set sqn [dict get $des res_sq]
     append o "  resistor {squares [fmt $sqn] w $rw l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [expr {$sqn * [tf rsh rppd typ any]}]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
     append o "  varactor {w [dict get $ch varactor w] l [dict get $ch varactor l]}\n"
+    append o "  stack_bench {\n[stack_bench $res]  }\n"
+    set cpo ""
+    foreach cn [dict keys [corners]] { append cpo " $cn [fmt [lindex [cp_point $res $cn] 0]]" }
+    append o "  chargepump {units [dict get $ch cp units] i_cp_a {[string trim $cpo]}}\n"
     append o "  predicted {\n"
     foreach cn [dict keys [corners]] {
         foreach c {0 7 15} {
@@ -1509,6 +1612,12 @@ proc size::report {res budgets status} {
         lassign [dict get $res noise_best_in_area] bu bn ba
         puts [format "  the least noise within the area row: %.1f uVrms with %d cap units an integrator (%.0f um2)" $bn $bu $ba]
     }
+    set cpl {}
+    foreach cn [dict keys [corners]] {
+        lassign [cp_point $res $cn] icp leak
+        lappend cpl "$cn [si $icp A] (steering error [si $leak A])"
+    }
+    puts "charge pump: I_cp = [dict get $ch cp units] I_u: [join $cpl {, }]"
     set g [dict get $res gate]
     puts [format "vctrl range: vcm +- %g V; at ff70 code 0: bp %s (pairs %s, varactor %s), lp %s; 10%% of the smallest OTA current %s; lp offset %.2f mV" \
         [dict get $res vctrl_dv] [si [dict get $g bp] A] [si [dict get $g bp.pair] A] [si [dict get $g bp.varactor] A] [si [dict get $g lp] A] \

@@ -15,7 +15,7 @@ set sizes {
     c_integrator_f 2.051e-11
     cap_unit {side 20.0 units_per_integrator 34 rows 8 cols 9 dummy_ring 1}
     vctrl_range {lo_from_vcm -0.25 hi_from_vcm 0.25}
-    largest_load {lp_f 1.633e-12 bp_f 4.039e-13 lp_dc_a 7.722e-13}
+    largest_load {lp_f 1.708e-12 bp_f 4.605e-13 lp_dc_a 7.38e-13}
   }
   devices {
     ota1 {
@@ -25,7 +25,7 @@ set sizes {
       ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 105}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
-      tail {type p fit pl w 0.3 l 10 par 6 ser 3}
+      tail {type p fit pl w 0.3 l 10 par 6 ser 4}
       pair {type p fit pmir w 2 l 10 par 6 ser 1}
     }
     ota2 {
@@ -35,7 +35,7 @@ set sizes {
       ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 126}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
-      tail {type p fit pl w 0.3 l 10 par 5 ser 3}
+      tail {type p fit pl w 0.3 l 10 par 5 ser 4}
       pair {type p fit pm w 0.3 l 1 par 20 ser 1}
     }
     ota3 {
@@ -45,7 +45,7 @@ set sizes {
       ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 126}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
-      tail {type p fit pl w 0.3 l 10 par 5 ser 3}
+      tail {type p fit pl w 0.3 l 10 par 5 ser 4}
       pair {type p fit pm w 0.3 l 1 par 20 ser 1}
     }
     ota4 {
@@ -55,7 +55,7 @@ set sizes {
       ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 90}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
-      tail {type p fit pl w 0.3 l 10 par 7 ser 3}
+      tail {type p fit pl w 0.3 l 10 par 7 ser 4}
       pair {type p fit pm w 0.3 l 1 par 28 ser 1}
     }
     bias {
@@ -65,8 +65,8 @@ set sizes {
       ref_ncasc_in {type n fit nstk w 2 l 0.13 par 21 ser 2}
       ref_nmirror {type n fit nstk w 2 l 0.13 par 21 ser 6}
       ref_ncasc_out {type n fit nstk w 2 l 0.13 par 21 ser 2}
-      line_diode {type p fit pl w 0.3 l 10 par 11 ser 3}
-      combiner_source {type p fit pl w 0.3 l 10 par 6 ser 3}
+      line_diode {type p fit pl w 0.3 l 10 par 11 ser 4}
+      combiner_source {type p fit pl w 0.3 l 10 par 6 ser 4}
       startup_mirror {type n fit nstk w 2 l 0.13 par 1 ser 6}
       startup_casc {type n fit nstk w 2 l 0.13 par 1 ser 2}
       startup_pdiode {type p fit pl w 0.3 l 10 par 1 ser 1}
@@ -77,67 +77,87 @@ set sizes {
       unit_casc {type n fit nstk w 2 l 0.13 par 1 ser 2}
       switch {type n fit nstk w 2 l 0.13 par 1 ser 1}
     }
+    chargepump {
+      ndiode {type n fit nstk w 2 l 0.13 par 2 ser 6}
+      ncasc {type n fit nstk w 2 l 0.13 par 2 ser 2}
+      pdiode {type p fit pl w 0.3 l 10 par 2 ser 4}
+      steer_p {type p fit pm w 0.3 l 1 par 1 ser 1}
+      steer_n {type n fit nstk w 0.3 l 0.13 par 1 ser 1}
+      inv_p {type p fit pm w 0.3 l 1 par 1 ser 1}
+      inv_n {type n fit nlong w 2 l 10 par 1 ser 1}
+    }
   }
-  resistor {squares 1.261e+04 w 0.5 l_total 6305 r_tt_ohm 3.279e+06 area_um2 6813 k 8}
+  resistor {squares 1.255e+04 w 0.5 l_total 6276 r_tt_ohm 3.263e+06 area_um2 6780 k 8}
   varactor {w 1.0 l 20.0}
+  stack_bench {
+    tt.code0 {corner tt temp 27 iin 8.819e-10 vout 0.55 ratio 0.03203}
+    tt.code15 {corner tt temp 27 iin 4.198e-09 vout 0.55 ratio 0.033}
+    ff70.code0 {corner ff temp 70 iin 1.131e-09 vout 0.50 ratio 0.03361}
+    ff70.code15 {corner ff temp 70 iin 5.376e-09 vout 0.50 ratio 0.03291}
+    ss0.code0 {corner ss temp 0 iin 7.433e-10 vout 0.60 ratio 0.03224}
+    ss0.code15 {corner ss temp 0 iin 3.529e-09 vout 0.60 ratio 0.0329}
+    leak_ff70 {corner ff temp 70 vout 0.50 i0 3.635e-12 iout_code0 3.803e-11}
+  }
+  chargepump {units 2 i_cp_a {tt 1.963e-09 ff0 2.031e-09 ff70 2.531e-09 ss0 1.647e-09}}
   predicted {
-    tt.code0 {fc_hz 7.018 q 0.7054 gain_db 7.891 i_vdd 7.323e-08 i_ref 2.051e-08 i_u 9.767e-10 gm_ota1 2.249e-09 gm_ota2 9.064e-10 gm_ota3 9.064e-10 gm_ota4 1.284e-09}
-    tt.code7 {fc_hz 20 q 0.7107 gain_db 7.784 i_vdd 9.54e-08 i_ref 2.051e-08 i_u 9.766e-10 gm_ota1 6.284e-09 gm_ota2 2.564e-09 gm_ota3 2.564e-09 gm_ota4 3.605e-09}
-    tt.code15 {fc_hz 34.76 q 0.7119 gain_db 7.701 i_vdd 1.207e-07 i_ref 2.051e-08 i_u 9.766e-10 gm_ota1 1.08e-08 gm_ota2 4.449e-09 gm_ota3 4.449e-09 gm_ota4 6.245e-09}
-    ff0.code0 {fc_hz 8.793 q 0.7055 gain_db 8.02 i_vdd 7.585e-08 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 2.574e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.447e-09}
-    ff0.code7 {fc_hz 24.25 q 0.7056 gain_db 7.943 i_vdd 9.874e-08 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 7.034e-09 gm_ota2 2.817e-09 gm_ota3 2.817e-09 gm_ota4 3.99e-09}
-    ff0.code15 {fc_hz 42.44 q 0.7078 gain_db 7.844 i_vdd 1.249e-07 i_ref 2.123e-08 i_u 1.011e-09 gm_ota1 1.213e-08 gm_ota2 4.916e-09 gm_ota3 4.916e-09 gm_ota4 6.941e-09}
-    ff70.code0 {fc_hz 9.249 q 0.7096 gain_db 7.9 i_vdd 9.411e-08 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 2.656e-09 gm_ota2 1.068e-09 gm_ota3 1.068e-09 gm_ota4 1.501e-09}
-    ff70.code7 {fc_hz 24.86 q 0.71 gain_db 7.831 i_vdd 1.226e-07 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 7.078e-09 gm_ota2 2.871e-09 gm_ota3 2.871e-09 gm_ota4 4.038e-09}
-    ff70.code15 {fc_hz 42.93 q 0.7112 gain_db 7.744 i_vdd 1.552e-07 i_ref 2.646e-08 i_u 1.26e-09 gm_ota1 1.208e-08 gm_ota2 4.949e-09 gm_ota3 4.949e-09 gm_ota4 6.953e-09}
-    ss0.code0 {fc_hz 6.117 q 0.7071 gain_db 7.68 i_vdd 6.147e-08 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 2.1e-09 gm_ota2 8.67e-10 gm_ota3 8.67e-10 gm_ota4 1.225e-09}
-    ss0.code7 {fc_hz 17.13 q 0.7103 gain_db 7.594 i_vdd 8.004e-08 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 5.795e-09 gm_ota2 2.417e-09 gm_ota3 2.417e-09 gm_ota4 3.4e-09}
-    ss0.code15 {fc_hz 29.76 q 0.7113 gain_db 7.518 i_vdd 1.013e-07 i_ref 1.721e-08 i_u 8.196e-10 gm_ota1 9.965e-09 gm_ota2 4.192e-09 gm_ota3 4.192e-09 gm_ota4 5.889e-09}
-    noise_uvrms 89.19
+    tt.code0 {fc_hz 7.009 q 0.7054 gain_db 7.891 i_vdd 7.353e-08 i_ref 2.061e-08 i_u 9.813e-10 gm_ota1 2.246e-09 gm_ota2 9.052e-10 gm_ota3 9.052e-10 gm_ota4 1.282e-09}
+    tt.code7 {fc_hz 20 q 0.7107 gain_db 7.784 i_vdd 9.575e-08 i_ref 2.061e-08 i_u 9.813e-10 gm_ota1 6.284e-09 gm_ota2 2.564e-09 gm_ota3 2.564e-09 gm_ota4 3.605e-09}
+    tt.code15 {fc_hz 34.76 q 0.7119 gain_db 7.701 i_vdd 1.211e-07 i_ref 2.061e-08 i_u 9.813e-10 gm_ota1 1.08e-08 gm_ota2 4.449e-09 gm_ota3 4.449e-09 gm_ota4 6.245e-09}
+    ff0.code0 {fc_hz 8.771 q 0.7055 gain_db 8.02 i_vdd 7.615e-08 i_ref 2.133e-08 i_u 1.016e-09 gm_ota1 2.567e-09 gm_ota2 1.019e-09 gm_ota3 1.019e-09 gm_ota4 1.444e-09}
+    ff0.code7 {fc_hz 24.17 q 0.7056 gain_db 7.944 i_vdd 9.902e-08 i_ref 2.133e-08 i_u 1.015e-09 gm_ota1 7.01e-09 gm_ota2 2.808e-09 gm_ota3 2.808e-09 gm_ota4 3.977e-09}
+    ff0.code15 {fc_hz 42.39 q 0.7078 gain_db 7.844 i_vdd 1.253e-07 i_ref 2.133e-08 i_u 1.015e-09 gm_ota1 1.212e-08 gm_ota2 4.911e-09 gm_ota3 4.911e-09 gm_ota4 6.934e-09}
+    ff70.code0 {fc_hz 9.201 q 0.7096 gain_db 7.901 i_vdd 9.445e-08 i_ref 2.658e-08 i_u 1.266e-09 gm_ota1 2.642e-09 gm_ota2 1.063e-09 gm_ota3 1.063e-09 gm_ota4 1.494e-09}
+    ff70.code7 {fc_hz 24.76 q 0.71 gain_db 7.832 i_vdd 1.23e-07 i_ref 2.658e-08 i_u 1.266e-09 gm_ota1 7.048e-09 gm_ota2 2.859e-09 gm_ota3 2.859e-09 gm_ota4 4.021e-09}
+    ff70.code15 {fc_hz 42.73 q 0.7112 gain_db 7.745 i_vdd 1.555e-07 i_ref 2.658e-08 i_u 1.265e-09 gm_ota1 1.202e-08 gm_ota2 4.926e-09 gm_ota3 4.926e-09 gm_ota4 6.92e-09}
+    ss0.code0 {fc_hz 6.124 q 0.7071 gain_db 7.68 i_vdd 6.173e-08 i_ref 1.729e-08 i_u 8.234e-10 gm_ota1 2.102e-09 gm_ota2 8.68e-10 gm_ota3 8.68e-10 gm_ota4 1.227e-09}
+    ss0.code7 {fc_hz 17.16 q 0.7103 gain_db 7.594 i_vdd 8.036e-08 i_ref 1.729e-08 i_u 8.234e-10 gm_ota1 5.806e-09 gm_ota2 2.421e-09 gm_ota3 2.421e-09 gm_ota4 3.406e-09}
+    ss0.code15 {fc_hz 29.82 q 0.7114 gain_db 7.517 i_vdd 1.017e-07 i_ref 1.729e-08 i_u 8.234e-10 gm_ota1 9.986e-09 gm_ota2 4.201e-09 gm_ota3 4.201e-09 gm_ota4 5.901e-09}
+    noise_uvrms 89.53
     noise_corner ff70
     noise_tt_uvrms 83.4
-    noise_flicker_uvrms 45.17
-    noise_best_in_area {units 50 uvrms 78.68 area_um2 1.137e+05}
+    noise_flicker_uvrms 45.23
+    noise_best_in_area {units 50 uvrms 78.96 area_um2 1.151e+05}
     thd_db -49.87
-    area_um2 9.508e+04
-    trim_span_tt 4.953
+    area_um2 9.648e+04
+    trim_span_tt 4.96
   }
   budgets {
-    i_vdd {value 1.552e-07 max 1e-06 unit A at {ff70 code 15} status PASS}
-    trim_span_tt {value 4.953 min 4.3 unit 1 at {tt} status PASS}
+    i_vdd {value 1.555e-07 max 1e-06 unit A at {ff70 code 15} status PASS}
+    trim_span_tt {value 4.96 min 4.3 unit 1 at {tt} status PASS}
     fc_nonrising_steps {value 0 max 0 unit 1 at {tt} status PASS}
-    fc_window_miss_hz {value 0.3119 max 2 unit Hz at {ff70} status PASS}
+    fc_window_miss_hz {value 0.345 max 2 unit Hz at {ff0} status PASS}
     q_min {value 0.7054 min 0.6 unit 1 at {tt code 0} status PASS}
     q_max {value 0.7119 max 0.8 unit 1 at {tt code 15} status PASS}
-    q_min_3sigma {value 0.6273 min 0.6 unit 1 at {ss0 code 0} status PASS}
-    q_max_3sigma {value 0.7886 max 0.8 unit 1 at {ss0 code 7} status PASS}
-    gain_min_db {value 7.518 min 0 unit dB at {ss0 code 15} status PASS}
+    q_min_3sigma {value 0.6285 min 0.6 unit 1 at {ss0 code 0} status PASS}
+    q_max_3sigma {value 0.7876 max 0.8 unit 1 at {ss0 code 7} status PASS}
+    gain_min_db {value 7.517 min 0 unit dB at {ss0 code 15} status PASS}
     gain_max_db {value 8.02 max 10 unit dB at {ff0 code 0} status PASS}
-    mirror_error {value 0.03919 max 0.05 unit 1 at {ota2.stack_b, tt code 0} status PASS}
-    gate_current_share {value 0.9503 max 1 unit 1 at {bp, ff70 code 0, vctrl = vcm +- 0.25 V} status PASS}
-    ic_pair_code15 {value 0.02762 max 0.05 unit 1 at {ota1, ff70 code 15} status PASS}
-    ic_ndiode_code0 {value 0.0004041 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
-    vgs_ndiode_ut_ff70 {value 3.045 min 4 unit UT at {ota2 ndiode, ff70 code 0} status PENDING}
-    ota1_branch {value 1.306e-08 max 2e-08 unit A at {combiner, ff70 code 15} status PASS}
-    headroom {value 0.145 min 0.12 unit V at {ota4 pair, ss0 code 15} status PASS}
-    startup_kick_share {value 0.001274 max 0.01 unit 1 at {ff70} status PASS}
-    thd_bench_min {value 57.57 max 30 unit min at {4607 device units, 11 corners on 2 cores} status PENDING}
-    area {value 9.508e+04 max 1.2e+05 unit um2 at {bounding box estimate} status PASS}
-    noise {value 89.19 max 100 unit uVrms at {ff70, calibrated code} status PASS}
+    mirror_error {value 0.0392 max 0.05 unit 1 at {ota2.stack_b, tt code 0} status PASS}
+    gate_current_share {value 0.9536 max 1 unit 1 at {bp, ff70 code 0, vctrl = vcm +- 0.25 V} status PASS}
+    ic_pair_code15 {value 0.02749 max 0.05 unit 1 at {ota1, ff0 code 15} status PASS}
+    ic_ndiode_code0 {value 0.0004035 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
+    vgs_ndiode_ut_ff70 {value 3.039 min 4 unit UT at {ota2 ndiode, ff70 code 0} status PENDING}
+    ota1_branch {value 1.313e-08 max 2e-08 unit A at {combiner, ff70 code 15} status PASS}
+    headroom {value 0.1449 min 0.12 unit V at {ota4 pair, ss0 code 15} status PASS}
+    startup_kick_share {value 0.001268 max 0.01 unit 1 at {ff70} status PASS}
+    cp_leak_share {value 0.0129 max 0.02 unit 1 at {ff70} status PASS}
+    thd_bench_min {value 58.14 max 30 unit min at {4653 device units, 11 corners on 2 cores} status PENDING}
+    area {value 9.648e+04 max 1.2e+05 unit um2 at {bounding box estimate} status PASS}
+    noise {value 89.53 max 100 unit uVrms at {ff70, calibrated code} status PASS}
     thd {value -49.87 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
   pred {
     device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.16019 vds 0.6 id 2.4306e-09 gm 7.6016e-08 tol 0.2}
     device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.23757 vds 0.6 id 8.3593e-11 gm 2.2798e-09 tol 0.2}
-    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 3 kind device corner tt temp 27 vgs 0.33708 vds 0.6 id 4.8663e-09 gm 1.1819e-07 tol 0.2}
+    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind device corner tt temp 27 vgs 0.34919 vds 0.6 id 4.8663e-09 gm 1.1284e-07 tol 0.2}
     stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.4306e-09 vout 0.55 ratio 0.032832 tol 0.1}
-    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.1295e-09 vout 0.50 ratio 0.032931 tol 0.1}
-    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.0381e-09 vout 0.60 ratio 0.032736 tol 0.1}
-    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 3} out {par 5 ser 3} iin 1.0747e-08 vout 0.71019 ratio 0.45436 tol 0.1}
-    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 3.8461e-11 vout 0.50 ratio 0.98738 tol 0.1}
+    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.1164e-09 vout 0.50 ratio 0.03293 tol 0.1}
+    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.0417e-09 vout 0.60 ratio 0.032736 tol 0.1}
+    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 4} out {par 5 ser 4} iin 1.0798e-08 vout 0.71019 ratio 0.45355 tol 0.1}
+    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 3.8263e-11 vout 0.50 ratio 0.98736 tol 0.1}
     leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind leak corner ff temp 70 vds 0.50 i0 6.2034e-12 tol 0.2}
-    leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 3 kind leak corner ff temp 70 vds 0.6 i0 1.1428e-11 tol 0.2}
+    leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind leak corner ff temp 70 vds 0.6 i0 9.5116e-12 tol 0.2}
     gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.50 vwell 0.75 ig -6.5667e-12 tol 0.2}
-    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.50 vwell 0.56718 ig -1.7919e-12 tol 0.2}
+    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.50 vwell 0.56701 ig -1.7873e-12 tol 0.2}
   }
 }

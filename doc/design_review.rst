@@ -23,9 +23,9 @@ load current on lp and bp; the hand analysis sizes C and the gm ratios with that
 filter bench (op, ac, trim, noise, psrr, thd, start, cal) attaches it; where a realistic ADC
 load does not fit, a buffer is added within the 1.0 uA of row core_current.
 
-State: the hand analysis (design/size.tcl, its run on the committed technology fit) states
-the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma mismatch spread at the four
-corners and codes 0, 7 and 15: 1.6 pF on lp, 0.40 pF on bp, and 0.8 pA of DC current on lp
+State: the hand analysis (design/size.tcl, its run at build step 4 on the committed
+technology fit) states the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma mismatch spread at the four
+corners and codes 0, 7 and 15: 1.71 pF on lp, 0.46 pF on bp, and 0.74 pA of DC current on lp
 (what the gate currents leave of the 10% share).
 A 10 pF ADC input does not fit, so a buffer is needed; it is not designed, and no bench
 attaches a load yet (pending row brief:review2:lp_load).
@@ -48,7 +48,7 @@ sample's own calibrated code, and any sample out of the row is listed as pending
 
 State: the hand analysis carries the budget (A_VT and A_beta from the kit's mismatch file,
 each device's area; the tails, the NMOS division and the PMOS output mirror of each OTA):
-sigma of Q is 2.7% to 3.8%, and Q lies in 0.627 to 0.789 at 3 sigma. The cal bench's lp_q at
+sigma of Q is 2.65% to 3.70%, and Q lies in 0.6285 to 0.7876 at 3 sigma (its run at build step 4). The cal bench's lp_q at
 each sample's own code is not built (pending row brief:review2:q_mismatch).
 
 Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
@@ -84,6 +84,6 @@ ff 70 C.
 State: the hand analysis budgets the gate current of every gate on bp and lp at both ends of
 the vctrl range, at the four corners and code 0, with an area and an edge term fitted on the
 kit's models. The varactor is 1 x 20 um and vctrl stays within vcm +- 0.25 V, where bp takes
-95% of its 10% share at ff 70 C, code 0, and lp moves 15.8 mV; at vcm +- 0.3 V the share is
-passed and lp would move 40.6 mV. The varactor is not drawn and the op bench does not run at the vctrl ends
+95.4% of its 10% share at ff 70 C, code 0, and lp moves 15.9 mV; at vcm +- 0.3 V the share is
+passed and lp would move 40.8 mV (its run at build step 4). The varactor is not drawn and the op bench does not run at the vctrl ends
 yet (pending row brief:review2:vctrl_range).

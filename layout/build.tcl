@@ -1,14 +1,21 @@
 # Builds every cell of layout/cells.tcl into build/gds/CELL.gds. Run by Magic from the
 # project's root (see the Makefile's layout target):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
-# The environment's LAYOUT_CELLS, where set, limits the build to the cells it names. Each cell is also checked by Magic's own DRC, whose count is
-# printed as a warning (the kit's KLayout deck, run by signoff, is the sign-off). The script
-# exits 1 when a cell can't be drawn or written.
+# The environment's LAYOUT_CELLS, where set, limits the build to the cells it names. Sizes are
+# read from design/sizes.tcl (the hand analysis). Each cell is also checked by Magic's own
+# DRC, whose count is printed as a warning (the kit's KLayout deck, run by signoff, is the
+# sign-off). The script exits 1 when a cell can't be drawn or written.
 set here [file dirname [file normalize [info script]]]
-foreach f {rules.tcl leaf.tcl tile_pair.tcl guard_ring.tcl cells.tcl} {
-    source [file join $here $f]
+set root [file dirname $here]
+if {[catch {
+    source [file join $root design sizes.tcl]
+    source [file join $here library.tcl]
+    source [file join $here cells.tcl]
+} problem]} {
+    puts "LAYOUT ERROR: $problem\n$::errorInfo"
+    exit 1
 }
-set out [file join [file dirname $here] build gds]
+set out [file join $root build gds]
 file mkdir $out
 set failed 0
 set wanted [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : {}}]

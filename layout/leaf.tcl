@@ -151,21 +151,126 @@ proc mos_unit {type W L nf} {
     return $name
 }
 
-# dummy: a one-finger device of the same W and L whose gate, drain and source are tied in
-# metal1 by a bar over the gate contact; the tiler runs the bar to the rail.
-proc dummy {type W L} {
+# dummy: a device of the same W and L (one finger, or nf) whose gates, drains and sources
+# are tied in metal1 by a bar over the gate contacts; the tiler runs the bar to the rail.
+proc dummy {type W L {nf 1}} {
     set name [format "dummy_%s_w%s_l%s" $type [draw::tag $W] [draw::tag $L]]
+    if {$nf > 1} { append name _f$nf }
     if {[draw::cell_exists $name]} { return $name }
     draw::new_cell $name
-    set g [draw::finger_group $type $W $L 1 0]
+    set g [draw::finger_group $type $W $L $nf 0]
     dict with g {}
     set c $rules::cnt_size
-    # both columns' metal1 rise to the bar; the bar covers the gate contact's pad
-    foreach k {0 1} {
+    # every column's metal1 rises to the bar; the bar covers the gate contacts' pads
+    for {set k 0} {$k <= $nf} {incr k} {
         set x1 [expr {$k*$pitch + $cnt_off}]
         draw::rect m1 $x1 $cnt_y1 [expr {$x1+$c}] $pc_y2
     }
-    draw::rect m1 $cnt_off $pc_y1 [expr {$pitch + $cnt_off + $c}] $pc_y2
+    draw::rect m1 $cnt_off $pc_y1 [expr {$nf*$pitch + $cnt_off + $c}] $pc_y2
+    return $name
+}
+
+# ---------------------------------------------------------------------------------------
+# mos_strip: one diffusion strip of gates in series, for the series chains of the mirror
+# rows and the division stack. The pattern lists the strip's parts from the left: c (a
+# source/drain contact column) or gN (a gate of group N). It starts and ends with c; two
+# neighbouring gates with no column between them share their diffusion (a series node with
+# no contact), and gates of different groups have a column between them. The gates of one
+# group are joined by a poly bar above the strip (Gat.c above the Activ), with one gate
+# contact at the bar's centre; a bar narrower than the contact's poly widens about its
+# centre. Needs W of 0.30 um or more (a contact with its Activ enclosure in the strip).
+# The cell's origin is the lower-left corner of its diffusion.
+proc draw::strip_geometry {W L pattern} {
+    set c $rules::cnt_size
+    if {$W < $c + 2*$rules::cnt_act_enc - 1e-9} {
+        error "mos_strip: W = $W um is narrower than a contact column (0.30 um)"
+    }
+    if {[lindex $pattern 0] ne "c" || [lindex $pattern end] ne "c"} {
+        error "mos_strip: the pattern '$pattern' must start and end with a contact column"
+    }
+    set sd [expr {2*$rules::cnt_act_gat + $c}]
+    set x 0.0
+    set prev c
+    set cols {}
+    set groups [dict create]
+    set order {}
+    foreach e $pattern {
+        if {$e eq "c"} {
+            lappend cols [expr {$x + $sd/2.0}]
+            set x [expr {$x + $sd}]
+        } elseif {[regexp {^g(\d+)$} $e -> n]} {
+            if {$prev ne "c"} {
+                if {$prev ne $e} { error "mos_strip: gates of groups $prev and $e touch with no column between them" }
+                set x [expr {$x + $rules::gat_space}]
+            }
+            if {[dict exists $groups $n] && [lindex $order end] ne $n} {
+                error "mos_strip: the gates of group $n are not in one run"
+            }
+            if {[lindex $order end] ne $n} { lappend order $n }
+            dict lappend groups $n $x
+            set x [expr {$x + $L}]
+        } else {
+            error "mos_strip: unknown part '$e' (c or gN)"
+        }
+        set prev $e
+    }
+    set enc $rules::cnt_gat_enc
+    set bar_y1 [expr {$W + $rules::gat_endcap}]
+    set bar_y2 [expr {$bar_y1 + $c + 2*$enc}]
+    set gates {}
+    set bars {}
+    foreach n $order {
+        set xs [dict get $groups $n]
+        set b1 [lindex $xs 0]
+        set b2 [expr {[lindex $xs end] + $L}]
+        set gc [expr {($b1 + $b2)/2.0}]
+        set hw [expr {$c/2.0 + $enc}]
+        if {$b2 - $b1 < 2*$hw} { set b1 [expr {$gc - $hw}]; set b2 [expr {$gc + $hw}] }
+        lappend bars [list $b1 $b2 $xs]
+        lappend gates [list $gc $n]
+    }
+    return [dict create width $x sd $sd cols $cols gates $gates bars $bars \
+        cnt_y1 $rules::cnt_act_enc cnt_y2 [expr {$W - $rules::cnt_act_enc}] \
+        pc_y1 [expr {$bar_y1 + $enc}] pc_y2 [expr {$bar_y1 + $enc + $c}] \
+        bar_y1 $bar_y1 head_top $bar_y2 low [expr {-$rules::gat_endcap}]]
+}
+
+# The strip's name carries its pattern, run-length coded: c-g0x21-c-g1x21-c.
+proc draw::strip_code {pattern} {
+    set out {}
+    foreach e $pattern {
+        if {[llength $out] && [lindex $out end 0] eq $e} {
+            lset out end 1 [expr {[lindex $out end 1] + 1}]
+        } else { lappend out [list $e 1] }
+    }
+    return [join [lmap p $out { expr {[lindex $p 1] > 1 ? "[lindex $p 0]x[lindex $p 1]" : [lindex $p 0]} }] -]
+}
+
+proc mos_strip {type W L pattern} {
+    set name [format "mos_strip_%s_w%s_l%s_%s" $type [draw::tag $W] [draw::tag $L] \
+        [string map {- _} [draw::strip_code $pattern]]]
+    set g [draw::strip_geometry $W $L $pattern]
+    if {[draw::cell_exists $name]} { return $name }
+    lassign [draw::diff_layers $type] diff dc
+    dict with g {}
+    set c $rules::cnt_size
+    draw::new_cell $name
+    draw::rect $diff 0 0 $width $W
+    foreach xc $cols {
+        set x1 [expr {$xc - $c/2.0}]
+        draw::rect m1 $x1 [expr {$cnt_y1 - $rules::m1_endcap}] [expr {$x1+$c}] [expr {$cnt_y2 + $rules::m1_endcap}]
+        draw::rect $dc $x1 $cnt_y1 [expr {$x1+$c}] $cnt_y2
+    }
+    foreach b $bars gt $gates {
+        lassign $b b1 b2 xs
+        foreach gx $xs {
+            draw::rect poly $gx [expr {-$rules::gat_endcap}] [expr {$gx+$L}] $bar_y1
+        }
+        draw::rect poly $b1 $bar_y1 $b2 $head_top
+        set gc [lindex $gt 0]
+        draw::rect pc [expr {$gc - $c/2.0}] $pc_y1 [expr {$gc + $c/2.0}] $pc_y2
+        draw::rect m1 [expr {$gc - $c/2.0 - $rules::m1_endcap}] $pc_y1 [expr {$gc + $c/2.0 + $rules::m1_endcap}] $pc_y2
+    }
     return $name
 }
 

@@ -24,3 +24,42 @@ declare pair_cc_p_min -rings {n p} -dummies ends -devices $pair_devices -centroi
 
 # The ring alone: one closed ptap loop, no gate.
 declare guard_ring    -rings p -dummies none
+
+# Mirror rows (layout/tile_mirror.tcl): the reference (gates on IN, its chain from IN) and
+# each output (its chain from OUTk), their units in series chains whose halves are joined by
+# unlabelled nodes, so each device is chosen by its gate net and the net its chain reaches.
+# Every output's centroid must sit on the reference's. With a cascode, the bottom gates are
+# on VB (the reference's chain from VB) and the cascode gates on IN, each pair checked.
+proc mirror_devices {n {casc 0}} {
+    set d {}
+    if {$casc} {
+        lappend d Ab {g VB via VB} Ac {g IN via IN}
+        for {set k 1} {$k < $n} {incr k} { lappend d O${k}b [list g VB via OUT$k] O${k}c [list g IN via OUT$k] }
+    } else {
+        lappend d A {g IN via IN}
+        for {set k 1} {$k < $n} {incr k} { lappend d O$k [list g IN via OUT$k] }
+    }
+    return $d
+}
+proc mirror_pairs {n {casc 0}} {
+    set p {}
+    for {set k 1} {$k < $n} {incr k} {
+        if {$casc} { lappend p [list Ab O${k}b] [list Ac O${k}c] } else { lappend p [list A O$k] }
+    }
+    return $p
+}
+declare mirror_n_124  -rings p -dummies ends -devices [mirror_devices 3] -centroid [mirror_pairs 3]
+declare mirror_p_ota  -rings {n p} -dummies ends -devices [mirror_devices 2] -centroid [mirror_pairs 2]
+declare mirror_p_bias -rings {n p} -dummies ends -devices [mirror_devices 6] -centroid [mirror_pairs 6]
+declare mirror_n_bias -rings p -dummies ends -devices [mirror_devices 8 1] -centroid [mirror_pairs 8 1]
+
+# The division stack (layout/tile_stack.tcl): one row, dummies at both ends, a ptap ring.
+# Its diode's and stack's centroids are not declared: with an odd column count (OTA2's five)
+# the middle column's bottom chain sits left of the stack and its cascode right of it, so
+# the diode's bottom gates lie about 8.8 um left of the stack's (project review table, M6).
+declare stack_n       -rings p -dummies ends
+
+# The charge pump: six tiled cells (each in its own rings), all inside one ptap ring. Read
+# flat, its cells' labels are gone (the listed miss nested-centroid), so no device is
+# chosen by name; its rows' dummies and every ring are checked.
+declare chargepump    -rings p -dummies ends

@@ -3,8 +3,21 @@
 # the cell CASE_CELL drawn; writes it flat to CASE_GDS. Prints `CASE written file` or
 # `CASE ERROR reason`.
 set here [file dirname [file normalize [info script]]]
-foreach f {rules.tcl leaf.tcl tile_pair.tcl guard_ring.tcl} {
-    source [file join [file dirname $here] layout $f]
+source [file join [file dirname $here] layout library.tcl]
+
+# For the case scripts: deletes the leftmost instance of a dummy leaf placed in cell src
+# (its tie to the ring stays), so that a row's left-end gate is a unit's.
+proc drop_left_dummy {src} {
+    load $src
+    set best Inf
+    foreach inst [lsearch -all -inline -glob [cellname list childinst $src] dummy_*] {
+        select cell $inst
+        set x [lindex [box values] 0]
+        if {$x < $best} { set best $x; set chosen $inst }
+    }
+    select cell $chosen
+    delete
+    select top cell
 }
 if {[catch {
     source $env(CASE_SCRIPT)

@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
-foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring} {
+foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -53,6 +53,85 @@ foreach {name call} {
     test accept-$name "tile_pair draws: $call" -body {
         tile $call
     } -result {OK 0}
+}
+
+# The mirror and stack tilers' refusals, each with its own reason.
+foreach {name call pattern} {
+    m-one-device   {tile_mirror t -ratio {2}}                                  {ERROR tile_mirror: the ratio '2' needs a reference and an output at least}
+    m-zero-units   {tile_mirror t -ratio {1 0}}                                {ERROR tile_mirror: unit count '0' is not a whole number of 1 or more}
+    m-odd-fingers  {tile_mirror t -ratio {1 2} -fingers 3}                     {ERROR tile_mirror: an odd unit count needs half-units, but 3 fingers don't halve}
+    m-odd-series   {tile_mirror t -ratio {1 1} -series 3}                      {ERROR tile_mirror: an odd unit count needs half-units, but a chain of 3 gates in series doesn't halve}
+    m-odd-cascode  {tile_mirror t -ratio {1 1} -series 2 -cascode 1}           {ERROR tile_mirror: an odd unit count needs half-units, but a chain of 2 and 1 gates in series doesn't halve}
+    m-both         {tile_mirror t -ratio {2 2} -fingers 2 -series 2}           {ERROR tile_mirror: a unit is fingers in parallel or gates in series, not both}
+    m-casc-fingers {tile_mirror t -ratio {2 2} -fingers 2 -cascode 2}          {ERROR tile_mirror: a cascode needs series units*}
+    m-rows         {tile_mirror t -ratio {1 2} -fingers 2 -rows 4}             {ERROR tile_mirror: 6 slots don't fill 4 rows evenly}
+    m-l-min        {tile_mirror t -ratio {2 2} -l 0.1}                         {ERROR tile_mirror: L = 0.1 um is below the kit minimum of 0.13 um}
+    m-narrow-strip {tile_mirror t -ratio {2 2} -w 0.2 -l 0.13 -series 2}       {ERROR mos_strip: W = 0.2 um is narrower than a contact column*}
+    s-diode        {tile_stack t -columns 2 -diode {4} -stack {4 4}}           {ERROR tile_stack: -diode takes {bottom cascode} gate counts, not '4'}
+    s-columns      {tile_stack t -columns 0 -diode {4 4} -stack {4 4}}         {ERROR tile_stack: columns must be a whole number of 1 or more, not '0'}
+    s-short        {tile_stack t -columns 2 -diode {4 4} -stack {1 4}}         {ERROR tile_stack: the stack's bottom chain needs two gates at least*}
+    s-narrow       {tile_stack t -w 0.2 -columns 2 -diode {4 4} -stack {4 4}}  {ERROR tile_stack: W = 0.2 um is below 0.30 um}
+} {
+    test refuse-$name "refused: $call" -body {
+        string match $pattern [tile $call]
+    } -result 1
+}
+
+# Small tilings of each kind are drawn, and Magic's DRC finds nothing in them.
+foreach {name call} {
+    m-fingers-odd  {tile_mirror t -type n -ratio {1 2 4} -w 2.0 -l 2.0 -fingers 2}
+    m-series-p     {tile_mirror t -type p -ratio {1 1} -w 0.3 -l 10 -series 4}
+    m-cascode-n    {tile_mirror t -type n -ratio {1 1 2} -w 2.0 -l 0.13 -series 2 -cascode 2}
+    m-rows-p       {tile_mirror t -type p -ratio {3 1} -w 0.3 -l 2.0 -series 2 -rows 2}
+    s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode {3 3} -stack {6 5}}
+    s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode {2 2} -stack {4 4}}
+} {
+    test accept-$name "drawn: $call" -body {
+        tile $call
+    } -result {OK 0}
+}
+
+# The mirror tiler's order (layout/tile_mirror.tcl): an interleave in the first half of
+# the slots and its point reflection in the second, A the reference. By hand: 1:1 with
+# half-units is A B B A; 1:2:4 (2, 4, 8 half-units) takes, at each slot of the first
+# half, the device furthest behind its share of 1, 2, 4 in 7: C B C A C B C, then the
+# reverse; 2:2:2 of whole units is A B C C B A.
+source [file join $::root layout rules.tcl]
+source [file join $::root layout tile_mirror.tcl]
+test order-1-1 "1:1 in half-units: A B B A" -body {
+    mirror::order_text {1 1} 1 1
+} -result ABBA
+test order-1-2-4 "1:2:4 in half-units" -body {
+    mirror::order_text {1 2 4} 1 1
+} -result CBCACBCCBCACBC
+test order-2-2-2 "2:2:2 whole units" -body {
+    mirror::order_text {2 2 2} 0 1
+} -result ABCCBA
+# Every device's slots, placed at their row and column, have their centroid at the array's
+# centre (the sums of 2 column - (N - 1) and of 2 row - (R - 1) are zero), for odd and even
+# counts, in one row and in several; each device holds twice its units (halves) or its units.
+foreach {ratio split rows} {{1 1} 1 1 {1 2 4} 1 1 {11 6 5 5 7 6} 1 4 {21 21 1 4 1 2 4 8} 1 1 {21 21 1 4 1 2 4 8} 1 2 {2 2 2} 0 1 {4 2} 0 2} {
+    test order-centroid-[join $ratio _]-r$rows "ratio $ratio in $rows row(s): every centroid at the centre" -body {
+        set slots [mirror::slots $ratio $split $rows]
+        set n [expr {[llength $slots] / $rows}]
+        set sum [dict create]
+        set i 0
+        foreach s $slots {
+            set d [lindex $s 0]
+            set r [expr {$i / $n}]; set c [expr {$i % $n}]
+            lassign [expr {[dict exists $sum $d] ? [dict get $sum $d] : {0 0 0}}] k sx sy
+            dict set sum $d [list [incr k] [expr {$sx + 2*$c - ($n - 1)}] [expr {$sy + 2*$r - ($rows - 1)}]]
+            incr i
+        }
+        set ok 1
+        set k 0
+        foreach u $ratio {
+            lassign [dict get $sum $k] cnt sx sy
+            if {$cnt != ($split ? 2*$u : $u) || $sx != 0 || $sy != 0} { set ok "device $k: $cnt slots, sums $sx $sy" }
+            incr k
+        }
+        set ok
+    } -result 1
 }
 
 # Unit sequences of the rows: the centroid style's two rows give each device the same

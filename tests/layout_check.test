@@ -471,6 +471,27 @@ test decl-missing "a missing declaration file fails" -body {
 
 # Runs the check by Magic on a folder with a declaration file; returns {exit-status lines}
 # with the lines that start PASS or FAIL and the count line.
+# The via selector: gates on g met by walking from a net through sources and drains, over
+# nets that carry no label ('#' in Magic's names) only.
+set ::chain_regions [list \
+    [dict create gate IN terms {OUT1 a1#}] [dict create gate IN terms {a1# n1#}] \
+    [dict create gate IN terms {n1# S}] [dict create gate VB terms {n1# S}] \
+    [dict create gate IN terms {IN b1#}] [dict create gate IN terms {b1# S}] \
+    [dict create gate IN terms {S c1#}]]
+test via-chain "via OUT1 takes the output's chain on IN, not the reference's, not past S" -body {
+    layout_check::pick $::chain_regions {g IN via OUT1}
+} -result {0 1 2}
+test via-reference "via IN takes the reference's chain" -body {
+    layout_check::pick $::chain_regions {g IN via IN}
+} -result {4 5}
+test via-gate-net "via OUT1 with g VB takes only the VB gate on the chain" -body {
+    layout_check::pick $::chain_regions {g VB via OUT1}
+} -result {3}
+test via-d-both "a device chosen by both d and via is refused" -body {
+    set layout_check::decls [dict create]
+    list [catch {structure::declare lcx -rings p -dummies ends -devices {A {g IN d IN via IN}}} msg] $msg
+} -result {1 {lcx: device A: d and via both given}}
+
 proc check_run {gdsdir structure work} {
     set envs [dict create LAYOUT_CHECK_GDS $gdsdir LAYOUT_CHECK_STRUCTURE $structure \
         LAYOUT_CHECK_DIR $work]
@@ -489,7 +510,7 @@ proc check_run {gdsdir structure work} {
 
 test built-cells "the built cells of layout/cells.tcl pass, exit 0" -body {
     check_run build/gds layout/structure.tcl [file join $::testdir layout_check built]
-} -result {0 {{PASS guard_ring} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {7 passed, 0 failed}}}
+} -result {0 {{PASS chargepump} {PASS guard_ring} {PASS mirror_n_124} {PASS mirror_n_bias} {PASS mirror_p_bias} {PASS mirror_p_ota} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {PASS stack_n} {13 passed, 0 failed}}}
 
 # The planted cases: script (in tests/cases/layout_check unless it names its folder), cell.
 set case_dir [file join $::testdir layout_check gds]
@@ -509,6 +530,8 @@ set planted {
     two_tops          lc_two
     empty             lc_empty
     ../empty_lvs/ring_two_pieces guard_ring
+    mirror_off_centre lc_mirror_off
+    stack_no_dummy    lc_stack_no_dummy
 }
 set ::built_cases {}
 foreach {script cell} $planted {
@@ -590,6 +613,7 @@ foreach {cell result} [list \
     lc_cc_right       {FAIL lc_cc_right: pair A B: the gate-area centroid of A lies 4.380 um right of B's (limit 0.005 um)} \
     lc_cc_left        {FAIL lc_cc_left: pair A B: the gate-area centroid of A lies 4.380 um left of B's (limit 0.005 um)} \
     lc_id_as_cc       {FAIL lc_id_as_cc: pair A B: the gate-area centroid of A lies 8.760 um left of B's (limit 0.005 um)} \
+    lc_mirror_off     {FAIL lc_mirror_off: pair A O1: the gate-area centroid of A lies 2.970 um left of O1's (limit 0.005 um)} \
     lc_cc4            {PASS lc_cc4} \
     lc_nested         {PASS lc_nested} \
     lc_garbled        "FAIL lc_garbled: can't be checked: not a layout of lc_garbled: Magic read no cell lc_garbled from $G/lc_garbled.gds" \
@@ -604,9 +628,16 @@ foreach {cell result} [list \
     } -result $result
 }
 
-test cases-count "the case run: 2 passed, 14 failed, exit 1" -body {
+# The stack's left-end gate is a diode column's: gate VB, its source S and its inner node
+# (a net Magic names, with a '#').
+test case-lc_stack_no_dummy "planted case lc_stack_no_dummy: its own line" -body {
+    regexp {^FAIL lc_stack_no_dummy: row 1 of 1 \(y 0\.000 to 2\.000 um\): the left-end gate \(x 1\.480 um\) is not a dummy \(gate VB, source and drain (S \S+#|\S+# S)\)$} \
+        [case_line lc_stack_no_dummy]
+} -result 1
+
+test cases-count "the case run: 2 passed, 16 failed, exit 1" -body {
     list [lindex $::case_run 0] [lindex $::case_run 1 end]
-} -result {1 {2 passed, 14 failed}}
+} -result {1 {2 passed, 16 failed}}
 
 # Exit status, one condition at a time: a folder of the clean case alone, then with each
 # fault beside it.

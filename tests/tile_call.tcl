@@ -2,9 +2,7 @@
 # tiler call). Prints `RESULT OK n` with n the errors Magic's DRC finds in the cell, or
 # `RESULT ERROR message`.
 set here [file dirname [file normalize [info script]]]
-foreach f {rules.tcl leaf.tcl tile_pair.tcl guard_ring.tcl} {
-    source [file join [file dirname $here] layout $f]
-}
+source [file join [file dirname $here] layout library.tcl]
 if {[catch {
     set cell [eval $env(TILE_CALL)]
     load $cell

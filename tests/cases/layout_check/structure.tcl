@@ -23,3 +23,7 @@ declare lc_two             -rings p -dummies ends -devices $pair_devices -centro
 declare lc_empty           -rings p -dummies ends
 # the guard ring cut in two (tests/cases/empty_lvs/ring_two_pieces.tcl)
 declare guard_ring         -rings p -dummies none
+# the mirror tiler's planted case: a 1:1 row whose output is off centre
+declare lc_mirror_off      -rings p -dummies ends -devices {A {g IN via IN} O1 {g IN via OUT1}} -centroid {{A O1}}
+# the stack tiler's planted case: its left end dummy missing
+declare lc_stack_no_dummy  -rings p -dummies ends

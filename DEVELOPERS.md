@@ -15,6 +15,15 @@ equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compar
 - Sizes come from design/sizes.tcl, which `make sizes` writes; nobody retypes a number from
   it. A device is whole units of a unit that design/techfit.sp fits (the kit's devices carry
   a current per um of W that grows with W, so no W is scaled); ratios are made by counts.
+  The one exception is a switch that the analysis only bounds (size::switch_comp), never a
+  biased or matched device.
+- Every MOS tiler draws through layout/row.tcl (rows, tracks, end dummies, straps, rings);
+  a new tiler comes with its refusals and drawn cases in tests/layout.test and a planted case
+  that the layout check must fail. The sized cells' schematics are written by
+  cells/netlist.tcl from design/sizes.tcl, never edited.
+- Benches are templates benches/NAME.sp run by the one driver, `tclsh benches/run.tcl NAME`,
+  which signoff calls as a command bench; a test can give it its own header and netlist.
+- CI's build stage is `make build` (no sign-off); the sign-off runs once, inside `make test`.
 - A budget of the hand analysis that the design can't meet is listed in signoff/pending as
   `brief:sizes:NAME` with its best figure; `make sizes` then prints it PENDING, and fails
   once it holds until the row goes.

@@ -9,19 +9,23 @@ and mismatch, pass DRC and LVS, and still work after extraction.
 
 ## Commands
 
-    make               builds every layout (build/gds/), checks every netlist
-                       (build/netlists/) and every layout's structure, then runs the sign-off
-    make test          the layout check, the project's tests, then
-                       `signoff run signoff/biquad.toml`, then prints signoff/pending
+    make build         builds every layout (build/gds/), writes and checks every netlist
+                       (build/netlists/) and checks every layout's structure; no sign-off
+    make test          the project's tests, then `signoff run signoff/biquad.toml` (the one
+                       sign-off of a CI run), then prints signoff/pending
+    make               make build, then the sign-off
     make check-layout  the layout check alone: guard rings, dummies and centroids of every
                        built cell against layout/structure.tcl
     make sizes         the hand analysis: writes design/sizes.tcl and prints its tables and
                        budgets (make techfit: the technology fit it reads)
+    make netlists      cells/netlist.tcl writes the schematics that the sizes set, then
+                       every schematic goes through ngspice
+    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack), as signoff runs it
 
-Other targets: `make layout`, `make netlists`, `make signoff`, `make clean`, and
-`make limits`, which copies the locked specification from the shared lock.
-CI is `.ci/run`; it installs what is absent, runs `make test` with an empty HOME, and ends
-with a line `N passed, N failed`.
+Other targets: `make layout`, `make signoff`, `make clean`, and `make limits`, which copies
+the locked specification from the shared lock. CI is `.ci/run`; it installs what is
+absent, runs `make build`, then `make test` with an empty HOME, and ends with a line
+`N passed, N failed`.
 
 ## Tools it needs
 
@@ -38,16 +42,47 @@ with a line `N passed, N failed`.
 | cell | what | ports |
 |---|---|---|
 | pair_id_n, pair_id_p | NMOS / PMOS pair, interdigitated: one row A B A B, a dummy at each end | GA GB DA DB S, VSS (PMOS: VDD, VSS) |
-| pair_cc_n, pair_cc_p | NMOS / PMOS pair, common centroid: A B over B A, a dummy at each end of each row | as above |
+| pair_cc_n, pair_cc_p | NMOS / PMOS pair, common centroid: A B over B A, a dummy at each end of each row, a row of dummies below and above | as above |
 | pair_id_n_min, pair_cc_p_min | the same tiler at the kit's smallest W and L | as above |
 | guard_ring | a ptap ring alone | VSS |
+| mirror_n_124 | the mirror tiler's fixed proof cell: NMOS 1:2:4, W 2 um, L 2 um, two fingers a unit (drawn as one-finger halves) | IN OUT1 OUT2 S VSS |
+| mirror_p_ota | the OTAs' PMOS output mirror 1:1 (chains of 4 gates of 0.3 x 10 um, drawn as halves: A B B A) | IN OUT1 S VDD VSS |
+| mirror_p_bias | the bias line's PMOS mirror 11:6:5:5:7:6 (the line's diode; the tails of OTA1 to OTA4; OTA1's combiner sources), four rows with ntap bars between them | IN OUT1..OUT5 S VDD VSS |
+| mirror_n_bias | the reference's cascoded NMOS mirror 21:21:1:4:1:2:4:8 (its diode; its mirror; the start-up's column; the DAC's N0, b0 to b3 units), chains of 6 gates under 2 cascode gates, W 2 um, L 0.13 um | IN OUT1..OUT7 S VB VSS |
+| stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
+| chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
 
-NMOS pairs sit in a ptap ring; PMOS pairs in an ntap ring that draws their n-well, inside a
-ptap ring that ties the substrate. A ptap is a p+ substrate tie and an ntap an n+ well tie,
-painted as Magic's psd and nsd (its ptap and ntap types would add the kit's Substrate marker
-and a buried nBuLay under the well). Dummies have gate, drain and source on the ring's rail.
-The pairs use W = 2 um, L = 4 um, two fingers a unit and two units a device until the hand
-analysis sets the sizes.
+Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
+strips with their metal2 tracks (columns down, gates up), a dummy at each end of each row,
+metal3 straps that join a net's tracks, and the rings. NMOS cells sit in a ptap ring; PMOS
+cells in an ntap ring that draws their n-well, inside a ptap ring that ties the substrate. A
+ptap is a p+ substrate tie and an ntap an n+ well tie, painted as Magic's psd and nsd (its
+ptap and ntap types would add the kit's Substrate marker and a buried nBuLay under the
+well). Dummies have gate, drain and source on the ring's rail. The pairs keep their proof
+sizes (W = 2 um, L = 4 um, two fingers a unit, two units a device); every other size comes
+from design/sizes.tcl, and cells/netlist.tcl writes those cells' schematics from it (each
+says so in its first line).
+
+The mirror tiler (`tile_mirror`) makes every device's unit count even, drawing each unit as
+two halves where a count is odd (a finger group halved, or a series chain halved, its halves
+joined through a node of their own), fills the first half of its slots by an interleave and
+the second by the point reflection of the first, so that every device's centroid sits at
+the array's centre in x and y (design review T3). The stack tiler (`tile_stack`) puts the
+diode's columns on both sides of the stack and splits the stack's bottom chain about its
+cascode.
+
+## Benches
+
+`tclsh benches/run.tcl BENCH` (the one bench driver) fills in the template benches/BENCH.sp
+(the corner's header $SIGNOFF_HEADER, the cell's netlist $SIGNOFF_NETLIST, vdd and the
+bench's parameters), writes it into $SIGNOFF_DIR with a copy of the kit's .spiceinit, runs
+ngspice on one thread and prints its figures as `name = number`; it exits 1 on a missing
+input, an ngspice error, or a missing or garbled figure.
+
+- cp: a [[bench]] of signoff on cell chargepump (extracted), at the 11 corners and vout 0.4,
+  0.6 and 0.8 V: i_up_na, i_dn_na, mismatch_pct (the stretch row cp_mismatch).
+- stack: the division stack's ratio and its Vgs = 0 current (tests/stack.test runs it on the
+  schematic and on signoff's extracted netlist against the hand analysis).
 
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
@@ -74,9 +109,12 @@ resistors are left alone. It prints `PASS cell` or `FAIL cell: reason` a cell an
 line `N passed, N failed`, and exits 1 on any fail, a file that is not a layout of its cell
 alone, a built cell that is not declared and a declared cell that was not built. Its planted
 cases are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch
-drops the rings from the pair tiler, and signoff's faults check runs `make check-layout` on
-it. A pair placed one level down in another cell is checked for rings and dummies only, not
-for its centroid (tests/misses).
+drops the rings from the row machinery, and signoff's faults check runs `make check-layout`
+on it. A device is chosen by its gate net and a drain net, or by the net its series chain
+reaches (`via`: the walk from that net through sources and drains over unlabelled nets), so
+that a chain of half-units is one device. A pair placed one level down in another cell is
+checked for rings and dummies only, not for its centroid (tests/misses); so is the charge
+pump's.
 
 ## The hand analysis
 
@@ -96,18 +134,24 @@ are cascodes). It prints each device's size and bias, the predicted fc, Q, gain,
 noise at codes 0, 7 and 15 of each corner, a table of gain against C, the gate current into
 bp and lp, the largest load, the area, and its budgets: the whole current, the trim span,
 Q and gain with a 3-sigma mismatch spread, each mirror's ratio error, the gate current's share,
-the inversion of pairs and diodes, headroom, start-up, area, noise, THD and the cost of the
-thd bench. It exits 1 when a budget fails that signoff/pending does not list as
+the inversion of pairs and diodes, headroom, start-up, the charge pump's steering error,
+area, noise, THD and the cost of the thd bench. It also sizes the charge pump (its current
+is two of the reference's units, about 2 nA, with its line of reasoning in size.tcl) and
+predicts the division stack's ratio for its bench. It exits 1 when a budget fails that signoff/pending does not list as
 `brief:sizes:NAME`, and when the fit is missing or garbled. tests/size.test holds its limit
 cases and hand calculations; tests/sizes_sim.test simulates each kind of predicted figure at
 the point sizes.tcl names; tests/techfit.test holds the fit's.
 
 ## Repository
 
-    layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, dummy, tap_ring),
-                tile_pair.tcl, guard_ring.tcl, cells.tcl (what `make layout` builds), build.tcl,
-                structure.tcl (what each cell must hold, for the layout check)
-    cells/      SPICE schematic of each cell, written apart from the layout; netcheck.tcl
+    layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, mos_strip,
+                dummy, tap_ring), row.tcl (the row machinery), tile_pair.tcl, tile_mirror.tcl,
+                tile_stack.tcl, chargepump.tcl, guard_ring.tcl, library.tcl (all of them),
+                cells.tcl (what `make layout` builds), build.tcl, structure.tcl (what each
+                cell must hold, for the layout check)
+    cells/      SPICE schematic of each cell, written apart from the layout; netlist.tcl
+                (writes the sized ones from design/sizes.tcl); netcheck.tcl
+    benches/    run.tcl (the bench driver), cp.sp, stack.sp
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
                 empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
