@@ -4,6 +4,9 @@
 # and two units a device), and the two cells named _min are drawn at the kit's smallest W and
 # L (dog-bone columns, widened gate heads, one-finger units), so that the sign-off judges the
 # tiler at its limits too. mirror_n_124 is the mirror tiler's fixed proof cell (1:2:4).
+# The charge pump's two mirror rows are also built alone, so that the layout check judges
+# their centroids (read flat inside chargepump, their labels are gone); signoff judges them
+# inside chargepump, whose schematic holds theirs.
 # Needs design/sizes.tcl read into `sizes` first (layout/build.tcl does).
 
 namespace eval cells {}
@@ -57,5 +60,7 @@ set layout_cells [list \
         -columns [cells::get ota2 ndiode par] \
         -diode [list [cells::get ota2 ndiode ser] [cells::get ota2 ncasc_in ser]] \
         -stack [list [cells::get ota2 nstack ser] [cells::get ota2 ncasc_out ser]]] \
+    chargepump_mirror_n {cp::mirror_n chargepump [dict get $sizes devices chargepump]} \
+    chargepump_mirror_p {cp::mirror_p chargepump [dict get $sizes devices chargepump]} \
     chargepump {chargepump chargepump [dict get $sizes devices chargepump]} \
 ]

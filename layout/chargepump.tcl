@@ -41,22 +41,31 @@ proc cp::dev {devices name keys} {
     return $d
 }
 
-proc chargepump {name devices} {
+# The pump's two mirror rows, as cells of their own (the layout check judges them apart):
+# NAME_mirror_n, the cascoded NMOS 1:1:1 row, and NAME_mirror_p, the PMOS 1:1 row.
+proc cp::mirror_n {name devices} {
     set nd [cp::dev $devices ndiode {w l par ser}]
     set nc [cp::dev $devices ncasc {w l par ser}]
+    set k [dict get $nd par]
+    return [tile_mirror ${name}_mirror_n -type n -ratio [list $k $k $k] \
+        -w [dict get $nd w] -l [dict get $nd l] -series [dict get $nd ser] -cascode [dict get $nc ser]]
+}
+proc cp::mirror_p {name devices} {
     set pd [cp::dev $devices pdiode {w l par ser}]
+    set kp [dict get $pd par]
+    return [tile_mirror ${name}_mirror_p -type p -ratio [list $kp $kp] \
+        -w [dict get $pd w] -l [dict get $pd l] -series [dict get $pd ser]]
+}
+
+proc chargepump {name devices} {
     set sp [cp::dev $devices steer_p {w l par}]
     set sn [cp::dev $devices steer_n {w l par}]
     set ip [cp::dev $devices inv_p {w l par}]
     set in [cp::dev $devices inv_n {w l par}]
-    set k [dict get $nd par]
-    set kp [dict get $pd par]
 
     # the cells, from the bottom up, with each port's net in the charge pump
     set cells {}
-    lappend cells [list [tile_mirror ${name}_mirror_n -type n -ratio [list $k $k $k] \
-        -w [dict get $nd w] -l [dict get $nd l] -series [dict get $nd ser] -cascode [dict get $nc ser]] \
-        {IN ibias OUT1 n OUT2 feed S vss VSS vss}]
+    lappend cells [list [cp::mirror_n $name $devices] {IN ibias OUT1 n OUT2 feed S vss VSS vss}]
     lappend cells [list [tile_pair ${name}_inv_n -type n -w [dict get $in w] -l [dict get $in l] -fingers 1 -units [dict get $in par]] \
         {GA up DA upb GB dn DB dnb S vss VSS vss}]
     lappend cells [list [tile_pair ${name}_steer_n -type n -w [dict get $sn w] -l [dict get $sn l] -fingers 1 -units [dict get $sn par]] \
@@ -65,9 +74,7 @@ proc chargepump {name devices} {
         {GA upb DA out GB up DB vss S p VDD vdd VSS vss}]
     lappend cells [list [tile_pair ${name}_inv_p -type p -w [dict get $ip w] -l [dict get $ip l] -fingers 1 -units [dict get $ip par]] \
         {GA up DA upb GB dn DB dnb S vdd VDD vdd VSS vss}]
-    lappend cells [list [tile_mirror ${name}_mirror_p -type p -ratio [list $kp $kp] \
-        -w [dict get $pd w] -l [dict get $pd l] -series [dict get $pd ser]] \
-        {IN feed OUT1 p S vdd VDD vdd VSS vss}]
+    lappend cells [list [cp::mirror_p $name $devices] {IN feed OUT1 p S vdd VDD vdd VSS vss}]
 
     set nets {ibias n feed p out up upb dn dnb vdd vss}
     set ports {up dn ibias out vdd vss}

@@ -59,6 +59,10 @@ declare mirror_n_bias -rings p -dummies ends -devices [mirror_devices 8 1] -cent
 # the diode's bottom gates lie about 8.8 um left of the stack's (project review table, M6).
 declare stack_n       -rings p -dummies ends
 
+# The charge pump's mirror rows, built alone as well: the cascoded NMOS 1:1:1 and the PMOS 1:1.
+declare chargepump_mirror_n -rings p -dummies ends -devices [mirror_devices 3 1] -centroid [mirror_pairs 3 1]
+declare chargepump_mirror_p -rings {n p} -dummies ends -devices [mirror_devices 2] -centroid [mirror_pairs 2]
+
 # The charge pump: six tiled cells (each in its own rings), all inside one ptap ring. Read
 # flat, its cells' labels are gone (the listed miss nested-centroid), so no device is
 # chosen by name; its rows' dummies and every ring are checked.

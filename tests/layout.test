@@ -95,7 +95,8 @@ foreach {name call} {
 # the slots and its point reflection in the second, A the reference. By hand: 1:1 with
 # half-units is A B B A; 1:2:4 (2, 4, 8 half-units) takes, at each slot of the first
 # half, the device furthest behind its share of 1, 2, 4 in 7: C B C A C B C, then the
-# reverse; 2:2:2 of whole units is A B C C B A.
+# reverse; 4:2:1, the same counts the other way round, A B A C A B A, then the reverse;
+# 2:2:2 of whole units is A B C C B A.
 source [file join $::root layout rules.tcl]
 source [file join $::root layout tile_mirror.tcl]
 test order-1-1 "1:1 in half-units: A B B A" -body {
@@ -104,6 +105,9 @@ test order-1-1 "1:1 in half-units: A B B A" -body {
 test order-1-2-4 "1:2:4 in half-units" -body {
     mirror::order_text {1 2 4} 1 1
 } -result CBCACBCCBCACBC
+test order-4-2-1 "4:2:1, the same counts in the other order: the largest device leads" -body {
+    mirror::order_text {4 2 1} 1 1
+} -result ABACABAABACABA
 test order-2-2-2 "2:2:2 whole units" -body {
     mirror::order_text {2 2 2} 0 1
 } -result ABCCBA

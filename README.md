@@ -50,6 +50,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | mirror_p_bias | the bias line's PMOS mirror 11:6:5:5:7:6 (the line's diode; the tails of OTA1 to OTA4; OTA1's combiner sources), four rows with ntap bars between them | IN OUT1..OUT5 S VDD VSS |
 | mirror_n_bias | the reference's cascoded NMOS mirror 21:21:1:4:1:2:4:8 (its diode; its mirror; the start-up's column; the DAC's N0, b0 to b3 units), chains of 6 gates under 2 cascode gates, W 2 um, L 0.13 um | IN OUT1..OUT7 S VB VSS |
 | stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
+| chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
