@@ -4,6 +4,35 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 4
+
+The row machinery, the mirror, stack and charge-pump tilers added: fifteen built cells
+(thirteen signed off), the bench driver with the cp bench under signoff (11 corners x 3
+output voltages, 33 runs on the extracted cell), the stack bench (tests/stack.test), the
+schematic generator, `make build`. CI's build stage is now `make build`, and the sign-off
+runs once, inside `make test` (design review T5).
+
+| stage | what runs | 8 cores | 2 cores |
+|---|---|---|---|
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 0 | 0 |
+| build | `make build`: Magic draws fifteen cells, cells/netlist.tcl, ngspice on thirteen schematics, the layout check | 13 | 13 |
+| test | `make test`, of which: | 396 | 407 |
+|  | tests/size.test (68 tests) | | 170 |
+|  | tests/stack.test (15 tests; signoff extract of stack_n, then 14 ngspice runs of two 463-device cells) | | 153 |
+|  | tests/layout.test (67 tests, with 20 Magic runs of the tilers) | | 21 |
+|  | tests/layout_check.test (102 tests; 101 pass, one is the listed miss) | | 21 |
+|  | tests/bench.test (19 tests; five cp runs) | | 3 |
+|  | tests/netlist.test (23 tests) | | 0.1 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 9 (2 cores: 15), lvs 2 (13), pex 2 (13), spec 5 (21: the cp bench), faults 14 (24) | | |
+| whole `.ci/run` | | 409 | 420 |
+
+Runs that made these figures: `.ci/run` on a clean clone of the commit that built the charge
+pump's mirror rows alone, once on 8 cores (6 min 49 s) and once under `taskset -c 0,1`
+(7 min 0 s); the test files were then timed alone under `taskset -c 0,1` in the 2-core
+clone. Those with no time in the table (sizes_sim, techfit, netcheck, guard_ring_lvs,
+runner, study) were not timed alone at this step. The stack bench is the largest new part;
+its leak instance rides in every run of it, though only the ff 70 C runs read it.
+
 ## Stage times at build step 3
 
 The hand analysis added: the technology fit, design/size.tcl and their tests. No bench, no
