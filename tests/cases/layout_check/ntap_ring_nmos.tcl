@@ -1,14 +1,7 @@
 # Planted case: pair_id_n's layout whose ring is ntap instead of ptap. An n-well painted
 # over each side of the ptap ring (NW.e beyond it on both edges) turns its tap into ntap;
 # the NMOS devices inside stay out of the well. Drawn flat as cell lc_ntap_nmos.
-tile_pair lc_src -type n -style interdigitated -w 2.0 -l 4.0 -fingers 2 -units 2
-set ring [lsearch -inline -glob [cellname list childinst lc_src] tap_ring_p_*]
-load lc_src
-select cell $ring
-lassign [box values] x1 y1 x2 y2
-select top cell
-flatten lc_ntap_nmos
-load lc_ntap_nmos
+lassign [flat_pair_ring lc_src lc_ntap_nmos] x1 y1 x2 y2
 set rw [tap_ring_width]
 set e $rules::nw_ntap_enc
 foreach side [list \
