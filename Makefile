@@ -69,8 +69,8 @@ test: layout netlists check-layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The hand analysis (build step 3). Both write committed, generated files: the technology fit
-# (design/techfit.csv, from design/techfit.sp run at tt 27 C, ff 0 C, ff 70 C and ss 0 C)
+# The hand analysis. Both write committed, generated files: the technology fit
+# (design/techfit.csv, from design/techfit.sp run at tt 27 C and at ff and ss at 0 and 70 C)
 # and the sizes (design/sizes.tcl, with the budgets printed; exit 1 when a budget fails that
 # signoff/pending does not list). tests/techfit.test and tests/size.test check that a fresh
 # run reproduces what is committed.

@@ -1,31 +1,7 @@
 #!/usr/bin/env tclsh
-# fit.tcl -- the technology fit: runs design/techfit.sp at each corner and fits the unit
-# devices' figures (EKV n, Ispec, VT0; I_D at Vgs = 0; drain conductance; gate tunnelling;
-# flicker and thermal noise at tt 27 C), adds the mismatch, resistor and MIM constants read
-# from the kit's model files, and writes design/techfit.csv. The methods are described at
-# the top of design/fitlib.tcl.
-#   tclsh design/fit.tcl [-run DIR] [-from DIR] [-o FILE]
-#     -run DIR   run folder root (default build/techfit): one folder a corner, DIR/<corner>_<temp>/
-#     -from DIR  fit the outputs already in DIR/<corner>_<temp>/ without simulating
-#     -o FILE    the CSV to write (default design/techfit.csv)
-# One ngspice run a corner (the four run side by side, each in its own folder, one thread
-# each). Exits 1 naming what failed when a run fails, a figure can't be fitted or a line of
-# output can't be parsed; the CSV is written only when every row is made.
-# Needs PDK_ROOT; sets PDK=ihp-sg13g2. Run from anywhere; paths are from the repo root.
-# Rows (device,corner,temp_c,quantity,value,unit), for nstk nlong pmir ppair pm pl nstk40 pl4 at each corner
-#   (nstk40 and pl4 without noise rows):
-#   n (EKV, IC-corrected), n_slope (steepest slope alone), ispec, vt0, ekv_resid (largest
-#   |I/I_model - 1| over IC 0.01 to 10), i0 (I_D at Vgs = 0, |Vds| = 0.6 V);
-#   vgs_vds: the grid |Vgs| where I_D(0.6 V) is nearest 0.3 Ispec (in ln), at which
-#   irel_vds_X = I_D(X)/I_D(0.6 V) and lambda = (irel(1.1) - irel(0.3))/0.8 V (a chord);
-#   pgate/ngate jg_v<V>: current into the gate per um2 of gate area, and pgate_edge/ngate_edge
-#   jw_v<V>: per um of gate width (the edges), I = jg W L + jw W (negative: out of the gate);
-#   at tt 27 C only: vgs_nz, id_nz (the noise bias), kf_vg1hz_um2 = A_vg * W*L_total with
-#   S_vg = A_vg f^-af + B_vg, af, shot_ratio = B_id/(2 q id_nz) with S_id = A_id f^-af' + B_id,
-#   nz_resid (largest relative error of the two spectrum fits).
-# Kit constants: mismatch avt_* (V*um) and abeta_* (relative beta, 1*um), as the mismatch
-# model uses them, sigma = value/sqrt(m*l*w*1e12); rppd rsh by corner, tc1, tc2; cmim carea
-# by corner and cjsw.
+# The technology fit runs design/techfit.sp at each MOS corner, one ngspice run a corner side
+# by side, fits the unit devices' figures to the output and writes them with the kit's
+# constants to design/techfit.csv. The CSV is written only when every row is made.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here fitlib.tcl]
@@ -35,6 +11,13 @@ proc fail {msg} {
     exit 1
 }
 
+set usage {usage: tclsh design/fit.tcl [-run DIR] [-from DIR] [-o FILE]
+  -run DIR   run folder root, one folder DIR/<corner>_<temp> a corner (default build/techfit)
+  -from DIR  fit the runs already in DIR/<corner>_<temp> without simulating
+  -o FILE    the CSV to write (default design/techfit.csv)
+Needs PDK_ROOT. Exits 1 naming what failed when a run fails, a figure can't be fitted or a
+line of output can't be parsed.}
+
 # ---- options
 set rundir [file join $root build techfit]
 set from ""
@@ -42,8 +25,9 @@ set outfile [file join $root design techfit.csv]
 set args $argv
 while {[llength $args]} {
     set args [lassign $args opt]
-    if {$opt ni {-run -from -o}} { fail "unknown option '$opt' (options: -run DIR, -from DIR, -o FILE)" }
-    if {![llength $args]} { fail "option $opt needs a value" }
+    if {$opt in {-help --help -h}} { puts $usage; exit 0 }
+    if {$opt ni {-run -from -o}} { fail "unknown option '$opt'\n$usage" }
+    if {![llength $args]} { fail "option $opt needs a value\n$usage" }
     set args [lassign $args val]
     switch -- $opt {
         -run  { set rundir [file normalize $val] }
@@ -58,13 +42,13 @@ set ::env(OMP_NUM_THREADS) 1
 set ngdir [file join $::env(PDK_ROOT) $pdk libs.tech ngspice]
 set models [file join $ngdir models]
 
-# ---- what is run and fitted
-# corner label, temperature (C), the model library's section, noise run (1 at tt 27 only)
+# corner label, temperature (C), the model library's section
 set corners {
-    {tt 27 mos_tt 1}
-    {ff 0  mos_ff 0}
-    {ff 70 mos_ff 0}
-    {ss 0  mos_ss 0}
+    {tt 27 mos_tt}
+    {ff 0  mos_ff}
+    {ff 70 mos_ff}
+    {ss 0  mos_ss}
+    {ss 70 mos_ss}
 }
 set vdslist {0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.1}
 # device, polarity file, column, gate area W*L_total (um2)
@@ -96,12 +80,12 @@ if {$from eq ""} {
     if {![file readable $spiceinit]} { fail "no .spiceinit for $pdk under PDK_ROOT ($spiceinit)" }
     set chans {}
     foreach c $corners {
-        lassign $c label temp lib noise
+        lassign $c label temp lib
         set dir [file join $rundir [cname $c]]
         file delete -force $dir
         file mkdir $dir
         file copy -force $spiceinit $dir
-        set deck [string map [list @CORNER@ $lib @TEMP@ $temp @VDS@ $vdslist @NOISE@ $noise] $tmpl]
+        set deck [string map [list @CORNER@ $lib @TEMP@ $temp @VDS@ $vdslist] $tmpl]
         set df [open [file join $dir techfit.sp] w]
         puts $df "* Generated by design/fit.tcl from design/techfit.sp ($lib, $temp C); do not edit."
         puts -nonewline $df $deck
@@ -166,7 +150,7 @@ proc idvg {dir pol vd} {
 }
 
 foreach c $corners {
-    lassign $c label temp lib noise
+    lassign $c label temp lib
     set dir [file join $from [cname $c]]
     if {![file isdirectory $dir]} { fail "missing run folder $dir" }
     set nz [runlog $dir $label $temp $lib]
@@ -210,12 +194,9 @@ foreach c $corners {
         row $dev $label $temp lambda [format %.6g $lambda] 1/V
         set figs($dev,$label,$temp) [list [dict get $e n] [dict get $e ispec] [dict get $e vt0] $i0 [dict get $e resid] $lambda [dict get $e nslope]]
     }
-    # gate tunnelling: pgate V = vwell - 0.55, ngate V = Vg. The current into a gate is
-    # taken as jg W L + jw W (an area term and an edge term, the gate's overlap with source
-    # and drain): from the 10 x 10 and the 10 x 1 device, jg = (I10 - I1) / 90 A/um2 and
-    # jw = (I1 - 10 jg) / 10 A/um. The models give these currents in steps of about
-    # 1e-14 A (ngspice 45 with the kit's PSP 103 OSDI build): figures below that floor
-    # change with the solver's tolerances and read as "below 1e-16 A/um2".
+    # gate tunnelling, I = jg W L + jw W from the 10/10 and 10/1 devices
+    # The models give these currents in steps of about 1e-14 A (ngspice 45 with the kit's
+    # PSP 103 OSDI build), so figures below 1e-16 A/um2 change with the solver's tolerances.
     foreach {g lo cnt} {pgate -0.05 25 ngate 0.0 13} {
         set file [file join $dir jg_$g.dat]
         if {[catch {fit::read_table $file [list v-sweep ig_$g ig_${g}2]} r]} { fail $r }
@@ -232,35 +213,33 @@ foreach c $corners {
             set jgs($g,$label,$temp,$q) $jg
         }
     }
-    # noise at tt 27 C: S_vg and S_id fitted to A f^-af + B
-    if {$noise} {
-        foreach d $devices {
-            lassign $d dev pol col area
-            if {$dev in $nonoise} continue
-            foreach k {VGS ID} {
-                if {![dict exists $nz $dev $k]} { fail "[file join $dir techfit.log]: no NZ$k line for $dev" }
-            }
-            set idz [dict get $nz $dev ID]
-            if {$idz <= 0} { fail "$dev noise bias current $idz is not positive" }
-            foreach in {vg id} {
-                set file [file join $dir nz_${dev}_$in.dat]
-                if {[catch {fit::read_table $file {frequency inoise_spectrum}} r]} { fail $r }
-                if {[llength $r] != 51} { fail "$file: [llength $r] points, 51 expected" }
-                set F [fit::column $r 0]; set S {}
-                foreach x [fit::column $r 1] { lappend S [expr {$x * $x}] }
-                if {[catch {fit::flicker $F $S} nf($in)]} { fail "$dev noise ($file): $nf($in)" }
-            }
-            set kf [expr {[dict get $nf(vg) a] * $area}]
-            set shot [expr {[dict get $nf(id) b] / (2.0 * $qe * $idz)}]
-            set resid [expr {max([dict get $nf(vg) resid], [dict get $nf(id) resid])}]
-            row $dev $label $temp vgs_nz [format %.6g [dict get $nz $dev VGS]] V
-            row $dev $label $temp id_nz [format %.6g $idz] A
-            row $dev $label $temp kf_vg1hz_um2 [format %.6g $kf] V^2*um2/Hz
-            row $dev $label $temp af [format %.6g [dict get $nf(vg) af]] 1
-            row $dev $label $temp shot_ratio [format %.6g $shot] 1
-            row $dev $label $temp nz_resid [format %.4g $resid] 1
-            set noisefig($dev) [list $kf [dict get $nf(vg) af] $shot $resid]
+    # noise: S_vg and S_id fitted to A f^-af + B
+    foreach d $devices {
+        lassign $d dev pol col area
+        if {$dev in $nonoise} continue
+        foreach k {VGS ID} {
+            if {![dict exists $nz $dev $k]} { fail "[file join $dir techfit.log]: no NZ$k line for $dev" }
         }
+        set idz [dict get $nz $dev ID]
+        if {$idz <= 0} { fail "$dev $label $temp C: noise bias current $idz is not positive" }
+        foreach in {vg id} {
+            set file [file join $dir nz_${dev}_$in.dat]
+            if {[catch {fit::read_table $file {frequency inoise_spectrum}} r]} { fail $r }
+            if {[llength $r] != 51} { fail "$file: [llength $r] points, 51 expected" }
+            set F [fit::column $r 0]; set S {}
+            foreach x [fit::column $r 1] { lappend S [expr {$x * $x}] }
+            if {[catch {fit::flicker $F $S} nf($in)]} { fail "$dev noise ($file): $nf($in)" }
+        }
+        set kf [expr {[dict get $nf(vg) a] * $area}]
+        set shot [expr {[dict get $nf(id) b] / (2.0 * $qe * $idz)}]
+        set resid [expr {max([dict get $nf(vg) resid], [dict get $nf(id) resid])}]
+        row $dev $label $temp vgs_nz [format %.6g [dict get $nz $dev VGS]] V
+        row $dev $label $temp id_nz [format %.6g $idz] A
+        row $dev $label $temp kf_vg1hz_um2 [format %.6g $kf] V^2*um2/Hz
+        row $dev $label $temp af [format %.6g [dict get $nf(vg) af]] 1
+        row $dev $label $temp shot_ratio [format %.6g $shot] 1
+        row $dev $label $temp nz_resid [format %.4g $resid] 1
+        set noisefig($dev,$label,$temp) [list $kf [dict get $nf(vg) af] $shot $resid]
     }
 }
 
@@ -287,7 +266,7 @@ row cmim any any cjsw [format %.6g [kit fit::model_param [file join $models capa
 # ---- the fixed row list: every row made exactly once
 set expect {}
 foreach c $corners {
-    lassign $c label temp lib noise
+    lassign $c label temp lib
     foreach d $devices {
         set dev [lindex $d 0]
         foreach q {n n_slope ispec vt0 ekv_resid i0 vgs_vds} { lappend expect "$dev $label $temp $q" }
@@ -298,11 +277,9 @@ foreach c $corners {
     for {set k 0} {$k <= 12} {incr k} { lappend expect "ngate $label $temp [format jg_v%+.2f [expr {$k * 0.05}]]" }
     for {set k -12} {$k <= 12} {incr k} { lappend expect "pgate_edge $label $temp [format jw_v%+.2f [expr {$k * 0.05}]]" }
     for {set k 0} {$k <= 12} {incr k} { lappend expect "ngate_edge $label $temp [format jw_v%+.2f [expr {$k * 0.05}]]" }
-    if {$noise} {
-        foreach d $devices {
-            if {[lindex $d 0] in $nonoise} continue
-            foreach q {vgs_nz id_nz kf_vg1hz_um2 af shot_ratio nz_resid} { lappend expect "[lindex $d 0] $label $temp $q" }
-        }
+    foreach d $devices {
+        if {[lindex $d 0] in $nonoise} continue
+        foreach q {vgs_nz id_nz kf_vg1hz_um2 af shot_ratio nz_resid} { lappend expect "[lindex $d 0] $label $temp $q" }
     }
 }
 foreach q {avt_nmos abeta_nmos avt_pmos abeta_pmos} { lappend expect "mismatch any any $q" }
@@ -345,11 +322,14 @@ foreach c $corners {
         puts [format "%-6s %-6s %s %12.4e %12.4e" $g ${label}_$temp $m $jgs($g,$label,$temp,jg_v+0.30) $jgs($g,$label,$temp,jg_v+0.60)]
     }
 }
-puts [format "%-6s %14s %7s %10s %9s" noise kf/V2um2/Hz af shot_ratio resid]
-foreach d $devices {
-    set dev [lindex $d 0]
-    if {$dev in $nonoise} continue
-    lassign $noisefig($dev) kf af shot res
-    puts [format "%-6s %14.4e %7.4f %10.4f %9.2e" $dev $kf $af $shot $res]
+puts [format "%-6s %-6s %14s %7s %10s %9s" noise corner kf/V2um2/Hz af shot_ratio resid]
+foreach c $corners {
+    lassign $c label temp
+    foreach d $devices {
+        set dev [lindex $d 0]
+        if {$dev in $nonoise} continue
+        lassign $noisefig($dev,$label,$temp) kf af shot res
+        puts [format "%-6s %-6s %14.4e %7.4f %10.4f %9.2e" $dev ${label}_$temp $kf $af $shot $res]
+    }
 }
 puts "[llength $rows] rows written to $outfile"

@@ -1,25 +1,4 @@
-# fitlib.tcl -- the technology fit's procedures (sourced by design/fit.tcl and by
-# tests/techfit.test; runs nothing by itself). Tcl 8.6.
-#
-# EKV model (forward, saturation):  I = Ispec * ln^2(1 + exp((Vgs - VT0)/(2 n UT)))
-#   with IC = I/Ispec, q = sqrt(IC) = ln(1 + exp(x/2)), x = (Vgs - VT0)/(n UT).
-#   Its exact gm/I relation: gm n UT / I = (1 - exp(-q))/q, which tends to 1 in weak inversion.
-# Method (fit::ekv):
-#   1. n from the steepest weak-inversion slope: n = 1/(UT * max d(ln I)/dVgs), the slope
-#      taken by central differences on the sweep (later corrected, step 3).
-#   2. First Ispec, VT0 by the gm/I method: the Vgs* where gm n UT/I falls to
-#      (1 - exp(-1)) = 0.6321 is IC = 1, so Ispec = I(Vgs*) and VT0 = Vgs* - 2 n UT ln(e - 1).
-#   3. With n held, Ispec and VT0 refined by Gauss-Newton least squares on ln I over the
-#      fitted range IC = 0.01 to 10 (weak through moderate inversion, by the model's IC);
-#      then n corrected for the finite IC at the steepest point, where the model's slope is
-#      (1 - exp(-q))/(q n UT), so n = (1 - exp(-q))/q / (UT * max slope); repeated until
-#      n settles. (Without it n reads high by 1 - 8 % where the steepest point is already
-#      at IC 0.003 - 0.03, and the residual roughly doubles.)
-#   4. The residual: the largest |I/I_model - 1| over the fitted range.
-# Flicker (fit::flicker): S(f) = A f^-af + B; for each af, A and B by least squares on the
-# relative error (weights 1/S^2); af by golden section in 0.3 to 2.5.
-# Errors are Tcl errors whose message names what failed; design/fit.tcl turns them into
-# exit 1.
+# The technology fit's procedures: the EKV and flicker fits and the readers of its tables.
 
 namespace eval fit {
     variable kq 8.617333262e-5   ;# Boltzmann constant over the elementary charge, V/K
@@ -110,7 +89,7 @@ proc fit::sigm {y} {
     return [expr {$e/(1.0 + $e)}]
 }
 
-# The EKV forward current.
+# The EKV forward current, Ispec ln^2(1 + exp((v - VT0)/(2 n UT))).
 proc fit::ekv_i {v ispec vt0 n ut} {
     set qq [softplus [expr {($v - $vt0)/(2.0*$n*$ut)}]]
     return [expr {$ispec * $qq * $qq}]
@@ -172,6 +151,8 @@ proc fit::ekv {vgs ids tc} {
     set vt0 [expr {$vstar - 2.0*$n*$ut*log(exp(1.0) - 1.0)}]
     # 3. With n held, Gauss-Newton on (ln Ispec, VT0); then n corrected for the IC at the
     #    steepest point (slope = (1 - exp(-q))/(q n UT)), and again until n settles.
+    #    Without the correction n reads 1 to 8 % high where the steepest point is already
+    #    at IC 0.003 to 0.03, and the residual roughly doubles.
     for {set outer 0} {$outer < 50} {incr outer} {
         lassign [ekv_gn $V $L $n $ut $lis $vt0] lis vt0
         set qk [softplus [expr {([lindex $V $kmax] - $vt0)/(2.0*$n*$ut)}]]
@@ -267,7 +248,8 @@ proc fit::flicker_ab {F S af} {
     return [list $A $B $ss $mx]
 }
 
-# Fit S(f) = A f^-af + B to a power spectral density (f in Hz, S > 0, either order).
+# Fit S(f) = A f^-af + B to a power spectral density (f in Hz, S > 0, either order): A and B
+# by least squares on the relative error for each af, af by golden section in 0.3 to 2.5.
 # Returns a dict: a (flicker density at 1 Hz) af b (floor) resid (largest relative error).
 proc fit::flicker {freqs psd} {
     if {[llength $freqs] != [llength $psd]} { error "flicker fit: [llength $freqs] frequencies but [llength $psd] densities" }

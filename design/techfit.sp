@@ -1,35 +1,7 @@
-* techfit.sp -- the technology fit's deck template (ngspice 45 control script).
-* Characterises the project's unit devices at one corner and temperature a run:
-*   nstk   NMOS composite: 10 series sg13_lv_nmos W=2u L=0.13u, all gates common
-*   nstk40 the same unit, 40 in series (with nstk it parts the Vgs = 0 current into a
-*          channel term, falling as 1/N, and the drain junction's, which does not)
-*   nlong  one sg13_lv_nmos W=2u L=10u
-*   pmir   one sg13_lv_pmos W=2u L=10u
-*   ppair  one sg13_lv_pmos W=4u L=1u
-*   pm     one sg13_lv_pmos W=0.3u L=1u (the input-pair unit of OTA2 to OTA4)
-*   pl4    four pl units in series (the same parting of the Vgs = 0 current)
-*   pl     one sg13_lv_pmos W=0.3u L=10u (the PMOS mirror unit: long, so that its gate's
-*          edges, where most of the tunnelling current at low oxide voltage flows, are short)
-* Bulk at the rail: NMOS bulk and source at 0 V; PMOS bulk and source at vdd = 1.2 V.
-* For each |Vds| in @VDS@ the gate is swept over |Vgs| = 0 to 0.7 V in 5 mV steps and
-* the drain currents are written to idvg_n_vd<Vds>.dat (nstk, nlong, nstk40) and
-* idvg_p_vd<Vds>.dat (pmir, ppair, pm, pl, pl4); I_D > 0 in the device's forward direction.
-* Gate tunnelling: pgate is a sg13_lv_pmos W=10u L=10u with its gate at 0.55 V and
-* source, drain and n-well at vwell = 0.55 + V, V = -0.6 to +0.6 V in 0.05 V steps, and
-* pgate2 the same at W=10u L=1u (jg_pgate.dat: first column vwell, then the current into
-* each gate pin, A); ngate and ngate2 are sg13_lv_nmos W=10u L=10u and W=10u L=1u with
-* source, drain and bulk at 0 V and their gates at 0 to 0.6 V (jg_ngate.dat). Two gate
-* lengths at one width part the current into an area term and a gate-edge term.
-* Noise (when @NOISE@ is 1): a copy of each device, its gate set by a source to the
-* |Vgs| where I_D = 1 nA at |Vds| = 0.6 V (interpolated in ln I_D on this run's sweep),
-* its drain fed through a noiseless 1 Mohm from 0.6 V. Two .noise runs a device, output
-* the drain node: input the gate source (inoise = gate-referred S_vg, V/sqrt(Hz)) and
-* input a 0 A current source on the drain (inoise = drain current noise S_id,
-* A/sqrt(Hz)); files nz_<dev>_vg.dat and nz_<dev>_id.dat; bias lines
-* `NZVGS dev |Vgs|` and `NZID dev I_D` (at the operating point of the noise runs).
-* Template: @CORNER@ @TEMP@ @VDS@ @NOISE@ are filled in by design/fit.tcl, which writes
-* one deck a corner into its run folder build/techfit/<corner>_<temp>/ beside a copy of
-* the kit's .spiceinit and runs it there (PDK=ihp-sg13g2, one thread).
+* technology fit: the unit devices at one MOS corner and temperature
+* design/fit.tcl fills in @CORNER@, @TEMP@ and @VDS@ and runs one deck a corner in its own
+* folder. The drain currents are swept against |Vgs| at each |Vds|, the gate current of two
+* gate lengths at one width, and the noise of each unit at I_D = 1 nA.
 .lib cornerMOSlv.lib @CORNER@
 .option temp=@TEMP@
 
@@ -38,6 +10,7 @@ vdd vdd 0 dc 1.2
 vgn gn 0 dc 0
 vgp vdd gp dc 0
 
+* nstk: ten 2/0.13 units in series
 vd_nstk dnstk 0 dc 0.6
 xs1  dnstk gn s1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xs2  s1 gn s2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -50,6 +23,8 @@ xs8  s7 gn s8 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xs9  s8 gn s9 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xs10 s9 gn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
+* nstk40 and pl4 part the Vgs = 0 current into a channel term, which falls as 1/N, and
+* the drain junction's, which does not
 vd_nstk40 dn40 0 dc 0.6
 xn40_1 dn40 gn n40_1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xn40_2 n40_1 gn n40_2 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -101,9 +76,12 @@ xpmir dpmir gp vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1
 vd_ppair vdd dppair dc 0.6
 xppair dppair gp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
+* pm: the input-pair unit of OTA2 to OTA4
 vd_pm vdd dpm dc 0.6
 xpm dpm gp vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1
 
+* pl: the PMOS mirror unit, long so that its gate edges, which carry most of the
+* tunnelling current at low oxide voltage, are short
 vd_pl vdd dpl dc 0.6
 xpl dpl gp vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1
 
@@ -113,7 +91,8 @@ xpl4_2 p4_1 gp p4_2 vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1
 xpl4_3 p4_2 gp p4_3 vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1
 xpl4_4 p4_3 gp vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1
 
-* ---- gate tunnelling
+* ---- gate tunnelling, 10/10 and 10/1 at each polarity
+* pgate: gate at 0.55 V, source, drain and well at vwell
 vgg ggp 0 dc 0.55
 vgg2 ggp ggp2 dc 0
 vwell wp 0 dc 0.55
@@ -124,7 +103,9 @@ vgng2 ggn ggn2 dc 0
 xngate 0 ggn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
 xngate2 0 ggn2 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 
-* ---- noise copies: gate source (input 1), noiseless drain feed, drain test source (input 2)
+* ---- noise copies
+* Each drain is fed through a noiseless 1 Mohm from 0.6 V. The gate source is the input for
+* the gate-referred noise and the 0 A drain source the input for the drain current noise.
 vgz_nstk gz_nstk 0 dc 0 ac 1
 rz_nstk dz_nstk sz_nstk 1meg noisy=0
 vsz_nstk sz_nstk 0 dc 0.6
@@ -200,7 +181,7 @@ foreach vd @VDS@
   wrdata idvg_p_vd{$vd}.dat id_pmir id_ppair id_pm id_pl id_pl4
 end
 
-* gate current into the gate pin, per um2
+* current into each gate pin
 dc vwell -0.05 1.15 0.05
 let ig_pgate2 = i(vgg2)
 let ig_pgate = -i(vgg) - ig_pgate2
@@ -210,90 +191,130 @@ let ig_ngate2 = i(vgng2)
 let ig_ngate = -i(vgng) - ig_ngate2
 wrdata jg_ngate.dat ig_ngate ig_ngate2
 
-if @NOISE@
-  alter vd_nstk dc = 0.6
-  alter vd_nlong dc = 0.6
-  alter vd_pmir dc = 0.6
-  alter vd_ppair dc = 0.6
-  alter vd_pm dc = 0.6
-  alter vd_pl dc = 0.6
-  alter vd_pl4 dc = 0.6
-  alter vd_nstk40 dc = 0.6
-  * the |Vgs| where I_D = 1 nA, interpolated in ln I_D between grid points
-  dc vgn 0 0.7 0.005
-  let vs = v(gn)
-  let iq_nstk = -i(vd_nstk)
-  let iq_nlong = -i(vd_nlong)
-  foreach dev nstk nlong
-    let iq = iq_{$dev}
-    let np = length(iq)
+* ---- noise at I_D = 1 nA, |Vds| = 0.6 V
+alter vd_nstk dc = 0.6
+alter vd_nlong dc = 0.6
+alter vd_pmir dc = 0.6
+alter vd_ppair dc = 0.6
+alter vd_pm dc = 0.6
+alter vd_pl dc = 0.6
+alter vd_pl4 dc = 0.6
+alter vd_nstk40 dc = 0.6
+* the |Vgs| where I_D = 1 nA, interpolated in ln I_D between grid points
+dc vgn 0 0.7 0.005
+let vs = v(gn)
+let iq_nstk = -i(vd_nstk)
+let iq_nlong = -i(vd_nlong)
+foreach dev nstk nlong
+  let iq = iq_{$dev}
+  let np = length(iq)
+  let k = 0
+  while k < np - 1
+    if iq[k] >= 1e-9
+      break
+    end
+    let k = k + 1
+  end
+  if k < 1
+    * above 1 nA at Vgs = 0: the same search below 0 V
+    set back = $curplot
+    dc vgn -0.3 0 0.005
+    let vsn = v(gn)
+    let iqn = -i(vd_{$dev})
+    let np = length(iqn)
     let k = 0
     while k < np - 1
-      if iq[k] >= 1e-9
+      if iqn[k] >= 1e-9
         break
       end
       let k = k + 1
     end
     if k < 1
-      echo "NZFAIL $dev I_D at |Vgs| = 0 is above 1 nA"
+      echo "NZFAIL $dev I_D at |Vgs| = -0.3 V is above 1 nA"
     else
-      if iq[k] < 1e-9
-        echo "NZFAIL $dev I_D stays below 1 nA"
-      else
-        let vb = vs[k-1] + (ln(1e-9) - ln(iq[k-1]))/(ln(iq[k]) - ln(iq[k-1]))*(vs[k] - vs[k-1])
-        echo "NZVGS $dev $&vb"
-        alter vgz_{$dev} dc = $&vb
-      end
+      let vb = vsn[k-1] + (ln(1e-9) - ln(iqn[k-1]))/(ln(iqn[k]) - ln(iqn[k-1]))*(vsn[k] - vsn[k-1])
+      echo "NZVGS $dev $&vb"
+      alter vgz_{$dev} dc = $&vb
     end
-  end
-  dc vgp 0 0.7 0.005
-  let vs = v(vdd) - v(gp)
-  let iq_pmir = -i(vd_pmir)
-  let iq_ppair = -i(vd_ppair)
-  let iq_pm = -i(vd_pm)
-  let iq_pl = -i(vd_pl)
-  foreach dev pmir ppair pm pl
-    let iq = iq_{$dev}
-    let np = length(iq)
-    let k = 0
-    while k < np - 1
-      if iq[k] >= 1e-9
-        break
-      end
-      let k = k + 1
-    end
-    if k < 1
-      echo "NZFAIL $dev I_D at |Vgs| = 0 is above 1 nA"
+    setplot $back
+  else
+    if iq[k] < 1e-9
+      echo "NZFAIL $dev I_D stays below 1 nA"
     else
-      if iq[k] < 1e-9
-        echo "NZFAIL $dev I_D stays below 1 nA"
-      else
-        let vb = vs[k-1] + (ln(1e-9) - ln(iq[k-1]))/(ln(iq[k]) - ln(iq[k-1]))*(vs[k] - vs[k-1])
-        echo "NZVGS $dev $&vb"
-        alter vgz_{$dev} dc = $&vb
-      end
+      let vb = vs[k-1] + (ln(1e-9) - ln(iq[k-1]))/(ln(iq[k]) - ln(iq[k-1]))*(vs[k] - vs[k-1])
+      echo "NZVGS $dev $&vb"
+      alter vgz_{$dev} dc = $&vb
     end
-  end
-  op
-  let nzi_nstk = -i(vsz_nstk)
-  let nzi_nlong = -i(vsz_nlong)
-  let nzi_pmir = i(vsz_pmir)
-  let nzi_ppair = i(vsz_ppair)
-  let nzi_pm = i(vsz_pm)
-  let nzi_pl = i(vsz_pl)
-  foreach dev nstk nlong pmir ppair pm pl
-    let nzi = nzi_{$dev}
-    echo "NZID $dev $&nzi"
-  end
-  foreach dev nstk nlong pmir ppair pm pl
-    noise v(dz_{$dev}) vgz_{$dev} dec 10 0.1 10k
-    setplot previous
-    wrdata nz_{$dev}_vg.dat inoise_spectrum
-    noise v(dz_{$dev}) iz_{$dev} dec 10 0.1 10k
-    setplot previous
-    wrdata nz_{$dev}_id.dat inoise_spectrum
   end
 end
+dc vgp 0 0.7 0.005
+let vs = v(vdd) - v(gp)
+let iq_pmir = -i(vd_pmir)
+let iq_ppair = -i(vd_ppair)
+let iq_pm = -i(vd_pm)
+let iq_pl = -i(vd_pl)
+foreach dev pmir ppair pm pl
+  let iq = iq_{$dev}
+  let np = length(iq)
+  let k = 0
+  while k < np - 1
+    if iq[k] >= 1e-9
+      break
+    end
+    let k = k + 1
+  end
+  if k < 1
+    * above 1 nA at Vgs = 0: the same search below 0 V
+    set back = $curplot
+    dc vgp -0.3 0 0.005
+    let vsn = v(vdd) - v(gp)
+    let iqn = -i(vd_{$dev})
+    let np = length(iqn)
+    let k = 0
+    while k < np - 1
+      if iqn[k] >= 1e-9
+        break
+      end
+      let k = k + 1
+    end
+    if k < 1
+      echo "NZFAIL $dev I_D at |Vgs| = -0.3 V is above 1 nA"
+    else
+      let vb = vsn[k-1] + (ln(1e-9) - ln(iqn[k-1]))/(ln(iqn[k]) - ln(iqn[k-1]))*(vsn[k] - vsn[k-1])
+      echo "NZVGS $dev $&vb"
+      alter vgz_{$dev} dc = $&vb
+    end
+    setplot $back
+  else
+    if iq[k] < 1e-9
+      echo "NZFAIL $dev I_D stays below 1 nA"
+    else
+      let vb = vs[k-1] + (ln(1e-9) - ln(iq[k-1]))/(ln(iq[k]) - ln(iq[k-1]))*(vs[k] - vs[k-1])
+      echo "NZVGS $dev $&vb"
+      alter vgz_{$dev} dc = $&vb
+    end
+  end
+end
+op
+let nzi_nstk = -i(vsz_nstk)
+let nzi_nlong = -i(vsz_nlong)
+let nzi_pmir = i(vsz_pmir)
+let nzi_ppair = i(vsz_ppair)
+let nzi_pm = i(vsz_pm)
+let nzi_pl = i(vsz_pl)
+foreach dev nstk nlong pmir ppair pm pl
+  let nzi = nzi_{$dev}
+  echo "NZID $dev $&nzi"
+end
+foreach dev nstk nlong pmir ppair pm pl
+  noise v(dz_{$dev}) vgz_{$dev} dec 10 0.1 10k
+  setplot previous
+  wrdata nz_{$dev}_vg.dat inoise_spectrum
+  noise v(dz_{$dev}) iz_{$dev} dec 10 0.1 10k
+  setplot previous
+  wrdata nz_{$dev}_id.dat inoise_spectrum
+end
+
 echo "TECHFIT END @CORNER@ @TEMP@"
 quit
 .endc

@@ -1,8 +1,4 @@
-# The technology fit (build step 3, item 1): the fitting procedures of design/fitlib.tcl on
-# curves made here by hand, design/fit.tcl's refusals of broken input, the committed
-# design/techfit.csv, and a re-run that must reproduce it. The file simulates once
-# (design/fit.tcl -run build/tests/techfit, four ngspice runs of a few seconds) and the
-# refusal cases fit damaged copies of that run with -from.
+# The technology fit: one fresh run, its refusals of damaged copies, and the committed CSV.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root design fitlib.tcl]
 
@@ -10,6 +6,8 @@ set ::fitcmd [file join $::root design fit.tcl]
 set ::tfrun [file join $::testdir techfit]
 set ::tfcsv [file join $::testdir techfit.csv]
 set ::committed [file join $::root design techfit.csv]
+set ::tfcorners {tt 27 ff 0 ff 70 ss 0 ss 70}
+set ::tfnoisy {nstk nlong pmir ppair pm pl}
 file delete -force $::tfcsv
 set ::tfrc [catch {exec tclsh $::fitcmd -run $::tfrun -o $::tfcsv 2>@1} ::tfout]
 
@@ -72,11 +70,34 @@ proc read_csv {file} {
     return $r
 }
 
+# The noise rows at every corner: a list of what is missing or out of the sanity bounds
+# (kf positive, af 0.7 to 1.3, shot_ratio 0.5 to 3, the bias 1 nA within 1 %).
+proc noise_problems {rows} {
+    set bad {}
+    foreach {c t} $::tfcorners {
+        foreach d $::tfnoisy {
+            foreach q {vgs_nz id_nz kf_vg1hz_um2 af shot_ratio nz_resid} {
+                set k $d,$c,$t,$q
+                if {![dict exists $rows $k]} { lappend bad "missing $k"; continue }
+                set v [lindex [dict get $rows $k] 0]
+                if {![fit::isnum $v]} { lappend bad "not a number $k"; continue }
+                switch -- $q {
+                    kf_vg1hz_um2 { if {!($v > 0)} { lappend bad "not positive $k" } }
+                    af           { if {!($v >= 0.7 && $v <= 1.3)} { lappend bad "out of 0.7 to 1.3 $k" } }
+                    shot_ratio   { if {!($v >= 0.5 && $v <= 3.0)} { lappend bad "out of 0.5 to 3 $k" } }
+                    id_nz        { if {!($v >= 0.99e-9 && $v <= 1.01e-9)} { lappend bad "not 1 nA $k" } }
+                }
+            }
+        }
+    }
+    return $bad
+}
+
 # The fixed row list, written out here apart from design/fit.tcl.
 proc expected_rows {} {
     set rows {}
     set vds {0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.1}
-    foreach {c t} {tt 27 ff 0 ff 70 ss 0} {
+    foreach {c t} $::tfcorners {
         foreach d {nstk nlong pmir ppair pm pl nstk40 pl4} {
             foreach {q u} {n 1 n_slope 1 ispec A vt0 V ekv_resid 1 i0 A vgs_vds V} { lappend rows "$d,$c,$t,$q" $u }
             foreach v $vds { lappend rows "$d,$c,$t,irel_vds_$v" 1 }
@@ -86,9 +107,9 @@ proc expected_rows {} {
         for {set k 0} {$k <= 12} {incr k} { lappend rows "ngate,$c,$t,[format jg_v%+.2f [expr {$k*0.05}]]" A/um2 }
         for {set k -12} {$k <= 12} {incr k} { lappend rows "pgate_edge,$c,$t,[format jw_v%+.2f [expr {$k*0.05}]]" A/um }
         for {set k 0} {$k <= 12} {incr k} { lappend rows "ngate_edge,$c,$t,[format jw_v%+.2f [expr {$k*0.05}]]" A/um }
-    }
-    foreach d {nstk nlong pmir ppair pm pl} {
-        foreach {q u} {vgs_nz V id_nz A kf_vg1hz_um2 V^2*um2/Hz af 1 shot_ratio 1 nz_resid 1} { lappend rows "$d,tt,27,$q" $u }
+        foreach d $::tfnoisy {
+            foreach {q u} {vgs_nz V id_nz A kf_vg1hz_um2 V^2*um2/Hz af 1 shot_ratio 1 nz_resid 1} { lappend rows "$d,$c,$t,$q" $u }
+        }
     }
     foreach {q u} {avt_nmos V*um abeta_nmos 1*um avt_pmos V*um abeta_pmos 1*um} { lappend rows "mismatch,any,any,$q" $u }
     foreach c {typ wcs bcs} { lappend rows "rppd,$c,any,rsh" ohm/sq }
@@ -236,6 +257,24 @@ test techfit-unended "a run that did not end" -body {
     list $rc [string match "*ff_0/techfit.log: the run did not end*" $msg] $wrote
 } -result {1 1 0}
 
+test techfit-missing-noise "a missing noise spectrum at a corner other than tt 27 C" -body {
+    lassign [fit_damaged nonoise {file delete ss_70/nz_pm_id.dat}] rc msg wrote
+    list $rc [regexp {FAIL missing file \S*ss_70/nz_pm_id.dat} $msg] $wrote
+} -result {1 1 0}
+
+test techfit-missing-bias "a run's log without the bias line of one device" -body {
+    lassign [fit_damaged nobias {
+        set t [split [slurp ff_0/techfit.log] \n]
+        set f [open ff_0/techfit.log w]; puts $f [join [lsearch -all -inline -not $t "NZID pm *"] \n]; close $f
+    }] rc msg wrote
+    list $rc [string match "*ff_0/techfit.log: no NZID line for pm*" $msg] $wrote
+} -result {1 1 0}
+
+test techfit-nzfail "a noise bias that the deck could not find" -body {
+    lassign [fit_damaged nzfail {edit_file ss_0/techfit.log {"NZVGS pl " "NZFAIL pl I_D stays below 1 nA "}}] rc msg wrote
+    list $rc [string match "*ss_0/techfit.log: noise bias of pl: I_D stays below 1 nA*" $msg] $wrote
+} -result {1 1 0}
+
 test techfit-ngspice-error "an ngspice error line in a run's log" -body {
     lassign [fit_damaged ngerror {
         set f [open ss_0/techfit.log a]; puts $f "Error: no such vector jg_ngate"; close $f
@@ -249,9 +288,12 @@ test techfit-nokit "a PDK_ROOT without the kit's model files" -body {
     list $rc [string match "*missing model file*" $msg] $wrote
 } -result {1 1 0}
 
-test techfit-option "an unknown option" -body {
-    list [catch {exec tclsh $::fitcmd -jobs 4 2>@1} m] [string match "*unknown option*" $m]
-} -result {1 1}
+test techfit-option "an unknown option fails and gives the usage; -help gives it and exits 0" -body {
+    set a [catch {exec tclsh $::fitcmd -jobs 4 2>@1} m1]
+    set b [catch {exec tclsh $::fitcmd -help 2>@1} m2]
+    list $a [string match "*unknown option '-jobs'*usage: *-run DIR*-from DIR*-o FILE*" $m1] \
+        $b [string match "usage: *-run DIR*-from DIR*-o FILE*" $m2]
+} -result {1 1 0 1}
 
 # ---- (c) the committed CSV
 
@@ -269,7 +311,7 @@ test techfit-csv-rows "the committed CSV has every expected row with its unit, a
     }
     foreach k [dict keys $got] { if {![dict exists $want $k]} { lappend bad "extra $k" } }
     list [llength $bad] [lrange $bad 0 4] [dict size $got]
-} -result {0 {} 993}
+} -result {0 {} 1373}
 
 test techfit-csv-sense "the committed figures make sense: n 1 to 2, the stack leaks less than the long NMOS, af near 1" -body {
     set r [read_csv $::committed]
@@ -282,6 +324,48 @@ test techfit-csv-sense "the committed figures make sense: n 1 to 2, the stack le
     lappend out [within [lindex [dict get $r nlong,tt,27,af] 0] 1.0 0.1]
     set out
 } -result {1 1 1 1 1 1 1 1}
+
+test techfit-noise-rows "the noise rows exist at every corner and make sense, committed and fresh" -body {
+    list [noise_problems [read_csv $::committed]] [noise_problems [read_csv $::tfcsv]]
+} -result {{} {}}
+
+test techfit-noise-bounds "a value just past each noise bound fails; the bound itself passes" -body {
+    set base [read_csv $::committed]
+    set out {}
+    foreach {k v} {
+        nstk,ff,0,kf_vg1hz_um2 0       nstk,ff,0,kf_vg1hz_um2 -1e-10  nstk,ff,0,kf_vg1hz_um2 1e-30
+        pl,ss,70,af 0.6999             pl,ss,70,af 0.7                pl,ss,70,af 1.3
+        pl,ss,70,af 1.3001
+        pmir,ff,70,shot_ratio 0.4999   pmir,ff,70,shot_ratio 0.5      pmir,ff,70,shot_ratio 3.0
+        pmir,ff,70,shot_ratio 3.0001
+        nlong,ss,0,id_nz 0.9899e-9     nlong,ss,0,id_nz 0.99e-9       nlong,ss,0,id_nz 1.01e-9
+        nlong,ss,0,id_nz 1.0101e-9
+    } {
+        set r $base
+        dict set r $k [list $v 1]
+        lappend out [llength [noise_problems $r]]
+    }
+    set out
+} -result {1 1 0 1 0 0 1 1 0 0 1 1 0 0 1}
+
+test techfit-noise-garbled "a missing, garbled or NaN noise row fails, and a corner without noise rows" -body {
+    set base [read_csv $::committed]
+    set out {}
+    set r $base; dict unset r pl,ss,70,kf_vg1hz_um2
+    lappend out [noise_problems $r]
+    set r $base; dict set r nstk,tt,27,af {1.0.0 1}
+    lappend out [noise_problems $r]
+    set r $base; dict set r pm,ff,0,shot_ratio {NaN 1}
+    lappend out [noise_problems $r]
+    set r $base
+    foreach k [dict keys $r *,ss,70,*_nz] { dict unset r $k }
+    lappend out [llength [noise_problems $r]]
+} -result {{{missing pl,ss,70,kf_vg1hz_um2}} {{not a number nstk,tt,27,af}} {{not a number pm,ff,0,shot_ratio}} 12}
+
+test techfit-noise-below-zero "nlong passes more than 1 nA at Vgs = 0 at ff 70 C, so its bias is found below 0 V" -body {
+    set r [read_csv $::committed]
+    list [expr {[lindex [dict get $r nlong,ff,70,i0] 0] > 1e-9}] [expr {[lindex [dict get $r nlong,ff,70,vgs_nz] 0] < 0}]
+} -result {1 1}
 
 # ---- (d) the re-run reproduces the committed CSV
 
@@ -298,14 +382,14 @@ test techfit-rerun "a fresh run reproduces the committed CSV within 1e-3 relativ
     list [llength $bad] [lrange $bad 0 4]
 } -result {0 {}}
 
-test techfit-run-folders "one run folder a corner, each deck generated, one thread" -body {
-    set out {}
-    foreach c {tt_27 ff_0 ff_70 ss_0} {
+test techfit-run-folders "one run folder a corner and no other, each deck generated, one thread" -body {
+    set out [list [lsort [glob -tails -directory $::tfrun *]]]
+    foreach c {tt_27 ff_0 ff_70 ss_0 ss_70} {
         set deck [slurp [file join $::tfrun $c techfit.sp]]
         lappend out [string match "* Generated by design/fit.tcl*" [lindex [split $deck \n] 0]] \
             [string match "*set num_threads=1*" $deck] [file exists [file join $::tfrun $c .spiceinit]]
     }
     set out
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {{ff_0 ff_70 ss_0 ss_70 tt_27} 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

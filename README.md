@@ -122,9 +122,9 @@ pump's.
 `make sizes` (design/size.tcl, tclsh) sizes the biquad from fc = 20 Hz and writes
 design/sizes.tcl, the generated sizes that the netlists and tilers are to read. It reads the
 technology fit, design/techfit.csv, which `make techfit` writes (design/fit.tcl runs
-design/techfit.sp, an ngspice 45 deck, at tt 27 C, ff 0 C, ff 70 C and ss 0 C, and fits each
-unit device's slope factor, specific current, threshold, Vgs = 0 current and drain factor,
-the gate current's area and edge terms, and the flicker noise, and reads the kit's mismatch,
+design/techfit.sp, an ngspice 45 deck, at tt 27 C and at ff and ss, each at 0 C and 70 C, and
+fits each unit device's slope factor, specific current, threshold, Vgs = 0 current and drain
+factor, the gate current's area and edge terms, and the noise, and reads the kit's mismatch,
 rppd and cap_cmim constants from its model files).
 
 Every device is whole units of one fitted unit: an NMOS chain unit of W 2 um at L 0.13 um
@@ -142,6 +142,33 @@ predicts the division stack's ratio for its bench. It exits 1 when a budget fail
 `brief:sizes:NAME`, and when the fit is missing or garbled. tests/size.test holds its limit
 cases and hand calculations; tests/sizes_sim.test simulates each kind of predicted figure at
 the point sizes.tcl names; tests/techfit.test holds the fit's.
+
+In the technology fit, each unit's saturation sweep (|Vds| = 0.6 V) is fitted to the EKV
+forward current I = Ispec ln^2(1 + exp((Vgs - VT0)/(2 n UT))) over IC 0.01 to 10. We take n
+from the steepest slope of ln I, a first Ispec and VT0 where gm n UT/I falls to 1 - 1/e
+(IC = 1), and then refine Ispec and VT0 by least squares on ln I. The steepest point is
+already at IC 0.003 to 0.03, so n is corrected for its finite IC and the refinement repeated
+until n settles. A fit whose residual is above 0.3 is refused. The noise of each unit is simulated at
+I_D = 1 nA and |Vds| = 0.6 V, and both spectra are fitted to A f^-af + B on the relative
+error. Where a unit passes more than 1 nA at Vgs = 0 (nlong at ff 70 C), the deck finds that
+bias below 0 V. The rows (device, corner, temp_c, quantity, value, unit) are these:
+
+| quantity | meaning |
+|---|---|
+| n, ispec, vt0, ekv_resid | the EKV fit and its largest \|I/I_model - 1\| over the fitted range |
+| n_slope | n from the steepest slope alone |
+| i0 | I_D at Vgs = 0 and \|Vds\| = 0.6 V |
+| vgs_vds, irel_vds_X, lambda | at the grid \|Vgs\| where I_D(0.6 V) is nearest 0.3 Ispec, I_D(X)/I_D(0.6 V) and the chord (irel(1.1) - irel(0.3))/0.8 V |
+| jg_vV, jw_vV | gate current per um2 of gate (pgate, ngate) and per um of width (pgate_edge, ngate_edge), I = jg W L + jw W, negative out of the gate |
+| vgs_nz, id_nz | the noise bias |
+| kf_vg1hz_um2, af | the gate-referred flicker density at 1 Hz times the gate area W L, and its exponent |
+| shot_ratio | the drain current's white floor over 2 q id_nz |
+| nz_resid | the largest relative error of the two spectrum fits |
+| avt_*, abeta_* | the kit's mismatch constants (sigma = value/sqrt(m l w 1e12), l and w in m) |
+| rsh, tc1, tc2, carea, cjsw | the kit's rppd and cap_cmim constants, rsh and carea by corner |
+
+The second lengths nstk40 and pl4 have no noise rows. `tclsh design/fit.tcl -help` prints the
+fit's options.
 
 ## Repository
 
