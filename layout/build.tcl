@@ -4,13 +4,15 @@
 # The environment's LAYOUT_CELLS, where set, limits the build to the cells it names. Sizes are
 # read from design/sizes.tcl (the hand analysis). Each cell is also checked by Magic's own
 # DRC, whose count is printed as a warning (the kit's KLayout deck, run by signoff, is the
-# sign-off). The script exits 1 when a cell can't be drawn or written.
+# sign-off), and its box as written is printed as `LAYOUT AREA cell width height box` (um,
+# um2). The script exits 1 when a cell can't be drawn or written.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {[catch {
     source [file join $root design sizes.tcl]
     source [file join $here library.tcl]
     source [file join $here cells.tcl]
+    source [file join $here gds_box.tcl]
 } problem]} {
     puts "LAYOUT ERROR: $problem\n$::errorInfo"
     exit 1
@@ -33,6 +35,7 @@ if {[catch {
         }
         gds write [file join $out $cell.gds]
         puts "LAYOUT $cell -> build/gds/$cell.gds"
+        puts "LAYOUT AREA $cell [join [gdsbox::size [file join $out $cell.gds] $cell]]"
     }
 } problem]} {
     puts "LAYOUT ERROR: $problem\n$::errorInfo"
