@@ -1,11 +1,12 @@
 # goanna-tiles: build every layout and netlist into build/, test, and sign off.
 #   make build    layouts, netlist checks and the layout check: no sign-off (CI's build stage)
 #   make test     the project's tests, then `signoff run signoff/biquad.toml`, then the
-#                 pending list (the one sign-off of a CI run; design review T5)
+#                 pending list (the one sign-off of a CI run)
 #   make          make build, then the sign-off
 #   make netlists the schematics that the hand analysis sizes (cells/netlist.tcl writes them
 #                 from design/sizes.tcl), then every schematic through ngspice
 #   make sizes    the hand analysis: design/sizes.tcl and its budgets (make techfit: the fit)
+#   make drawn    design/drawn.csv: each built cell's box and its gate area by device kind
 # Needs PDK_ROOT (the process kits' folder), Magic 8.3, ngspice 45, tclsh with tcllib and
 # tcltest, and the sign-off command `signoff`.
 
@@ -20,7 +21,7 @@ SCHEMS    = $(CELLS:%=cells/%.spice)
 GENSCHEMS = $(GENCELLS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
 
-.PHONY: all build layout netlists signoff test clean limits check-env check-layout techfit sizes
+.PHONY: all build layout netlists signoff test clean limits check-env check-layout techfit sizes drawn
 
 all: build signoff
 
@@ -40,6 +41,10 @@ build/gds/.built: $(wildcard layout/*.tcl) design/sizes.tcl | check-env
 	@touch $@
 
 netlists: build/netlists/.checked
+
+# each built cell's box beside its schematic's gate areas (design/drawn.csv, committed)
+drawn: layout $(GENSCHEMS)
+	tclsh design/drawn.tcl
 
 # The generated schematics are committed; this remakes them when the sizes or the generator
 # change (tests/netlist.test checks that the committed ones are what the generator writes).
