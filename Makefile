@@ -1,14 +1,5 @@
-# goanna-tiles: build every layout and netlist into build/, test, and sign off.
-#   make build    layouts, netlist checks and the layout check: no sign-off (CI's build stage)
-#   make test     the project's tests, then `signoff run signoff/biquad.toml`, then the
-#                 pending list (the one sign-off of a CI run)
-#   make          make build, then the sign-off
-#   make netlists the schematics that the hand analysis sizes (cells/netlist.tcl writes them
-#                 from design/sizes.tcl), then every schematic through ngspice
-#   make sizes    the hand analysis: design/sizes.tcl and its budgets (make techfit: the fit)
-#   make drawn    design/drawn.csv: each built cell's box and its gate area by device kind
-# Needs PDK_ROOT (the process kits' folder), Magic 8.3, ngspice 45, tclsh with tcllib and
-# tcltest, and the sign-off command `signoff`.
+# goanna-tiles: layouts, netlists and the hand analysis into build/, the tests and the sign-off.
+# Needs PDK_ROOT, Magic 8.3, ngspice 45, tclsh with tcllib and tcltest, and `signoff`.
 
 PDK      := ihp-sg13g2
 export PDK
@@ -46,8 +37,7 @@ netlists: build/netlists/.checked
 drawn: layout $(GENSCHEMS)
 	tclsh design/drawn.tcl
 
-# The generated schematics are committed; this remakes them when the sizes or the generator
-# change (tests/netlist.test checks that the committed ones are what the generator writes).
+# the generated schematics are committed; remade when the sizes or the generator change
 $(GENSCHEMS) &: design/sizes.tcl cells/netlist.tcl
 	tclsh cells/netlist.tcl $(GENCELLS)
 
@@ -55,8 +45,6 @@ build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
 	tclsh cells/netcheck.tcl $(SCHEMS)
 	@touch $@
 
-# The layout check: guard rings, dummies and centroids of every built cell against
-# layout/structure.tcl. Prints a line a cell and `N passed, N failed`; fails on any FAIL.
 check-layout: layout
 	@mkdir -p build/layout_check
 	@$(MAGIC) checks/layout_check.tcl < /dev/null > build/layout_check/run.log 2>&1; s=$$?; \
@@ -74,18 +62,14 @@ test: layout netlists check-layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The hand analysis. Both write committed, generated files: the technology fit
-# (design/techfit.csv, from design/techfit.sp run at tt 27 C and at ff and ss at 0 and 70 C)
-# and the sizes (design/sizes.tcl, with the budgets printed; exit 1 when a budget fails that
-# signoff/pending does not list). tests/techfit.test and tests/size.test check that a fresh
-# run reproduces what is committed.
+# the hand analysis: the technology fit and the sizes, both committed and generated
 techfit: check-env
 	tclsh design/fit.tcl
 
 sizes:
 	tclsh design/size.tcl
 
-# The locked specification's copy (a developer's step; CI compares, through signoff).
+# the locked specification's copy: a developer's step, which signoff compares in CI
 limits:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -1,35 +1,7 @@
-# layout_check.tcl: the structure of each built cell that extraction can't see (guard
-# rings, dummies, centroid symmetry), checked against its declaration in
-# layout/structure.tcl. Run by Magic from the project's root (`make check-layout`):
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc checks/layout_check.tcl
-#
-# Environment, each optional: LAYOUT_CHECK_GDS (the folder of built cells, default
-# build/gds), LAYOUT_CHECK_STRUCTURE (the declarations, default layout/structure.tcl),
-# LAYOUT_CHECK_DIR (its work folder, default build/layout_check).
-#
-# Each cell CELL.gds of the folder is read flat, saved as CELL.mag (its geometry) and
-# extracted to CELL.ext (its devices and nets). A ptap is a p+ tie in the substrate and an
-# ntap an n+ tie in an n-well (Magic's psd and nsd, or its ptap and ntap). A cell fails when:
-#   - a declared guard ring is not one closed loop of its tap type that encloses every gate
-#     of the cell and the ring declared inside it;
-#   - a gate's nearest closed tap loop is of the wrong type (NMOS need ptap, PMOS ntap);
-#   - at either end of a row of gates, the outermost gate is not a dummy's (a device whose
-#     gate, source and drain are one net), or not of the size and height of the unit
-#     nearest it. A row is a run of gates side by side at one height whose facing edges
-#     are at most 2 um apart; it runs along the gates' length (across vertical gates, and
-#     up a column of horizontal ones);
-#   - the gate-area centroids of a declared pair of devices differ by more than one grid
-#     step (5 nm) in x or in y, or the pair's two devices share a gate.
-# Gates are the kit's 1.2 V MOS gates (Magic's nmos and pmos); a gate of another MOS kind
-# fails the cell, and devices that are no MOS (capacitors, resistors) are left alone.
-# It prints `PASS cell` or `FAIL cell: reason; reason ...` a cell, in name order, and a last
-# line `N passed, N failed`. It exits 1 on any failed cell: one it can't read or that is not
-# a layout of its name, a built cell that is not declared, a declared cell that was not
-# built, and a declaration file it can't take.
-#
-# The procedures above the last section are plain Tcl (tests run them in tclsh on inputs
-# the project writes); the last section runs only inside Magic.
+# The layout check: guard rings, row-end dummies and centroid pairs of each built cell
+# against its declaration in layout/structure.tcl, run by Magic (`make check-layout`). The
+# procedures above the last section are plain Tcl, which the tests run in tclsh; the last
+# section runs only inside Magic.
 
 set _here [file dirname [file normalize [info script]]]
 source [file join $_here geom.tcl]

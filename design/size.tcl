@@ -1,454 +1,91 @@
 #!/usr/bin/env tclsh
-# size.tcl -- the hand analysis of the biquad as code (build step 3).
-#
-#   tclsh design/size.tcl ?-techfit FILE? ?-o FILE? ?-pending FILE? ?-units N?   (`make sizes`)
-#
-#   -units N   size for N cap units per integrator instead of searching (faster; the C
-#              search is the design's, so design/sizes.tcl is written without it)
-#
-# Reads the technology fit (design/techfit.csv, written by design/fit.tcl from the runs of
-# design/techfit.sp), sizes the block from the target corner frequency, prints its tables
-# and budgets at tt 27 C, ff 0 C, ff 70 C and ss 0 C, and writes design/sizes.tcl (a
-# generated Tcl file that sets the dict `sizes`, read by the netlists, the tilers and the
-# comparison bench tests/sizes_sim.test). It exits 1 with a message naming the budget when a
-# budget fails that signoff/pending does not list (as brief:sizes:NAME), when a listed one
-# holds, and when the fit is missing, garbled or lacks a row; it writes sizes.tcl only then.
-#
-# The plan's section 3 (hand analysis as code) and section 1 (the block, item 9: measured
-# device facts) give the method; the design review's R1 to R5 and T1, and the second
-# review's cases 1 to 3, are answered by the figures this prints.
-#
-# The circuit this sizes (each choice is argued where it is made, below):
-#  - OTA2..OTA4, current-biased: a PMOS input pair in weak inversion fed by a PMOS tail;
-#    NMOS diode loads; on each side an NMOS series chain mirrors the diode's current divided
-#    by M, its output held at the diode's Vds by the chains' top units, which are cascodes
-#    (the diode's own top units diode-connected); side a's chain feeds a PMOS diode whose
-#    PMOS mirror sources the output, side b's chain sinks it. gm = gm_pair / M, and the
-#    output branches carry I_d / M.
-#  - OTA1, voltage-combiner-biased: the same slices, its pair's gm raised by the
-#    combiners' gain A_vc = 1 + gmB/gmA (2 in weak inversion), every current, the
-#    combiners' too, from the trimmed bias line.
-#  - Ratios by device count at equal current density: OTA2, OTA3, OTA4 and OTA1 are built
-#    of 5, 5, 7 and 6 slices: the tails, the pairs and the NMOS diodes one column a slice,
-#    the NMOS stacks 210 j / g units in series, so that every OTA's division runs at one
-#    density and gm4/gm3 = 7/5, gm1/gm3 = A_vc 6/5.
-#  - Bias: an rppd constant-gm reference (PMOS pair 1:K in weak inversion, each in its own
-#    n-well tied to its source; a cascoded NMOS 1:1 mirror) with a start-up branch; one
-#    column of the reference's NMOS diode is a DAC unit (N0 = 4, then 1, 2, 4, 8), steered by
-#    NMOS pairs into the PMOS bias line or to vdd; the line's PMOS diode feeds every tail and
-#    OTA1's combiners by count.
+# The hand analysis of the biquad: sizes the block from its target fc, prints its tables and
+# budgets at every corner of the specification, and writes design/sizes.tcl.
+
+set size_dir [file dirname [file normalize [info script]]]
+foreach part {device ota bias filter noise budgets area} { source [file join $size_dir $part.tcl] }
 
 namespace eval size {
-    variable q 1.602176634e-19
-    variable kb 1.380649e-23
-    variable pi 3.14159265358979
+    variable limits_file [file join [file dirname $::size_dir] signoff biquad.limits.toml]
 }
 
-# ---------------------------------------------------------------------------------------
-# The technology fit
+# corners
 
-# Every row that the analysis reads: device, corner-temp list, quantities.
-proc size::required_rows {} {
-    set rows {}
-    foreach dev {nstk pmir ppair pm pl nstk40 pl4 nlong} {
-        foreach ct {{tt 27} {ff 0} {ff 70} {ss 0}} {
-            lassign $ct c t
-            foreach qn {n ispec vt0 i0 lambda} { lappend rows [list $dev $c $t $qn] }
-            foreach v {0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.1} {
-                lappend rows [list $dev $c $t irel_vds_$v]
-            }
-        }
-        if {$dev ni {nstk40 pl4 nlong}} { lappend rows [list $dev tt 27 kf_vg1hz_um2] [list $dev tt 27 af] [list $dev tt 27 shot_ratio] }
-    }
-    foreach ct {{tt 27} {ff 0} {ff 70} {ss 0}} {
-        lassign $ct c t
-        foreach v {-0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.4 0.5 0.6} {
-            lappend rows [list pgate $c $t [format jg_v%+.2f $v]]
-        }
-        foreach v {0.1 0.2 0.3 0.4 0.5 0.6} { lappend rows [list ngate $c $t [format jg_v%+.2f $v]] [list ngate_edge $c $t [format jw_v%+.2f $v]] }
-        foreach v {-0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.4 0.5 0.6} { lappend rows [list pgate_edge $c $t [format jw_v%+.2f $v]] }
-    }
-    foreach qn {avt_nmos avt_pmos abeta_nmos abeta_pmos} { lappend rows [list mismatch any any $qn] }
-    foreach c {typ wcs bcs} { lappend rows [list rppd $c any rsh] [list cmim $c any carea] }
-    lappend rows [list rppd any any tc1] [list cmim any any cjsw]
-    return $rows
-}
-
-# Reads FILE into a dict keyed "device corner temp quantity". Errors (with a message that
-# starts "techfit:") on a missing file, a first line that does not say it is generated by
-# design/fit.tcl, a wrong header, a row that is not six fields with a number, a repeated
-# row, or a missing required row.
-proc size::read_techfit {file} {
-    if {![file readable $file]} { error "techfit: no file $file (make it with tclsh design/fit.tcl)" }
-    set f [open $file]
-    set lines [split [read $f] \n]
-    close $f
-    if {![string match "# generated by design/fit.tcl*" [lindex $lines 0]]} {
-        error "techfit: $file: the first line does not say it is generated by design/fit.tcl"
-    }
-    if {[string trim [lindex $lines 1]] ne "device,corner,temp_c,quantity,value,unit"} {
-        error "techfit: $file: line 2 is not the header device,corner,temp_c,quantity,value,unit"
-    }
+# The [[corner]] tables of the specification: a dict name -> {mos temp res cap vcm}.
+# Errors start "corners:".
+proc size::read_corners {file} {
+    if {![file readable $file]} { error "corners: no file $file" }
+    set f [open $file]; set text [read $f]; close $f
     set d [dict create]
-    set n 2
-    foreach line [lrange $lines 2 end] {
+    set cur ""
+    set n 0
+    foreach line [concat [split $text \n] {{[end]}}] {
         incr n
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fl [split $line ,]
-        if {[llength $fl] != 6} { error "techfit: $file line $n: not six fields: $line" }
-        lassign $fl dev c t qn v u
-        if {![string is double -strict $v]} { error "techfit: $file line $n: value is not a number: $line" }
-        set key [list $dev $c $t $qn]
-        if {[dict exists $d $key]} { error "techfit: $file line $n: repeated row $dev,$c,$t,$qn" }
-        dict set d $key $v
+        if {[string index $line 0] eq "\["} {
+            if {$cur ne ""} {
+                foreach k {name process temp} {
+                    if {![dict exists $cur $k]} { error "corners: $file: a corner without $k (before line $n)" }
+                }
+                if {![dict exists $cur vcm]} { error "corners: $file: corner [dict get $cur name] has no vcm in its params" }
+                set name [dict get $cur name]
+                if {[dict exists $d $name]} { error "corners: $file: corner $name is given twice" }
+                dict set d $name [dict create mos [dict get $cur process] temp [dict get $cur temp] \
+                    res [dict get $cur res] cap [dict get $cur cap] vcm [dict get $cur vcm]]
+            }
+            set cur [expr {$line eq "\[\[corner\]\]" ? [dict create res typ cap typ] : ""}]
+            continue
+        }
+        if {$cur eq ""} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key val]} { error "corners: $file line $n: not key = value: $line" }
+        switch -- $key {
+            name - process - res - cap {
+                if {![regexp {^"([A-Za-z0-9_]+)"$} $val -> v]} { error "corners: $file line $n: $key is not a quoted word: $line" }
+                if {$key eq "process" && $v ni {tt ss ff}} { error "corners: $file line $n: process $v is not tt, ss or ff" }
+                if {$key in {res cap} && $v ni {typ wcs bcs}} { error "corners: $file line $n: $key $v is not typ, wcs or bcs" }
+                dict set cur $key $v
+            }
+            temp {
+                if {![string is double -strict $val]} { error "corners: $file line $n: temp is not a number: $line" }
+                dict set cur temp $val
+            }
+            params {
+                if {![regexp {\mvcm\s*=\s*([-+0-9.eE]+)} $val -> v] || ![string is double -strict $v]} {
+                    error "corners: $file line $n: params without a number vcm: $line"
+                }
+                dict set cur vcm $v
+            }
+        }
     }
-    foreach r [required_rows] {
-        if {![dict exists $d $r]} { error "techfit: $file lacks the row [join $r ,]" }
-    }
+    if {![dict size $d]} { error "corners: $file holds no corner" }
     return $d
 }
-
-proc size::tf {qn dev corner temp} {
-    variable T
-    return $T($dev,$corner,$temp,$qn)
-}
-# Loads a read fit (read_techfit's dict) for tf
-proc size::load_tech {d} {
-    variable T
-    array unset T
-    dict for {k v} $d { set T([join $k ,]) $v }
-}
-
-# ---------------------------------------------------------------------------------------
-# Device model: EKV with the fitted n, I_spec, VT0, and the measured I(Vds)/I(0.6 V) table.
-
-proc size::ut {temp} {
-    variable kb; variable q
-    return [expr {$kb * ($temp + 273.15) / $q}]
-}
-proc size::F {x} {
-    # forward EKV function, ln^2(1 + exp(x/2)), kept finite far below threshold
-    if {$x < -60} { return [expr {exp($x)}] }
-    set l [expr {$x > 60 ? $x / 2.0 : log(1.0 + exp($x / 2.0))}]
-    return [expr {$l * $l}]
-}
-proc size::Finv {ic} {
-    # x such that F(x) = ic
-    set s [expr {sqrt($ic)}]
-    if {$s > 30} { return [expr {2.0 * $s}] }
-    return [expr {2.0 * log(exp($s) - 1.0)}]
-}
-# gm n UT / I in saturation at inversion coefficient IC (EKV)
-proc size::gmfac {ic} { return [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}] }
-
-# The fitted units (design/techfit.sp): nstk, 10 series NMOS of W 2 L 0.13 (the NMOS unit of
-# every NMOS composite); pl, PMOS W 0.3 L 10 (mirrors, tails, the bias line); pm, PMOS W 0.3
-# L 1 (the input pairs of OTA2 to OTA4); pmir, PMOS W 2 L 10 (OTA1's input pair); ppair,
-# PMOS W 4 L 1 (the reference's pair). A composite is whole units of one of them: the kit's
-# LV devices carry a current per um of W that grows with W (a 10-stack of W 14 carries 3.3
-# times the current a um of one of W 1 at tt, 27 C), so no W is scaled and every ratio is
-# made by counts of one unit. The PMOS mirror unit is long because at low oxide voltage most
-# of a gate's tunnelling current flows at its edges (the fit's jw term), which a chain of
-# short units multiplies.
-proc size::units_fit {} { return {nstk {w 2.0 l 0.13 ser 10} pm {w 0.3 l 1.0 ser 1} pl {w 0.3 l 10.0 ser 1} pmir {w 2.0 l 10.0 ser 1} ppair {w 4.0 l 1.0 ser 1} nlong {w 2.0 l 10.0 ser 1}} }
-proc size::fit_sq {dev} {
-    set u [dict get [units_fit] $dev]
-    return [expr {[dict get $u w] / ([dict get $u ser] * [dict get $u l])}]
-}
-# A composite: a fitted unit's family, its W and L (um), columns in parallel, units in series.
-# Its I_spec is the fitted one's times par / ser over the fitted unit's.
-proc size::comp {fam w l par ser} {
-    if {![dict exists [units_fit] $fam]} { error "size: no fitted unit $fam" }
-    set u [dict get [units_fit] $fam]
-    if {abs($l - [dict get $u l]) > 1e-9 || abs($w - [dict get $u w]) > 1e-9} {
-        error "size: a $fam composite is made of the fitted unit W [dict get $u w] L [dict get $u l] um (asked W $w L $l)"
-    }
-    if {$par < 1 || $ser < 1 || $par != int($par) || $ser != int($ser)} { error "size: a composite needs whole counts (par $par, ser $ser)" }
-    return [dict create fam $fam w $w l $l par $par ser $ser]
-}
-# A switch of another width than its family's fitted unit (same L): only bounded by the
-# analysis (its channel current scaled from the unit by W, which overestimates a narrower
-# device's, since the kit's devices carry less current per um as W shrinks: finding H1; its
-# gate current from the fit's area and edge terms), never a biased or matched device.
-proc size::switch_comp {fam w l} {
-    if {![dict exists [units_fit] $fam]} { error "size: no fitted unit $fam" }
-    if {abs($l - [dict get [units_fit] $fam l]) > 1e-9} { error "size: a $fam switch has the unit's L [dict get [units_fit] $fam l] um (asked $l)" }
-    return [dict create fam $fam w $w l $l par 1 ser 1]
-}
-proc size::sq {c} {
-    dict with c {}
-    return [expr {double($par) * $w / ($ser * $l)}]
-}
-proc size::area {c} {
-    dict with c {}
-    return [expr {double($par) * $ser * $w * $l}]
-}
-proc size::units {c} { return [expr {[dict get $c par] * [dict get $c ser]}] }
-proc size::ispec {c corner temp} {
-    set fam [dict get $c fam]
-    return [expr {[tf ispec $fam $corner $temp] * [sq $c] / [fit_sq $fam]}]
-}
-# The measured drain factor I(Vds)/I(0.6 V), interpolated; below 0.02 V the reverse current
-# of weak inversion, (1 - exp(-Vds/UT)), scaled to meet the table.
-proc size::irel {fam corner temp vds} {
-    set pts {0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.1}
-    if {$vds <= 0} { return 0.0 }
-    if {$vds < 0.02} {
-        set ut [ut $temp]
-        set r0 [tf irel_vds_0.02 $fam $corner $temp]
-        return [expr {$r0 * (1 - exp(-$vds / $ut)) / (1 - exp(-0.02 / $ut))}]
-    }
-    if {$vds >= 1.1} { return [tf irel_vds_1.1 $fam $corner $temp] }
-    for {set i 1} {$i < [llength $pts]} {incr i} {
-        set x1 [lindex $pts $i]
-        if {$vds <= $x1} {
-            set x0 [lindex $pts [expr {$i - 1}]]
-            set y0 [tf irel_vds_$x0 $fam $corner $temp]
-            set y1 [tf irel_vds_$x1 $fam $corner $temp]
-            return [expr {$y0 + ($y1 - $y0) * ($vds - $x0) / ($x1 - $x0)}]
-        }
-    }
-}
-# Saturation current (|Vds| = 0.6 V) of composite c at |Vgs| = vg (source at its rail): the
-# channel's current, by the EKV law down to IC 0.01 and below it an exponential through the
-# channel's measured Vgs = 0 current (the EKV fit over IC 0.01 to 10 reads the deep
-# subthreshold current low), plus the drain junction's leakage, which no gate controls.
-proc size::deep {c corner temp} {
-    set fam [dict get $c fam]
-    set n [tf n $fam $corner $temp]
-    set vt [tf vt0 $fam $corner $temp]
-    set ut [ut $temp]
-    set is [ispec $c $corner $temp]
-    set v01 [expr {$vt + $n * $ut * [Finv 0.01]}]
-    lassign [i0_of $c $corner $temp] ich jn
-    return [list $v01 [expr {0.01 * $is}] $ich $jn]
-}
-# The Vgs = 0 current (|Vds| = 0.6 V) of a composite as {channel junction}. Where the fit has
-# a second chain length (nstk40 beside nstk, pl4 beside pl), a column's current is a / N + J:
-# a channel term that falls as 1/N and a drain-junction term J that does not; otherwise the
-# whole measured current is taken as the channel's and scaled as W/L.
-proc size::i0_of {c corner temp} {
-    set fam [dict get $c fam]
-    set two [dict create nstk {nstk40 10 40} pl {pl4 1 4}]
-    if {[dict exists $two $fam]} {
-        lassign [dict get $two $fam] f2 n1 n2
-        set i1 [tf i0 $fam $corner $temp]; set i2 [tf i0 $f2 $corner $temp]
-        set a [expr {max(($i1 - $i2) / (1.0 / $n1 - 1.0 / $n2), 0.0)}]
-        set j [expr {max($i2 - $a / $n2, 0.0)}]
-        set p [dict get $c par]
-        return [list [expr {$p * $a / [dict get $c ser]}] [expr {$p * $j}]]
-    }
-    return [list [expr {[tf i0 $fam $corner $temp] * [sq $c] / [fit_sq $fam]}] 0.0]
-}
-proc size::ichan {c corner temp vg} {
-    lassign [deep $c $corner $temp] v01 i01 i0
-    if {$v01 > 0.01 && $vg < $v01 && $i0 > 0 && $i0 < $i01} {
-        return [expr {$i0 * pow($i01 / $i0, $vg / $v01)}]
-    }
-    set fam [dict get $c fam]
-    set n [tf n $fam $corner $temp]
-    set vt [tf vt0 $fam $corner $temp]
-    set ut [ut $temp]
-    return [expr {[ispec $c $corner $temp] * [F [expr {($vg - $vt) / ($n * $ut)}]]}]
-}
-proc size::isat {c corner temp vg} {
-    return [expr {[ichan $c $corner $temp $vg] + [lindex [deep $c $corner $temp] 3]}]
-}
-# |Vgs| of composite c in saturation at current i (|Vds| = 0.6 V): the channel carries what
-# the junction does not
-proc size::vg_sat {c corner temp i} {
-    lassign [deep $c $corner $temp] v01 i01 i0 jn
-    set i [expr {max($i - $jn, $i * 1e-3)}]
-    if {$v01 > 0.01 && $i < $i01 && $i0 > 0 && $i0 < $i01} {
-        return [expr {$v01 * log($i / $i0) / log($i01 / $i0)}]
-    }
-    set fam [dict get $c fam]
-    set n [tf n $fam $corner $temp]
-    set vt [tf vt0 $fam $corner $temp]
-    set ut [ut $temp]
-    return [expr {$vt + $n * $ut * [Finv [expr {$i / [ispec $c $corner $temp]}]]}]
-}
-# |Vgs| = |Vds| of composite c wired as a diode carrying i (bisection on the EKV current
-# times the measured drain factor, plus the tunnelling current of the gate load `gate`
-# ({area width}) on the diode's node at an oxide voltage of |Vgs|; 45 steps)
-proc size::vg_diode {c corner temp i {gate {0 0}}} {
-    set fam [dict get $c fam]
-    set lo 1e-4; set hi 1.2
-    for {set k 0} {$k < 45} {incr k} {
-        set m [expr {($lo + $hi) / 2}]
-        set im [expr {[isat $c $corner $temp $m] * [irel $fam $corner $temp $m] \
-                      + [igate [ftype $fam] $corner $temp $m $gate]}]
-        if {$im > $i} { set hi $m } else { set lo $m }
-    }
-    return [expr {($lo + $hi) / 2}]
-}
-proc size::ic {c corner temp i} { return [expr {$i / [ispec $c $corner $temp]}] }
-
-# A mirror: diode composite d carrying iin, output composite o with its drain at |Vds| =
-# vout; the gates on the diode's node are d's and o's and the gate load `extra` more. Returns
-# {iout vg ratio_error} where ratio_error = iout / (iin sq(o)/sq(d)) - 1: the diode's
-# reverse current, the output's drain factor and the gates' tunnelling current.
-proc size::mirror {d o corner temp iin vout {extra {0 0}}} {
-    set fam [dict get $d fam]
-    set vg [vg_diode $d $corner $temp $iin [gl_sum [gl $d] [gl $o] $extra]]
-    set iout [expr {[isat $o $corner $temp $vg] * [irel $fam $corner $temp $vout]}]
-    set ideal [expr {$iin * [sq $o] / [sq $d]}]
-    return [list $iout $vg [expr {$iout / $ideal - 1}]]
-}
-
-proc size::ftype {fam} { return [expr {[string index $fam 0] eq "n" ? "n" : "p"}] }
-# A gate load: {area_um2 width_um}, the gate current of which is jg area + jw width (the fit's
-# area term and its edge term, the gate's overlaps with source and drain).
-proc size::gl {c} {
-    return [list [area $c] [expr {double([dict get $c par]) * [dict get $c ser] * [dict get $c w]}]]
-}
-proc size::gl_sum {args} {
-    set a 0.0; set w 0.0
-    foreach g $args { set a [expr {$a + [lindex $g 0]}]; set w [expr {$w + [lindex $g 1]}] }
-    return [list $a $w]
-}
-proc size::gl_scale {g k} { return [list [expr {[lindex $g 0] * $k}] [expr {[lindex $g 1] * $k}]] }
-# The fit's table of one gate term (dev pgate, pgate_edge, ngate, ngate_edge; prefix jg_ or
-# jw_) at oxide voltage v (PMOS: channel minus gate; NMOS: gate minus channel, v >= 0),
-# magnitude, interpolated in log between the 0.1 V points; zero at 0; beyond 0.6 V the last
-# segment's slope (only the solvers' searches go there).
-proc size::jtab {dev prefix corner temp v} {
-    set av [expr {abs($v)}]
-    if {$av < 1e-9} { return 0.0 }
-    set sgn [expr {$v > 0 ? 1 : -1}]
-    if {[string match n* $dev] && $sgn < 0} { set sgn 1 }
-    set get {apply {{dev prefix corner temp x} {
-        return [expr {abs([size::tf [format ${prefix}v%+.2f $x] $dev $corner $temp])}] }}}
-    if {$av > 0.6} {
-        set j5 [{*}$get $dev $prefix $corner $temp [expr {$sgn * 0.5}]]
-        set j6 [{*}$get $dev $prefix $corner $temp [expr {$sgn * 0.6}]]
-        if {$j5 <= 0 || $j6 <= 0} { return $j6 }
-        return [expr {$j6 * pow($j6 / $j5, ($av - 0.6) / 0.1)}]
-    }
-    set prev 0.0; set jprev 0.0
-    foreach p {0.1 0.2 0.3 0.4 0.5 0.6} {
-        set j [{*}$get $dev $prefix $corner $temp [expr {$sgn * $p}]]
-        if {$av <= $p} {
-            if {$prev == 0.0 || $jprev <= 0 || $j <= 0} { return [expr {$jprev + ($j - $jprev) * ($av - $prev) / ($p - $prev)}] }
-            return [expr {exp(log($jprev) + (log($j) - log($jprev)) * ($av - $prev) / ($p - $prev))}]
-        }
-        set prev $p; set jprev $j
-    }
-}
-# The tunnelling current (magnitude) of gate load g of type n or p at oxide voltage v
-proc size::igate {type corner temp v g} {
-    set d [expr {$type eq "n" ? "ngate" : "pgate"}]
-    return [expr {[jtab $d jg_ $corner $temp $v] * [lindex $g 0] + [jtab ${d}_edge jw_ $corner $temp $v] * [lindex $g 1]}]
-}
-# The same, signed as the fit gives it (current into the gate), for a PMOS gate
-proc size::igate_signed {corner temp v g} {
-    set ref [expr {$v > 0 ? 0.3 : -0.3}]
-    set sa [expr {[tf [format jg_v%+.2f $ref] pgate $corner $temp] < 0 ? -1 : 1}]
-    set sw [expr {[tf [format jw_v%+.2f $ref] pgate_edge $corner $temp] < 0 ? -1 : 1}]
-    return [expr {$sa * [jtab pgate jg_ $corner $temp $v] * [lindex $g 0] + $sw * [jtab pgate_edge jw_ $corner $temp $v] * [lindex $g 1]}]
-}
-
-# A cascoded NMOS mirror (plan section 1 item 9: the output held at the diode's Vds): the
-# input side is the diode d with a diode-connected cascode ci on top (node Y between them,
-# node X at the top, where iin enters); the output side is o with a cascode co whose gate
-# is X, its drain at |Vds| = vout. With ci and co at the ratio of d and o, o's drain (node
-# Z) sits at Y. Gates on Y: d, o and the gate load `extra`; on X: ci, co and `extra_c`.
-# Returns {iout vy ratio_error vx vz}; the error is iout / (iin sq(o)/sq(d)) - 1.
-proc size::mirror_c {d o ci co corner temp iin vout {extra {0 0}} {extra_c {0 0}}} {
-    set fam [dict get $d fam]
-    set ty [ftype $fam]
-    # the X node's gates take their tunnelling current before the current reaches Y
-    set vci [vg_diode $ci $corner $temp $iin]
-    set ix [igate $ty $corner $temp $vci [gl_sum [gl $ci] [gl $co] $extra_c]]
-    set iy [expr {max($iin - $ix, $iin * 1e-3)}]
-    set vy [vg_diode $d $corner $temp $iy [gl_sum [gl $d] [gl $o] $extra]]
-    set vx [expr {$vy + [vg_diode $ci $corner $temp $iy]}]
-    set isat_o [isat $o $corner $temp $vy]
-    set iout [expr {$isat_o * [irel $fam $corner $temp $vy]}]
-    set vz $vy
-    for {set k 0} {$k < 8} {incr k} {
-        set vdc [expr {max($vout - $vz, 1e-3)}]
-        set vz [expr {max($vx - [vg_sat $co $corner $temp [expr {$iout / [irel $fam $corner $temp $vdc]}]], 1e-3)}]
-        set iout [expr {$isat_o * [irel $fam $corner $temp $vz]}]
-    }
-    set ideal [expr {$iin * [sq $o] / [sq $d]}]
-    return [list $iout $vy [expr {$iout / $ideal - 1}] $vx $vz]
-}
-
-# ---------------------------------------------------------------------------------------
-# Filter algebra (the plan's section 1, item 3, with each node's conductance)
-
-# -3 dB frequency of the LP section over its natural frequency, at quality factor Q
-proc size::fc_over_f0 {q} {
-    set a [expr {1 - 1 / (2.0 * $q * $q)}]
-    return [expr {sqrt($a + sqrt($a * $a + 1))}]
-}
-# LP figures from gm1..gm4, C1, C2 and the conductances at bp (gb) and lp (gl):
-# returns {f0 q gain fc}
-proc size::lp {gm1 gm2 gm3 gm4 c1 c2 gb gl} {
-    variable pi
-    set g4 [expr {$gm4 + $gb}]
-    set w02 [expr {($gm2 * $gm3 + $g4 * $gl) / ($c1 * $c2)}]
-    set w0 [expr {sqrt($w02)}]
-    set q [expr {$w0 / ($g4 / $c1 + $gl / $c2)}]
-    set gain [expr {$gm1 * $gm2 / ($gm2 * $gm3 + $g4 * $gl)}]
-    set f0 [expr {$w0 / (2 * $pi)}]
-    return [list $f0 $q $gain [expr {$f0 * [fc_over_f0 $q]}]]
-}
-# |H| of LP and the bp/lp node gains at f (Hz), for the THD estimate
-proc size::lp_h {gm1 gm2 gm3 gm4 c1 c2 f} {
-    variable pi
-    set w [expr {2 * $pi * $f}]
-    # D = -w^2 C1 C2 + j w C2 gm4 + gm2 gm3
-    set dr [expr {$gm2 * $gm3 - $w * $w * $c1 * $c2}]
-    set di [expr {$w * $c2 * $gm4}]
-    return [list $dr $di]
-}
-proc size::cabs {re im} { return [expr {sqrt($re * $re + $im * $im)}] }
-
-# ---------------------------------------------------------------------------------------
-# Budgets: each a list {name value sense limit unit where}. sense: max (value <= limit) or
-# min (value >= limit). check_budgets returns the failing ones.
-proc size::budget_ok {b} {
-    lassign $b name v sense lim
-    if {![string is double -strict $v]} { return 0 }
-    switch -- $sense {
-        max { return [expr {$v <= $lim}] }
-        min { return [expr {$v >= $lim}] }
-    }
-    error "size: budget $name has sense $sense"
-}
-proc size::check_budgets {budgets} {
-    set bad {}
-    foreach b $budgets { if {![budget_ok $b]} { lappend bad $b } }
-    return $bad
-}
-# The worst of a list of {value where} pairs: the largest (max) or the smallest (min)
-proc size::worst {sense pairs} {
-    set best {}
-    foreach p $pairs {
-        lassign $p v w
-        if {$best eq ""} { set best $p; continue }
-        if {($sense eq "max" && $v > [lindex $best 0]) || ($sense eq "min" && $v < [lindex $best 0])} { set best $p }
-    }
-    return $best
-}
-
-# ---------------------------------------------------------------------------------------
-# The design
-
-# The four corners of the budgets: the MOS corner with its temperature, the rppd and cmim
-# corners that give the largest current there (ff with the fast RC, ss with the slow), and
-# the input common mode of the specification's corners.
 proc size::corners {} {
-    return {
-        tt   {mos tt temp 27 res typ cap typ vcm 0.55}
-        ff0  {mos ff temp 0  res bcs cap bcs vcm 0.50}
-        ff70 {mos ff temp 70 res bcs cap bcs vcm 0.50}
-        ss0  {mos ss temp 0  res wcs cap wcs vcm 0.60}
-    }
+    variable corner_table
+    variable limits_file
+    if {![info exists corner_table]} { set corner_table [read_corners $limits_file] }
+    return $corner_table
 }
+proc size::corner {cn} {
+    set c [corners]
+    if {![dict exists $c $cn]} { error "size: no corner $cn" }
+    return [dict get $c $cn]
+}
+# the corners' names, or those of one MOS corner and temperature
+proc size::corner_names {{mos ""} {temp ""}} {
+    if {$mos eq ""} { return [dict keys [corners]] }
+    set l {}
+    dict for {n c} [corners] {
+        if {[dict get $c mos] eq $mos && [dict get $c temp] == $temp} { lappend l $n }
+    }
+    return $l
+}
+# The stack bench's and the comparisons' corners: tt, and the fast corner at 70 C and the
+# slow one at 0 C with the RC corner that draws the most current there.
+proc size::bench_corners {} { return {tt tt ff70 ff_fastrc_70c ss0 ss_slowrc_0c} }
+
+# the design
 
 proc size::choices {} {
     return {
@@ -458,6 +95,8 @@ proc size::choices {} {
         n0 4
         bits 4
         slices {ota1 6 ota2 5 ota3 5 ota4 7}
+        gain_slices {5 6}
+        noise_target {stretch 50.0 binding 90.0}
         avc 2.0
         base 210
         ninf {w 2.0 l 0.13 s_diode 42 j_stack 6 casc_frac 0.5}
@@ -474,418 +113,47 @@ proc size::choices {} {
         cp {units 2 vout_min 0.4 vout_max 0.8}
         cap  {side 20.0 gap 2.0}
         varactor {w 1.0 l 20.0}
-        sim {us_per_device_point 14.2 thd_points 9600 corners 11 cores 2 limit_min 30}
+        sim {us_per_device_point 14.2 corners 11 cores 2 limit_min 30}
+        thd {settle_s 0.25 points 4096 fs_hz 5000 step_s 0.3e-3}
     }
 }
 
-# ---------------------------------------------------------------------------------------
-# Composites of the design, from the choices and the slice counts
-
-proc size::series_count {g j} {
+# the thd bench's transient points at its step limit
+proc size::thd_points {} {
     variable ch
-    return [expr {[dict get $ch base] / $g * $j}]
-}
-# Every composite of OTA k (a dict name -> composite). k is ota1..ota4. The NMOS diode and
-# stack are series chains whose top casc_frac units are the cascodes (gates on X), the
-# rest the mirror (gates on Y): ci = round(s_d casc_frac) units, co = ci s_s / s_d.
-proc size::ota_devices {k} {
-    variable ch
-    set g [dict get $ch slices $k]
-    set ni [dict get $ch ninf]
-    set d [dict create]
-    # the diode: g columns of s_diode units; the stack: one column of base j / g units (the
-    # ratio M = base j / s_diode in every OTA); the top casc_frac of each column its cascode
-    set sd [dict get $ni s_diode]
-    set ss [series_count $g [dict get $ni j_stack]]
-    set ci [expr {max(1, int(round($sd * [dict get $ni casc_frac])))}]
-    set co [expr {max(1, int(round($ss * [dict get $ni casc_frac])))}]
-    set w [dict get $ni w]; set l [dict get $ni l]
-    dict set d ndiode    [comp nstk $w $l $g [expr {$sd - $ci}]]
-    dict set d ncasc_in  [comp nstk $w $l $g $ci]
-    dict set d nstack    [comp nstk $w $l 1 [expr {$ss - $co}]]
-    dict set d ncasc_out [comp nstk $w $l 1 $co]
-    # the PMOS output mirror: a 1:1 pair of chains (the same in every OTA; OTA4's runs 7/5 as
-    # dense); the tail: one column a slice
-    dict set d pdiode [comp pl 0.3 10.0 1 [dict get $ch pout ser]]
-    dict set d pout   [dict get $d pdiode]
-    dict set d tail [comp pl 0.3 10.0 $g [dict get $ch tail ser]]
-    set pin [dict get $ch [expr {$k eq "ota1" ? "pin1" : "pin"}]]
-    set u [dict get [units_fit] [dict get $pin fam]]
-    dict set d pair [comp [dict get $pin fam] [dict get $u w] [dict get $u l] [expr {$g * [dict get $pin par]}] 1]
-    return $d
-}
-# the devices of each side of an OTA, for the counts (two of each but the PMOS output mirror)
-proc size::ota_twice {name} { return [expr {$name in {pair ndiode ncasc_in nstack ncasc_out}}] }
-proc size::division_ratio {} {
-    variable ch
-    set ni [dict get $ch ninf]
-    set r [expr {double([dict get $ch base]) * [dict get $ni j_stack] / [dict get $ni s_diode]}]
-    # the cascode split keeps the bottoms' ratio only when both columns split alike
-    return $r
-}
-# the PMOS bias line's diode: line_mult columns for every unit of the code centre
-proc size::line_diode {} {
-    variable ch
-    set t [dict get $ch tail]
-    return [comp pl 0.3 10.0 [expr {([dict get $ch n0] + [dict get $ch code_centre]) * [dict get $ch line_mult]}] [dict get $t ser]]
-}
-# the reference's NMOS diode (bottom and cascode), and one column of it: a DAC unit
-proc size::ref_nd {part {cols 0}} {
-    variable ch; variable des
-    set rf [dict get $ch ref]
-    if {$cols == 0} { set cols [dict get $des ref_par] }
-    set ser [expr {$part eq "b" ? [dict get $rf nd_ser] - [dict get $rf nd_casc] : [dict get $rf nd_casc]}]
-    return [comp nstk 2.0 0.13 $cols $ser]
+    set t [dict get $ch thd]
+    return [expr {int(ceil(([dict get $t settle_s] + [dict get $t points] / double([dict get $t fs_hz])) / [dict get $t step_s] - 1e-9))}]
 }
 
-# ---------------------------------------------------------------------------------------
-# One corner at one code: every current, gm, error and node figure. Needs the sized design
-# in size::des (I_u's design value, the resistor's squares, C).
-proc size::eval_point {cn code} {
-    variable ch; variable des
-    set cx [dict get [corners] $cn]
-    set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set vcm [dict get $cx vcm]; set vdd [dict get $ch vdd]
-    set ut [ut $tc]
-    set r [dict create corner $cn code $code]
-    set ndac [expr {[dict get $ch n0] + (1 << [dict get $ch bits]) - 1}]
-
-    # Reference: PMOS p1 (diode) and pK (K units, its source through R), each in its own
-    # n-well; a cascoded NMOS 1:1 mirror (diode on pK's side). Solve
-    # vsg(I, 1) - vsg(I (1+e), K) = I (1+e) R by bisection on log I.
-    set rf [dict get $ch ref]
-    set p1 [comp ppair [dict get $rf w] [dict get $rf l] 1 1]
-    set pk [comp ppair [dict get $rf w] [dict get $rf l] [dict get $rf k] 1]
-    set ndb [ref_nd b]; set ndc [ref_nd c]
-    set ub [ref_nd b 1]; set uc [ref_nd c 1]
-    # the reference's Y and X lines also hold every DAC unit's and the start-up's gates
-    set ey [gl_scale [gl $ub] [expr {$ndac + 1}]]
-    set ex [gl_scale [gl $uc] [expr {$ndac + 1}]]
-    set rx [expr {[dict get $des res_sq] * [tf rsh rppd [dict get $cx res] any] \
-                  * (1 + [tf tc1 rppd any any] * ($tc - 27))}]
-    # the mirror's error e changes slowly with the current: solve with e fixed, take e at
-    # the solution, and solve again (three rounds of 50 bisection steps on log I)
-    set e 0.0
-    set iref [expr {[tf n ppair $mc $tc] * $ut * log([dict get $rf k]) / $rx}]
-    for {set round 0} {$round < 3} {incr round} {
-        set vsg1 [vg_sat $p1 $mc $tc $iref]
-        lassign [mirror_c $ndb $ndb $ndc $ndc $mc $tc $iref [expr {$vdd - $vsg1}] $ey $ex] - - e
-        set lo 1e-12; set hi 1e-5
-        for {set i 0} {$i < 50} {incr i} {
-            set iref [expr {sqrt($lo * $hi)}]
-            set ik [expr {$iref / (1 + $e)}]
-            set fx [expr {[vg_sat $p1 $mc $tc $iref] - [vg_sat $pk $mc $tc $ik] - $ik * $rx}]
-            if {$fx > 0} { set lo $iref } else { set hi $iref }
-        }
-    }
-    # iref: p1's current (the mirror's output); pK and the NMOS diode carry iref / (1 + e)
-    set vsg1 [vg_sat $p1 $mc $tc $iref]
-    set ind [expr {$iref / (1 + $e)}]
-    dict set r r_ohm $rx
-    dict set r i_ref $iref
-    lassign [mirror_c $ndb $ndb $ndc $ndc $mc $tc $ind [expr {$vdd - $vsg1}] $ey $ex] - vy e vxr
-    dict set r err.ref_nmirror $e
-    dict set r ref_vgs $vy
-    dict set r ref_vx $vxr
-
-    # DAC units: one column of the reference's diode each (bottom and cascode), their
-    # drains at the steering switches' sources; the summed on-current feeds the PMOS line
-    set sw [dict get $des dac_switch]
-    set ld [line_diode]
-    set iu0 [expr {$ind / [dict get $des ref_par]}]
-    set iline0 [expr {$iu0 * ([dict get $ch n0] + $code)}]
-    set vsg_line [vg_diode $ld $mc $tc $iline0]
-    set vud [expr {min($vdd - [vg_sat $sw $mc $tc $iu0], $vdd - $vsg_line - 0.05)}]
-    lassign [mirror_c $ndb $ub $ndc $uc $mc $tc $ind $vud [gl_sum $ey [gl_scale [gl $ub] -1] [gl $ndb]] [gl_sum $ex [gl_scale [gl $uc] -1] [gl $ndc]]] iu - e
-    dict set r err.dac_unit $e
-    dict set r i_u $iu
-    dict set r v_dac_drain $vud
-    # the off steering switch of every unit: gate at 0 V, source at the unit's drain
-    set ioff [expr {[isat $sw $mc $tc [expr {-$vud}]] * $ndac}]
-    dict set r i_dac_switch_leak $ioff
-    set iline [expr {$iu * ([dict get $ch n0] + $code) + $ioff}]
-    dict set r i_line $iline
-    set vsg_line [vg_diode $ld $mc $tc $iline [gl_sum [dict get $des line_gate] [gl $ld]]]
-    dict set r line_vsg $vsg_line
-
-    # Start-up: one more column of the reference's diode pulls node S down through a string
-    # of PMOS diodes; the kick device (gate at S) stays off in the working state
-    set su [dict get $ch startup]
-    set isu $iu
-    set vs $vdd
-    for {set i 0} {$i < [dict get $su pdiodes]} {incr i} {
-        set vs [expr {$vs - [vg_diode [dict get $des su_pdiode] $mc $tc $isu]}]
-    }
-    set vs [expr {max($vs, 0.0)}]
-    dict set r startup_s $vs
-    dict set r i_startup $isu
-    dict set r i_kick [isat [dict get $des su_kick] $mc $tc $vs]
-
-    # OTAs
-    set M [division_ratio]
-    set itot 0.0
-    foreach k {ota1 ota2 ota3 ota4} {
-        set g [dict get $ch slices $k]
-        set dv [ota_devices $k]
-        set tail [dict get $dv tail]
-        set pair [dict get $dv pair]
-        # tail: the line diode mirrored into g columns; its drain at the pair's common source
-        set it_nom [expr {$iline * [sq $tail] / [sq $ld]}]
-        set vcs [expr {$vcm + [vg_sat $pair $mc $tc [expr {$it_nom / 2}]]}]
-        lassign [mirror $ld $tail $mc $tc $iline [expr {$vdd - $vcs}] [gl_sum [dict get $des line_gate] [gl_scale [gl $tail] -1]]] itail - etail
-        set id [expr {$itail / 2}]
-        set vsgp [vg_sat $pair $mc $tc $id]
-        set vcs [expr {$vcm + $vsgp}]
-        set icp [ic $pair $mc $tc $id]
-        set np [tf n [dict get $pair fam] $mc $tc]
-        set gmp [expr {$id * [gmfac $icp] / ($np * $ut)}]
-        # the cascoded NMOS division: side b sinks the output, side a feeds the PMOS diode
-        set nd_ [dict get $dv ndiode]; set ns [dict get $dv nstack]
-        set nci [dict get $dv ncasc_in]; set nco [dict get $dv ncasc_out]
-        lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id $vcm] iob vgsd enb vxo vzo
-        set pd [dict get $dv pdiode]
-        set vsgpc [vg_diode $pd $mc $tc [expr {$iob}]]
-        lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vdd - $vsgpc}]] ias - ena
-        lassign [mirror $pd [dict get $dv pout] $mc $tc $ias [expr {$vdd - $vcm}]] ioa - ep
-        set avc [expr {$k eq "ota1" ? [dict get $ch avc] : 1.0}]
-        set gm [expr {$avc * $gmp / 2 * ((1 + $ena) * (1 + $ep) + (1 + $enb)) / $M}]
-        # output conductance: the cascoded sink's and the PMOS source's, by +-10 mV at the output
-        set dv_ 0.01
-        set gsink [expr {([lindex [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vcm + $dv_}]] 0] \
-                          - [lindex [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vcm - $dv_}]] 0]) / (2 * $dv_)}]
-        set vo [expr {$vdd - $vcm}]
-        set gsrc [expr {$ioa * ([irel pl $mc $tc [expr {$vo + $dv_}]] - [irel pl $mc $tc [expr {$vo - $dv_}]]) \
-                        / (2 * $dv_ * [irel pl $mc $tc $vo])}]
-        dict set r $k [dict create g $g i_tail $itail i_d $id ic_pair $icp vsg_pair $vsgp v_cs $vcs \
-            gm_pair $gmp gm $gm i_out_a $ioa i_out_b $iob i_stack_a $ias go [expr {$gsink + $gsrc}] \
-            vgs_ndiode $vgsd ic_ndiode [ic $nd_ $mc $tc $id] vsg_pdiode $vsgpc v_x $vxo v_z $vzo \
-            ic_pdiode [ic $pd $mc $tc $ias] \
-            err.tail $etail err.stack_b $enb err.stack_a $ena err.pmirror $ep \
-            i_off [expr {$ioa - $iob}] headroom_pair [expr {$vcs - $vxo}] headroom_tail [expr {$vdd - $vcs}] \
-            headroom_out [expr {$vcm - $vzo}]]
-        set itot [expr {$itot + $itail + $ias + $ioa}]
-    }
-    # OTA1's combiners: two branches from the line
-    set t [dict get $ch tail]
-    set cb [comp pl 0.3 10.0 [dict get $ch comb units] [dict get $t ser]]
-    set ic1 [expr {$iline * [sq $cb] / [sq $ld]}]
-    dict set r i_comb $ic1
-    set itot [expr {$itot + 2 * $ic1}]
-    # everything from vdd: the reference's two branches, the start-up branch, every DAC
-    # unit (each conducts, on or steered to vdd), the line diode's share is the DAC's own,
-    # the OTAs (tails and output branches), the combiners, the kick device
-    set ivdd [expr {$iref + $ind + $isu + $ndac * $iu + $ioff + $itot + [dict get $r i_kick]}]
-    dict set r i_vdd $ivdd
-
-    # Filter: C at this corner's cap corner; varactors at vctrl = vcm add no oxide voltage
-    set cunit [expr {[tf carea cmim [dict get $cx cap] any] / [tf carea cmim typ any]}]
-    set c [expr {[dict get $des c_f] * $cunit + [dict get $des c_par]}]
-    set gb [expr {[dict get $r ota1 go] + [dict get $r ota3 go] + [dict get $r ota4 go]}]
-    set gl [dict get $r ota2 go]
-    lassign [lp [dict get $r ota1 gm] [dict get $r ota2 gm] [dict get $r ota3 gm] [dict get $r ota4 gm] \
-             $c $c $gb $gl] f0 q gain fc
-    dict set r c_f $c
-    dict set r f0 $f0; dict set r q $q; dict set r gain $gain; dict set r fc $fc
-    return $r
-}
-
-# Every mirror's ratio error at a point: {name error}
-proc size::mirror_errors {r} {
-    set l [list [list ref_nmirror [dict get $r err.ref_nmirror]] [list dac_unit [dict get $r err.dac_unit]]]
-    foreach k {ota1 ota2 ota3 ota4} {
-        foreach e {tail stack_a stack_b pmirror} {
-            lappend l [list $k.$e [dict get $r $k err.$e]]
-        }
-    }
-    return $l
-}
-
-# ---------------------------------------------------------------------------------------
-# Noise: the input-referred density of LP (the noise row's own integral, plan section 3
-# item 2). Each OTA's output current noise is its devices' white noise (the fit's floor,
-# shot_ratio times 2 q I: the kit's PMOS floor is about 1.8 times 2 q I) and each device's
-# flicker, S_vg = kf / (area f^af), referred to the OTA's input through the device's gm.
-# Left out: the cascodes (their noise reaches the output divided by their source
-# impedance's gain) and the tail (common to both sides of the pair); the bias line's noise
-# moves every gm together, which is a ripple of fc, not input noise.
-
-proc size::ota_noise_parts {r k} {
-    variable ch; variable q
-    set cx [dict get [corners] [dict get $r corner]]
-    set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set ut [ut $tc]
-    set o [dict get $r $k]
-    set M [division_ratio]
-    set gm [dict get $o gm]
-    # each device's white current noise is its fitted floor (shot_ratio, at tt 27 C) times
-    # 2 q I: the NMOS chain of side a and the sink, the PMOS diode and output; the pair, the
-    # NMOS diodes (and OTA1's combiners, PMOS) at the pair's level, divided by M squared
-    set dv [ota_devices $k]
-    set rn [tf shot_ratio nstk tt 27]
-    set rp [tf shot_ratio [dict get $dv pdiode fam] tt 27]
-    set rpair [tf shot_ratio [dict get $dv pair fam] tt 27]
-    set rpl [expr {2 * $rpair + 2 * $rn + ($k eq "ota1" ? 2 * $rp : 0)}]
-    set sout [expr {2 * $q * ($rn * ([dict get $o i_stack_a] + [dict get $o i_out_b]) \
-                    + $rp * ([dict get $o i_stack_a] + [dict get $o i_out_a]) \
-                    + $rpl * [dict get $o i_d] / ($M * $M))}]
-    set sth [expr {$sout / ($gm * $gm)}]
-    # flicker: each device's S_vg at 1 Hz referred through its gm and the share of its
-    # current that reaches the output; returns {coefficient af} pairs (S = c / f^af)
-    set id [dict get $o i_d]
-    set fl {}
-    foreach {dn cur frac} [list pair $id [expr {1.0 / $M}] ndiode $id [expr {1.0 / $M}] \
-                               nstack [dict get $o i_out_b] 1.0 pdiode [dict get $o i_stack_a] 1.0 \
-                               pout [dict get $o i_out_a] 1.0] {
-        set c [dict get $dv $dn]
-        set fam [dict get $c fam]
-        set n [tf n $fam $mc $tc]
-        set gmd [expr {$cur * [gmfac [ic $c $mc $tc $cur]] / ($n * $ut)}]
-        set svg [expr {[tf kf_vg1hz_um2 $fam tt 27] / [area $c]}]
-        set w [expr {$gmd * $frac / $gm}]
-        if {$k eq "ota1" && $dn eq "pair"} { set w 1.0 }
-        # two of each: both sides of the pair, both diodes, both stacks; one pdiode, one pout
-        set cnt [expr {$dn in {pair ndiode nstack} ? 2 : 1}]
-        lappend fl [expr {$cnt * $svg * $w * $w}] [tf af $fam tt 27]
-    }
-    return [list $sth $fl]
-}
-proc size::noise_parts {r} {
-    set s {}
-    foreach k {ota1 ota2 ota3 ota4} { dict set s $k [ota_noise_parts $r $k] }
-    return $s
-}
-proc size::noise_density {r f {parts {}}} {
-    variable pi
-    if {$parts eq ""} { set parts [noise_parts $r] }
-    set s {}
-    foreach k {ota1 ota2 ota3 ota4} {
-        lassign [dict get $parts $k] th fl
-        set v $th
-        foreach {c af} $fl { set v [expr {$v + $c / pow($f, $af)}] }
-        dict set s $k $v
-    }
-    set g1 [dict get $r ota1 gm]; set g2 [dict get $r ota2 gm]
-    set g3 [dict get $r ota3 gm]; set g4 [dict get $r ota4 gm]
-    set c1 [dict get $r c_f]
-    set w [expr {2 * $pi * $f}]
-    return [expr {[dict get $s ota1] + ($g3 * $g3 * [dict get $s ota3] + $g4 * $g4 * [dict get $s ota4]) / ($g1 * $g1) \
-                  + ($w * $w * $c1 * $c1 + $g4 * $g4) * [dict get $s ota2] / ($g1 * $g1)}]
-}
-# integral 0.5 Hz to 100 Hz (trapezoids on 400 log-spaced points), uVrms
-proc size::noise_uvrms {r} { return [noise_integral $r [noise_parts $r]] }
-proc size::noise_integral {r parts} {
-    set n 400
-    set a [expr {log(0.5)}]; set b [expr {log(100.0)}]
-    set sum 0.0
-    set fp 0.5; set sp [noise_density $r 0.5 $parts]
-    for {set i 1} {$i <= $n} {incr i} {
-        set f [expr {exp($a + ($b - $a) * $i / $n)}]
-        set s [noise_density $r $f $parts]
-        set sum [expr {$sum + 0.5 * ($s + $sp) * ($f - $fp)}]
-        set fp $f; set sp $s
-    }
-    return [expr {sqrt($sum) * 1e6}]
-}
-
-# ---------------------------------------------------------------------------------------
-# THD at 5 mV (the thd row's tone): each OTA's pair in weak inversion gives
-# i = gm 2 n UT tanh(v / (2 n UT)), a third harmonic of gm v^3 / (48 (n UT)^2) at input
-# amplitude v; OTA1's combiners raise its pair's drive by A_vc. The harmonic currents are
-# injected at bp (OTA1, OTA3, OTA4) and lp (OTA2) and summed in magnitude at lp.
-proc size::thd_db {r amp fin} {
-    variable ch; variable pi
-    set cx [dict get [corners] [dict get $r corner]]
-    set nut [expr {[tf n pm [dict get $cx mos] [dict get $cx temp]] * [ut [dict get $cx temp]]}]
-    set g1 [dict get $r ota1 gm]; set g2 [dict get $r ota2 gm]
-    set g3 [dict get $r ota3 gm]; set g4 [dict get $r ota4 gm]
-    set c [dict get $r c_f]
-    lassign [lp_h $g1 $g2 $g3 $g4 $c $c $fin] dr di
-    set d1 [cabs $dr $di]
-    set vlp [expr {$amp * $g1 * $g2 / $d1}]
-    set w [expr {2 * $pi * $fin}]
-    set vbp [expr {$vlp * $w * $c / $g2}]
-    set avc [dict get $ch avc]
-    set h {}
-    foreach {k v gain} [list ota1 $amp $avc ota2 $vbp 1.0 ota3 $vlp 1.0 ota4 $vbp 1.0] {
-        set x [expr {$v * $gain}]
-        dict set h $k [expr {[dict get $r $k gm] / $gain * $x * $x * $x / (48 * $nut * $nut)}]
-    }
-    lassign [lp_h $g1 $g2 $g3 $g4 $c $c [expr {3 * $fin}]] dr3 di3
-    set d3 [cabs $dr3 $di3]
-    set w3 [expr {6 * $pi * $fin}]
-    set v3 [expr {($g2 * ([dict get $h ota1] + [dict get $h ota3] + [dict get $h ota4]) \
-                   + [cabs $g4 [expr {$w3 * $c}]] * [dict get $h ota2]) / $d3}]
-    return [expr {20 * log10($v3 / $vlp)}]
-}
-
-# ---------------------------------------------------------------------------------------
-# Mismatch (kit data: sigma(dVT) = A_VT / sqrt(W L), sigma(dbeta/beta) = A_beta / sqrt(W L))
-
-proc size::sigma_pair {fam a1 a2 corner temp ic} {
-    set t [expr {[ftype $fam] eq "n" ? "nmos" : "pmos"}]
-    set avt [tf avt_$t mismatch any any]
-    set ab  [tf abeta_$t mismatch any any]
-    set n [tf n $fam $corner $temp]
-    set gmi [expr {[gmfac $ic] / ($n * [ut $temp])}]
-    set s [expr {sqrt(1.0 / $a1 + (($a2 > 0) ? 1.0 / $a2 : 0.0))}]
-    return [expr {sqrt(pow($avt * $gmi, 2) + $ab * $ab) * $s}]
-}
-# sigma of each OTA's gm (relative) at point r, and of Q
-proc size::sigma_q {r} {
-    set cx [dict get [corners] [dict get $r corner]]
-    set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set s {}
-    foreach k {ota1 ota2 ota3 ota4} {
-        set dv [ota_devices $k]
-        set o [dict get $r $k]
-        set t [dict get $dv tail]
-        # the line diode is shared by every tail: only the tail's own area counts here
-        set st [sigma_pair pl [area $t] 0 $mc $tc [ic $t $mc $tc [dict get $o i_tail]]]
-        set sn [sigma_pair nstk [area [dict get $dv ndiode]] [area [dict get $dv nstack]] $mc $tc [dict get $o ic_ndiode]]
-        set sp [sigma_pair pl [area [dict get $dv pdiode]] [area [dict get $dv pout]] $mc $tc [dict get $o ic_pdiode]]
-        dict set s $k [expr {sqrt($st * $st + (2 * $sn * $sn + $sp * $sp) / 4.0)}]
-    }
-    set sq [expr {sqrt(pow([dict get $s ota2], 2) / 4 + pow([dict get $s ota3], 2) / 4 + pow([dict get $s ota4], 2))}]
-    return [list $sq $s]
-}
-
-# ---------------------------------------------------------------------------------------
-# Sizing
-
-# The cap_cmim unit (one square plate of side s um) at the typical corner, F
+# one cap_cmim unit at the typical corner, F
 proc size::cap_unit_f {} {
     variable ch
     set s [dict get $ch cap side]
     return [expr {[tf carea cmim typ any] * $s * $s + [tf cjsw cmim any any] * 4 * $s}]
 }
 
-# Sets des for nu cap units per integrator: the bias composites, the DAC unit's series
-# count (so that the reference runs near its chosen current), and the resistor's squares
-# tuned (8 steps) so that fc = fc_hz at tt, code_centre.
+# Sizes the bias for nu cap units an integrator: the reference's columns (one a DAC unit)
+# and the resistor's squares, tuned in 8 steps to put fc at fc_hz at tt, centre code.
 proc size::size_for {nu} {
     variable ch; variable des; variable pi
     set des [dict create cap_units $nu c_f [expr {$nu * [cap_unit_f]}] c_par 0.0]
     set rf [dict get $ch ref]
-    # the current per tail column that gives gm3 at tt, code_centre (weak inversion)
+    # the tail column's current for gm3 at tt, centre code, weak inversion
     set q0 [expr {5.0 / 7.0}]
     set f0 [expr {[dict get $ch fc_hz] / [fc_over_f0 $q0]}]
     set gm3 [expr {2 * $pi * $f0 * [dict get $des c_f]}]
     set nut [expr {[tf n pm tt 27] * [ut 27]}]
     set it [expr {2 * [division_ratio] * $gm3 / [dict get $ch slices ota3] * $nut}]
-    # I_u = line_mult I_t: the line diode has line_mult columns a unit of the code centre
     set iu [expr {$it * [dict get $ch line_mult]}]
-    # the reference's diode has one column a DAC unit's current: I_ref = ref_par I_u
     dict set des ref_par [expr {max(1, int(round([dict get $rf i_ref] / $iu)))}]
-    # the steering switch: one NMOS unit (its off current is far below anything here)
     dict set des dac_switch [comp nstk 2.0 0.13 1 1]
     dict set des su_pdiode [comp pl 0.3 10.0 1 [dict get $ch startup pser]]
     dict set des su_kick [comp nstk 2.0 0.13 1 [dict get $ch startup kick_ser]]
     set la {0 0}
     foreach k {ota1 ota2 ota3 ota4} { set la [gl_sum $la [gl [dict get [ota_devices $k] tail]]] }
-    set t [dict get $ch tail]
-    set la [gl_sum $la [gl_scale [gl [comp pl 0.3 10.0 [dict get $ch comb units] [dict get $t ser]]] 2]]
+    set la [gl_sum $la [gl_scale [gl [combiner_source]] 2]]
     dict set des line_gate $la
-    # the resistor from the reference's weak-inversion law, then tuned on fc (8 steps)
+    # R from n UT ln K / I_ref, then tuned on fc
     set iref [expr {$iu * [dict get $des ref_par]}]
     set r [expr {$nut * log([dict get $rf k]) / $iref}]
     dict set des res_sq [expr {$r / [tf rsh rppd typ any]}]
@@ -896,197 +164,67 @@ proc size::size_for {nu} {
     return $des
 }
 
-# fc at every code at corner cn: list of 16 points (eval_point results)
-proc size::sweep {cn} {
-    set pts {}
-    for {set c 0} {$c < 16} {incr c} { lappend pts [eval_point $cn $c] }
-    return $pts
-}
-# the code whose fc is nearest fc_hz (the calibration's choice)
-proc size::cal_code {pts} {
-    variable ch
-    set best 0; set bd 1e9
-    foreach p $pts {
-        set d [expr {abs([dict get $p fc] - [dict get $ch fc_hz])}]
-        if {$d < $bd} { set bd $d; set best [dict get $p code] }
+# The smallest array (an even count of units an integrator) whose worst noise meets
+# target: bisection on the count, since noise falls as C grows. {units} or {} when even the
+# largest misses.
+proc size::units_for_noise {target {lo 8} {hi 600}} {
+    size_for $hi
+    if {[lindex [noise_worst] 0] > $target} { return {} }
+    while {$hi - $lo > 2} {
+        set m [expr {(($lo + $hi) / 2) & ~1}]
+        if {$m <= $lo} { set m [expr {$lo + 2}] }
+        size_for $m
+        if {[lindex [noise_worst] 0] <= $target} { set hi $m } else { set lo $m }
     }
-    return $best
+    return $hi
 }
-# noise at each corner's calibrated code, found by bisection on the code (fc rises with it)
-proc size::noise_worst {} {
-    variable ch
-    set res {}
-    foreach cn [dict keys [corners]] {
-        set lo 0; set hi 15
-        while {$hi - $lo > 1} {
-            set m [expr {($lo + $hi) / 2}]
-            if {[dict get [eval_point $cn $m] fc] < [dict get $ch fc_hz]} { set lo $m } else { set hi $m }
-        }
-        set pl [eval_point $cn $lo]; set ph [eval_point $cn $hi]
-        set p [expr {abs([dict get $pl fc] - [dict get $ch fc_hz]) < abs([dict get $ph fc] - [dict get $ch fc_hz]) ? $pl : $ph}]
-        lappend res [list [noise_uvrms $p] $cn]
-    }
-    return [worst max $res]
-}
-
-# ---------------------------------------------------------------------------------------
-# Gate current into bp and lp (review R5, second review case 3). bp holds OTA2's + input
-# and OTA4's - input, lp OTA3's - input: PMOS pair gates, in inversion at their |Vgs|
-# (each pair's n-well tied to its common source). Each node also holds a varactor (PMOS in
-# its own n-well: gate on the node, source, drain and well on vctrl).
-proc size::gate_currents {r dv_ctrl} {
-    variable ch
-    set cx [dict get [corners] [dict get $r corner]]
-    set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set vw [dict get $ch varactor w]
-    set vgl [list [expr {$vw * [dict get $ch varactor l]}] $vw]
-    set res {}
-    foreach {node ks} {bp {ota2 ota4} lp {ota3}} {
-        set ip 0.0
-        foreach k $ks {
-            # one side of the pair (the input on this node)
-            set ip [expr {$ip + [igate p $mc $tc [dict get $r $k vsg_pair] [gl [dict get [ota_devices $k] pair]]]}]
-        }
-        set iv [expr {max([igate p $mc $tc $dv_ctrl $vgl], [igate p $mc $tc [expr {-$dv_ctrl}] $vgl])}]
-        dict set res $node [expr {$ip + $iv}]
-        dict set res $node.pair $ip
-        dict set res $node.varactor $iv
-    }
-    # the smallest OTA output current: what one OTA can deliver, both branches steered
-    set imin 1e9
-    foreach k {ota1 ota2 ota3 ota4} {
-        set imin [expr {min($imin, [dict get $r $k i_out_a] + [dict get $r $k i_out_b])}]
-    }
-    dict set res i_ota_min $imin
-    # the lp offset: a current at lp moves bp by I/gm2 and lp by that through gm4, and a
-    # current at bp moves lp by I/gm3
-    set g2 [dict get $r ota2 gm]; set g3 [dict get $r ota3 gm]; set g4 [dict get $r ota4 gm]
-    dict set res offset_lp [expr {([dict get $res bp] + $g4 / $g2 * [dict get $res lp]) / $g3}]
-    dict set res offset_lp_case3 [expr {(1 + $g4 / $g2) * max([dict get $res bp], [dict get $res lp]) / $g3}]
-    return $res
-}
-
-# ---------------------------------------------------------------------------------------
-# Largest load on lp and bp (second review, case 1): the largest capacitance on lp (and on
-# bp) that keeps Q, with the 3-sigma mismatch spread, inside 0.6 to 0.8 at every point
-# given (bisection, 40 steps).
-proc size::q_with_load {r clp cbp} {
-    set c [dict get $r c_f]
-    set gb [expr {[dict get $r ota1 go] + [dict get $r ota3 go] + [dict get $r ota4 go]}]
-    lassign [lp [dict get $r ota1 gm] [dict get $r ota2 gm] [dict get $r ota3 gm] [dict get $r ota4 gm] \
-             [expr {$c + $cbp}] [expr {$c + $clp}] $gb [dict get $r ota2 go]] - q
-    return $q
-}
-proc size::max_load {pts node s3} {
-    set lo 0.0; set hi 200e-12
-    for {set i 0} {$i < 40} {incr i} {
-        set m [expr {($lo + $hi) / 2}]
-        set ok 1
-        foreach p $pts {
-            set q [expr {$node eq "lp" ? [q_with_load $p $m 0] : [q_with_load $p 0 $m]}]
-            if {$q * (1 - $s3) < 0.6 || $q * (1 + $s3) > 0.8} { set ok 0; break }
-        }
-        if {$ok} { set lo $m } else { set hi $m }
-    }
-    return $lo
-}
-
-# ---------------------------------------------------------------------------------------
-# Area (stretch row area: bounding box, bias and trim included). Estimates, each stated:
-#  - cap arrays: C1 and C2 units interleaved in one near-square array, one ring of dummy
-#    units around it, at a pitch of side + gap;
-#  - devices: each unit device as (W + 1.0)(L + 0.5) um2 (diffusion, contacts, spacing),
-#    doubled for guard rings, dummies and local wiring;
-#  - resistor: squares x W x pitch, plus two heads a segment of 100 squares;
-#  - varactors: two, each in its own n-well 2 um larger each side;
-#  - everything times 1.15 for routing between blocks.
-proc size::area_parts {} {
+# One gain option, OTA1's slice count g1 with nu units: {gain c_f noise corner thd_db area}
+proc size::option {g1 nu} {
     variable ch; variable des
-    set nu [dict get $des cap_units]
-    set act [expr {2 * $nu}]
-    set cols [expr {int(ceil(sqrt($act)))}]
-    set rows [expr {int(ceil(double($act) / $cols))}]
-    set pitch [expr {[dict get $ch cap side] + [dict get $ch cap gap]}]
-    set acap [expr {($rows + 2) * ($cols + 2) * $pitch * $pitch}]
-    set adev 0.0
-    set ndev 0
-    foreach c [all_composites] {
-        set n [units $c]
-        set adev [expr {$adev + $n * ([dict get $c w] + 1.0) * ([dict get $c l] + 0.5)}]
-        incr ndev $n
-    }
-    set adev [expr {2 * $adev}]
-    set rw [dict get $ch res w]
-    set sqn [dict get $des res_sq]
-    set ares [expr {$sqn * $rw * [dict get $ch res pitch] + ceil($sqn / 100.0) * 2 * [dict get $ch res head] * [dict get $ch res pitch]}]
-    set avar [expr {2 * ([dict get $ch varactor w] + 4) * ([dict get $ch varactor l] + 4)}]
-    set total [expr {1.15 * ($acap + $adev + $ares + $avar)}]
-    return [dict create cap_array $acap cap_rows $rows cap_cols $cols devices $adev device_units $ndev \
-                resistor $ares varactor $avar total $total]
-}
-# every composite of the block, each once per instance
-proc size::all_composites {} {
-    variable ch; variable des
-    set l {}
-    foreach k {ota1 ota2 ota3 ota4} {
-        dict for {n c} [ota_devices $k] {
-            lappend l $c
-            if {[ota_twice $n]} { lappend l $c }
-        }
-    }
-    set t [dict get $ch tail]
-    set cb [comp pl 0.3 10.0 [dict get $ch comb units] [dict get $t ser]]
-    lappend l $cb $cb [line_diode]
-    set rf [dict get $ch ref]
-    # the reference's diode and mirror (bottom and cascode), the PMOS pair
-    lappend l [ref_nd b] [ref_nd c] [ref_nd b] [ref_nd c]
-    lappend l [comp ppair [dict get $rf w] [dict get $rf l] 1 1] [comp ppair [dict get $rf w] [dict get $rf l] [dict get $rf k] 1]
-    # every DAC unit (bottom, cascode, two steering switches) and the start-up column
-    set ndac [expr {[dict get $ch n0] + (1 << [dict get $ch bits]) - 1}]
-    for {set i 0} {$i <= $ndac} {incr i} { lappend l [ref_nd b 1] [ref_nd c 1] }
-    for {set i 0} {$i < $ndac} {incr i} { lappend l [dict get $des dac_switch] [dict get $des dac_switch] }
-    lappend l [dict get $des su_kick]
-    for {set i 0} {$i < [dict get $ch startup pdiodes]} {incr i} { lappend l [dict get $des su_pdiode] }
-    return $l
+    dict set ch slices ota1 $g1
+    size_for $nu
+    lassign [noise_worst] nz wc
+    set thd [thd_db [eval_point tt [dict get $ch code_centre]] 5e-3 8.544921875]
+    return [list [expr {[dict get $ch avc] * $g1 / double([dict get $ch slices ota3])}] \
+        [dict get $des c_f] $nz $wc $thd [dict get [area_parts] total]]
 }
 
-# ---------------------------------------------------------------------------------------
-# The whole analysis: sizes the block, sweeps the four corners, and collects the budgets.
-proc size::analyse {{units 0}} {
+# Sizes the block and sweeps every corner. C and the gain are chosen together: for each
+# gain option (OTA1's slices) the smallest array that holds the noise stretch within the
+# area row, else the binding noise row with a tenth in hand; then the option of least area.
+proc size::analyse {{units 0} {g1 ""}} {
     variable ch; variable des
     set ch [choices]
+    if {$g1 ne ""} { dict set ch slices ota1 $g1 }
     if {$units > 0} {
-        # an array of a given size (-units): no search
         size_for $units
-        set res [dict create search [list given $units] choices $ch]
-        set sw {}
-        foreach cn [dict keys [corners]] { dict set sw $cn [sweep $cn] }
-        dict set res des $des
-        dict set res sweep $sw
-        return $res
-    }
-    # C: the smallest array (even unit count) whose noise at the worst corner meets the
-    # noise stretch (50 uVrms) within the area row; failing that, the binding row with a
-    # tenth in hand (90 uVrms). Bisection on the unit count (noise falls as C grows).
-    set search {}
-    foreach target {50.0 90.0} {
-        set lo 8; set hi 600
-        size_for $hi
-        if {[lindex [noise_worst] 0] > $target} { lappend search [list $target none]; continue }
-        while {$hi - $lo > 2} {
-            set m [expr {(($lo + $hi) / 2) & ~1}]
-            if {$m <= $lo} { set m [expr {$lo + 2}] }
-            size_for $m
-            if {[lindex [noise_worst] 0] <= $target} { set hi $m } else { set lo $m }
+        set res [dict create search [list given $units] choices $ch options {}]
+    } else {
+        set search {}
+        set options {}
+        foreach g1 [dict get $ch gain_slices] {
+            dict set ch slices ota1 $g1
+            set pick {}
+            foreach target [list [dict get $ch noise_target stretch] [dict get $ch noise_target binding]] {
+                set nu [units_for_noise $target]
+                if {$nu eq ""} { lappend search [list $g1 $target none]; continue }
+                set o [option $g1 $nu]
+                lappend search [list $g1 $target $nu]
+                set pick [list $g1 $nu $o]
+                if {$target == [dict get $ch noise_target binding] || [lindex $o 5] <= 120000} break
+            }
+            if {[llength $pick]} { lappend options $pick }
         }
-        size_for $hi
-        set ar [dict get [area_parts] total]
-        lappend search [list $target $hi $ar]
-        if {$target > 60 || $ar <= 120000} break
+        if {![llength $options]} { error "size: no gain option holds the noise row at any array size" }
+        set best [lindex $options 0]
+        foreach o $options { if {[lindex $o 2 5] < [lindex $best 2 5]} { set best $o } }
+        lassign $best g1 nu
+        dict set ch slices ota1 $g1
+        size_for $nu
+        set res [dict create search $search choices $ch options $options]
     }
-    set res [dict create search $search choices $ch]
     set sw {}
-    foreach cn [dict keys [corners]] { dict set sw $cn [sweep $cn] }
+    foreach cn [corner_names] { dict set sw $cn [sweep $cn] }
     dict set res des $des
     dict set res sweep $sw
     return $res
@@ -1094,262 +232,17 @@ proc size::analyse {{units 0}} {
 
 proc size::pt {res cn code} { return [lindex [dict get $res sweep $cn] $code] }
 
-# The table of review R3: gain ratio (OTA1's slices: 5 or 6, A_vc 2) against C (cap units a
-# integrator), with the worst-corner noise, THD at tt and the area; each point sized anew.
+# Gain against C: every gain option at 2/3, 1 and 2 times the chosen array, each sized anew.
 proc size::gain_table {units_list} {
     variable ch; variable des
     set keep_ch $ch; set keep_des $des
     set rows {}
-    foreach g1 {5 6} {
-        dict set ch slices ota1 $g1
-        foreach nu $units_list {
-            size_for $nu
-            set nz [lindex [noise_worst] 0]
-            set thd [thd_db [eval_point tt [dict get $ch code_centre]] 5e-3 8.544921875]
-            lappend rows [list [expr {[dict get $ch avc] * $g1 / double([dict get $ch slices ota3])}] \
-                [dict get $des c_f] $nz $thd [dict get [area_parts] total]]
-        }
+    foreach g1 [dict get $ch gain_slices] {
+        foreach nu $units_list { lappend rows [option $g1 $nu] }
     }
     set ch $keep_ch; set des $keep_des
     return $rows
 }
-
-proc size::budgets {res} {
-    variable ch; variable des
-    set b {}
-    set cns [dict keys [corners]]
-    # 1. the whole VDD current, at code 15 (the most a calibrated code can draw)
-    set l {}
-    foreach cn $cns { lappend l [list [dict get [pt $res $cn 15] i_vdd] "$cn code 15"] }
-    lassign [worst max $l] v w
-    lappend b [list i_vdd $v max 1.0e-6 A $w]
-    # 2. trim span at tt (fc(15)/fc(0), IC compression, mirror errors and leakage in it)
-    set sp [expr {[dict get [pt $res tt 15] fc] / [dict get [pt $res tt 0] fc]}]
-    lappend b [list trim_span_tt $sp min 4.3 1 tt]
-    # 3. monotonic fc and a code inside 18 to 22 Hz at every corner
-    set l {}; set m {}
-    foreach cn $cns {
-        set bad 0; set best 1e9
-        set pts [dict get $res sweep $cn]
-        for {set c 0} {$c < 16} {incr c} {
-            set f [dict get [lindex $pts $c] fc]
-            if {$c > 0 && $f <= [dict get [lindex $pts [expr {$c - 1}]] fc]} { incr bad }
-            set best [expr {min($best, abs($f - [dict get $ch fc_hz]))}]
-        }
-        lappend l [list $bad $cn]; lappend m [list $best $cn]
-    }
-    lassign [worst max $l] v w; lappend b [list fc_nonrising_steps $v max 0 1 $w]
-    lassign [worst max $m] v w; lappend b [list fc_window_miss_hz $v max 2.0 Hz $w]
-    # 4. Q and gain at codes 0, 7, 15, systematic and with 3 sigma of mismatch
-    set ql {}; set qh {}; set gl {}; set gh {}; set ql3 {}; set qh3 {}
-    foreach cn $cns {
-        foreach c {0 7 15} {
-            set p [pt $res $cn $c]
-            set q [dict get $p q]
-            set s3 [expr {3 * [lindex [sigma_q $p] 0]}]
-            lappend ql [list $q "$cn code $c"]; lappend qh [list $q "$cn code $c"]
-            lappend ql3 [list [expr {$q * (1 - $s3)}] "$cn code $c"]
-            lappend qh3 [list [expr {$q * (1 + $s3)}] "$cn code $c"]
-            set g [expr {20 * log10([dict get $p gain])}]
-            lappend gl [list $g "$cn code $c"]; lappend gh [list $g "$cn code $c"]
-        }
-    }
-    lassign [worst min $ql] v w; lappend b [list q_min $v min 0.6 1 $w]
-    lassign [worst max $qh] v w; lappend b [list q_max $v max 0.8 1 $w]
-    lassign [worst min $ql3] v w; lappend b [list q_min_3sigma $v min 0.6 1 $w]
-    lassign [worst max $qh3] v w; lappend b [list q_max_3sigma $v max 0.8 1 $w]
-    lassign [worst min $gl] v w; lappend b [list gain_min_db $v min 0.0 dB $w]
-    lassign [worst max $gh] v w; lappend b [list gain_max_db $v max 10.0 dB $w]
-    # 5. every mirror's ratio error at codes 0 and 15
-    set l {}
-    foreach cn $cns {
-        foreach c {0 15} {
-            foreach e [mirror_errors [pt $res $cn $c]] {
-                lassign $e n v
-                lappend l [list [expr {abs($v)}] "$n, $cn code $c"]
-            }
-        }
-    }
-    lassign [worst max $l] v w; lappend b [list mirror_error $v max 0.05 1 $w]
-    # 6. gate current into bp and lp at both ends of the vctrl range, code 0
-    set dvc [dict get $res vctrl_dv]
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 0]
-        set gc [gate_currents $p $dvc]
-        foreach node {bp lp} {
-            lappend l [list [expr {[dict get $gc $node] / (0.1 * [dict get $gc i_ota_min])}] "$node, $cn code 0, vctrl = vcm +- $dvc V"]
-        }
-    }
-    lassign [worst max $l] v w; lappend b [list gate_current_share $v max 1.0 1 $w]
-    # 7. inversion: the input pairs under 0.05 at code 15; the NMOS diodes at 0.3 or more at
-    # code 0 (tt) and at 4 UT or more at ff 70 C, code 0 (plan section 1 item 9)
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 15]
-        foreach k {ota1 ota2 ota3 ota4} { lappend l [list [dict get $p $k ic_pair] "$k, $cn code 15"] }
-    }
-    lassign [worst max $l] v w; lappend b [list ic_pair_code15 $v max 0.05 1 $w]
-    set l {}
-    set p [pt $res tt 0]
-    foreach k {ota1 ota2 ota3 ota4} { lappend l [list [dict get $p $k ic_ndiode] "$k ndiode, tt code 0"] }
-    lappend l [list [ic [ref_nd b] tt 27 [dict get $p i_ref]] "ref ndiode, tt"]
-    lassign [worst min $l] v w; lappend b [list ic_ndiode_code0 $v min 0.3 1 $w]
-    set l {}
-    set p [pt $res ff70 0]
-    set ut70 [ut 70]
-    foreach k {ota1 ota2 ota3 ota4} { lappend l [list [expr {[dict get $p $k vgs_ndiode] / $ut70}] "$k ndiode, ff70 code 0"] }
-    lappend l [list [expr {[dict get $p ref_vgs] / $ut70}] "ref ndiode, ff70"]
-    lassign [worst min $l] v w; lappend b [list vgs_ndiode_ut_ff70 $v min 4.0 UT $w]
-    # 8. OTA1: 20 nA or less a branch (the combiners and each side of its pair), code 15
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 15]
-        lappend l [list [dict get $p i_comb] "combiner, $cn code 15"] [list [dict get $p ota1 i_d] "pair side, $cn code 15"]
-    }
-    lassign [worst max $l] v w; lappend b [list ota1_branch $v max 20e-9 A $w]
-    # 9. headroom at code 15: the pair's and the tail's |Vds| (weak inversion needs 4 UT)
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 15]
-        foreach k {ota1 ota2 ota3 ota4} {
-            lappend l [list [dict get $p $k headroom_pair] "$k pair, $cn code 15"] [list [dict get $p $k headroom_tail] "$k tail, $cn code 15"]
-        }
-    }
-    lassign [worst min $l] v w; lappend b [list headroom $v min 0.12 V $w]
-    # 10. start-up: the kick device's current in the working state, against I_ref
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 7]
-        lappend l [list [expr {[dict get $p i_kick] / [dict get $p i_ref]}] $cn]
-    }
-    lassign [worst max $l] v w; lappend b [list startup_kick_share $v max 0.01 1 $w]
-    # 10b. the charge pump's off steering devices against its current
-    set l {}
-    foreach cn $cns {
-        lassign [cp_point $res $cn] icp leak
-        lappend l [list [expr {$leak / $icp}] $cn]
-    }
-    lassign [worst max $l] v w; lappend b [list cp_leak_share $v max 0.02 1 $w]
-    # 11. the thd bench's transient at every corner: its points (1.1 s settling and 4096
-    # points at 5 kHz, at most 0.2 ms a step) times the block's devices times the cost of one
-    # device and point that design/study/sim_cost.tcl measured here, on the CI's two cores,
-    # against half of the plan's 60 minutes for the whole CI
-    set sm [dict get $ch sim]
-    set units [dict get $res area device_units]
-    set minutes [expr {$units * [dict get $sm thd_points] * [dict get $sm us_per_device_point] * 1e-6 \
-                       * [dict get $sm corners] / [dict get $sm cores] / 60.0}]
-    lappend b [list thd_bench_min $minutes max [dict get $sm limit_min] min "$units device units, [dict get $sm corners] corners on [dict get $sm cores] cores"]
-    # 12. area, noise, THD
-    lappend b [list area [dict get $res area total] max 120000 um2 "bounding box estimate"]
-    lassign [dict get $res noise_worst] v w
-    lappend b [list noise $v max 100 uVrms "$w, calibrated code"]
-    lappend b [list thd [dict get $res thd_db] max -40 dB "tt code 7, 5 mV at 8.544921875 Hz"]
-    return $b
-}
-
-# ---------------------------------------------------------------------------------------
-# Budgets a design can't meet stay listed in signoff/pending as `brief:sizes:NAME` rows
-# (with the best figure); a listed budget is printed as pending and does not fail the run,
-# and a listed budget that holds fails it until its row goes (as tests/misses does).
-proc size::pending_budgets {file} {
-    set l {}
-    if {![file readable $file]} { return $l }
-    set f [open $file]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^brief:sizes:(\S+)\s} $line -> n]} { lappend l $n }
-    }
-    close $f
-    return $l
-}
-
-# The comparison points for tests/sizes_sim.test (each kind of predicted figure, once)
-proc size::gm_of {c corner temp vg} {
-    set d 1e-3
-    return [expr {([isat $c $corner $temp [expr {$vg + $d}]] - [isat $c $corner $temp [expr {$vg - $d}]]) / (2 * $d)}]
-}
-proc size::cdict {c} {
-    return [dict create type [ftype [dict get $c fam]] unit [dict create w [dict get $c w] l [dict get $c l]] \
-                par [dict get $c par] ser [dict get $c ser]]
-}
-proc size::preds {res} {
-    variable ch; variable des
-    set p {}
-    set dv [ota_devices ota2]
-    set cx [corners]
-    # unit devices at their sized bias (tt, code 7): I_D and gm, within 20%
-    set r [pt $res tt [dict get $ch code_centre]]
-    foreach {name dn vg} [list device_pair_ota2 pair [dict get $r ota2 vsg_pair] \
-                              device_nstack_ota2 nstack [dict get $r ota2 vgs_ndiode] \
-                              device_tail_ota2 tail [dict get $r line_vsg]] {
-        set c [dict get $dv $dn]
-        set e [cdict $c]
-        dict set e kind device; dict set e corner tt; dict set e temp 27
-        dict set e vgs [format %.5f $vg]; dict set e vds 0.6
-        dict set e id [format %.5g [expr {[isat $c tt 27 $vg] * [irel [dict get $c fam] tt 27 0.6]}]]
-        dict set e gm [format %.5g [gm_of $c tt 27 $vg]]
-        dict set e tol 0.2
-        dict set p $name $e
-    }
-    # the series stack's division ratio at tt, ff 70 C, ss 0 C (code 7), within 10%: OTA2's
-    # cascoded division (diode, its cascode, stack, its cascode), the output at vcm
-    foreach cn {tt ff70 ss0} {
-        set r [pt $res $cn [dict get $ch code_centre]]
-        set mc [dict get $cx $cn mos]; set tc [dict get $cx $cn temp]
-        set d [dict get $dv ndiode]; set o [dict get $dv nstack]
-        set ci [dict get $dv ncasc_in]; set co [dict get $dv ncasc_out]
-        set iin [dict get $r ota2 i_d]
-        set vout [dict get $cx $cn vcm]
-        lassign [mirror_c $d $o $ci $co $mc $tc $iin $vout] iout
-        set e [dict create kind cmirror corner $mc temp $tc type n unit [dict get [cdict $d] unit]]
-        foreach {part c} [list diode $d casc_in $ci out $o casc_out $co] {
-            dict set e $part [dict create par [dict get $c par] ser [dict get $c ser] w [dict get $c w]]
-        }
-        dict set e iin [format %.5g $iin]; dict set e vout $vout
-        dict set e ratio [format %.5g [expr {$iout / $iin}]]; dict set e tol 0.1
-        dict set p stack_$cn $e
-    }
-    # mirrors at their real output voltage: the bias line into OTA2's tail (tt, code 7)
-    # and OTA2's PMOS output mirror (ff 70 C, code 0), within 10%
-    set r [pt $res tt [dict get $ch code_centre]]
-    set ld [line_diode]; set t [dict get $dv tail]
-    set vcs [dict get $r ota2 v_cs]
-    lassign [mirror $ld $t tt 27 [dict get $r i_line] [expr {[dict get $ch vdd] - $vcs}]] iout
-    dict set p mirror_tail_tt [dict create kind mirror corner tt temp 27 type p unit [dict get [cdict $ld] unit] \
-        diode [dict create par [dict get $ld par] ser [dict get $ld ser]] out [dict create par [dict get $t par] ser [dict get $t ser]] \
-        iin [format %.5g [dict get $r i_line]] vout [format %.5f $vcs] ratio [format %.5g [expr {$iout / [dict get $r i_line]}]] tol 0.1]
-    set r [pt $res ff70 0]
-    set pd [dict get $dv pdiode]
-    set vcm [dict get $cx ff70 vcm]
-    lassign [mirror $pd $pd ff 70 [dict get $r ota2 i_stack_a] [expr {[dict get $ch vdd] - $vcm}]] iout
-    dict set p mirror_pout_ff70 [dict create kind mirror corner ff temp 70 type p unit [dict get [cdict $pd] unit] \
-        diode [dict create par [dict get $pd par] ser [dict get $pd ser]] out [dict create par [dict get $pd par] ser [dict get $pd ser]] \
-        iin [format %.5g [dict get $r ota2 i_stack_a]] vout $vcm ratio [format %.5g [expr {$iout / [dict get $r ota2 i_stack_a]}]] tol 0.1]
-    # leakage at ff 70 C: the Vgs = 0 current of OTA2's sink stack and tail, within 20%
-    foreach {name dn vds} [list leak_nstack_ff70 nstack $vcm leak_tail_ff70 tail 0.6] {
-        set c [dict get $dv $dn]
-        set e [cdict $c]
-        dict set e kind leak; dict set e corner ff; dict set e temp 70; dict set e vds $vds
-        dict set e i0 [format %.5g [expr {[isat $c ff 70 0.0] * [irel [dict get $c fam] ff 70 $vds]}]]
-        dict set e tol 0.2
-        dict set p $name $e
-    }
-    # gate current at ff 70 C: the varactor at the top of the vctrl range, and OTA2's input
-    # device (one side of the pair, as one device of its area and width) at its |Vgs|
-    set dvc [dict get $res vctrl_dv]
-    set va [expr {[dict get $ch varactor w] * [dict get $ch varactor l]}]
-    dict set p gate_varactor_ff70 [dict create kind gate corner ff temp 70 type p w [dict get $ch varactor w] \
-        l [dict get $ch varactor l] vg $vcm vwell [expr {$vcm + $dvc}] ig [format %.5g [igate_signed ff 70 $dvc [list $va [dict get $ch varactor w]]]] tol 0.2]
-    # (the pair at code 15, where its |Vgs| is largest at this corner)
-    set c [dict get $dv pair]
-    set vsg [dict get [pt $res ff70 15] ota2 vsg_pair]
-    dict set p gate_pair_ff70 [dict create kind gate corner ff temp 70 type p w [expr {[dict get $c w] * [dict get $c par]}] \
-        l [dict get $c l] vg $vcm vwell [format %.5f [expr {$vcm + $vsg}]] ig [format %.5g [igate_signed ff 70 $vsg [gl $c]]] tol 0.2]
-    return $p
-}
-
-# ---------------------------------------------------------------------------------------
-# Output
 
 proc size::fmt {v} {
     if {![string is double -strict $v]} { return $v }
@@ -1363,7 +256,7 @@ proc size::si {v unit} {
     }
 }
 
-# Every sized composite by block and role, for sizes.tcl and the table
+# every sized composite by block and role
 proc size::device_table {} {
     variable ch; variable des
     set d {}
@@ -1371,7 +264,6 @@ proc size::device_table {} {
         dict for {n c} [ota_devices $k] { dict set d $k $n $c }
     }
     set rf [dict get $ch ref]
-    set t [dict get $ch tail]
     dict set d bias ref_p1 [comp ppair [dict get $rf w] [dict get $rf l] 1 1]
     dict set d bias ref_pk [comp ppair [dict get $rf w] [dict get $rf l] [dict get $rf k] 1]
     dict set d bias ref_ndiode [ref_nd b]
@@ -1379,7 +271,7 @@ proc size::device_table {} {
     dict set d bias ref_nmirror [ref_nd b]
     dict set d bias ref_ncasc_out [ref_nd c]
     dict set d bias line_diode [line_diode]
-    dict set d bias combiner_source [comp pl 0.3 10.0 [dict get $ch comb units] [dict get $t ser]]
+    dict set d bias combiner_source [combiner_source]
     dict set d bias startup_mirror [ref_nd b 1]
     dict set d bias startup_casc [ref_nd c 1]
     dict set d bias startup_pdiode [dict get $des su_pdiode]
@@ -1390,95 +282,11 @@ proc size::device_table {} {
     dict for {n c} [cp_devices] { dict set d chargepump $n $c }
     return $d
 }
-
-# The charge pump (the next release's loop, plan section 10 step 12; build step 4 draws it).
-# Its current is the loop current: cp units of the reference's NMOS column, I_cp = cp I_u
-# (about 2 nA at tt). The line of reasoning: the pump's current must be a whole count of
-# the reference's unit, so that it comes from the bias row as one more output and tracks
-# the filter's own currents over the corners; it must stand far above what leaks onto the
-# loop's node from the steering devices (their channels when off, and the gate current of
-# the on device, which flows into its channel: budget cp_leak_share, 2% of I_cp at every
-# corner; a MOS loop capacitor's own gate current counts in the next release); and it
-# should be small, so that a slow loop (one
-# update a millisecond) needs a small capacitor: 2 nA for 1 ms moves 20 pF by 0.1 V. Two
-# units rather than one halve the units' relative mismatch in the up-down match.
-# Devices: ndiode/ncasc, the cascoded NMOS diode of ibias (the unit column of the reference:
-# par cp, 6 + 2 in series), whose 1:1:1 row also gives the down source and the PMOS diode's
-# feed; pdiode, the PMOS diode and up source (the OTAs' output-mirror chain, 4 x 10 um, par
-# cp); steer_p, the PMOS steering pair (one W 0.3 L 1 device a side: the off side's gate at
-# vdd); steer_n, the NMOS steering pair (one W 0.3 L 0.13 device a side: the off side's gate
-# at 0 V with its source at vout or above). It is narrow because the on side's gate at vdd
-# over a channel at 0.4 V tunnels into the channel, mostly at the gate's edges (the fit's
-# edge term, per um of W): a W 2 L 10 device, tried first, put 0.86 nA of gate current into
-# the 2 nA pumped down (tt, vout 0.4 V, simulated), and a W 2 L 0.13 one is predicted at
-# 190 pA at ff 70 C (7.7% of I_cp); W 0.3 um brings it to about 30 pA. inv_n, inv_p: the
-# two CMOS inverters that make upb and dnb.
-proc size::cp_devices {} {
-    variable ch
-    set k [dict get $ch cp units]
-    return [dict create \
-        ndiode [ref_nd b $k] ncasc [ref_nd c $k] \
-        pdiode [comp pl 0.3 10.0 $k [dict get $ch pout ser]] \
-        steer_p [comp pm 0.3 1.0 1 1] steer_n [switch_comp nstk 0.3 0.13] \
-        inv_p [comp pm 0.3 1.0 1 1] inv_n [comp nlong 2.0 10.0 1 1]]
-}
-
-# The charge pump at a corner: I_cp (cp units of I_u), and what its steering devices add to
-# out or take from it: with both switches off, the NMOS out device's channel at Vgs = -vout
-# (n sits above out, where the on dump device holds it) and the PMOS out device's at
-# Vsg = vout - vdd; with a switch on, its out device's gate current (the gate at vdd over an
-# NMOS channel at vout, at 0 V under a PMOS channel at vout), which flows into the channel
-# and so into the pumped current. Each at the vout of the range that makes it largest.
-# Returns {i_cp error} (A).
-proc size::cp_point {res cn} {
-    variable ch
-    set cx [dict get [corners] $cn]
-    set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set icp [expr {[dict get $ch cp units] * [dict get [pt $res $cn 7] i_u]}]
-    set d [cp_devices]
-    set vdd [dict get $ch vdd]
-    set lo [dict get $ch cp vout_min]; set hi [dict get $ch cp vout_max]
-    set ln [isat [dict get $d steer_n] $mc $tc [expr {-$lo}]]
-    set lp [isat [dict get $d steer_p] $mc $tc [expr {$hi - $vdd}]]
-    set gn [igate n $mc $tc [expr {$vdd - $lo}] [gl [dict get $d steer_n]]]
-    set gp [igate p $mc $tc [expr {-$hi}] [gl [dict get $d steer_p]]]
-    return [list $icp [expr {abs($ln) + abs($lp) + abs($gn) + abs($gp)}]]
-}
-
-# The division stack's bench (build step 4: cell stack_n, OTA2's side b): at tt, ff 70 C
-# and ss 0 C, codes 0 and 15, the input current (OTA2's diode current a side), the output
-# held at vcm, and the predicted ratio I_out / I_in; and at ff 70 C the whole chain's current
-# at Vgs = 0 (bottom and cascode in series) with its drain at vcm.
-proc size::stack_bench {res} {
-    variable ch
-    set cx [corners]
-    set dv [ota_devices ota2]
-    set d [dict get $dv ndiode]; set o [dict get $dv nstack]
-    set ci [dict get $dv ncasc_in]; set co [dict get $dv ncasc_out]
-    set t ""
-    foreach cn {tt ff70 ss0} {
-        set mc [dict get $cx $cn mos]; set tc [dict get $cx $cn temp]
-        set vout [dict get $cx $cn vcm]
-        foreach code {0 15} {
-            set iin [dict get [pt $res $cn $code] ota2 i_d]
-            lassign [mirror_c $d $o $ci $co $mc $tc $iin $vout] iout
-            append t "    $cn.code$code {corner $mc temp $tc iin [fmt $iin] vout $vout ratio [fmt [expr {$iout / $iin}]]}\n"
-        }
-    }
-    set chain [comp nstk [dict get $o w] [dict get $o l] 1 [expr {[dict get $o ser] + [dict get $co ser]}]]
-    set vout [dict get $cx ff70 vcm]
-    set i0 [expr {[isat $chain ff 70 0.0] * [irel nstk ff 70 $vout]}]
-    append t "    leak_ff70 {corner ff temp 70 vout $vout i0 [fmt $i0] iout_code0 [fmt [dict get [pt $res ff70 0] ota2 i_out_b]]}\n"
-    return $t
-}
-
 proc size::sizes_text {res budgets status} {
     variable ch; variable des
     set o "# generated by design/size.tcl from design/techfit.csv (make sizes); do not edit\n"
-    append o "# The hand analysis's sizes: read by the netlists, the tilers and tests/sizes_sim.test.\n"
     append o "# Lengths in um, currents in A, capacitance in F, resistance in ohm.\n"
     append o "set sizes {\n"
-    set pb [expr {[dict get $ch fc_hz]}]
     set area [dict get $res area]
     set gl [dict get $res gate]
     append o "  design {\n"
@@ -1506,10 +314,10 @@ proc size::sizes_text {res budgets status} {
     append o "  varactor {w [dict get $ch varactor w] l [dict get $ch varactor l]}\n"
     append o "  stack_bench {\n[stack_bench $res]  }\n"
     set cpo ""
-    foreach cn [dict keys [corners]] { append cpo " $cn [fmt [lindex [cp_point $res $cn] 0]]" }
+    foreach cn [corner_names] { append cpo " $cn [fmt [lindex [cp_point $res $cn] 0]]" }
     append o "  chargepump {units [dict get $ch cp units] i_cp_a {[string trim $cpo]}}\n"
     append o "  predicted {\n"
-    foreach cn [dict keys [corners]] {
+    foreach cn [corner_names] {
         foreach c {0 7 15} {
             set p [pt $res $cn $c]
             append o "    $cn.code$c {fc_hz [fmt [dict get $p fc]] q [fmt [dict get $p q]] gain_db [fmt [expr {20 * log10([dict get $p gain])}]]"
@@ -1519,6 +327,12 @@ proc size::sizes_text {res budgets status} {
         }
     }
     append o "    noise_uvrms [fmt [lindex [dict get $res noise_worst] 0]]\n    noise_corner [lindex [dict get $res noise_worst] 1]\n"
+    append o "    noise_corners {\n"
+    foreach row [dict get $res noise_table] {
+        lassign $row cn code fc nz fcl nzl
+        append o "      $cn {code $code fc_hz [fmt $fc] uvrms [fmt $nz] fc_low_hz [fmt $fcl] uvrms_low [fmt $nzl]}\n"
+    }
+    append o "    }\n"
     append o "    noise_tt_uvrms [fmt [dict get $res noise_tt]]\n"
     append o "    noise_flicker_uvrms [fmt [dict get $res noise_flicker]]\n"
     if {[llength [dict get $res noise_best_in_area]]} {
@@ -1543,6 +357,17 @@ proc size::sizes_text {res budgets status} {
 proc size::report {res budgets status} {
     variable ch; variable des
     puts "== goanna-tiles hand analysis (design/size.tcl), fit from [dict get $res techfit]"
+    puts "corners: [join [corner_names] {, }]"
+    if {[llength [dict get $res options]]} {
+        puts "the choice of C and gain: for each gain, the least array that holds the noise target at the worst corner"
+        puts [format "  %5s %5s %8s %11s %-18s %8s %9s" gain units C_pF noise_uVrms corner THD_dB area_um2]
+        foreach o [dict get $res options] {
+            lassign $o g1 nu row
+            lassign $row g c nz wc thd a
+            puts [format "  %5.2f %5d %8.2f %11.1f %-18s %8.1f %9.0f" $g $nu [expr {$c * 1e12}] $nz $wc $thd $a]
+        }
+        puts "  (target [dict get $ch noise_target binding] uVrms, a tenth under the noise row; the least area chosen)"
+    }
     puts [format "C search: %s" [dict get $res search]]
     puts [format "C = %s per integrator (%d units of %g x %g um), M = %g, gain ratio %g, Q units 5:7" \
         [si [dict get $des c_f] F] [dict get $des cap_units] [dict get $ch cap side] [dict get $ch cap side] \
@@ -1588,51 +413,63 @@ proc size::report {res budgets status} {
     }
     puts ""
     puts "predicted, by corner and code:"
-    puts [format "  %-5s %4s %8s %6s %7s %9s %9s %9s %9s %9s %9s %9s" corner code fc_Hz Q gain_dB I_vdd I_ref gm1 gm2 gm3 gm4 sigma_Q]
-    foreach cn [dict keys [corners]] {
+    puts [format "  %-17s %4s %8s %6s %7s %9s %9s %9s %9s %9s %9s %9s" corner code fc_Hz Q gain_dB I_vdd I_ref gm1 gm2 gm3 gm4 sigma_Q]
+    foreach cn [corner_names] {
         foreach c {0 7 15} {
             set p [pt $res $cn $c]
-            puts [format "  %-5s %4d %8.3f %6.3f %7.2f %9s %9s %9s %9s %9s %9s %8.2f%%" $cn $c [dict get $p fc] [dict get $p q] \
+            puts [format "  %-17s %4d %8.3f %6.3f %7.2f %9s %9s %9s %9s %9s %9s %8.2f%%" $cn $c [dict get $p fc] [dict get $p q] \
                 [expr {20 * log10([dict get $p gain])}] [si [dict get $p i_vdd] A] [si [dict get $p i_ref] A] \
                 [si [dict get $p ota1 gm] S] [si [dict get $p ota2 gm] S] [si [dict get $p ota3 gm] S] [si [dict get $p ota4 gm] S] \
                 [expr {100 * [lindex [sigma_q $p] 0]}]]
         }
         set f0 [dict get [pt $res $cn 0] fc]; set f15 [dict get [pt $res $cn 15] fc]
-        puts [format "  %-5s span fc(15)/fc(0) = %.3f, calibrated code %d" $cn [expr {$f15 / $f0}] [cal_code [dict get $res sweep $cn]]]
+        puts [format "  %-17s span fc(15)/fc(0) = %.3f, calibrated code %d" $cn [expr {$f15 / $f0}] [cal_code [dict get $res sweep $cn]]]
     }
-    puts "gain ratio against C (review R3; each point sized anew, noise at the worst corner):"
-    puts [format "  %5s %8s %11s %8s %9s" gain C_pF noise_uVrms THD_dB area_um2]
-    foreach row [dict get $res gain_table] {
-        lassign $row g c nz thd a
-        puts [format "  %5.2f %8.2f %11.1f %8.1f %9.0f" $g [expr {$c * 1e12}] $nz $thd $a]
+    if {[llength [dict get $res gain_table]]} {
+        puts "gain against C (each point sized anew, noise at the worst corner's lowest calibrated fc):"
+        puts [format "  %5s %8s %11s %-18s %8s %9s" gain C_pF noise_uVrms corner THD_dB area_um2]
+        foreach row [dict get $res gain_table] {
+            lassign $row g c nz wc thd a
+            puts [format "  %5.2f %8.2f %11.1f %-18s %8.1f %9.0f" $g [expr {$c * 1e12}] $nz $wc $thd $a]
+        }
     }
-    puts [format "noise: %.1f uVrms at %s (tt %.1f uVrms; flicker alone %.1f uVrms); THD at 5 mV: %.1f dB (tt)" {*}[dict get $res noise_worst] \
+    puts "noise at every corner, at the calibrated code and at the lowest fc the calibration rule can leave:"
+    puts [format "  %-17s %4s %8s %11s %9s %11s" corner code fc_Hz uVrms fc_low_Hz uVrms_low]
+    foreach row [dict get $res noise_table] {
+        puts [format "  %-17s %4d %8.3f %11.1f %9.3f %11.1f" {*}$row]
+    }
+    puts [format "noise: %.1f uVrms at %s (tt %.1f uVrms at its code; flicker alone %.1f uVrms); THD at 5 mV: %.1f dB (tt)" {*}[dict get $res noise_worst] \
         [dict get $res noise_tt] [dict get $res noise_flicker] [dict get $res thd_db]]
     if {[llength [dict get $res noise_best_in_area]]} {
         lassign [dict get $res noise_best_in_area] bu bn ba
         puts [format "  the least noise within the area row: %.1f uVrms with %d cap units an integrator (%.0f um2)" $bn $bu $ba]
+    } else {
+        puts "  the least noise within the area row: none, the design as chosen is over it already"
     }
     set cpl {}
-    foreach cn [dict keys [corners]] {
+    foreach cn [corner_names] {
         lassign [cp_point $res $cn] icp leak
         lappend cpl "$cn [si $icp A] (steering error [si $leak A])"
     }
     puts "charge pump: I_cp = [dict get $ch cp units] I_u: [join $cpl {, }]"
     set g [dict get $res gate]
-    puts [format "vctrl range: vcm +- %g V; at ff70 code 0: bp %s (pairs %s, varactor %s), lp %s; 10%% of the smallest OTA current %s; lp offset %.2f mV" \
-        [dict get $res vctrl_dv] [si [dict get $g bp] A] [si [dict get $g bp.pair] A] [si [dict get $g bp.varactor] A] [si [dict get $g lp] A] \
+    puts [format "vctrl range: vcm +- %g V; at %s code 0: bp %s (pairs %s, varactor %s), lp %s; 10%% of the smallest OTA current %s; lp offset %.2f mV" \
+        [dict get $res vctrl_dv] [dict get $res gate_corner] [si [dict get $g bp] A] [si [dict get $g bp.pair] A] [si [dict get $g bp.varactor] A] [si [dict get $g lp] A] \
         [si [expr {0.1 * [dict get $g i_ota_min]}] A] [expr {1e3 * [dict get $g offset_lp]}]]
     set g3 [dict get $res gate_at_0.3]
-    puts [format "  at vctrl = vcm +- 0.3 V (ff70 code 0): bp %s, lp %s, lp offset %.1f mV (the case's (1 + gm4/gm2) I / gm3: %.1f mV)" \
-        [si [dict get $g3 bp] A] [si [dict get $g3 lp] A] [expr {1e3 * [dict get $g3 offset_lp]}] [expr {1e3 * [dict get $g3 offset_lp_case3]}]]
+    puts [format "  at vctrl = vcm +- 0.3 V (%s code 0): bp %s, lp %s, lp offset %.1f mV (the case's (1 + gm4/gm2) I / gm3: %.1f mV)" \
+        [dict get $res gate_corner] [si [dict get $g3 bp] A] [si [dict get $g3 lp] A] [expr {1e3 * [dict get $g3 offset_lp]}] [expr {1e3 * [dict get $g3 offset_lp_case3]}]]
     puts [format "largest load: %s on lp, %s on bp (Q inside 0.6 to 0.8 with 3 sigma); DC load current on lp %s" \
         [si [dict get $res load_lp] F] [si [dict get $res load_bp] F] [si [dict get $res load_lp_dc] A]]
     set a [dict get $res area]
-    puts [format "area: %.0f um2 (cap array %.0f in %dx%d plus ring, devices %.0f for %d units, resistor %.0f, varactors %.0f)" \
+    puts [format "area: %.0f um2 (cap array %.0f in %dx%d plus ring, devices %.0f for %d units, resistor %.0f, varactors %.0f; times 1.15)" \
         [dict get $a total] [dict get $a cap_array] [dict get $a cap_rows] [dict get $a cap_cols] [dict get $a devices] \
         [dict get $a device_units] [dict get $a resistor] [dict get $a varactor]]
+    set kl {}
+    dict for {k v} [dict get $a by_kind] { lappend kl [format "%s %.0f (%.1f times the gate)" $k $v [dict get $a factors $k]] }
+    puts [format "  devices: %.0f um2 drawn (design/drawn.csv), %.0f estimated: %s" [dict get $a drawn] [dict get $a estimated] [join $kl {, }]]
     puts ""
-    puts "budgets (tt, ff0, ff70, ss0):"
+    puts "budgets (every corner):"
     foreach b $budgets {
         lassign $b n v sense lim unit where
         puts [format "  %-7s %-22s %12s %s %-10s %-6s at %s" [dict get $status $n] $n [fmt $v] [expr {$sense eq "max" ? "<=" : ">="}] [fmt $lim] $unit $where]
@@ -1644,29 +481,31 @@ proc size::main {argv} {
     set out design/sizes.tcl
     set pending signoff/pending
     set units 0
-    if {[llength $argv] % 2} { puts stderr "usage: tclsh design/size.tcl ?-techfit FILE? ?-o FILE? ?-pending FILE? ?-units N?"; exit 2 }
+    set usage "usage: tclsh design/size.tcl ?-techfit FILE? ?-limits FILE? ?-o FILE? ?-pending FILE? ?-units N?"
+    if {[llength $argv] % 2} { puts stderr $usage; exit 2 }
     foreach {k v} $argv {
         switch -- $k {
             -techfit { set tfile $v }
             -o { set out $v }
             -pending { set pending $v }
+            -limits { variable limits_file $v }
             -units {
                 if {![string is integer -strict $v] || $v < 2 || $v % 2} { puts stderr "size: -units takes an even count of cap units, not $v"; exit 2 }
                 set units $v
             }
-            default { puts stderr "usage: tclsh design/size.tcl ?-techfit FILE? ?-o FILE? ?-pending FILE? ?-units N?"; exit 2 }
+            default { puts stderr $usage; exit 2 }
         }
     }
-    if {[catch {load_tech [read_techfit $tfile]} err]} { puts stderr "size: $err"; exit 1 }
+    if {[catch {load_tech [read_techfit $tfile]; corners} err]} { puts stderr "size: $err"; exit 1 }
     set res [analyse $units]
     dict set res techfit $tfile
     variable ch; variable des
-    # the vctrl range: the widest of 0.30 to 0.05 V (steps of 0.05) whose gate current holds
-    # the 10% share at both ends at every corner, code 0
+    # the vctrl range: the widest of 0.30 to 0.05 V whose gate current holds the 10% share at
+    # both ends at every corner, code 0
     set dvc 0.0
     foreach d {0.30 0.25 0.20 0.15 0.10 0.05} {
         set ok 1
-        foreach cn [dict keys [corners]] {
+        foreach cn [corner_names] {
             set gc [gate_currents [pt $res $cn 0] $d]
             foreach node {bp lp} { if {[dict get $gc $node] > 0.1 * [dict get $gc i_ota_min]} { set ok 0 } }
         }
@@ -1674,28 +513,29 @@ proc size::main {argv} {
     }
     if {$dvc == 0.0} { set dvc 0.05 }
     dict set res vctrl_dv $dvc
-    dict set res gate [gate_currents [pt $res ff70 0] $dvc]
-    dict set res gate_at_0.3 [gate_currents [pt $res ff70 0] 0.3]
-    # noise at each corner's calibrated code; THD at tt, code_centre
-    set nl {}
-    foreach cn [dict keys [corners]] {
-        set c [cal_code [dict get $res sweep $cn]]
-        set v [noise_uvrms [pt $res $cn $c]]
-        lappend nl [list $v $cn]
-        if {$cn eq "tt"} { dict set res noise_tt $v }
+    set l {}
+    foreach cn [corner_names] {
+        set gc [gate_currents [pt $res $cn 0] $dvc]
+        lappend l [list [expr {max([dict get $gc bp], [dict get $gc lp]) / [dict get $gc i_ota_min]}] $cn]
     }
-    dict set res noise_worst [worst max $nl]
+    set gcn [lindex [worst max $l] 1]
+    dict set res gate_corner $gcn
+    dict set res gate [gate_currents [pt $res $gcn 0] $dvc]
+    dict set res gate_at_0.3 [gate_currents [pt $res $gcn 0] 0.3]
+    set nt [noise_corners]
+    dict set res noise_table $nt
+    dict set res noise_worst [noise_worst $nt]
+    foreach row $nt { if {[lindex $row 0] eq "tt"} { dict set res noise_tt [lindex $row 3] } }
     dict set res thd_db [thd_db [pt $res tt [dict get $ch code_centre]] 5e-3 8.544921875]
-    # the noise's flicker part at the worst corner (the floor no C lowers), and the least
-    # noise within the area row (arrays of 4 units more each, up to 120,000 um2): the design's
-    # own run only (not with -units)
+    # the flicker part at the worst point, which no C lowers, and the least noise within the
+    # area row, with arrays of 4 units more each
     set wc [lindex [dict get $res noise_worst] 1]
-    set wp [pt $res $wc [cal_code [dict get $res sweep $wc]]]
+    set wp [lindex [calibrated $wc] 1]
     set fl {}
     dict for {k v} [noise_parts $wp] { dict set fl $k [list 0.0 [lindex $v 1]] }
     dict set res noise_flicker [noise_integral $wp $fl]
     dict set res noise_best_in_area {}
-    if {$units == 0} {
+    if {$units == 0 && [dict get [area_parts] total] <= 120000} {
         set keep_des $des
         set best [list [dict get $des cap_units] [lindex [dict get $res noise_worst] 0] [dict get [area_parts] total]]
         for {set nu [expr {[dict get $des cap_units] + 4}]} {$nu <= 400} {incr nu 4} {
@@ -1707,16 +547,15 @@ proc size::main {argv} {
         set des $keep_des
         dict set res noise_best_in_area $best
     }
-    # the gain table sizes six designs anew: the design's own run only (not with -units)
     set nu [dict get $des cap_units]
     dict set res gain_table {}
     if {$units == 0} {
         dict set res gain_table [gain_table [list [expr {$nu * 2 / 3 / 2 * 2}] $nu [expr {$nu * 2}]]]
     }
-    # the largest loads (case 1), at codes 0, 7, 15 of every corner
+    # the largest loads, at codes 0, 7 and 15 of every corner
     set pts {}
     set s3 0.0
-    foreach cn [dict keys [corners]] {
+    foreach cn [corner_names] {
         foreach c {0 7 15} {
             set p [pt $res $cn $c]
             lappend pts $p

@@ -1,12 +1,6 @@
 #!/usr/bin/env tclsh
-# sim_cost.tcl -- study: what a transient costs per device in ngspice 45 on the kit's models,
-# for the count of units that design/sizes.tcl asks for (review finding S4).
-#   tclsh design/study/sim_cost.tcl ?STACKS? ?UNITS?      (defaults 25 and 100)
-# Writes build/study/sim_cost/sim_cost.sp (STACKS chains of UNITS series sg13_lv_nmos of
-# W 2 L 0.13 um, the project's NMOS unit, each fed by a 1 nA current with a 10 Hz ripple and
-# loaded by 1 pF), copies the kit's .spiceinit beside it, runs a 0.4 s transient at a
-# 0.2 ms step (the thd bench's step) with one thread, and prints the points, the seconds and
-# the microseconds per device and point. Exits 1 when the run fails or prints no points.
+# Study: what an ngspice transient costs a device and point on the kit's models. STACKS chains
+# of UNITS series NMOS units, each fed 1 nA with a 10 Hz ripple, run 0.4 s at a 0.2 ms step.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set out [file join $root build study sim_cost]

@@ -1,9 +1,5 @@
-* varactor_gate_current.sp -- study deck template (ngspice 45 control script).
-* Measures the DC gate tunnelling current of a PMOS varactor: one
-* sg13_lv_pmos W=10u L=10u, gate held at vcm, source/drain/well tied to vctrl.
-* Reported ig = current flowing from the vcm source INTO the gate pin (pA).
-* Template: @CORNER@ @TEMP@ @VCM@ @VCTRLS@ are filled in by
-* varactor_gate_current.tcl, which writes one deck per case into build/study/.
+* varactor gate current: one PMOS, gate at vcm, source, drain and well at vctrl
+* ig is the current into the gate pin, pA
 .lib cornerMOSlv.lib @CORNER@
 .option temp=@TEMP@
 

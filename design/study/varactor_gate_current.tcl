@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
-# varactor_gate_current.tcl -- driver for varactor_gate_current.sp.
-# Writes one deck per case into build/study/ (relative to the repo root),
-# copies the kit's .spiceinit there, runs ngspice -b, and prints one line a
-# case: corner temp vcm vctrl ig_pA (ig = current into the gate pin). Exits 1 when a
-# case's run gives fewer points than asked for.
-# Needs PDK_ROOT; sets PDK=ihp-sg13g2. Run from the repo root:
-#   tclsh design/study/varactor_gate_current.tcl
+# Study: the gate current of a 10 x 10 um PMOS varactor at vctrl = vcm and vcm +- 0.3 V.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set out  [file join $root build study]
