@@ -23,10 +23,10 @@ load current on lp and bp; the hand analysis sizes C and the gm ratios with that
 filter bench (op, ac, trim, noise, psrr, thd, start, cal) attaches it; where a realistic ADC
 load does not fit, a buffer is added within the 1.0 uA of row core_current.
 
-State: the hand analysis (design/size.tcl, its run at build step 4 on the committed
-technology fit) states the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma mismatch spread at the four
-corners and codes 0, 7 and 15: 1.71 pF on lp, 0.46 pF on bp, and 0.74 pA of DC current on lp
-(what the gate currents leave of the 10% share).
+State: the hand analysis (its run at the commit that split it by subject, on the committed
+technology fit) states the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma
+mismatch spread at the eleven corners and codes 0, 7 and 15: 2.40 pF on lp, 0.54 pF on bp, and
+1.62 pA of DC current on lp (what the gate currents leave of the 10% share).
 A 10 pF ADC input does not fit, so a buffer is needed; it is not designed, and no bench
 attaches a load yet (pending row brief:review2:lp_load).
 
@@ -48,8 +48,8 @@ sample's own calibrated code, and any sample out of the row is listed as pending
 
 State: the hand analysis carries the budget (A_VT and A_beta from the kit's mismatch file,
 each device's area; the tails, the NMOS division and the PMOS output mirror of each OTA):
-sigma of Q is 2.65% to 3.70%, and Q lies in 0.6285 to 0.7876 at 3 sigma (its run at build step 4). The cal bench's lp_q at
-each sample's own code is not built (pending row brief:review2:q_mismatch).
+sigma of Q is 2.6% to 3.7%, and Q lies in 0.6301 to 0.7876 at 3 sigma over the eleven
+corners (the same run). The cal bench's lp_q at each sample's own code is not built (pending row brief:review2:q_mismatch).
 
 Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
 --------------------------------------------------------------------------------------------
@@ -82,8 +82,8 @@ the datasheet's vctrl range, is set from that result; the op bench runs at both 
 ff 70 C.
 
 State: the hand analysis budgets the gate current of every gate on bp and lp at both ends of
-the vctrl range, at the four corners and code 0, with an area and an edge term fitted on the
-kit's models. The varactor is 1 x 20 um and vctrl stays within vcm +- 0.25 V, where bp takes
-95.4% of its 10% share at ff 70 C, code 0, and lp moves 15.9 mV; at vcm +- 0.3 V the share is
-passed and lp would move 40.8 mV (its run at build step 4). The varactor is not drawn and the op bench does not run at the vctrl ends
+the vctrl range, at the eleven corners and code 0, with an area and an edge term fitted on
+the kit's models. The varactor is 1 x 20 um and vctrl stays within vcm +- 0.25 V, where bp
+takes 87.8% of its 10% share at ff_slowrc_70c, code 0, and lp moves 14.4 mV; at vcm +- 0.3 V
+the share is passed and lp would move 36.4 mV (the same run). The varactor is not drawn and the op bench does not run at the vctrl ends
 yet (pending row brief:review2:vctrl_range).

@@ -24,6 +24,9 @@ equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compar
 - Benches are templates benches/NAME.sp run by the one driver, `tclsh benches/run.tcl NAME`,
   which signoff calls as a command bench; a test can give it its own header and netlist.
 - CI's build stage is `make build` (no sign-off); the sign-off runs once, inside `make test`.
+- The hand analysis runs at every corner of the specification. Its area estimate reads
+  design/drawn.csv: after a change that moves a drawn cell, run `make layout drawn`, then
+  `make sizes` (tests/drawn.test and tests/size.test fail until both are committed anew).
 - A budget of the hand analysis that the design can't meet is listed in signoff/pending as
   `brief:sizes:NAME` with its best figure; `make sizes` then prints it PENDING, and fails
   once it holds until the row goes.

@@ -119,33 +119,67 @@ on it. A device is chosen by its gate net and a drain net, or by the net its ser
 reaches (`via`: the walk from that net through sources and drains over unlabelled nets), so
 that a chain of half-units is one device. A pair placed one level down in another cell is
 checked for rings and dummies only, not for its centroid (tests/misses); so is the charge
-pump's.
+pump's. Three environment variables move its inputs and work folder: LAYOUT_CHECK_GDS (the
+built cells, build/gds), LAYOUT_CHECK_STRUCTURE (layout/structure.tcl) and LAYOUT_CHECK_DIR
+(build/layout_check).
 
 ## The hand analysis
 
 `make sizes` (design/size.tcl, tclsh) sizes the biquad from fc = 20 Hz and writes
-design/sizes.tcl, the generated sizes that the netlists and tilers are to read. It reads the
-technology fit, design/techfit.csv, which `make techfit` writes (design/fit.tcl runs
-design/techfit.sp, an ngspice 45 deck, at tt 27 C and at ff and ss, each at 0 C and 70 C, and
-fits each unit device's slope factor, specific current, threshold, Vgs = 0 current and drain
-factor, the gate current's area and edge terms, and the noise, and reads the kit's mismatch,
-rppd and cap_cmim constants from its model files).
+design/sizes.tcl, the generated sizes that the netlists and tilers read. It runs at every
+corner of the specification, which it reads from signoff/biquad.limits.toml (MOS corner,
+temperature, rppd and cap_cmim corners, vcm), with the technology fit that `make techfit`
+writes to design/techfit.csv (design/fit.tcl runs design/techfit.sp, an ngspice 45 deck, at
+tt 27 C and at ff and ss, each at 0 C and 70 C, and fits each unit device's slope factor,
+specific current, threshold, Vgs = 0 current and drain factor, the gate current's area and
+edge terms, and the noise at each corner, and reads the kit's mismatch, rppd and cap_cmim
+constants from its model files).
 
 Every device is whole units of one fitted unit: an NMOS chain unit of W 2 um at L 0.13 um
 (short units in series keep the threshold the halo gives them, so they leak far less than
 one long device), a long PMOS mirror unit (0.3 x 10 um) and the PMOS input units; ratios are
 made by counts. Every NMOS mirror's output is held at its diode's Vds (the chains' top units
-are cascodes). It prints each device's size and bias, the predicted fc, Q, gain, current and
-noise at codes 0, 7 and 15 of each corner, a table of gain against C, the gate current into
-bp and lp, the largest load, the area, and its budgets: the whole current, the trim span,
-Q and gain with a 3-sigma mismatch spread, each mirror's ratio error, the gate current's share,
-the inversion of pairs and diodes, headroom, start-up, the charge pump's steering error,
-area, noise, THD and the cost of the thd bench. It also sizes the charge pump (its current
-is two of the reference's units, about 2 nA, with its line of reasoning in size.tcl) and
-predicts the division stack's ratio for its bench. It exits 1 when a budget fails that signoff/pending does not list as
-`brief:sizes:NAME`, and when the fit is missing or garbled. tests/size.test holds its limit
-cases and hand calculations; tests/sizes_sim.test simulates each kind of predicted figure at
-the point sizes.tcl names; tests/techfit.test holds the fit's.
+are cascodes). The circuit and the reasons for its sizes are in the project's design notes of
+the hand analysis (docs folder).
+
+The noise row holds at every corner at the calibrated code, so the noise is integrated at
+each corner twice: at the code nearest 20 Hz in log, and at the lowest fc the calibration
+rule can leave there, fc = 20 Hz / sqrt(r) where r is the step between the two codes around
+20 Hz (a fractional code, found by secants). C and the gain ratio are chosen together: for
+each gain option the smallest array whose worst noise is 90 uVrms or less (a tenth under the
+row), then the option of least area. The area estimate counts the drawn cells at their boxes
+(design/drawn.csv, which `make drawn` writes from the built layouts) and prices each device
+not drawn yet at its gate area times the box-to-gate ratio of the drawn cells of its kind.
+
+It prints each device's size and bias; the predicted fc, Q, gain, current and sigma of Q at
+codes 0, 7 and 15 of each corner; the table of the choice and the table of gain against C;
+the noise at every corner; the gate current into bp and lp, the largest load and the area;
+and its budgets: the whole current, the trim span, fc monotonic and within reach of 18 to
+22 Hz, Q and gain with a 3-sigma mismatch spread, each mirror's ratio error, the gate
+current's share, the inversion of pairs and diodes, headroom, start-up, the charge pump's
+steering error, the thd bench's minutes on two cores, area, noise and THD. It also sizes the
+charge pump (two of the reference's units) and predicts the division stack's ratio for its
+bench. It exits 1 when a budget fails that signoff/pending does not list as
+`brief:sizes:NAME`, when a listed one holds, and when the fit, the corners or the drawn
+table are missing or garbled.
+
+The code is split by subject, each file of design/ a part a designer can look for:
+
+| file | what |
+|---|---|
+| device.tcl | the fit's reader and the device model (EKV, drain factor, Vgs = 0 current, gate current, mirrors) |
+| ota.tcl | the OTAs' composites by slice count, the cascoded division, each OTA at a corner |
+| bias.tcl | the reference, the DAC, the start-up, the calibration rule, the charge pump |
+| filter.tcl | the low-pass algebra and the whole block at one corner and code |
+| noise.tcl | the noise and THD models, and the noise at every corner |
+| budgets.tcl | the budgets, the mismatch of Q, the gate currents, the largest load, the points for tests/sizes_sim.test |
+| area.tcl | the area estimate from the drawn cells |
+| size.tcl | the corners, the choices, the choice of C and gain, the output (`make sizes`) |
+
+Their tests are tests/device.test, filter.test, noise.test, bias.test, budgets.test and
+size.test (limit cases, hand calculations, the committed sizes reproduced);
+tests/sizes_sim.test simulates each kind of predicted figure at the point sizes.tcl names;
+tests/techfit.test holds the fit's and tests/drawn.test the drawn table's.
 
 In the technology fit, each unit's saturation sweep (|Vds| = 0.6 V) is fitted to the EKV
 forward current I = Ispec ln^2(1 + exp((Vgs - VT0)/(2 n UT))) over IC 0.01 to 10. We take n
@@ -189,14 +223,17 @@ fit's options.
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
                 empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
     design/     the hand analysis: techfit.sp, fit.tcl (with fitlib.tcl), techfit.csv
-                (generated), size.tcl, sizes.tcl (generated); drawn.tcl and drawn.csv
-                (generated by make drawn), the drawn cells' boxes and gate areas; study/:
-                the varactor's gate current, and what a transient costs a device
-                (sim_cost.tcl)
+                (generated); size.tcl with device.tcl, ota.tcl, bias.tcl, filter.tcl,
+                noise.tcl, budgets.tcl and area.tcl; sizes.tcl (generated); drawn.tcl and
+                drawn.csv (generated by make drawn), the drawn cells' boxes and gate areas;
+                study/: the varactor's gate current, and what a transient costs a device
+                (`tclsh design/study/sim_cost.tcl ?STACKS? ?UNITS?`, 25 chains of 100 units
+                unless given)
     signoff/    biquad.toml, biquad.limits.toml (equal to the locked specification), pending
     tests/      *.test (tcltest), all.tcl, misses, cases/ (inputs the project writes),
                 faults/*.patch (planted faults); files from elsewhere would go in fixtures/
-    docs/       review.md (the project's review table), ci-budget.md (stage times)
+    docs/       review.md (the project's review table), ci-budget.md (stage times),
+                hand-analysis.md (the design notes of the hand analysis)
     doc/        design_review.rst (cases of the second review of the plan)
 
 The plan is the shared architecture document; its review is the shared design review.

@@ -1,33 +1,40 @@
 # The project's review table
 
 One row for each finding of the design review of the architecture, first round (R1 to R11),
-and of its review of build steps 4 to 8 (T1 to T5), naming the test or run that is to show its
-fix, and its state here. A row is open until that test or run has landed and passes. Cases of
+of its review of build steps 4 to 8 (T1 to T5) and of its review of build steps 8 to 10 (U1
+to U5), naming the test or run that is to show its fix, and its state here. A row is open until that test or run has landed and passes. Cases of
 the second review of the plan are in "Second review of the plan" (doc folder), rows S1 to S3.
 What the hand analysis found is in rows H1 to H5, below the table; what build step 4 found
-(the mirror, stack and charge pump tilers) in rows M1 to M6.
+(the mirror, stack and charge pump tilers) in rows M1 to M6; what the repair of the hand
+analysis found in rows N1 to N5. Figures marked "make sizes" are from its run at the commit
+that split the analysis by subject, on the committed fit and drawn table.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes, build step 4): span 4.96 at tt (4.64 to 4.87 at ff 0 C, ff 70 C, ss 0 C), input pairs at IC 0.027 at most at code 15, N0 = 4; open: the DAC and trim bench (steps 7, 8), pending brief:predict:span_thd |
-| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes, build step 4): 89.5 uVrms at ff 70 C (83.4 at tt) with C = 20.5 pF an integrator at a gain of 2.4, each device's white noise at the fit's floor (the kit's PMOS at 1.8 times 2 q I); flicker alone is 45 uVrms, which no C lowers; open: .noise at tt (pending brief:predict:noise) |
-| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (build step 4; gain 2.0 and 2.4 at 13.3, 20.5 and 41 pF): gain 2.4 (7.8 dB with the OTAs' conductances) and 20.5 pF chosen, 89.5 uVrms, THD -49.9 dB, 96,500 um2 estimated (gain 2.0 needs 41 pF for 86 uVrms, 143,100 um2); the noise stretch (50 uVrms) is out of reach at any C (flicker alone 45 uVrms): the least within the area row is 79.0 uVrms (50 cap units an integrator, 115,100 um2). The estimate is low against the drawn rows (M5) |
-| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at tt, ff 0 C, ff 70 C; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes, build step 4): every OTA1 branch from the bias line, 13.1 nA at most (ff 70 C, code 15); VDD current 96 nA at tt, code 7, 156 nA at most (ff 70 C, code 15); LP gain 7.5 to 8.0 dB; open: netlists and op bench (pending brief:predict:current) |
-| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at ff 70 C) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes, build step 4): budgeted at the four corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 95.4% of its share at ff 70 C, code 0; lp offset 15.9 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test: varactor +14.1%, pair gate -0.8%); open: op bench at ff 70 C |
+| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes): span 4.88 at tt (4.67 to 4.88 over the eleven corners), input pairs at IC 0.041 at most at code 15 (OTA1, ss_fastrc_70c), N0 = 4; open: the DAC and trim bench (steps 7, 8), pending brief:predict:span_thd |
+| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.8 uVrms at the worst of the eleven corners (ss_fastrc_70c at its lowest calibrated fc, 18.86 Hz; 74.6 at tt's code) with C = 29.0 pF an integrator at a gain of 2.4, each device's noise from the fit at its own corner; flicker alone is 52.1 uVrms there, which no C lowers (U5); open: .noise at tt (pending brief:predict:noise) |
+| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4, each at its least C for 90 uVrms and at 19.3, 29.0 and 57.9 pF): gain 2.4 (7.74 dB with the OTAs' conductances) and 29.0 pF chosen, 89.8 uVrms, THD -49.9 dB, 156,400 um2 on drawn figures (gain 2.0 needs 53.1 pF, 207,800 um2); the noise stretch is out of reach at any C (flicker alone 52.1 uVrms); no C holds the area row with the noise row (U4, pending brief:sizes:area) |
+| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 18.3 nA at most (ff_fastrc_70c, code 15); VDD current 118 nA at tt, code 7, 196 nA at most (code 15); LP gain 7.40 to 8.02 dB; open: netlists and op bench (pending brief:predict:current) |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) have landed; the others have not |
-| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes (build step 4): 1.71 pF on lp, 0.46 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma, and 0.74 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
-| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes, build step 4): sigma of Q 2.65% to 3.70%, Q 0.6285 to 0.7876 at 3 sigma (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
-| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes, build step 4): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 40.8 mV at ff 70 C (the factor's own 41.3 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
+| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 2.40 pF on lp, 0.54 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma at every corner, and 1.62 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
+| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.6% to 3.7%, Q 0.6301 to 0.7876 at 3 sigma over the eleven corners (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
 | T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | open: build step 8 |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make build` builds only (layouts, netlists, the layout check), CI's build stage runs it, and the sign-off runs once, inside `make test` (CI budget, "Stage times", build step 4) |
+| U1 | the THD bench's 0.2 ms step limit breaks its point share | the thd bench's point count at 11 corners, and the quarter-step comparison outside CI within 0.5 dB | open: the thd bench is build step 9. The hand analysis's budget thd_bench_min now counts the bench as planned, 0.25 s of settling and 4096 points at 5 kHz at a 0.3 ms step, 3,564 points a corner: 21.1 minutes at 11 corners on 2 cores for 4,557 device units (make sizes), inside its 30; pending brief:sizes:thd_bench_min removed |
+| U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | open: build step 8 |
+| U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | open: build steps 8 and 9; the stage times of this step are in the CI budget |
+| U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
+| U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brings it to 89.8 uVrms, a 10.2% margin, with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
 
 ## Found by the hand analysis (build step 3)
 
@@ -40,7 +47,7 @@ of its predictions with simulation (tests/sizes_sim.test), and is mended where i
 | H2 | at low oxide voltage a PMOS gate's tunnelling current flows mostly at its edges (ff 70 C, +0.1 V: 0.44 pA a um of gate width against 0.003 pA/um2) | a PMOS output mirror of 84 short units lost 24% of its current at ff 70 C, code 0, in simulation | mended: the fit parts gate current into area and edge terms (10 x 10 and 10 x 1 um devices); PMOS mirrors use a long unit (0.3 x 10 um); the mirror now +2.1%, gate currents within 15% |
 | H3 | a chain's Vgs = 0 current is not 1/N of a short chain's: a drain-junction term stays (ff 70 C: 1.1 pA a NMOS column, 0.75 pA a PMOS one) | leakage predicted 41% and 27% low at ff 70 C | mended: the fit adds a 40-unit NMOS and a 4-unit PMOS chain; leakage now +19% and -1% |
 | H4 | the plan's rule for NMOS diodes (IC 0.3 or more at code 0, 4 UT at ff 70 C) is out of reach at these currents: the OTAs' output branches carry gm n UT, 30 to 80 pA | three sizing runs, below | listed: brief:sizes:ic_ndiode_code0, vgs_ndiode_ut_ff70; every NMOS mirror output is held at its diode's Vds instead |
-| H5 | the sizes that matching and the ff 70 C leakage ask for hold 4,607 device units (4,653 with the 4-gate tails of build step 4, M2); a transient costs 14.2 us a device and point (design/study/sim_cost.tcl, 2,500 units, 2,008 points in 71 s), so the thd bench would take about 58 minutes at 11 corners on 2 cores, against the first review's 150-transistor estimate | size.tcl's budget thd_bench_min | listed: brief:sizes:thd_bench_min, for build steps 8 and 9. One way out, not taken here: OTA2 and OTA4 share their input (bp), so that one pair and its diodes feed both outputs' chains; their gm ratio then depends on the chains alone |
+| H5 | the sizes that matching and the ff 70 C leakage ask for hold 4,607 device units (4,653 with the 4-gate tails of build step 4, M2; 4,557 with the reference's 15 columns of the repair); a transient costs 14.2 us a device and point (design/study/sim_cost.tcl, 2,500 units, 2,008 points in 71 s) | size.tcl's budget thd_bench_min | at the first plan's 9,600 points a corner the thd bench took about 58 minutes at 11 corners on 2 cores; at the planned 3,564 points (U1) it is 21.1 minutes, inside the budget's 30, and the pending row is gone. One way out if the bench runs over, not taken: OTA2 and OTA4 share their input (bp), so that one pair and its diodes feed both outputs' chains |
 
 The attempts at H4, each a run of design/size.tcl with the choices named (figures at ff 70 C,
 code 0, for the worst NMOS diode):
@@ -81,12 +88,26 @@ wait for the netlists (pending brief:predict:*).
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| M1 | a charge pump's NMOS steering switch, on with its gate at vdd over a channel at 0.4 V, tunnels gate current into the current it switches, mostly at the gate's edges (the fit's edge term, per um of W) | the cp bench at tt on the schematic, W 2 L 10 um switches: i_dn 1.10 nA against i_up 1.96 nA at vout 0.4 V (56.7%), 10.4% at 0.6 V, 0.8% at 0.8 V; 0.86 nA found flowing in through the gate | mended: the switch is W 0.3 L 0.13 um; size.tcl's budget cp_leak_share (steering channels off and gates on, against I_cp) predicts 1.29% at ff 70 C (a W 2 L 0.13 um switch: 7.7%); signoff's cp bench on the extracted cell: 1.22% at worst (ff_slowrc_70c, vout 0.4 V) over 33 points; stretch row cp_mismatch met |
+| M1 | a charge pump's NMOS steering switch, on with its gate at vdd over a channel at 0.4 V, tunnels gate current into the current it switches, mostly at the gate's edges (the fit's edge term, per um of W) | the cp bench at tt on the schematic, W 2 L 10 um switches: i_dn 1.10 nA against i_up 1.96 nA at vout 0.4 V (56.7%), 10.4% at 0.6 V, 0.8% at 0.8 V; 0.86 nA found flowing in through the gate | mended: the switch is W 0.3 L 0.13 um; size.tcl's budget cp_leak_share (steering channels off and gates on, against I_cp) predicts 1.29% at ff 70 C (a W 2 L 0.13 um switch: 7.7%); signoff's cp bench on the extracted cell: 1.22% at worst (ff_slowrc_70c, vout 0.4 V) over 33 points; stretch row cp_mismatch met. With the repair's C the pump carries 2.76 nA at tt: cp_leak_share 1.13% (make sizes), the cp bench 0.84% at worst (ff_slowrc_70c, vout 0.4 V), by the sign-off run of the repair's commit |
 | M2 | a unit of three gates in series can't be halved, so a device of odd count in the bias line (11, 5, 7 columns) could not be centred | tile_mirror's refusal ("a chain of 3 gates in series doesn't halve") on the first sizes | mended: the tails' and the line's chains are 4 gates (make sizes, build step 4): every budget still met (span 4.96, noise 89.5 uVrms, Q 0.6285 to 0.7876 at 3 sigma, 4,653 device units) |
 | M3 | four rows of PMOS put P+ Activ more than 20 um from an n-well tie (LU.a) | signoff drc on mirror_p_bias: 20 LU.a places | mended: the row machinery draws an ntap bar between the rows of a PMOS array, a tap piece apart from the ring; drc passes |
 | M4 | a cascode row drawn under its bottom row's slots left its 2-gate strips 2.2 um apart, so the layout check split it into rows without end dummies | make check-layout on chargepump's NMOS row | mended: the cascode row has its own pitch, centred on the bottom row; its dummies hug it |
-| M5 | the drawn PMOS bias row (mirror_p_bias) is 22,889 um2, about all of the area estimate's devices (23,600 um2 for 4,653 units), and the eight division stacks take about 12,200 um2 more | signoff's figures mirror_p_bias.area_um2 and stack_n.area_um2 | listed: stretch:area (the estimate is low; the row is at risk) |
+| M5 | the drawn PMOS bias row (mirror_p_bias) is 22,889 um2, about all of the area estimate's devices (23,600 um2 for 4,653 units), and the eight division stacks take about 12,200 um2 more | signoff's figures mirror_p_bias.area_um2 and stack_n.area_um2 | the estimate is rebuilt on the drawn figures (U4, N5): 156,400 um2, over the row; listed: stretch:area, brief:sizes:area |
 | M6 | with an odd column count (OTA2's five), the stack's diode can't be centred in one row: the middle column's bottom chain sits left of the stack and its cascode right, so the diode's bottom gates' centroid lies about 8.8 um left of the stack's (by the tiler's geometry: the split column 43.9 um from the centre, one column in five) | layout/tile_stack.tcl's geometry | not mended: the cell is declared without a centroid pair; by arithmetic, a threshold gradient of 1 mV/mm over 8.8 um is 8.8 uV, 0.02% of the current at n UT (36 mV) |
+
+## Found at the repair of the hand analysis
+
+The hand analysis was run at every corner of the specification with the fit's noise at each
+corner (U5), and its area rebuilt on drawn figures (U4). Each row comes from make sizes on
+the committed fit and drawn table, unless it names another run.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| N1 | the worst noise corner is ss_fastrc_70c, not the ff 70 C corner that U5 named: the fit's flicker coefficient is about 24% higher at ss 70 C than at tt, about 14% higher at ss than at ff | the fit's noise rows at the five MOS corners (tests/techfit.test), the noise table of make sizes | mended: C chosen at that corner (U5) |
+| N2 | the trim's calibration rule in size.tcl picked the code nearest 20 Hz in Hz, not in log | reading; tests/bias.test (bias-cal-log: 18.9 and 21.1 Hz are as far in Hz, 21.1 is nearer in log) | mended |
+| N3 | the gate-current share is worst at the slow RC corners (ff_slowrc_70c), where the OTAs' currents are smallest, not at ff_fastrc_70c | the gate_current_share budget at the eleven corners | holds at vcm +- 0.25 V (87.8% of the share) |
+| N4 | at ff 70 C the long NMOS unit passes 2.69 nA at Vgs = 0, more than the fit's 1 nA noise bias, so the noise bias search found nothing and the fit stopped | design/fit.tcl at ff 70 C | mended: the deck sweeps below 0 V for that bias (vgs_nz -0.036 V); the analysis does not read that unit's noise |
+| N5 | on drawn figures the block is 156,400 um2, over the area row, and no C holds both the area and the noise rows: the devices alone take 68,200 um2 with routing, which leaves room for about 2 x 24 cap units, where the worst noise is near 120 uVrms | make sizes' area with design/drawn.csv; the area and noise at 34, 42 and 48 units a side (137,500 um2 and 101.0 uVrms; 149,700 and 93.8; 156,400 and 89.8) | listed: brief:sizes:area, stretch:area; the estimate prices OTA1's 2 um wide pair at the 0.3 um rows' ratio, which is high |
 
 ## The layout check's planted cases (build step 2)
 
