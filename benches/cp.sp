@@ -1,4 +1,4 @@
-* cp bench: the charge pump's up and down currents, its output held at vout (plan section 6)
+* cp bench: the charge pump's up and down currents, its output held at vout
 * Run by benches/run.tcl cp, which fills in the corner's and the cell's includes, vdd, vout
 * and ibias (the pump's bias current: the hand analysis's loop current at tt unless set). Up on and down off, then down on and up off, each an
 * operating point; i_up_na is the current into out, i_dn_na the current out of it, and

@@ -160,7 +160,7 @@ proc size::calibrated {cn} {
     return [list $pcal $p]
 }
 
-# Charge pump. Its current is cp units of the reference's column, about 2 nA: a whole count,
+# Charge pump. Its current is cp units of the reference's column, about 3 nA: a whole count,
 # so that it tracks the filter's currents over the corners; far above what its steering
 # devices leak onto the loop's node (cp_leak_share); small, so that a loop updated every
 # millisecond needs a small capacitor (2 nA for 1 ms moves 20 pF by 0.1 V). Two units, not

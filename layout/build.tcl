@@ -1,11 +1,7 @@
-# Builds every cell of layout/cells.tcl into build/gds/CELL.gds. Run by Magic from the
-# project's root (see the Makefile's layout target):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/build.tcl
-# The environment's LAYOUT_CELLS, where set, limits the build to the cells it names. Sizes are
-# read from design/sizes.tcl (the hand analysis). Each cell is also checked by Magic's own
-# DRC, whose count is printed as a warning (the kit's KLayout deck, run by signoff, is the
-# sign-off), and its box as written is printed as `LAYOUT AREA cell width height box` (um,
-# um2). The script exits 1 when a cell can't be drawn or written.
+# Builds every cell of layout/cells.tcl into build/gds/CELL.gds, run by Magic (`make layout`),
+# or only the cells that LAYOUT_CELLS names. Each cell's DRC count in Magic is printed as a
+# warning (the kit's KLayout deck, run by signoff, is the sign-off), and its box as written as
+# `LAYOUT AREA cell width height box`.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {[catch {

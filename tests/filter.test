@@ -5,7 +5,7 @@ test filter-fc-butterworth "the -3 dB frequency is f0 at Q = 1/sqrt(2), 0.6436 f
     list [format %.6f [size::fc_over_f0 [expr {1 / sqrt(2)}]]] [format %.4f [size::fc_over_f0 0.5]]
 } -result {1.000000 0.6436}
 
-test filter-lp-formulas "with no node conductance: w0, Q and gain are the plan's" -body {
+test filter-lp-formulas "with no node conductance: w0 = sqrt(gm2 gm3) / C, Q = sqrt(gm2 gm3) / gm4, gain gm1 / gm3" -body {
     set g1 6e-9; set g2 2.5e-9; set g3 2.5e-9; set g4 3.5e-9; set c 20e-12
     lassign [size::lp $g1 $g2 $g3 $g4 $c $c 0 0] f0 q gain
     list [expr {abs($f0 / (sqrt($g2 * $g3 / ($c * $c)) / (2 * 3.14159265358979)) - 1) < 1e-9}] \

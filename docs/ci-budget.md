@@ -4,6 +4,40 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at the repair of the hand analysis
+
+The hand analysis now runs at the eleven corners of the specification and is split by
+subject, with its tests (device, filter, noise, bias, budgets and size); the technology fit
+gained ss 70 C and the noise at every corner; make layout prints each cell's box, and
+tests/drawn.test compares design/drawn.csv with it. No bench, cell or fault was added.
+
+| stage | what runs | 8 cores | 2 cores |
+|---|---|---|---|
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 1 | @I2@ |
+| build | `make build`: Magic draws fifteen cells, cells/netlist.tcl, ngspice on thirteen schematics, the layout check | 14 | @B2@ |
+| test | `make test`, of which: | 446 | @T2@ |
+|  | tests/stack.test (15 tests; signoff extract of stack_n, then 14 ngspice runs) | 157 | |
+|  | tests/size.test (20 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 115 s of it) | 140 | |
+|  | tests/techfit.test (36 tests; one fresh fit, five ngspice runs side by side) | 24 | |
+|  | tests/noise.test, bias.test, budgets.test (65 tests; each sizes the committed design, budgets.test sweeps the eleven corners) | 8, 3, 7 | |
+|  | tests/sizes_sim.test (45 tests) | 6 | |
+|  | tests/device.test, filter.test, drawn.test (59 tests) | 1, 0, 1 | |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 10 (2 cores: @D2@), lvs 2 (@L2@), pex 2 (@P2@), spec 5 (@S2@: the cp bench), faults 14 (@F2@) | | |
+| whole `.ci/run` | | 461 | @W2@ |
+
+Runs that made these figures: `.ci/run` on a clean clone of the commit that wrote the review
+table's rows U1 to U5, on 8 cores (7 min 41 s), and on a clean clone of the commit that
+followed it under `taskset -c 0,1` (@W2T@). The test files' times are from runs of each file
+alone on 8 cores, several side by side, in the working tree before that commit. `make sizes`
+takes 1 min 50 s to 2 min 5 s on one core: the choice of C searches two gain options at the
+eleven corners, each step sizing the bias anew and finding every corner's calibrated code
+and its lowest fc.
+
+The hand analysis's estimate of the thd bench, which is not built: 3,564 points a corner
+(0.25 s of settling and 4096 points at 5 kHz, at most 0.3 ms a step), 39,204 at 11 corners,
+against the plan's share of 44,000. At 14.2 us a device and point for 4,557 device units, a
+point costs 64.7 ms, so the bench would take 42.3 minutes of one core, 21.1 minutes on two.
+
 ## Stage times at build step 4
 
 The row machinery, the mirror, stack and charge-pump tilers added: fifteen built cells
