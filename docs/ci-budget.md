@@ -13,21 +13,21 @@ tests/drawn.test compares design/drawn.csv with it. No bench, cell or fault was 
 
 | stage | what runs | 8 cores | 2 cores |
 |---|---|---|---|
-| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 1 | @I2@ |
-| build | `make build`: Magic draws fifteen cells, cells/netlist.tcl, ngspice on thirteen schematics, the layout check | 14 | @B2@ |
-| test | `make test`, of which: | 446 | @T2@ |
+| install | checks for tclsh, tcllib, make, patch, Magic, Netgen, KLayout, ngspice, signoff, the kit; nothing was absent | 1 | 0 |
+| build | `make build`: Magic draws fifteen cells, cells/netlist.tcl, ngspice on thirteen schematics, the layout check | 14 | 16 |
+| test | `make test`, of which: | 446 | 461 |
 |  | tests/stack.test (15 tests; signoff extract of stack_n, then 14 ngspice runs) | 157 | |
 |  | tests/size.test (20 tests; three runs of design/size.tcl on one array size, and the committed sizes remade by a whole run, about 115 s of it) | 140 | |
 |  | tests/techfit.test (36 tests; one fresh fit, five ngspice runs side by side) | 24 | |
 |  | tests/noise.test, bias.test, budgets.test (65 tests; each sizes the committed design, budgets.test sweeps the eleven corners) | 8, 3, 7 | |
 |  | tests/sizes_sim.test (45 tests) | 6 | |
 |  | tests/device.test, filter.test, drawn.test (59 tests) | 1, 0, 1 | |
-|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 10 (2 cores: @D2@), lvs 2 (@L2@), pex 2 (@P2@), spec 5 (@S2@: the cp bench), faults 14 (@F2@) | | |
-| whole `.ci/run` | | 461 | @W2@ |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 10 (2 cores: 18), lvs 2 (14), pex 2 (14), spec 5 (25: the cp bench), faults 14 (30) | | |
+| whole `.ci/run` | | 461 | 477 |
 
 Runs that made these figures: `.ci/run` on a clean clone of the commit that wrote the review
 table's rows U1 to U5, on 8 cores (7 min 41 s), and on a clean clone of the commit that
-followed it under `taskset -c 0,1` (@W2T@). The test files' times are from runs of each file
+followed it under `taskset -c 0,1` (7 min 57 s). The test files' times are from runs of each file
 alone on 8 cores, several side by side, in the working tree before that commit. `make sizes`
 takes 1 min 50 s to 2 min 5 s on one core: the choice of C searches two gain options at the
 eleven corners, each step sizing the bias anew and finding every corner's calibrated code

@@ -41,9 +41,11 @@ tail and OTA1's combiners by count.
 
 The analysis runs at the eleven corners of the specification, with each corner's MOS corner,
 temperature, rppd and cap_cmim corners and vcm. cap_cmim is 0.9 times typical at bcs and 1.1
-times at wcs. The trim puts fc at the code nearest 20 Hz in log, and a step near the centre
-code is at most 10/9, so at a corner fc can be left as low as 20 Hz / sqrt(r), where r is the
-step between the two codes around 20 Hz. We integrate the noise at both points. The noise at
+times at wcs. The trim puts fc at the code nearest 20 Hz in log, so at a corner fc can be
+left as low as 20 Hz / sqrt(r), where r is the step between the two codes around 20 Hz. A
+step is (N0 + k + 1) / (N0 + k), 10/9 from code 5 up, but the fast RC corners find 20 Hz
+between codes 4 and 5, a step of 9/8, so fc can sit at 18.85 Hz there rather than 18.97 Hz.
+We integrate the noise at both points. The noise at
 the lowest fc is the budget, because a lower fc means lower gm at the same C.
 
 ## Noise, C and the gain

@@ -6,7 +6,7 @@ to U5), naming the test or run that is to show its fix, and its state here. A ro
 the second review of the plan are in "Second review of the plan" (doc folder), rows S1 to S3.
 What the hand analysis found is in rows H1 to H5, below the table; what build step 4 found
 (the mirror, stack and charge pump tilers) in rows M1 to M6; what the repair of the hand
-analysis found in rows N1 to N5. Figures marked "make sizes" are from its run at the commit
+analysis found in rows N1 to N6. Figures marked "make sizes" are from its run at the commit
 that split the analysis by subject, on the committed fit and drawn table.
 
 | ID | finding | shown by | state |
@@ -108,6 +108,7 @@ the committed fit and drawn table, unless it names another run.
 | N3 | the gate-current share is worst at the slow RC corners (ff_slowrc_70c), where the OTAs' currents are smallest, not at ff_fastrc_70c | the gate_current_share budget at the eleven corners | holds at vcm +- 0.25 V (87.8% of the share) |
 | N4 | at ff 70 C the long NMOS unit passes 2.69 nA at Vgs = 0, more than the fit's 1 nA noise bias, so the noise bias search found nothing and the fit stopped | design/fit.tcl at ff 70 C | mended: the deck sweeps below 0 V for that bias (vgs_nz -0.036 V); the analysis does not read that unit's noise |
 | N5 | on drawn figures the block is 156,400 um2, over the area row, and no C holds both the area and the noise rows: the devices alone take 68,200 um2 with routing, which leaves room for about 2 x 24 cap units, where the worst noise is near 120 uVrms | make sizes' area with design/drawn.csv; the area and noise at 34, 42 and 48 units a side (137,500 um2 and 101.0 uVrms; 149,700 and 93.8; 156,400 and 89.8) | listed: brief:sizes:area, stretch:area; the estimate prices OTA1's 2 um wide pair at the 0.3 um rows' ratio, which is high |
+| N6 | the fast RC corners (ss_fastrc_0c, ss_fastrc_70c, ff_fastrc_0c, ff_fastrc_70c) calibrate at code 5 with 20 Hz between codes 4 and 5, a step of 9/8, so the calibration can leave fc at 18.84 to 18.86 Hz there, under the 18.97 Hz that a 10/9 step gives | the noise table of make sizes (fc_low); tests/bias.test (bias-calibrated-low) | counted: the noise budget is taken at each corner's own lowest fc; lp_fc's window (18 Hz) still holds |
 
 ## The layout check's planted cases (build step 2)
 
