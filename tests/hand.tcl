@@ -30,14 +30,11 @@ proc fit_copy {dir name cmd} {
     set f [open $out w]; puts $f [join $o \n]; close $f
     return $out
 }
-proc committed_units {} {
-    source [file join $::root design sizes.tcl]
-    return [dict get $sizes design cap_unit units_per_integrator]
-}
 proc committed_sizes {} {
     source [file join $::root design sizes.tcl]
     return $sizes
 }
+proc committed_units {} { return [dict get [committed_sizes] design cap_unit units_per_integrator] }
 # the analysis set up at the committed design: its gain slices and array size
 proc size_committed {} {
     set s [committed_sizes]
