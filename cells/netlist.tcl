@@ -1,19 +1,6 @@
 #!/usr/bin/env tclsh
-# netlist.tcl: writes the schematics of the cells whose sizes come from the hand analysis
-# (design/sizes.tcl), from the circuits that the tilers' headers describe (ports, devices
-# and the nodes of their series chains), apart from the layout code.
-#
-#   tclsh cells/netlist.tcl ?-sizes FILE? ?-o DIR? ?CELL ...?     (make netlists)
-#
-# Writes DIR/CELL.spice (default cells/) for each CELL named, or for all of: mirror_n_124,
-# mirror_p_ota, mirror_p_bias, mirror_n_bias, stack_n, chargepump. Each file's first line
-# says it is generated. Exits 1 with a message on a missing or garbled sizes file or an
-# unknown cell.
-#
-# Devices are written one gate a device (ng=1), a series chain as its gates with the nodes
-# between them; a unit split in two halves (where a mirror holds an odd unit count) has its
-# halves joined through one node a device (n1_k; n2_k in its cascode), as the mirror tiler
-# draws it. Dummies (gate, drain and source on the rail) are written as one line each kind.
+# Writes the schematics of the cells whose sizes come from the hand analysis (design/sizes.tcl),
+# from the circuits the tilers draw, apart from the layout code. Usage is in the README.
 
 namespace eval nl {
     variable models {n sg13_lv_nmos p sg13_lv_pmos}
@@ -202,9 +189,42 @@ proc nl::cell {cell sizes} {
             append out "Xin up dn upb dnb vss vss chargepump_inv_n\n"
             append out ".ends\n"
         }
+        cap_2x2 - cap_4x4 - cap_int {
+            nl::caparray $cell $sizes
+        }
         default { nl::fail "no generator for cell '$cell'" }
     }
     return $out
+}
+
+# A cap array: each group's units in parallel, top plate first, and the ring's dummies with
+# both plates on VSS.
+proc nl::caparray {cell sizes} {
+    variable out
+    if {![dict exists $sizes design cap_unit]} { nl::fail "design/sizes.tcl gives no cap_unit" }
+    set u [dict get $sizes design cap_unit]
+    foreach k {side units_per_integrator rows cols} {
+        if {![dict exists $u $k] || ![string is double -strict [dict get $u $k]]} { nl::fail "cap_unit: no number for $k" }
+    }
+    set s [nl::um [dict get $u side]]
+    if {$cell eq "cap_int"} {
+        set rows [dict get $u rows]; set cols [dict get $u cols]
+        set n [dict get $u units_per_integrator]
+        if {$rows * $cols != 2 * $n} { nl::fail "cap_unit: $rows x $cols units don't hold two groups of $n" }
+        nl::header [list "cap_int: the integrators' caps, C1 and C2 of $n units each, interleaved by columns A B B A" \
+            "in $rows rows of $cols, inside a ring of dummy units."]
+        append out ".subckt cap_int C1 C2 VSS\n"
+        append out "XC1 C1 VSS cap_cmim w=$s l=$s m=$n\n"
+        append out "XC2 C2 VSS cap_cmim w=$s l=$s m=$n\n"
+    } else {
+        set rows [expr {$cell eq "cap_2x2" ? 2 : 4}]
+        set cols $rows
+        nl::header [list "$cell: the cap tiler's proof cell, $rows x $cols units of one group inside a ring of dummy units."]
+        append out ".subckt $cell A VSS\n"
+        append out "XA A VSS cap_cmim w=$s l=$s m=[expr {$rows * $cols}]\n"
+    }
+    append out "XDUM VSS VSS cap_cmim w=$s l=$s m=[expr {($rows + 2) * ($cols + 2) - $rows * $cols}]\n"
+    append out ".ends\n"
 }
 
 proc nl::main {argv} {
@@ -221,7 +241,7 @@ proc nl::main {argv} {
             default { lappend cells $a }
         }
     }
-    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} }
+    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int} }
     if {![file readable $sfile]} { nl::fail "can't read the sizes $sfile" }
     if {[catch {source $sfile} msg] || ![info exists sizes]} { nl::fail "the sizes $sfile can't be read: [expr {[info exists msg] ? $msg : {no dict sizes}}]" }
     if {[catch {dict size $sizes}] || ![dict exists $sizes devices] || ![dict exists $sizes design]} {

@@ -112,13 +112,30 @@ proc size::all_composites {} {
     return $l
 }
 
+# The cap array's rows and columns for n units a group, as the cap tiler draws them: each
+# column one group, in A B B A runs, so the columns are a multiple of 4 and fill every row.
+# The shape nearest a square wins, the wider of two; with no such shape, columns of 4k
+# round up the rows, a shape the tiler refuses.
+proc size::cap_shape {n} {
+    set total [expr {2 * $n}]
+    set best {}
+    for {set cols 4} {$cols <= $total} {incr cols 4} {
+        if {$total % $cols} continue
+        set rows [expr {$total / $cols}]
+        set d [expr {abs($cols - $rows)}]
+        if {![llength $best] || $d < [lindex $best 0] || ($d == [lindex $best 0] && $cols > [lindex $best 2])} {
+            set best [list $d $rows $cols]
+        }
+    }
+    if {[llength $best]} { return [lrange $best 1 2] }
+    set cols [expr {4 * int(ceil(sqrt($total) / 4.0))}]
+    return [list [expr {int(ceil(double($total) / $cols))}] $cols]
+}
+
 proc size::area_parts {} {
     variable ch; variable des
-    # C1 and C2 interleaved in one near-square array with a ring of dummy units
-    set nu [dict get $des cap_units]
-    set act [expr {2 * $nu}]
-    set cols [expr {int(ceil(sqrt($act)))}]
-    set rows [expr {int(ceil(double($act) / $cols))}]
+    # C1 and C2 interleaved in one array with a ring of dummy units
+    lassign [cap_shape [dict get $des cap_units]] rows cols
     set pitch [expr {[dict get $ch cap side] + [dict get $ch cap gap]}]
     set acap [expr {($rows + 2) * ($cols + 2) * $pitch * $pitch}]
     # devices: drawn boxes, then the rest by kind

@@ -295,7 +295,7 @@ proc size::sizes_text {res budgets status} {
     append o "    gain_ratio [fmt [expr {[dict get $ch avc] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]\n"
     append o "    division_ratio [fmt [division_ratio]]\n"
     append o "    c_integrator_f [fmt [dict get $des c_f]]\n"
-    append o "    cap_unit {side [dict get $ch cap side] units_per_integrator [dict get $des cap_units] rows [dict get $area cap_rows] cols [dict get $area cap_cols] dummy_ring 1}\n"
+    append o "    cap_unit {side [dict get $ch cap side] gap [dict get $ch cap gap] units_per_integrator [dict get $des cap_units] rows [dict get $area cap_rows] cols [dict get $area cap_cols] dummy_ring 1}\n"
     append o "    vctrl_range {lo_from_vcm -[fmt [dict get $res vctrl_dv]] hi_from_vcm [fmt [dict get $res vctrl_dv]]}\n"
     append o "    largest_load {lp_f [fmt [dict get $res load_lp]] bp_f [fmt [dict get $res load_bp]] lp_dc_a [fmt [dict get $res load_lp_dc]]}\n"
     append o "  }\n"

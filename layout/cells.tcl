@@ -40,6 +40,20 @@ proc cells::bias_n_ratio {} {
     return $r
 }
 
+# The cap arrays' unit, and the integrators' array: C1 (A) and C2 (B) in columns A B B A.
+proc cells::cap_unit {} {
+    global sizes
+    set u [dict get $sizes design cap_unit]
+    return [list -side [dict get $u side] -gap [dict get $u gap]]
+}
+proc cells::cap_int {} {
+    global sizes
+    set u [dict get $sizes design cap_unit]
+    set rows [dict get $u rows]
+    tile_caparray cap_int -rows $rows -cols [dict get $u cols] \
+        -pattern [cap::interleaved [dict get $u units_per_integrator] $rows] -nets {A C1 B C2} {*}[cells::cap_unit]
+}
+
 set layout_cells [list \
     pair_id_n  {tile_pair pair_id_n -type n -style interdigitated -w 2.0 -l 4.0 -fingers 2 -units 2} \
     pair_cc_n  {tile_pair pair_cc_n -type n -style centroid       -w 2.0 -l 4.0 -fingers 2 -units 2} \
@@ -63,4 +77,7 @@ set layout_cells [list \
     chargepump_mirror_n {cp::mirror_n chargepump [dict get $sizes devices chargepump]} \
     chargepump_mirror_p {cp::mirror_p chargepump [dict get $sizes devices chargepump]} \
     chargepump {chargepump chargepump [dict get $sizes devices chargepump]} \
+    cap_2x2 [list tile_caparray cap_2x2 -rows 2 -cols 2 -pattern A {*}[cells::cap_unit]] \
+    cap_4x4 [list tile_caparray cap_4x4 -rows 4 -cols 4 -pattern A {*}[cells::cap_unit]] \
+    cap_int cells::cap_int \
 ]

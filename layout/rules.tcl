@@ -46,6 +46,21 @@ namespace eval rules {
     variable psd_gate_sp 0.30   ;# pSD.j: min. pSD space to an NFET gate
     variable psd_nact_sp 0.18   ;# pSD.d: min. pSD space to unrelated N+Activ
     variable tie_reach   20.0   ;# LU.a, LU.b: max. distance from an Activ to its well or substrate tie
+
+    # MIM, TopVia1, TopMetal1, TopVia2, TopMetal2
+    variable mim_space   0.60   ;# MIM.b: min. MIM space
+    variable mim_m5_enc  0.60   ;# MIM.c: min. Metal5 enclosure of MIM
+    variable mim_tm1_sp  0.60   ;# MIM.e: min. TopMetal1 space to MIM
+    variable mim_v4_sp   0.81   ;# MIM.i, as Magic's deck states it: Via4 space to the MIM bottom plate
+    variable mimcc_tv1_sp 1.117 ;# Magic's deck: MIM contact to TopVia1 (MIM.c + MIM.d + M5.b)
+    variable tv1_region  0.62   ;# TV1.a + 2 TV1.c: TopVia1 as Magic draws it, with its Metal5 border
+    variable tv1_tm1_enc 0.32   ;# TV1.d - TV1.c: TopMetal1 around that region
+    variable tm1_width   1.64   ;# TM1.a: min. TopMetal1 width
+    variable tm1_space   1.64   ;# TM1.b: min. TopMetal1 space
+    variable tv2_region  1.90   ;# TV2.a + 2 TV2.c: TopVia2 as Magic draws it, with its TopMetal1 border
+    variable tm2_width   2.00   ;# TM2.a: min. TopMetal2 width
+    variable tm2_space   2.00   ;# TM2.b: min. TopMetal2 space
+    variable wide_metal  30.0   ;# Slt.c: widest Metal5 or TopMetal1 without slits
 }
 
 # Values derived from the rules above, in one place.

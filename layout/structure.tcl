@@ -67,3 +67,8 @@ declare chargepump_mirror_p -rings {n p} -dummies ends -devices [mirror_devices 
 # flat, its cells' labels are gone (the listed miss nested-centroid), so no device is
 # chosen by name; its rows' dummies and every ring are checked.
 declare chargepump    -rings p -dummies ends
+
+# The cap arrays (layout/caparray.tcl): units inside a ring of dummy units and a ptap ring.
+declare cap_2x2       -rings p -dummies none
+declare cap_4x4       -rings p -dummies none
+declare cap_int       -rings p -dummies none

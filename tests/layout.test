@@ -2,7 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
-foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} {
+foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump
+              cap_2x2 cap_4x4 cap_int} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -85,6 +86,35 @@ foreach {name call} {
     m-rows-p       {tile_mirror t -type p -ratio {3 1} -w 0.3 -l 2.0 -series 2 -rows 2}
     s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode {3 3} -stack {6 5}}
     s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode {2 2} -stack {4 4}}
+} {
+    test accept-$name "drawn: $call" -body {
+        tile $call
+    } -result {OK 0}
+}
+
+# The cap tiler's refusals, and small arrays drawn clean.
+foreach {name call pattern} {
+    c-rows      {tile_caparray t -rows 0 -cols 2 -side 20 -gap 2}                    {ERROR tile_caparray: -rows '0' is not a whole number of 1 or more}
+    c-side      {tile_caparray t -rows 1 -cols 2 -side x -gap 2}                     {ERROR tile_caparray: -side 'x' is not a positive size}
+    c-small     {tile_caparray t -rows 1 -cols 2 -side 3.99 -gap 2}                  {ERROR tile_caparray: side 3.99 um is outside 4 to 28.8 um*}
+    c-wide      {tile_caparray t -rows 1 -cols 2 -side 28.81 -gap 2}                 {ERROR tile_caparray: side 28.81 um is outside 4 to 28.8 um*}
+    c-gap       {tile_caparray t -rows 1 -cols 2 -side 20 -gap 1.83}                 {ERROR tile_caparray: gap 1.83 um is under 1.84 um*}
+    c-grid      {tile_caparray t -rows 1 -cols 2 -side 20.005 -gap 2}                {ERROR tile_caparray: -side 20.005 um is off the 0.01 um grid*}
+    c-pattern   {tile_caparray t -rows 1 -cols 4 -side 20 -gap 2 -pattern ABA}       {ERROR tile_caparray: pattern 'ABA' is neither A nor one letter A or B a column (4)}
+    c-letter    {tile_caparray t -rows 1 -cols 4 -side 20 -gap 2 -pattern ABDA}      {ERROR tile_caparray: pattern 'ABDA' is neither A nor*}
+    c-nets      {tile_caparray t -rows 1 -cols 2 -side 20 -gap 2 -nets {A X}}        {ERROR tile_caparray: -nets 'A X' does not name the nets of A and B}
+    c-vss       {tile_caparray t -rows 1 -cols 2 -side 20 -gap 2 -nets {A VSS B Y}}  {ERROR tile_caparray: group A is on VSS}
+    c-option    {tile_caparray t -rows 1 -cols 2 -side 20 -gap 2 -ring 2}            {ERROR tile_caparray: unknown option '-ring'}
+    c-unit      {cap_unit e 20}                                                      {ERROR cap_unit: group 'e' is not a, b or d}
+} {
+    test refuse-$name "refused: $call" -body {
+        string match $pattern [tile $call]
+    } -result 1
+}
+foreach {name call} {
+    c-one       {tile_caparray t -rows 1 -cols 1 -side 4 -gap 1.84}
+    c-abba      {tile_caparray t -rows 1 -cols 4 -side 10 -gap 2 -pattern ABBA}
+    c-wide-unit {tile_caparray t -rows 2 -cols 2 -side 28.8 -gap 2}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call
