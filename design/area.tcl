@@ -1,8 +1,9 @@
 # The area estimate of the hand analysis, against the area row (bounding box, bias and trim
 # included). Blocks that are drawn count at their drawn box (design/drawn.csv, from `make
 # drawn`); devices not drawn yet count at their gate area times the box-to-gate ratio that
-# the drawn cells of their kind show. Cap array, resistor and varactors are still priced by
-# their geometry, and the sum is taken 1.15 times for the routing between blocks.
+# the drawn cells of their kind show. The cap array is priced by its shape and the border of
+# the drawn cap_2x2, resistor and varactors by their geometry, and the sum is taken 1.15
+# times for the routing between blocks.
 
 namespace eval size {
     variable drawn_file [file join [file dirname $::size_dir] design drawn.csv]
@@ -134,10 +135,16 @@ proc size::cap_shape {n} {
 
 proc size::area_parts {} {
     variable ch; variable des
-    # C1 and C2 interleaved in one array with a ring of dummy units
+    # C1 and C2 interleaved in one array with a ring of dummy units; the border outside the
+    # units (the VSS ties and the ptap ring) is drawn cap_2x2's
     lassign [cap_shape [dict get $des cap_units]] rows cols
-    set pitch [expr {[dict get $ch cap side] + [dict get $ch cap gap]}]
-    set acap [expr {($rows + 2) * ($cols + 2) * $pitch * $pitch}]
+    set gap [dict get $ch cap gap]
+    set pitch [expr {[dict get $ch cap side] + $gap}]
+    if {![dict exists [drawn] cap_2x2]} { error "drawn: no cell cap_2x2" }
+    set span2 [expr {4 * $pitch - $gap}]
+    set bx [expr {[dict get [drawn] cap_2x2 width_um] - $span2}]
+    set by [expr {[dict get [drawn] cap_2x2 height_um] - $span2}]
+    set acap [expr {(($cols + 2) * $pitch - $gap + $bx) * (($rows + 2) * $pitch - $gap + $by)}]
     # devices: drawn boxes, then the rest by kind
     set fac [kind_factors]
     set adrawn 0.0

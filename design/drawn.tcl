@@ -8,6 +8,8 @@ set root [file dirname $here]
 
 namespace eval drawn {
     variable models {sg13_lv_nmos n sg13_lv_pmos p}
+    # the kit's passives that the library draws: no gate area
+    variable passives {cap_cmim rppd}
     variable kinds {pmos_long pmos_short nmos_short nmos_long}
     # a PMOS from this L up is long, and an NMOS from this L up (um)
     variable long_from {p 5.0 n 1.0}
@@ -158,6 +160,7 @@ proc drawn::schematic {dir cell} {
 # ports to the nets above.
 proc drawn::walk {file subs name nets prefix totalsVar {seen {}}} {
     variable models
+    variable passives
     variable long_from
     upvar 1 $totalsVar totals
     if {$name in $seen} { fail "$file: subcircuit $name contains itself" }
@@ -195,6 +198,7 @@ proc drawn::walk {file subs name nets prefix totalsVar {seen {}}} {
             walk $file $subs $model $pins "$prefix$element/" totals [concat $seen [list $name]]
             continue
         }
+        if {$model in $passives} continue
         if {![dict exists $models $model]} {
             fail "$file line $n: $element is of model $model, not sg13_lv_nmos or sg13_lv_pmos"
         }
