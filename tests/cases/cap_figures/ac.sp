@@ -1,6 +1,5 @@
 * cap_int's plates at 1 kHz: each plate driven alone, the other and VSS at AC ground
 .lib cornerCAP.lib cap_typ
-.include capacitors_mod.lib
 .include {netlist}
 Xa a1 a2 0 cap_int
 Xb b1 b2 0 cap_int
