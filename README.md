@@ -25,6 +25,9 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        by kind, a PMOS long from L = 5 um and an NMOS from 1 um; the area
                        estimate reads it
     tclsh benches/run.tcl BENCH    the one bench driver (cp, stack), as signoff runs it
+    tclsh checks/cap_figures.tcl build/extracted/cap_int.spice
+                       C1, C2 (MIM and wiring), their ratio and each plate's wiring, from
+                       the netlist that `signoff extract signoff/biquad.toml cap_int` writes
 
 Other targets: `make layout`, `make signoff`, `make clean`, and `make limits`, which copies
 the locked specification from the shared lock. CI is `.ci/run`; it installs what is
@@ -56,6 +59,8 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
 | chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
+| cap_2x2, cap_4x4 | the cap tiler's proof cells: 2 x 2 and 4 x 4 cap_cmim units of 20 x 20 um (all A) inside a ring of dummy units and a ptap ring | A VSS |
+| cap_int | the integrators' caps: C1 (units cap_unit_a) and C2 (cap_unit_b), 48 units each in 8 rows of 12 columns A B B A, inside a ring of dummy units and a ptap ring; top plates on TopMetal1, joined a column at a time and lifted to a TopMetal2 bus below (C1) or above (C2); every bottom plate and dummy on VSS | C1 C2 VSS |
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
 strips with their metal2 tracks (columns down, gates up), a dummy at each end of each row,

@@ -110,6 +110,18 @@ the committed fit and drawn table, unless it names another run.
 | N5 | on drawn figures the block is 156,400 um2, over the area row, and no C holds both the area and the noise rows: the devices alone take 68,200 um2 with routing, which leaves room for about 2 x 24 cap units, where the worst noise is near 120 uVrms | make sizes' area with design/drawn.csv; the area and noise at 34, 42 and 48 units a side (137,500 um2 and 101.0 uVrms; 149,700 and 93.8; 156,400 and 89.8) | listed: brief:sizes:area, stretch:area; the estimate prices OTA1's 2 um wide pair at the 0.3 um rows' ratio, which is high |
 | N6 | the fast RC corners (ss_fastrc_0c, ss_fastrc_70c, ff_fastrc_0c, ff_fastrc_70c) calibrate at code 5 with 20 Hz between codes 4 and 5, a step of 9/8, so the calibration can leave fc at 18.84 to 18.86 Hz there, under the 18.97 Hz that a 10/9 step gives | the noise table of make sizes (fc_low); tests/bias.test (bias-calibrated-low) | counted: the noise budget is taken at each corner's own lowest fc; lp_fc's window (18 Hz) still holds |
 
+## Found drawing the passives
+
+The cap arrays, the varactor and the reference resistor were drawn by hand and judged by
+signoff. Each row names the run that shows it.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| P1 | the hand analysis's cap array, 10 x 10 slots for 2 x 48 units, can't be drawn as columns of one group with a common centroid: with 10 columns no split into two groups of 5 has equal column sums | the tiler's rule (columns A B B A, so a multiple of 4) in design/area.tcl's cap_shape and layout/caparray.tcl | mended: 8 rows of 12 columns (no empty slot), the estimate now takes the tiler's shape and the drawn border of cap_2x2 (cap_int's box 69,590 um2, make layout) |
+| P2 | Magic refuses paint of a parent cell over a contact of its child (mimcc), so the top plates can't be strapped across the units | Magic's DRC on a first draft ("This layer can't abut or partially overlap between subcells") | mended: each unit carries its TopMetal1 plate 0.1 um past the MIM, and the tiler joins plates only in the gaps between them |
+| P3 | neighbouring A and B columns couple C1 to C2 by 79.2 fF (0.27% of C), and C1 has 25 fF more wiring to VSS than C2, since both edge columns of A B B A ... A B B A are A, beside the ring's VSS plates | checks/cap_figures.tcl on signoff's extraction of cap_int (C1 29.267 pF, C2 29.241 pF, ratio 1.00087), the same figures from an ngspice AC run of that netlist within 0.2% (tests/cap_figures.test) | holds: C1/C2 within 0.5% of 1; the coupling stays in the biquad's extracted netlist |
+| P4 | the extraction of a MIM array takes seconds, not the minutes that signoff's help names for 256 units | `signoff extract` of cap_int (140 units) on 2 cores: 2.0 s | counted in the CI budget |
+
 ## The layout check's planted cases (build step 2)
 
 The plan's section 5 asks the layout check to fail each case below for its own reason.
