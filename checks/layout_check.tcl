@@ -15,6 +15,8 @@ namespace eval layout_check {
     variable gate_layers {nmos {n sg13_lv_nmos} pmos {p sg13_lv_pmos}}
     # gates of the kit's other MOS devices, which this library does not draw
     variable other_gates {hvnmos hvpmos hvnmosesd hvpmosesd varactor pvaractor}
+    # the MIM and its top-plate contacts, as Magic writes them in a .mag
+    variable mim_layers  {mimcap mimcapcontact}
     variable dev_name    {n NMOS p PMOS}
     variable need_tap    {n p p n}     ;# device type -> the tap type of its ring
     variable tolerance   0.005         ;# um: one step of the manufacturing grid
@@ -27,7 +29,8 @@ namespace eval layout_check {
 # calls declare (structure::declare) once a cell:
 #
 #   declare CELL -rings {n p} -dummies ends|none \
-#       ?-devices {A {g GA d DA} B {g GB d DB}}? ?-centroid {{A B} ...}?
+#       ?-devices {A {g GA d DA} B {g GB d DB}}? ?-centroid {{A B} ...}? \
+#       ?-caps {A {t C1 b VSS} D {t VSS b VSS}} -capring D?
 #
 # -rings    the guard rings from the inside out, each p (ptap) or n (ntap);
 # -dummies  ends: every row of gates has a dummy at each end; none: the cell has no gate;
@@ -36,7 +39,11 @@ namespace eval layout_check {
 #           g met by walking from that net through the devices' sources and drains, across
 #           nets that carry no label (Magic names them with a '#'), as a chain of units in
 #           series, its halves joined by a node of their own, is met from its output;
-# -centroid pairs of named devices whose gate-area centroids must coincide.
+# -caps     named groups of MIM capacitor units, each chosen by its top-plate net (t) and,
+#           where given, its bottom-plate net (b);
+# -capring  the group of the dummy units that must fill the border of the cell's array;
+# -centroid pairs of named devices whose gate-area centroids must coincide, or of cap
+#           groups whose MIM-area centroids must.
 
 namespace eval structure {}
 
@@ -47,8 +54,8 @@ proc structure::declare {cell args} {
     set d [dict create -devices {} -centroid {}]
     if {[llength $args] % 2} { error "$cell: options come in pairs" }
     foreach {k v} $args {
-        if {$k ni {-rings -dummies -devices -centroid}} {
-            error "$cell: unknown option '$k' (known: -rings, -dummies, -devices, -centroid)"
+        if {$k ni {-rings -dummies -devices -centroid -caps -capring}} {
+            error "$cell: unknown option '$k' (known: -rings, -dummies, -devices, -centroid, -caps, -capring)"
         }
         dict set d $k $v
     }
@@ -75,12 +82,37 @@ proc structure::declare {cell args} {
         }
         if {[dict exists $sel d] && [dict exists $sel via]} { error "$cell: device $name: d and via both given" }
     }
+    set caps {}
+    if {[dict exists $d -caps]} {
+        set caps [dict get $d -caps]
+        if {[catch {dict size $caps}] || ![dict size $caps]} { error "$cell: -caps is not NAME SELECTOR pairs" }
+        dict for {name sel} $caps {
+            if {[catch {dict size $sel}] || ![dict exists $sel t]} {
+                error "$cell: cap group $name is not chosen by {t NET ?b NET?}"
+            }
+            foreach k [dict keys $sel] {
+                if {$k ni {t b}} { error "$cell: cap group $name: unknown key '$k' (t or b)" }
+            }
+            if {[dict exists $devs $name]} { error "$cell: $name is both a device and a cap group" }
+        }
+        if {![dict exists $d -capring]} { error "$cell: -caps is declared without -capring" }
+        if {![dict exists $caps [dict get $d -capring]]} {
+            error "$cell: -capring '[dict get $d -capring]' is no declared cap group"
+        }
+    } elseif {[dict exists $d -capring]} {
+        error "$cell: -capring is declared without -caps"
+    }
     foreach pair [dict get $d -centroid] {
         if {[llength $pair] != 2 || [lindex $pair 0] eq [lindex $pair 1]} {
             error "$cell: centroid pair '$pair' is not two devices"
         }
         foreach name $pair {
-            if {![dict exists $devs $name]} { error "$cell: centroid pair '$pair' names an undeclared device $name" }
+            if {![dict exists $devs $name] && ![dict exists $caps $name]} {
+                error "$cell: centroid pair '$pair' names an undeclared device $name"
+            }
+        }
+        if {[dict exists $devs [lindex $pair 0]] != [dict exists $devs [lindex $pair 1]]} {
+            error "$cell: centroid pair '$pair' joins a device and a cap group"
         }
     }
     dict set layout_check::decls $cell $d
@@ -258,6 +290,219 @@ proc layout_check::um {v unit} {
 }
 
 # ---------------------------------------------------------------------------------------
+# MIM capacitor arrays: the connected pieces of the MIM and its top-plate contacts, each matched
+# with the cap_cmim device that the extraction finds there. A list of dicts as gates gives,
+# with gate the top-plate net and terms the bottom plate's.
+proc layout_check::mims {mag ext} {
+    variable mim_layers
+    set rects {}
+    foreach layer $mim_layers {
+        if {[dict exists $mag $layer]} { lappend rects {*}[dict get $mag $layer] }
+    }
+    set regions {}
+    foreach piece [geom::pieces $rects] {
+        set area 0; set sx 0; set sy 0
+        foreach s $piece {
+            lassign $s a b c d
+            set w [expr {($c - $a) * ($d - $b)}]
+            incr area $w
+            set sx [expr {$sx + $w * ($a + $c)}]
+            set sy [expr {$sy + $w * ($b + $d)}]
+        }
+        lappend regions [dict create strips $piece box [geom::bbox $piece] area $area sx $sx sy $sy]
+    }
+    foreach d [dict get $ext devices] {
+        if {[dict get $d model] ne "cap_cmim"} continue
+        set x [expr {[dict get $d x] + 0.5}]
+        set y [expr {[dict get $d y] + 0.5}]
+        set hit -1
+        for {set i 0} {$i < [llength $regions]} {incr i} {
+            if {[geom::inside [dict get [lindex $regions $i] strips] $x $y]} { set hit $i; break }
+        }
+        if {$hit < 0} {
+            error "the extraction's cap_cmim at ([dict get $d x], [dict get $d y]) lies on no MIM"
+        }
+        if {[info exists top($hit)]} {
+            error "two devices of the extraction lie on the MIM at ([dict get $d x], [dict get $d y])"
+        }
+        set top($hit) [dict get $d gate]
+        set bottom($hit) [dict get $d terms]
+    }
+    set out {}
+    set i 0
+    foreach r $regions {
+        lassign [dict get $r box] a b
+        if {![info exists top($i)]} { error "the MIM at ($a, $b) has no device in the extraction" }
+        dict set r gate $top($i)
+        dict set r terms $bottom($i)
+        lappend out $r
+        incr i
+    }
+    return $out
+}
+
+# The cap groups that choose a MIM, by name.
+proc layout_check::cap_groups {region caps} {
+    set out {}
+    dict for {name sel} $caps {
+        if {[layout_check::chosen $region [layout_check::as_gate $sel]]} { lappend out $name }
+    }
+    return $out
+}
+
+# A cap group's selector in the form of a device's: the top plate for the gate, the bottom
+# plate for a drain.
+proc layout_check::as_gate {sel} {
+    set out [dict create g [dict get $sel t]]
+    if {[dict exists $sel b]} { dict set out d [dict get $sel b] }
+    return $out
+}
+
+# One axis of the array's grid, from the units' lower edges along it: the pitch is the most
+# common gap between neighbouring positions, the origin the lowest position of the most
+# common remainder. Returns {pitch origin}, pitch 0 for a single position. Ties go to the
+# smaller gap and the remainder of the lower position.
+proc layout_check::grid_axis {values} {
+    set distinct [lsort -integer -unique $values]
+    if {[llength $distinct] < 2} { return [list 0 [lindex $distinct 0]] }
+    set gaps [dict create]
+    foreach a [lrange $distinct 0 end-1] b [lrange $distinct 1 end] { dict incr gaps [expr {$b - $a}] }
+    set pitch 0; set most 0
+    foreach g [lsort -integer [dict keys $gaps]] {
+        if {[dict get $gaps $g] > $most} { set pitch $g; set most [dict get $gaps $g] }
+    }
+    set rests [dict create]
+    foreach v [lsort -integer $values] { dict incr rests [expr {$v % $pitch}] }
+    set rest ""; set most 0
+    dict for {r n} $rests {
+        if {$n > $most} { set rest $r; set most $n }
+    }
+    foreach v $distinct {
+        if {$v % $pitch == $rest} { return [list $pitch $v] }
+    }
+}
+
+proc layout_check::place {x y unit} {
+    return "([layout_check::um $x $unit], [layout_check::um $y $unit]) um"
+}
+
+# The array's reasons: the MIMs' sizes, their grid and its holes, the groups of the units,
+# and the ring group on the array's border. Places are a MIM's lower-left corner.
+proc layout_check::cap_reasons {mims caps ring unit} {
+    if {![llength $mims]} { return [list "declared with caps, but it holds no MIM"] }
+    set reasons {}
+    set mims [lsort -integer -index 1 [lsort -integer -index 0 [lmap r $mims {
+        lassign [dict get $r box] a b
+        list $a $b $r
+    }]]]
+
+    # one size
+    set sizes [dict create]
+    foreach m $mims {
+        lassign $m a b r
+        lassign [dict get $r box] - - c d
+        if {[dict get $r area] != ($c - $a) * ($d - $b)} {
+            lappend reasons "the MIM at [layout_check::place $a $b $unit] is not a rectangle"
+        }
+        dict lappend sizes [list [expr {$c - $a}] [expr {$d - $b}] [dict get $r area]] [list $a $b]
+    }
+    if {[dict size $sizes] > 1} {
+        set order [lsort -command {apply {{p q} {
+            expr {[llength [lindex $q 1]] - [llength [lindex $p 1]]}
+        }}} [lsort -integer -index {0 2} [lsort -integer -index {0 1} [lsort -integer -index {0 0} \
+            [lmap k [dict keys $sizes] { list $k [dict get $sizes $k] }]]]]]
+        set parts {}
+        foreach s $order {
+            lassign $s key places
+            lassign $key w h
+            set text "[llength $places] of [layout_check::um $w $unit] x [layout_check::um $h $unit] um"
+            if {[llength $places] <= 4} {
+                append text " (at [join [lmap p $places { layout_check::place {*}$p $unit }] {, }])"
+            }
+            lappend parts $text
+        }
+        lappend reasons "the MIMs are not all one size: [join $parts {; }]"
+    }
+
+    # the grid and its holes
+    lassign [layout_check::grid_axis [lmap m $mims { lindex $m 0 }]] px x0
+    lassign [layout_check::grid_axis [lmap m $mims { lindex $m 1 }]] py y0
+    set cols 1; set rows 1
+    set off {}
+    foreach m $mims {
+        lassign $m a b r
+        set i [expr {$px ? ($a - $x0) / $px : 0}]
+        set j [expr {$py ? ($b - $y0) / $py : 0}]
+        if {$a != $x0 + $i * $px || $b != $y0 + $j * $py} { lappend off [list $a $b]; continue }
+        set at($i,$j) $r
+        set cols [expr {max($cols, $i + 1)}]
+        set rows [expr {max($rows, $j + 1)}]
+    }
+    if {[llength $off]} {
+        lappend reasons "[llength $off] [expr {[llength $off] == 1 ? "MIM is" : "MIMs are"}] off the\
+            array's grid (pitch [layout_check::um $px $unit] um in x, [layout_check::um $py $unit] um in y,\
+            from [layout_check::place $x0 $y0 $unit]): at [join [lmap p $off { layout_check::place {*}$p $unit }] {, }]"
+    }
+    set holes {}
+    set border {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $cols} {incr i} {
+            set x [expr {$x0 + $i * $px}]
+            set y [expr {$y0 + $j * $py}]
+            set where "row [expr {$j + 1}], column [expr {$i + 1}] at [layout_check::place $x $y $unit]"
+            if {![info exists at($i,$j)]} { lappend holes $where; continue }
+            set groups [layout_check::cap_groups $at($i,$j) $caps]
+            if {($i == 0 || $j == 0 || $i == $cols - 1 || $j == $rows - 1) && $ring ni $groups} {
+                set of [expr {[llength $groups] ? "group [join $groups { and }]" : "no group"}]
+                lappend border "$where ($of, top plate [dict get $at($i,$j) gate])"
+            }
+        }
+    }
+    if {[llength $holes]} {
+        lappend reasons "the array of $rows x $cols units has no unit at [join $holes {; }]"
+    }
+    if {[llength $border]} {
+        lappend reasons "the array's border holds [llength $border] [expr {[llength $border] == 1 ? "unit" : "units"}]\
+            not of its ring group $ring: [join $border {; }]"
+    }
+
+    # every MIM of one group; every group with a MIM
+    set count [dict create]
+    set none {}
+    set both [dict create]
+    foreach m $mims {
+        lassign $m a b r
+        set groups [layout_check::cap_groups $r $caps]
+        foreach g $groups { dict incr count $g }
+        if {![llength $groups]} {
+            lappend none "[layout_check::place $a $b $unit] (top plate [dict get $r gate], bottom plate [join [dict get $r terms] {, }])"
+        } elseif {[llength $groups] > 1} {
+            dict incr both [join $groups { and }]
+        }
+    }
+    if {[llength $none]} {
+        lappend reasons "[llength $none] [expr {[llength $none] == 1 ? "MIM is" : "MIMs are"}] of no\
+            declared cap group: at [join $none {; }]"
+    }
+    dict for {groups n} $both {
+        lappend reasons "$n [expr {$n == 1 ? "MIM is" : "MIMs are"}] both groups' $groups (their\
+            declarations choose the same MIMs)"
+    }
+    dict for {name sel} $caps {
+        if {![dict exists $count $name]} {
+            lappend reasons "cap group $name ([layout_check::cap_selector $sel]) has no MIM in the layout"
+        }
+    }
+    return $reasons
+}
+
+proc layout_check::cap_selector {sel} {
+    set text "top plate [dict get $sel t]"
+    if {[dict exists $sel b]} { append text ", bottom plate [dict get $sel b]" }
+    return $text
+}
+
+# ---------------------------------------------------------------------------------------
 # Guard rings.
 
 # The closed loops of tap type t: a list of {piece holes area}, area being that of the
@@ -352,10 +597,11 @@ proc layout_check::tap_type_reasons {mag regions} {
     return $reasons
 }
 
-proc layout_check::ring_reasons {mag rings regions} {
+proc layout_check::ring_reasons {mag rings regions {mims {}}} {
     variable tap_name
     set reasons {}
-    set points [lmap r $regions { layout_check::strip_point [lindex [dict get $r strips] 0] }]
+    set points [lmap r [concat $regions $mims] { layout_check::strip_point [lindex [dict get $r strips] 0] }]
+    set what [expr {![llength $mims] ? "gate" : ![llength $regions] ? "MIM" : "gate and MIM"}]
     set inner {}
     set inner_name ""
     foreach t $rings {
@@ -376,7 +622,7 @@ proc layout_check::ring_reasons {mag rings regions} {
             }
             short {
                 set all [expr {[llength $points] + ([llength $inner] ? 1 : 0)}]
-                lappend reasons "the $name guard ring does not enclose every gate$around\
+                lappend reasons "the $name guard ring does not enclose every $what$around\
                     ($detail of $all inside)"
             }
         }
@@ -579,7 +825,9 @@ proc layout_check::device_sum {regions sel} {
     return [list $n $area $sx $sy]
 }
 
-proc layout_check::centroid_reasons {regions devices pairs unit} {
+# kind gate: devices are chosen by gate; kind MIM: they are cap groups, whose missing and
+# shared MIMs cap_reasons reports.
+proc layout_check::centroid_reasons {regions devices pairs unit {kind gate}} {
     variable tolerance
     set tu [expr {$tolerance / $unit}]
     if {abs($tu - round($tu)) > 1e-6} {
@@ -592,18 +840,22 @@ proc layout_check::centroid_reasons {regions devices pairs unit} {
         set sums {}
         foreach name $pair {
             set sel [dict get $devices $name]
+            if {$kind eq "MIM"} { set sel [layout_check::as_gate $sel] }
             set s [layout_check::device_sum $regions $sel]
-            if {[lindex $s 0] == 0} {
+            if {[lindex $s 0] == 0 && $kind eq "gate"} {
                 lappend reasons "device $name (gate [dict get $sel g][expr {[dict exists $sel d] ? ", drain [dict get $sel d]" : ""}][expr {[dict exists $sel via] ? ", via [dict get $sel via]" : ""}]) has no gate in the layout"
             }
             lappend sums $s
         }
         if {[lindex $sums 0 0] == 0 || [lindex $sums 1 0] == 0} continue
         set shared 0
-        set sb [layout_check::pick $regions [dict get $devices $b]]
-        foreach i [layout_check::pick $regions [dict get $devices $a]] {
+        set sels [lmap name $pair { dict get $devices $name }]
+        if {$kind eq "MIM"} { set sels [lmap sel $sels { layout_check::as_gate $sel }] }
+        set sb [layout_check::pick $regions [lindex $sels 1]]
+        foreach i [layout_check::pick $regions [lindex $sels 0]] {
             if {$i in $sb} { incr shared }
         }
+        if {$shared && $kind eq "MIM"} continue
         if {$shared} {
             lappend reasons "pair $a $b: $shared [expr {$shared == 1 ? "gate is" : "gates are"}] both\
                 devices' (their declarations choose the same gates)"
@@ -621,7 +873,7 @@ proc layout_check::centroid_reasons {regions devices pairs unit} {
             }
         }
         if {[llength $parts]} {
-            lappend reasons "pair $a $b: the gate-area centroid of $a lies [join $parts { and }] $b's\
+            lappend reasons "pair $a $b: the $kind-area centroid of $a lies [join $parts { and }] $b's\
                 (limit $tolerance um)"
         }
     }
@@ -645,10 +897,23 @@ proc layout_check::check_cell {decl magtext exttext lambda} {
         }
     }
     set regions [layout_check::gates $mag $ext]
-    lappend reasons {*}[layout_check::ring_reasons $mag [dict get $decl -rings] $regions]
+    set mims {}
+    set caps {}
+    if {[dict exists $decl -caps]} {
+        set caps [dict get $decl -caps]
+        set mims [layout_check::mims $mag $ext]
+    }
+    lappend reasons {*}[layout_check::ring_reasons $mag [dict get $decl -rings] $regions $mims]
     lappend reasons {*}[layout_check::dummy_reasons $regions [dict get $decl -dummies] $unit]
-    lappend reasons {*}[layout_check::centroid_reasons $regions [dict get $decl -devices] \
-        [dict get $decl -centroid] $unit]
+    set pairs {}; set cap_pairs {}
+    foreach pair [dict get $decl -centroid] {
+        if {[dict exists $caps [lindex $pair 0]]} { lappend cap_pairs $pair } else { lappend pairs $pair }
+    }
+    lappend reasons {*}[layout_check::centroid_reasons $regions [dict get $decl -devices] $pairs $unit]
+    if {[dict exists $decl -caps]} {
+        lappend reasons {*}[layout_check::cap_reasons $mims $caps [dict get $decl -capring] $unit]
+        lappend reasons {*}[layout_check::centroid_reasons $mims $caps $cap_pairs $unit MIM]
+    }
     return $reasons
 }
 

@@ -425,6 +425,250 @@ test probe-shifted-dummy "a dummy 20 nm higher than the units" -body {
     judge $g [list ptapdiff $::ring]
 } -result {{row 1 of 1 (y 0.200 to 0.320 um): the right-end dummy's gate (0.050 x 0.100 at 0.220 um) is not the shape of the nearest unit's (0.050 x 0.100 at 0.200 um)}}
 
+# --- MIM capacitor arrays
+
+# A unit is a MIM 40 x 40 (0.2 um) with its top-plate contact inside, as Magic writes them
+# (the MIM as a frame around the contact); the units sit at a pitch of 60 from (20, 20) in
+# a ptap ring 0..270. An array is a list of words, bottom row first, a letter a unit: A (top
+# plate C1), B (C2), D (a dummy, VSS), X (net X, of no group), - (no unit). Every bottom
+# plate is on VSS. A unit is {x y top w h}.
+proc cap_units {rows} {
+    set nets {A C1 B C2 D VSS X X}
+    set units [dict create]
+    set j 0
+    foreach word $rows {
+        set i 0
+        foreach letter [split $word {}] {
+            if {$letter ne "-"} {
+                dict set units r[expr {$j+1}]c[expr {$i+1}] \
+                    [list [expr {20 + 60*$i}] [expr {20 + 60*$j}] [dict get $nets $letter] 40 40]
+            }
+            incr i
+        }
+        incr j
+    }
+    return $units
+}
+
+proc cap_layers {units} {
+    set mim {}; set contact {}
+    dict for {k u} $units {
+        lassign $u x y - w h
+        set x2 [expr {$x+$w}]; set y2 [expr {$y+$h}]
+        lappend mim [list $x $y $x2 [expr {$y+10}]] [list $x [expr {$y2-10}] $x2 $y2] \
+            [list $x [expr {$y+10}] [expr {$x+10}] [expr {$y2-10}]] [list [expr {$x2-10}] [expr {$y+10}] $x2 [expr {$y2-10}]]
+        lappend contact [list [expr {$x+10}] [expr {$y+10}] [expr {$x2-10}] [expr {$y2-10}]]
+    }
+    return [list mimcap $mim mimcapcontact $contact]
+}
+
+proc cap_ext {units {order forward}} {
+    set t "timestamp 0\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice()\nscale 1000 1 0.5\n"
+    append t "parameters cap_cmim w=w l=l\nnode \"VSS\" 0 0 0 0 m5 0 0\n"
+    set devs [dict values $units]
+    if {$order eq "reverse"} { set devs [lreverse $devs] }
+    foreach u $devs {
+        lassign $u x y top w h
+        append t "device csubckt cap_cmim $x $y [expr {$x+1}] [expr {$y+1}] w=$w l=$h\
+            \"None\" \"$top\" 160 0 \"VSS\" 0 [expr {$w*$h}],[expr {2*($w+$h)}]\n"
+    }
+    return $t
+}
+
+proc cap_decl {args} {
+    dict merge [dict create -rings p -dummies none -devices {} -centroid {{A B}} \
+        -caps {A {t C1 b VSS} B {t C2 b VSS} D {t VSS b VSS}} -capring D] $args
+}
+
+proc judge_caps {units {d {}} {taps {}} {order forward}} {
+    if {$d eq ""} { set d [cap_decl] }
+    if {$taps eq ""} {
+        set top 0; set right 0
+        dict for {k u} $units {
+            lassign $u x y - w h
+            set right [expr {max($right, $x + $w + 30)}]; set top [expr {max($top, $y + $h + 30)}]
+        }
+        set taps [list ptapdiff [ring 0 0 $right $top]]
+    }
+    layout_check::check_cell $d [mag_text [concat $taps [cap_layers $units]]] [cap_ext $units $order] 0.01
+}
+
+set ::cap_full {DDDD DABD DBAD DDDD}
+
+foreach order {forward reverse} {
+    test cap-clean-$order "a full array, A and B on one centroid inside a ring of dummies, passes ($order)" -body {
+        judge_caps [cap_units $::cap_full] {} {} $order
+    } -result {}
+}
+
+test cap-all-a "an array of A units alone in its ring passes" -body {
+    judge_caps [cap_units {DDDD DAAD DAAD DDDD}] [cap_decl -centroid {} -caps {A {t C1} D {t VSS b VSS}}]
+} -result {}
+
+foreach {name rows result} {
+    side   {DD-D DABD DBAD DDDD} {{the array of 4 x 4 units has no unit at row 1, column 3 at (0.700, 0.100) um}}
+    corner {DDDD DABD DBAD DDD-} {{the array of 4 x 4 units has no unit at row 4, column 4 at (1.000, 1.000) um}}
+} {
+    test cap-ring-missing-$name "one dummy of the ring missing ($name)" -body {
+        judge_caps [cap_units $rows]
+    } -result $result
+}
+
+test cap-ring-row-missing "the ring's bottom row missing: the array's border holds A and B units" -body {
+    judge_caps [cap_units {---- DABD DBAD DDDD}]
+} -result {{the array's border holds 2 units not of its ring group D: row 1, column 2 at (0.400, 0.400) um (group A, top plate C1); row 1, column 3 at (0.700, 0.400) um (group B, top plate C2)}}
+
+test cap-hole "a hole inside the array" -body {
+    judge_caps [cap_units {DDDDD DABDD DBA-D DDDDD}] [cap_decl -centroid {}]
+} -result {{the array of 4 x 5 units has no unit at row 3, column 4 at (1.000, 0.700) um}}
+
+test cap-border-unit "a unit of the ring that is no dummy" -body {
+    judge_caps [cap_units {DDDD DABD DBAD DDAD}] [cap_decl -centroid {}]
+} -result {{the array's border holds 1 unit not of its ring group D: row 4, column 3 at (0.700, 1.000) um (group A, top plate C1)}}
+
+test cap-inner-dummy "dummies inside the array are allowed" -body {
+    judge_caps [cap_units {DDDDDD DADDBD DBDDAD DDDDDD}]
+} -result {}
+
+test cap-no-group "a unit whose top plate is on a net of no group" -body {
+    judge_caps [cap_units {DDDD DAXD DBAD DDDD}] [cap_decl -centroid {}]
+} -result {{1 MIM is of no declared cap group: at (0.700, 0.400) um (top plate X, bottom plate VSS)}}
+
+test cap-ring-no-group "a ring unit whose bottom plate is not the dummies' net" -body {
+    set u [cap_units $::cap_full]
+    set e [string map {{"VSS" 160 0 "VSS" 0} {"VSS" 160 0 "FLOAT" 0}} [cap_ext [dict create r1c1 [dict get $u r1c1]]]]
+    set rest [cap_ext [dict remove $u r1c1]]
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] [cap_layers $u]]] \
+        $e[join [lrange [split $rest \n] 7 end] \n] 0.01
+} -result {{the array's border holds 1 unit not of its ring group D: row 1, column 1 at (0.100, 0.100) um (no group, top plate VSS)} {1 MIM is of no declared cap group: at (0.100, 0.100) um (top plate VSS, bottom plate FLOAT)}}
+
+test cap-same-groups "two groups that choose the same MIMs" -body {
+    judge_caps [cap_units $::cap_full] [cap_decl -centroid {} -caps {A {t C1} B {t C2} D {t VSS b VSS} E {t C1 b VSS}}]
+} -result {{2 MIMs are both groups' A and E (their declarations choose the same MIMs)}}
+
+test cap-group-empty "a declared group with no MIM" -body {
+    judge_caps [cap_units {DDDD DAAD DAAD DDDD}] [cap_decl -centroid {}]
+} -result {{cap group B (top plate C2, bottom plate VSS) has no MIM in the layout}}
+
+# one unit one grid step narrower or wider than the others, in both orders of the extraction
+foreach {name w shown} {smaller 39 0.195 larger 41 0.205} {
+    foreach order {forward reverse} {
+        test cap-size-$name-$order "one MIM one grid step $name than the others ($order)" -body {
+            set u [cap_units $::cap_full]
+            dict set u r2c2 [list 80 80 C1 $w 40]
+            judge_caps $u {} {} $order
+        } -result [list "the MIMs are not all one size: 15 of 0.200 x 0.200 um; 1 of $shown x 0.200 um (at (0.400, 0.400) um)"]
+    }
+}
+
+test cap-size-tie "two sizes of as many units each are both listed, the smaller first" -body {
+    set u [cap_units {AB}]
+    dict set u r1c2 {80 20 C2 41 40}
+    judge_caps $u [cap_decl -centroid {} -caps {A {t C1} B {t C2}} -capring A]
+} -result {{the MIMs are not all one size: 1 of 0.200 x 0.200 um (at (0.100, 0.100) um); 1 of 0.205 x 0.200 um (at (0.400, 0.100) um)} {the array's border holds 1 unit not of its ring group A: row 1, column 2 at (0.400, 0.100) um (group B, top plate C2)}}
+
+test cap-not-rectangle "a MIM that is not a rectangle" -body {
+    set u [cap_units $::cap_full]
+    set layers [cap_layers $u]
+    dict lappend layers mimcap {90 120 110 125}
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] $layers]] [cap_ext $u] 0.01
+} -result {{the MIM at (0.400, 0.400) um is not a rectangle} {the MIMs are not all one size: 15 of 0.200 x 0.200 um; 1 of 0.200 x 0.225 um (at (0.400, 0.400) um)}}
+
+# B's unit at row 2, column 3 moved by k along x or y: B's centroid moves by k/2, so k = 2
+# (one grid step) passes and k = 3 (7.5 nm) fails. The moved unit is off the grid and leaves
+# its place empty.
+proc cap_moved {dx dy} {
+    set u [cap_units $::cap_full]
+    dict set u r2c3 [list [expr {140+$dx}] [expr {80+$dy}] C2 40 40]
+    judge_caps $u
+}
+proc off_grid {x y} {
+    list "1 MIM is off the array's grid (pitch 0.300 um in x, 0.300 um in y, from (0.100, 0.100) um): at ($x, $y) um" \
+        {the array of 4 x 4 units has no unit at row 2, column 3 at (0.700, 0.400) um}
+}
+foreach {name dx dy result} [list \
+    x-step-right   2  0 [off_grid 0.710 0.400] \
+    x-step-left   -2  0 [off_grid 0.690 0.400] \
+    y-step-up      0  2 [off_grid 0.700 0.410] \
+    y-step-down    0 -2 [off_grid 0.700 0.390] \
+    x-past-right   3  0 [concat [off_grid 0.715 0.400] {{pair A B: the MIM-area centroid of A lies 0.00? um left of B's (limit 0.005 um)}}] \
+    x-past-left   -3  0 [concat [off_grid 0.685 0.400] {{pair A B: the MIM-area centroid of A lies 0.00? um right of B's (limit 0.005 um)}}] \
+    y-past-up      0  3 [concat [off_grid 0.700 0.415] {{pair A B: the MIM-area centroid of A lies 0.00? um below B's (limit 0.005 um)}}] \
+    y-past-down    0 -3 [concat [off_grid 0.700 0.385] {{pair A B: the MIM-area centroid of A lies 0.00? um above B's (limit 0.005 um)}}] \
+] {
+    test cap-centroid-$name "B's unit moved by ($dx, $dy) grid steps" -body {
+        cap_moved $dx $dy
+    } -match glob -result $result
+}
+
+test cap-grid-axis "the grid's pitch is the most common gap, its origin the lowest unit on it" -body {
+    list [layout_check::grid_axis {0 60 120 123 180}] [layout_check::grid_axis {3 60 120 180}] \
+        [layout_check::grid_axis {20 20}] [layout_check::grid_axis {0 50 100 160}]
+} -result {{60 0} {60 60} {0 20} {50 0}}
+
+test cap-centroid-swap "A and B units swapped in one row: A's centroid a unit pitch left of B's" -body {
+    judge_caps [cap_units {DDDD DABD DABD DDDD}]
+} -result {{pair A B: the MIM-area centroid of A lies 0.300 um left of B's (limit 0.005 um)}}
+
+test cap-centroid-swap-other "the other way: A's centroid a unit pitch right of B's" -body {
+    judge_caps [cap_units {DDDD DBAD DBAD DDDD}]
+} -result {{pair A B: the MIM-area centroid of A lies 0.300 um right of B's (limit 0.005 um)}}
+
+test cap-ring-outside "a column of units outside the guard ring" -body {
+    judge_caps [cap_units $::cap_full] {} [list ptapdiff [ring 0 0 190 270]]
+} -result {{the ptap guard ring does not enclose every MIM (12 of 16 inside)}}
+
+test cap-ring-none "an array with no ptap ring" -body {
+    judge_caps [cap_units $::cap_full] {} {ntapdiff {{500 500 510 510}}}
+} -result {{no ptap guard ring: the cell holds no ptap}}
+
+test cap-no-mim "a cell declared with caps that holds no MIM" -body {
+    judge_caps {} {} [list ptapdiff [ring 0 0 270 270]]
+} -result {{declared with caps, but it holds no MIM}}
+
+test cap-no-device "a MIM with no device in the extraction can't be judged" -body {
+    set u [cap_units $::cap_full]
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] [cap_layers $u]]] \
+        [cap_ext [dict remove $u r2c3]] 0.01
+} -returnCodes error -result {the MIM at (140, 80) has no device in the extraction}
+
+test cap-device-off "a cap_cmim of the extraction on no MIM can't be judged" -body {
+    set u [cap_units $::cap_full]
+    set e [cap_ext [dict merge $u {extra {300 300 C1 40 40}}]]
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] [cap_layers $u]]] $e 0.01
+} -returnCodes error -result {the extraction's cap_cmim at (300, 300) lies on no MIM}
+
+test cap-two-devices "two devices on one MIM can't be judged" -body {
+    set u [cap_units $::cap_full]
+    set e [cap_ext [dict merge $u {extra {142 82 C2 40 40}}]]
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] [cap_layers $u]]] $e 0.01
+} -returnCodes error -result {two devices of the extraction lie on the MIM at (142, 82)}
+
+test cap-garbled "a cap device line cut short can't be judged, naming its line" -body {
+    set u [cap_units $::cap_full]
+    set e [cap_ext $u]
+    append e "device csubckt cap_cmim 20 20 21 21 w=40 l=40 \"None\" \"C1\" 160\n"
+    layout_check::check_cell [cap_decl] [mag_text [concat [list ptapdiff [ring 0 0 270 270]] [cap_layers $u]]] $e 0.01
+} -returnCodes error -result {line 24: a device line whose terminals are not NAME LENGTH ATTRIBUTES}
+
+test cap-undeclared-left-alone "MIMs in a cell declared without -caps are left alone" -body {
+    set g [row_gates]
+    set u [dict create c1 {400 40 C1 40 40}]
+    set e [ext_text [dict values $g]]
+    append e [join [lrange [split [cap_ext $u] \n] 7 end] \n]
+    layout_check::check_cell [decl] [mag_text [concat [list ptapdiff $::ring nmos [rects_of $g]] [cap_layers $u]]] $e 0.01
+} -result {}
+
+test cap-with-gates "a cell of gates and MIMs, declared with both: the ring must hold both" -body {
+    set g [row_gates]
+    set u [dict create c1 {400 40 C1 40 40}]
+    set e [ext_text [dict values $g]]
+    append e [join [lrange [split [cap_ext $u] \n] 7 end] \n]
+    set d [decl -caps {C {t C1}} -capring C]
+    set taps [list ptapdiff $::ring]
+    layout_check::check_cell $d [mag_text [concat $taps [list nmos [rects_of $g]] [cap_layers $u]]] $e 0.01
+} -result {{the ptap guard ring does not enclose every gate and MIM (6 of 7 inside)}}
+
 # --- declarations
 
 proc declare_text {text} {
@@ -454,6 +698,38 @@ foreach {name text result} {
         {*c1: device A is not chosen by {g NET ?d NET?}}
 } {
     test decl-$name "a declaration that fails: $name" -body {
+        declare_text $text
+    } -returnCodes error -match glob -result $result
+}
+
+test decl-caps-ok "a declaration of cap groups is read" -body {
+    set d [dict get [declare_text {declare c1 -rings p -dummies none -caps {A {t C1 b VSS} B {t C2} D {t VSS}} -capring D -centroid {{A B}}}] c1]
+    list [dict get $d -caps] [dict get $d -capring] [dict get $d -centroid]
+} -result {{A {t C1 b VSS} B {t C2} D {t VSS}} D {{A B}}}
+
+foreach {name text result} {
+    caps-not-pairs  {declare c1 -rings p -dummies none -caps {A} -capring A}
+        {*c1: -caps is not NAME SELECTOR pairs}
+    caps-empty      {declare c1 -rings p -dummies none -caps {} -capring A}
+        {*c1: -caps is not NAME SELECTOR pairs}
+    cap-no-top      {declare c1 -rings p -dummies none -caps {A {b VSS}} -capring A}
+        {*c1: cap group A is not chosen by {t NET ?b NET?}}
+    cap-bad-key     {declare c1 -rings p -dummies none -caps {A {t C1 g C1}} -capring A}
+        {*c1: cap group A: unknown key 'g' (t or b)}
+    no-capring      {declare c1 -rings p -dummies none -caps {A {t C1}}}
+        {*c1: -caps is declared without -capring}
+    capring-unknown {declare c1 -rings p -dummies none -caps {A {t C1}} -capring D}
+        {*c1: -capring 'D' is no declared cap group}
+    capring-alone   {declare c1 -rings p -dummies none -capring D}
+        {*c1: -capring is declared without -caps}
+    cap-and-device  {declare c1 -rings p -dummies ends -devices {A {g GA}} -caps {A {t C1}} -capring A}
+        {*c1: A is both a device and a cap group}
+    mixed-pair      {declare c1 -rings p -dummies ends -devices {M {g GA}} -caps {A {t C1} D {t VSS}} -capring D -centroid {{M A}}}
+        {*c1: centroid pair 'M A' joins a device and a cap group}
+    cap-pair-undeclared {declare c1 -rings p -dummies none -caps {A {t C1} D {t VSS}} -capring D -centroid {{A B}}}
+        {*c1: centroid pair 'A B' names an undeclared device B}
+} {
+    test decl-$name "a cap declaration that fails: $name" -body {
         declare_text $text
     } -returnCodes error -match glob -result $result
 }

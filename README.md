@@ -99,20 +99,30 @@ dummies, so `make check-layout` (checks/layout_check.tcl, run by Magic) judges e
 build/gds against its declaration in layout/structure.tcl. It reads the cell flat, saves its
 geometry and extracts its devices. It fails the cell when:
 
-- a declared guard ring is not one closed loop of its tap type around every gate and the
-  ring declared inside it, or a gate's nearest closed tap loop is of the wrong type (ptap
-  around NMOS, ntap around PMOS);
+- a declared guard ring is not one closed loop of its tap type around every gate, every
+  MIM of a cap array and the ring declared inside it, or a gate's nearest closed tap loop
+  is of the wrong type (ptap around NMOS, ntap around PMOS);
 - a row of gates does not end in a dummy at both ends (gate, source and drain on one net,
   its gate of the shape and height of the nearest unit's). A row is a run of gates side by
   side at one height whose facing edges are at most 2 um apart, across vertical gates or
   up a column of horizontal ones;
 - a declared pair's gate-area centroids differ by more than one 5 nm grid step in x or y,
-  or its two devices share a gate.
+  or its two devices share a gate;
+- in a cap array, the MIMs are not all one size, or not on one grid of one pitch in x and
+  one in y that they fill as a rectangle (a missing unit is named by its row, column and
+  the place of its MIM's lower-left corner in um), or a unit on the rectangle's border is
+  not of the declared ring group, or a unit is of no declared group or of two, or a
+  declared pair of groups has MIM-area centroids more than one grid step apart in x or y.
+  Dummies inside the array are allowed.
 
-Gates are the kit's 1.2 V MOS gates; another MOS kind fails the cell, and capacitors and
-resistors are left alone. It prints `PASS cell` or `FAIL cell: reason` a cell and a last
-line `N passed, N failed`, and exits 1 on any fail, a file that is not a layout of its cell
-alone, a built cell that is not declared and a declared cell that was not built. Its planted
+Gates are the kit's 1.2 V MOS gates; another MOS kind fails the cell. A cap array is declared
+with `-caps`, its groups of cap_cmim units each chosen by its top-plate net (`t`) and, where
+given, its bottom plate's (`b`), and `-capring`, the group of the ring's dummies. Each MIM
+must match one cap_cmim of the extraction, or the cell can't be checked. Resistors, and the
+MIMs of a cell declared without `-caps`, are left alone. It prints `PASS cell` or `FAIL
+cell: reason` a cell and a last line `N passed, N failed`, and exits 1 on any fail, a file
+that is not a layout of its cell alone, a built cell that is not declared and a declared
+cell that was not built. Its planted
 cases are in tests/cases/layout_check; the planted fault tests/faults/no_guard_ring.patch
 drops the rings from the row machinery, and signoff's faults check runs `make check-layout`
 on it. A device is chosen by its gate net and a drain net, or by the net its series chain
