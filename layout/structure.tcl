@@ -6,7 +6,8 @@
 # check reads this file inside its namespace structure, where each line is
 #
 #   declare CELL -rings {n p} -dummies ends|none \
-#       ?-devices {NAME {g GATE_NET ?d DRAIN_NET?} ...}? ?-centroid {{NAME NAME} ...}?
+#       ?-devices {NAME {g GATE_NET ?d DRAIN_NET?} ...}? ?-centroid {{NAME NAME} ...}? \
+#       ?-caps {NAME {t TOP_NET ?b BOTTOM_NET?} ...} -capring NAME?
 
 # The pair tiler's devices: A has gate GA and drain DA, B gate GB and drain DB.
 set pair_devices {A {g GA d DA} B {g GB d DB}}
@@ -69,6 +70,10 @@ declare chargepump_mirror_p -rings {n p} -dummies ends -devices [mirror_devices 
 declare chargepump    -rings p -dummies ends
 
 # The cap arrays (layout/caparray.tcl): units inside a ring of dummy units and a ptap ring.
-declare cap_2x2       -rings p -dummies none
-declare cap_4x4       -rings p -dummies none
-declare cap_int       -rings p -dummies none
+# Every bottom plate is on VSS, and so is each dummy's top plate; A's top plates are joined
+# to net A (C1 in cap_int), B's to C2. cap_int's A and B must share their MIM-area centroid.
+set cap_dummies {D {t VSS b VSS}}
+declare cap_2x2       -rings p -dummies none -caps [dict merge {A {t A b VSS}} $cap_dummies] -capring D
+declare cap_4x4       -rings p -dummies none -caps [dict merge {A {t A b VSS}} $cap_dummies] -capring D
+declare cap_int       -rings p -dummies none -caps [dict merge {A {t C1 b VSS} B {t C2 b VSS}} $cap_dummies] \
+    -capring D -centroid {{A B}}

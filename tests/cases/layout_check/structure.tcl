@@ -27,3 +27,8 @@ declare guard_ring         -rings p -dummies none
 declare lc_mirror_off      -rings p -dummies ends -devices {A {g IN via IN} O1 {g IN via OUT1}} -centroid {{A O1}}
 # the stack tiler's planted case: its left end dummy missing
 declare lc_stack_no_dummy  -rings p -dummies ends
+# the cap arrays' planted cases: a dummy of cap_4x4's ring deleted; an A/B array whose
+# columns run B A B A
+declare lc_cap_ring        -rings p -dummies none -caps {A {t A b VSS} D {t VSS b VSS}} -capring D
+declare lc_cap_b_off       -rings p -dummies none -caps {A {t C1 b VSS} B {t C2 b VSS} D {t VSS b VSS}} \
+    -capring D -centroid {{A B}}
