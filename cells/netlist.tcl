@@ -6,7 +6,7 @@
 #   tclsh cells/netlist.tcl ?-sizes FILE? ?-o DIR? ?CELL ...?     (make netlists)
 #
 # Writes DIR/CELL.spice (default cells/) for each CELL named, or for all of: mirror_n_124,
-# mirror_p_ota, mirror_p_bias, mirror_n_bias, stack_n, chargepump. Each file's first line
+# mirror_p_ota, mirror_p_bias, mirror_n_bias, stack_n, chargepump, res_ref. Each file's first line
 # says it is generated. Exits 1 with a message on a missing or garbled sizes file or an
 # unknown cell.
 #
@@ -92,6 +92,24 @@ proc nl::mirror {name type ratio w l fingers series cascode rows} {
         incr k
     }
     nl::dummies $type $w $l [expr {2 * $rows * ($cascode ? 2 : 1)}]
+    append out ".ends\n"
+}
+
+# A serpentine resistor as layout/resistor.tcl describes it: n rppd segments in series from
+# PLUS to MINUS, each squares w / n long on the 5 nm grid, their bodies on VSS; the shorted
+# dummies are left out.
+proc nl::resistor {name squares w n} {
+    variable out
+    set l [expr {round($squares * $w / $n / 0.005) * 0.005}]
+    nl::header [list "$name: the reference's rppd resistor, $n segments of W $w um and L [format %g $l] um in series" \
+        "([format %.1f [expr {$n * $l / $w}]] squares); a dummy segment at each end, shorted to VSS, is not listed."]
+    append out ".subckt $name PLUS MINUS VSS\n"
+    set prev PLUS
+    for {set i 1} {$i <= $n} {incr i} {
+        set next [expr {$i == $n ? "MINUS" : "r_$i"}]
+        append out "XR$i $prev $next VSS rppd w=[nl::um $w] l=[nl::um $l]\n"
+        set prev $next
+    }
     append out ".ends\n"
 }
 
@@ -202,6 +220,16 @@ proc nl::cell {cell sizes} {
             append out "Xin up dn upb dnb vss vss chargepump_inv_n\n"
             append out ".ends\n"
         }
+        res_ref {
+            if {![dict exists $sizes resistor]} { nl::fail "design/sizes.tcl gives no resistor" }
+            set r [dict get $sizes resistor]
+            foreach k {squares w} {
+                if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]] || [dict get $r $k] <= 0} {
+                    nl::fail "the resistor: no positive number for $k"
+                }
+            }
+            nl::resistor res_ref [dict get $r squares] [dict get $r w] 80
+        }
         default { nl::fail "no generator for cell '$cell'" }
     }
     return $out
@@ -221,7 +249,7 @@ proc nl::main {argv} {
             default { lappend cells $a }
         }
     }
-    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} }
+    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump res_ref} }
     if {![file readable $sfile]} { nl::fail "can't read the sizes $sfile" }
     if {[catch {source $sfile} msg] || ![info exists sizes]} { nl::fail "the sizes $sfile can't be read: [expr {[info exists msg] ? $msg : {no dict sizes}}]" }
     if {[catch {dict size $sizes}] || ![dict exists $sizes devices] || ![dict exists $sizes design]} {

@@ -7,6 +7,8 @@
 # The charge pump's two mirror rows are also built alone, so that the layout check judges
 # their centroids (read flat inside chargepump, their labels are gone); signoff judges them
 # inside chargepump, whose schematic holds theirs.
+# res_ref is the reference's rppd resistor at the squares of the sizes, in 80 segments, so
+# that the serpentine is about as long as it is wide.
 # Needs design/sizes.tcl read into `sizes` first (layout/build.tcl does).
 
 namespace eval cells {}
@@ -63,4 +65,6 @@ set layout_cells [list \
     chargepump_mirror_n {cp::mirror_n chargepump [dict get $sizes devices chargepump]} \
     chargepump_mirror_p {cp::mirror_p chargepump [dict get $sizes devices chargepump]} \
     chargepump {chargepump chargepump [dict get $sizes devices chargepump]} \
+    res_ref [list tile_resistor res_ref -squares [dict get $sizes resistor squares] \
+        -w [dict get $sizes resistor w] -segments 80] \
 ]

@@ -67,3 +67,6 @@ declare chargepump_mirror_p -rings {n p} -dummies ends -devices [mirror_devices 
 # flat, its cells' labels are gone (the listed miss nested-centroid), so no device is
 # chosen by name; its rows' dummies and every ring are checked.
 declare chargepump    -rings p -dummies ends
+
+# The reference resistor (layout/resistor.tcl): rppd segments in a ptap ring, no gate.
+declare res_ref       -rings p -dummies none

@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
-foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} {
+foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump res_ref} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -85,6 +85,37 @@ foreach {name call} {
     m-rows-p       {tile_mirror t -type p -ratio {3 1} -w 0.3 -l 2.0 -series 2 -rows 2}
     s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode {3 3} -stack {6 5}}
     s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode {2 2} -stack {4 4}}
+} {
+    test accept-$name "drawn: $call" -body {
+        tile $call
+    } -result {OK 0}
+}
+
+# The resistor tiler's refusals, each just past its limit, and its drawings just at them:
+# W from Rppd.a's 0.5 um, segments from Rppd.e's 0.5 um (2 squares of 0.5 um in 2 segments).
+foreach {name call pattern} {
+    r-no-squares   {tile_resistor t -segments 4}                        {ERROR tile_resistor: squares '' is not a positive number}
+    r-zero-squares {tile_resistor t -squares 0 -segments 4}             {ERROR tile_resistor: squares '0' is not a positive number}
+    r-w-under      {tile_resistor t -squares 40 -w 0.495 -segments 4}   {ERROR tile_resistor: W = 0.495 um is below Rppd.a's 0.5 um}
+    r-w-off-grid   {tile_resistor t -squares 40 -w 0.502 -segments 4}   {ERROR tile_resistor: W = 0.502 um is off the 0.005 um grid}
+    r-w-text       {tile_resistor t -squares 40 -w wide -segments 4}    {ERROR tile_resistor: W 'wide' is not a number}
+    r-no-segments  {tile_resistor t -squares 40}                        {ERROR tile_resistor: segments must be a whole number of 1 or more, not ''}
+    r-zero-seg     {tile_resistor t -squares 40 -segments 0}            {ERROR tile_resistor: segments must be a whole number of 1 or more, not '0'}
+    r-half-seg     {tile_resistor t -squares 40 -segments 2.5}          {ERROR tile_resistor: segments must be a whole number of 1 or more, not '2.5'}
+    r-short        {tile_resistor t -squares 1.98 -segments 2}          {ERROR tile_resistor: a segment of 0.495 um is shorter than Rppd.e's 0.5 um}
+    r-unknown      {tile_resistor t -squares 40 -segments 4 -length 5}  {ERROR tile_resistor: unknown option '-length'*}
+    r-odd-options  {tile_resistor t -squares}                           {ERROR tile_resistor: options come in pairs*}
+} {
+    test refuse-$name "refused: $call" -body {
+        string match $pattern [tile $call]
+    } -result 1
+}
+foreach {name call} {
+    r-even      {tile_resistor t -squares 40 -segments 4}
+    r-odd       {tile_resistor t -squares 30 -segments 3}
+    r-one       {tile_resistor t -squares 10 -segments 1}
+    r-wide      {tile_resistor t -squares 20 -w 1.0 -segments 2}
+    r-shortest  {tile_resistor t -squares 2 -segments 2}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call

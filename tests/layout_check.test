@@ -510,7 +510,7 @@ proc check_run {gdsdir structure work} {
 
 test built-cells "the built cells of layout/cells.tcl pass, exit 0" -body {
     check_run build/gds layout/structure.tcl [file join $::testdir layout_check built]
-} -result {0 {{PASS chargepump} {PASS chargepump_mirror_n} {PASS chargepump_mirror_p} {PASS guard_ring} {PASS mirror_n_124} {PASS mirror_n_bias} {PASS mirror_p_bias} {PASS mirror_p_ota} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {PASS stack_n} {15 passed, 0 failed}}}
+} -result {0 {{PASS chargepump} {PASS chargepump_mirror_n} {PASS chargepump_mirror_p} {PASS guard_ring} {PASS mirror_n_124} {PASS mirror_n_bias} {PASS mirror_p_bias} {PASS mirror_p_ota} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {PASS res_ref} {PASS stack_n} {16 passed, 0 failed}}}
 
 # The planted cases: script (in tests/cases/layout_check unless it names its folder), cell.
 set case_dir [file join $::testdir layout_check gds]

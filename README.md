@@ -56,6 +56,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
 | chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
+| res_ref | the reference's rppd resistor at the squares of design/sizes.tcl: 80 segments of 0.5 x 78.19 um in a serpentine joined in metal1, a dummy segment shorted to VSS at each end, in a ptap ring | PLUS MINUS VSS |
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
 strips with their metal2 tracks (columns down, gates up), a dummy at each end of each row,
@@ -67,6 +68,18 @@ well). Dummies have gate, drain and source on the ring's rail. The pairs keep th
 sizes (W = 2 um, L = 4 um, two fingers a unit, two units a device); every other size comes
 from design/sizes.tcl, and cells/netlist.tcl writes those cells' schematics from it (each
 says so in its first line).
+
+The resistor tiler (`tile_resistor`) draws its segments from one leaf, `res_seg`: an rppd
+body (Magic's pres) with a poly head at each end, one contact a head 0.20 um from the body
+(Rppd.c asks exactly that from the salicide block, which Magic writes over the body alone)
+and no contact bar (CntB.h1). Magic writes no EXTBlock over rppd, so the leaf and the
+tiler set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output turns into
+EXTBlock (111/0); the tiler's covers every segment, so that no gap is left between them.
+The dummies are shorted to VSS, so signoff's lvs drops them, and the schematic lists only
+the segments in series. The planted fault tests/faults/res_dummy_open.patch leaves the
+dummies unconnected, and signoff's lvs must then fail res_ref. tests/resistor.test checks
+the EXTBlock in the GDS and compares the resistance of signoff's extracted netlist at tt
+with a hand calculation.
 
 The mirror tiler (`tile_mirror`) makes every device's unit count even, drawing each unit as
 two halves where a count is odd (a finger group halved, or a series chain halved, its halves
@@ -212,7 +225,8 @@ fit's options.
 
     layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, mos_strip,
                 dummy, tap_ring), row.tcl (the row machinery), tile_pair.tcl, tile_mirror.tcl,
-                tile_stack.tcl, chargepump.tcl, guard_ring.tcl, library.tcl (all of them),
+                tile_stack.tcl, chargepump.tcl, guard_ring.tcl, resistor.tcl (res_seg,
+                tile_resistor), library.tcl (all of them),
                 cells.tcl (what `make layout` builds), build.tcl, gds_box.tcl (a cell's box
                 as its GDS file holds it), structure.tcl (what each cell must hold, for the
                 layout check)

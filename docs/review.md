@@ -6,7 +6,8 @@ to U5), naming the test or run that is to show its fix, and its state here. A ro
 the second review of the plan are in "Second review of the plan" (doc folder), rows S1 to S3.
 What the hand analysis found is in rows H1 to H5, below the table; what build step 4 found
 (the mirror, stack and charge pump tilers) in rows M1 to M6; what the repair of the hand
-analysis found in rows N1 to N6. Figures marked "make sizes" are from its run at the commit
+analysis found in rows N1 to N6; what the reference resistor of build step 5 found in rows
+P1 and P2. Figures marked "make sizes" are from its run at the commit
 that split the analysis by subject, on the committed fit and drawn table.
 
 | ID | finding | shown by | state |
@@ -109,6 +110,16 @@ the committed fit and drawn table, unless it names another run.
 | N4 | at ff 70 C the long NMOS unit passes 2.69 nA at Vgs = 0, more than the fit's 1 nA noise bias, so the noise bias search found nothing and the fit stopped | design/fit.tcl at ff 70 C | mended: the deck sweeps below 0 V for that bias (vgs_nz -0.036 V); the analysis does not read that unit's noise |
 | N5 | on drawn figures the block is 156,400 um2, over the area row, and no C holds both the area and the noise rows: the devices alone take 68,200 um2 with routing, which leaves room for about 2 x 24 cap units, where the worst noise is near 120 uVrms | make sizes' area with design/drawn.csv; the area and noise at 34, 42 and 48 units a side (137,500 um2 and 101.0 uVrms; 149,700 and 93.8; 156,400 and 89.8) | listed: brief:sizes:area, stretch:area; the estimate prices OTA1's 2 um wide pair at the 0.3 um rows' ratio, which is high |
 | N6 | the fast RC corners (ss_fastrc_0c, ss_fastrc_70c, ff_fastrc_0c, ff_fastrc_70c) calibrate at code 5 with 20 Hz between codes 4 and 5, a step of 9/8, so the calibration can leave fc at 18.84 to 18.86 Hz there, under the 18.97 Hz that a 10/9 step gives | the noise table of make sizes (fc_low); tests/bias.test (bias-calibrated-low) | counted: the noise budget is taken at each corner's own lowest fc; lp_fc's window (18 Hz) still holds |
+
+## Found at build step 5 (the reference resistor)
+
+Figures from `signoff run signoff/biquad.toml --only drc,lvs,pex`, `--only faults` and
+tests/resistor.test at the resistor's commit.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| P1 | Magic writes rppd without EXTBlock (111/0), and neither the kit's deck nor the layout check would notice: the deck reports nothing on res_ref without it (Rppd.d measures only an EXTBlock that is there), and the layout check judges rings around gates only, so a segment outside the ring would pass too | the deck on a res_ref drawn without EXTBlock (no item); tests/resistor.test (extblock) | mended for EXTBlock: res_seg and tile_resistor set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output writes as 111/0, the tiler's one block over all 82 bodies; tests/resistor.test checks every body 0.18 um inside it. The ring around the segments is checked by no one (not a pending row: the layout check leaves resistors alone by design). res_ref passes drc, lvs and pex: 80 segments of 0.5 x 78.19 um (12,510.4 squares against the sizes' 12,510, +0.003%), box 83.48 x 81.03 um (6,764 um2, the estimate 6,758), wiring 728 fF; lvs drops the shorted dummies and fails the fault res_dummy_open that leaves them open ("rppd: 3 in the layout, 1 in the schematic") |
+| P2 | the kit's rppd is 2.3% under squares times rsh: its subcircuit widens W by 6 nm and its r3_cmc model by xw = 6 nm again, so 0.5 um counts as 0.512 um, and each head adds rzspec / W = 70 ohm | tests/resistor.test: R at tt by an ngspice .op of signoff's extracted netlist and of the schematic | 3.188 MOhm on both, within 0.01% of the hand calculation with the widening and the heads; 2.33% under the sizes' squares times 260 ohm/sq plus heads (3.264 MOhm), and 2.0% under the sizes' r_tt_ohm (3.252 MOhm). Open for the hand analysis, which sizes the squares for its R without the widening |
 
 ## The layout check's planted cases (build step 2)
 
