@@ -82,6 +82,24 @@ proc nl::mirror {name type ratio w l fingers series cascode rows} {
     append out ".ends\n"
 }
 
+# A serpentine resistor as layout/resistor.tcl describes it: n rppd segments in series from
+# PLUS to MINUS, each squares w / n long on the 5 nm grid, their bodies on VSS; the shorted
+# dummies are left out.
+proc nl::resistor {name squares w n} {
+    variable out
+    set l [expr {round($squares * $w / $n / 0.005) * 0.005}]
+    nl::header [list "$name: the reference's rppd resistor, $n segments of W $w um and L [format %g $l] um in series" \
+        "([format %.1f [expr {$n * $l / $w}]] squares); a dummy segment at each end, shorted to VSS, is not listed."]
+    append out ".subckt $name PLUS MINUS VSS\n"
+    set prev PLUS
+    for {set i 1} {$i <= $n} {incr i} {
+        set next [expr {$i == $n ? "MINUS" : "r_$i"}]
+        append out "XR$i $prev $next VSS rppd w=[nl::um $w] l=[nl::um $l]\n"
+        set prev $next
+    }
+    append out ".ends\n"
+}
+
 proc nl::header {lines} {
     variable out
     foreach l $lines { append out "* $l\n" }
@@ -192,6 +210,16 @@ proc nl::cell {cell sizes} {
         cap_2x2 - cap_4x4 - cap_int {
             nl::caparray $cell $sizes
         }
+        res_ref {
+            if {![dict exists $sizes resistor]} { nl::fail "design/sizes.tcl gives no resistor" }
+            set r [dict get $sizes resistor]
+            foreach k {squares w} {
+                if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]] || [dict get $r $k] <= 0} {
+                    nl::fail "the resistor: no positive number for $k"
+                }
+            }
+            nl::resistor res_ref [dict get $r squares] [dict get $r w] 80
+        }
         default { nl::fail "no generator for cell '$cell'" }
     }
     return $out
@@ -241,7 +269,7 @@ proc nl::main {argv} {
             default { lappend cells $a }
         }
     }
-    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int} }
+    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int res_ref} }
     if {![file readable $sfile]} { nl::fail "can't read the sizes $sfile" }
     if {[catch {source $sfile} msg] || ![info exists sizes]} { nl::fail "the sizes $sfile can't be read: [expr {[info exists msg] ? $msg : {no dict sizes}}]" }
     if {[catch {dict size $sizes}] || ![dict exists $sizes devices] || ![dict exists $sizes design]} {

@@ -77,3 +77,6 @@ declare cap_2x2       -rings p -dummies none -caps [dict merge {A {t A b VSS}} $
 declare cap_4x4       -rings p -dummies none -caps [dict merge {A {t A b VSS}} $cap_dummies] -capring D
 declare cap_int       -rings p -dummies none -caps [dict merge {A {t C1 b VSS} B {t C2 b VSS}} $cap_dummies] \
     -capring D -centroid {{A B}}
+
+# The reference resistor (layout/resistor.tcl): rppd segments in a ptap ring, no gate.
+declare res_ref       -rings p -dummies none

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
 foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump
-              cap_2x2 cap_4x4 cap_int} {
+              cap_2x2 cap_4x4 cap_int res_ref} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -92,7 +92,8 @@ foreach {name call} {
     } -result {OK 0}
 }
 
-# The cap tiler's refusals, and small arrays drawn clean.
+# The cap and resistor tilers' refusals, and small drawings of each clean. The resistor's W
+# starts at Rppd.a's 0.5 um, its segments at Rppd.e's 0.5 um (2 squares of 0.5 um in 2 segments).
 foreach {name call pattern} {
     c-rows      {tile_caparray t -rows 0 -cols 2 -side 20 -gap 2}                    {ERROR tile_caparray: -rows '0' is not a whole number of 1 or more}
     c-side      {tile_caparray t -rows 1 -cols 2 -side x -gap 2}                     {ERROR tile_caparray: -side 'x' is not a positive size}
@@ -106,6 +107,17 @@ foreach {name call pattern} {
     c-vss       {tile_caparray t -rows 1 -cols 2 -side 20 -gap 2 -nets {A VSS B Y}}  {ERROR tile_caparray: group A is on VSS}
     c-option    {tile_caparray t -rows 1 -cols 2 -side 20 -gap 2 -ring 2}            {ERROR tile_caparray: unknown option '-ring'}
     c-unit      {cap_unit e 20}                                                      {ERROR cap_unit: group 'e' is not a, b or d}
+    r-no-squares   {tile_resistor t -segments 4}                        {ERROR tile_resistor: squares '' is not a positive number}
+    r-zero-squares {tile_resistor t -squares 0 -segments 4}             {ERROR tile_resistor: squares '0' is not a positive number}
+    r-w-under      {tile_resistor t -squares 40 -w 0.495 -segments 4}   {ERROR tile_resistor: W = 0.495 um is below Rppd.a's 0.5 um}
+    r-w-off-grid   {tile_resistor t -squares 40 -w 0.502 -segments 4}   {ERROR tile_resistor: W = 0.502 um is off the 0.005 um grid}
+    r-w-text       {tile_resistor t -squares 40 -w wide -segments 4}    {ERROR tile_resistor: W 'wide' is not a number}
+    r-no-segments  {tile_resistor t -squares 40}                        {ERROR tile_resistor: segments must be a whole number of 1 or more, not ''}
+    r-zero-seg     {tile_resistor t -squares 40 -segments 0}            {ERROR tile_resistor: segments must be a whole number of 1 or more, not '0'}
+    r-half-seg     {tile_resistor t -squares 40 -segments 2.5}          {ERROR tile_resistor: segments must be a whole number of 1 or more, not '2.5'}
+    r-short        {tile_resistor t -squares 1.98 -segments 2}          {ERROR tile_resistor: a segment of 0.495 um is shorter than Rppd.e's 0.5 um}
+    r-unknown      {tile_resistor t -squares 40 -segments 4 -length 5}  {ERROR tile_resistor: unknown option '-length'*}
+    r-odd-options  {tile_resistor t -squares}                           {ERROR tile_resistor: options come in pairs*}
 } {
     test refuse-$name "refused: $call" -body {
         string match $pattern [tile $call]
@@ -115,6 +127,11 @@ foreach {name call} {
     c-one       {tile_caparray t -rows 1 -cols 1 -side 4 -gap 1.84}
     c-abba      {tile_caparray t -rows 1 -cols 4 -side 10 -gap 2 -pattern ABBA}
     c-wide-unit {tile_caparray t -rows 2 -cols 2 -side 28.8 -gap 2}
+    r-even      {tile_resistor t -squares 40 -segments 4}
+    r-odd       {tile_resistor t -squares 30 -segments 3}
+    r-one       {tile_resistor t -squares 10 -segments 1}
+    r-wide      {tile_resistor t -squares 20 -w 1.0 -segments 2}
+    r-shortest  {tile_resistor t -squares 2 -segments 2}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call
