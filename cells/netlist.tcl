@@ -213,12 +213,12 @@ proc nl::cell {cell sizes} {
         res_ref {
             if {![dict exists $sizes resistor]} { nl::fail "design/sizes.tcl gives no resistor" }
             set r [dict get $sizes resistor]
-            foreach k {squares w} {
+            foreach k {squares w segments} {
                 if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]] || [dict get $r $k] <= 0} {
                     nl::fail "the resistor: no positive number for $k"
                 }
             }
-            nl::resistor res_ref [dict get $r squares] [dict get $r w] 80
+            nl::resistor res_ref [dict get $r squares] [dict get $r w] [dict get $r segments]
         }
         default { nl::fail "no generator for cell '$cell'" }
     }

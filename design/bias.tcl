@@ -23,6 +23,20 @@ proc size::dac_units {} {
 
 # The reference, the DAC and the start-up at corner cx (a corner's dict) and trim code.
 # Returns the bias figures; i_line is what the line's diode carries.
+# The reference resistor at 27 C and an rppd corner: {ohm a square, ohm of the heads}, a
+# square at the kit's wider W, two heads a segment; and the whole at the design's squares.
+proc size::res_parts {corner} {
+    variable ch
+    set w [dict get $ch res w]
+    return [list [expr {[tf rsh rppd $corner any] * $w / ($w + [tf dw rppd any any])}] \
+                 [expr {2 * [dict get $ch res segments] * [tf rzspec rppd any any] / $w}]]
+}
+proc size::res_ohm {corner} {
+    variable des
+    lassign [res_parts $corner] sq heads
+    return [expr {[dict get $des res_sq] * $sq + $heads}]
+}
+
 proc size::bias_point {cx code} {
     variable ch; variable des
     set mc [dict get $cx mos]; set tc [dict get $cx temp]
@@ -41,8 +55,7 @@ proc size::bias_point {cx code} {
     # the Y and X lines also hold every DAC unit's gates and the start-up's
     set ey [gl_scale [gl $ub] [expr {$ndac + 1}]]
     set ex [gl_scale [gl $uc] [expr {$ndac + 1}]]
-    set rx [expr {[dict get $des res_sq] * [tf rsh rppd [dict get $cx res] any] \
-                  * (1 + [tf tc1 rppd any any] * ($tc - 27))}]
+    set rx [expr {[res_ohm [dict get $cx res]] * (1 + [tf tc1 rppd any any] * ($tc - 27))}]
     # the mirror's error moves slowly with the current: solve with it fixed, three rounds
     set e 0.0
     set iref [expr {[tf n ppair $mc $tc] * $ut * log([dict get $rf k]) / $rx}]

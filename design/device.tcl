@@ -33,7 +33,7 @@ proc size::required_rows {} {
     }
     foreach qn {avt_nmos avt_pmos abeta_nmos abeta_pmos} { lappend rows [list mismatch any any $qn] }
     foreach c {typ wcs bcs} { lappend rows [list rppd $c any rsh] [list cmim $c any carea] }
-    lappend rows [list rppd any any tc1] [list cmim any any cjsw]
+    lappend rows [list rppd any any tc1] [list rppd any any dw] [list rppd any any rzspec] [list cmim any any cjsw]
     return $rows
 }
 

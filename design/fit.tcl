@@ -257,6 +257,13 @@ foreach s {typ wcs bcs} {
 }
 row rppd any any tc1 [format %.6g [kit fit::model_param [file join $models resistors_mod.lib] res_rppd tc1]] 1/K
 row rppd any any tc2 [format %.6g [kit fit::model_param [file join $models resistors_mod.lib] res_rppd tc2]] 1/K^2
+# rppd widens W twice, in its subcircuit (weff = w + offset, m) and in its model (xw, um), and
+# adds rzspec / w at each head (rzspec in ohm m, so ohm um here after times 1e6)
+set weff [kit fit::subckt_param [file join $models resistors_mod.lib] rppd weff]
+if {![regexp {^w\+(\S+)$} $weff -> woff]} { fail "model file: rppd's weff '$weff' is not w + an offset" }
+set dw [expr {[kit fit::numeric $woff "rppd weff"] * 1e6 + [kit fit::model_param [file join $models resistors_mod.lib] res_rppd xw]}]
+row rppd any any dw [format %.6g $dw] um
+row rppd any any rzspec [format %.6g [expr {[kit fit::numeric [kit fit::subckt_param [file join $models resistors_mod.lib] rppd rzspec] "rppd rzspec"] * 1e6}]] ohm*um
 # cap_cmim passes l and w in um (l/sf, sf = 1e-6, scale = 1): CJ is F/um2 and CJSW F/um
 foreach s {typ wcs bcs} {
     row cmim $s any carea [format %.6g [kit fit::lib_param [file join $models cornerCAP.lib] cap_$s cap_carea]] F/um2
@@ -284,7 +291,7 @@ foreach c $corners {
 }
 foreach q {avt_nmos abeta_nmos avt_pmos abeta_pmos} { lappend expect "mismatch any any $q" }
 foreach s {typ wcs bcs} { lappend expect "rppd $s any rsh" }
-lappend expect "rppd any any tc1" "rppd any any tc2"
+lappend expect "rppd any any tc1" "rppd any any tc2" "rppd any any dw" "rppd any any rzspec"
 foreach s {typ wcs bcs} { lappend expect "cmim $s any carea" }
 lappend expect "cmim any any cjsw"
 set made {}

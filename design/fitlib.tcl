@@ -335,6 +335,23 @@ proc fit::lib_param {file sec name} {
     return [numeric [lindex $found 0] $where]
 }
 
+# The text of parameter par on a `.param` line inside `.subckt name` (an expression such as
+# w+0.006e-6 is returned as written).
+proc fit::subckt_param {file name par} {
+    set in 0
+    set found {}
+    foreach line [spice_lines $file] {
+        set t [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> s]} { set in [string equal -nocase $s $name]; continue }
+        if {[regexp -nocase {^\.ends\M} $t]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^\.param\M} $t]} continue
+        foreach {- v} [regexp -all -inline -nocase "\\m$par\\s*=\\s*(\\S+)" $t] { lappend found $v }
+    }
+    set where "[file tail $file] subcircuit $name parameter $par"
+    if {[llength $found] != 1} { error "$where: found [llength $found] times, once expected" }
+    return [lindex $found 0]
+}
+
 # The value of parameter par on the `.model name ...` card.
 proc fit::model_param {file model par} {
     set found {}

@@ -108,7 +108,7 @@ proc size::choices {} {
         comb {units 6}
         ref  {k 8 i_ref 20e-9 w 4.0 l 1.0 nd_ser 8 nd_casc 2}
         dac  {}
-        res  {w 0.5 pitch 1.0 head 2.0}
+        res  {w 0.5 pitch 1.0 head 2.0 segments 80}
         startup {pdiodes 6 pser 1 kick_ser 20}
         cp {units 2 vout_min 0.4 vout_max 0.8}
         cap  {side 20.0 gap 2.0}
@@ -156,7 +156,8 @@ proc size::size_for {nu} {
     # R from n UT ln K / I_ref, then tuned on fc
     set iref [expr {$iu * [dict get $des ref_par]}]
     set r [expr {$nut * log([dict get $rf k]) / $iref}]
-    dict set des res_sq [expr {$r / [tf rsh rppd typ any]}]
+    lassign [res_parts typ] sq heads
+    dict set des res_sq [expr {($r - $heads) / $sq}]
     for {set i 0} {$i < 8} {incr i} {
         set p [eval_point tt [dict get $ch code_centre]]
         dict set des res_sq [expr {[dict get $des res_sq] * [dict get $p fc] / [dict get $ch fc_hz]}]
@@ -310,7 +311,7 @@ proc size::sizes_text {res budgets status} {
     append o "  }\n"
     set rw [dict get $ch res w]
     set sqn [dict get $des res_sq]
-    append o "  resistor {squares [fmt $sqn] w $rw l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [expr {$sqn * [tf rsh rppd typ any]}]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
+    append o "  resistor {squares [fmt $sqn] w $rw segments [dict get $ch res segments] l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [res_ohm typ]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
     append o "  varactor {w [dict get $ch varactor w] l [dict get $ch varactor l]}\n"
     append o "  stack_bench {\n[stack_bench $res]  }\n"
     set cpo ""
@@ -372,8 +373,8 @@ proc size::report {res budgets status} {
     puts [format "C = %s per integrator (%d units of %g x %g um), M = %g, gain ratio %g, Q units 5:7" \
         [si [dict get $des c_f] F] [dict get $des cap_units] [dict get $ch cap side] [dict get $ch cap side] \
         [division_ratio] [expr {[dict get $ch avc] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]
-    puts [format "rppd: %.0f squares (%s at tt), W %g um, %.0f um long; reference K = %d" [dict get $des res_sq] \
-        [si [expr {[dict get $des res_sq] * [tf rsh rppd typ any]}] ohm] [dict get $ch res w] \
+    puts [format "rppd: %.0f squares (%s at tt with the kit's wider W and the heads), W %g um, %.0f um long; reference K = %d" [dict get $des res_sq] \
+        [si [res_ohm typ] ohm] [dict get $ch res w] \
         [expr {[dict get $des res_sq] * [dict get $ch res w]}] [dict get $ch ref k]]
     puts ""
     puts "devices (tt 27 C, code [dict get $ch code_centre]):"

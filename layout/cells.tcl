@@ -7,8 +7,7 @@
 # The charge pump's two mirror rows are also built alone, so that the layout check judges
 # their centroids (read flat inside chargepump, their labels are gone); signoff judges them
 # inside chargepump, whose schematic holds theirs.
-# res_ref is the reference's rppd resistor at the squares of the sizes, in 80 segments, so
-# that the serpentine is about as long as it is wide.
+# res_ref is the reference's rppd resistor at the squares and in the segments of the sizes.
 # Needs design/sizes.tcl read into `sizes` first (layout/build.tcl does).
 
 namespace eval cells {}
@@ -83,5 +82,5 @@ set layout_cells [list \
     cap_4x4 [list tile_caparray cap_4x4 -rows 4 -cols 4 -pattern A {*}[cells::cap_unit]] \
     cap_int cells::cap_int \
     res_ref [list tile_resistor res_ref -squares [dict get $sizes resistor squares] \
-        -w [dict get $sizes resistor w] -segments 80] \
+        -w [dict get $sizes resistor w] -segments [dict get $sizes resistor segments]] \
 ]

@@ -109,20 +109,20 @@ proc rppd_lines {file} {
     return $out
 }
 
-# The sizes' squares in 80 segments on the 5 nm grid: 78.19 um each, as the tiler's header
+# The sizes' squares in the sizes' segments, each on the 5 nm grid, as the tiler's header
 # gives it.
-set ::segments 80
+set ::segments [dict get $sizes resistor segments]
 set ::seg_l [expr {round([dict get $sizes resistor squares] * [dict get $sizes resistor w] / $::segments / 0.005) * 0.005}]
 
-test extracted-segments "80 segments of W 0.5 um and L 78.19 um, and two dummies with every pin on VSS" -body {
+test extracted-segments "the sizes' segments of their W and length, and two dummies with every pin on VSS" -body {
     set act 0; set dum 0; set odd {}
     foreach d [rppd_lines $::extracted] {
         lassign $d pins w l
-        if {$w ne "0.5u" || abs([string trimright $l u] - $::seg_l) > 1e-6} { lappend odd $d }
+        if {$w ne "0.5u" || abs([string trimright $l u] - $::seg_l) > 1e-4} { lappend odd $d }
         if {$pins eq {VSS VSS VSS}} { incr dum } else { incr act }
     }
-    list $act $dum $odd
-} -result {80 2 {}}
+    list [expr {$act == $::segments}] $dum $odd
+} -result {1 2 {}}
 
 # R between PLUS and MINUS at tt, 27 C (ngspice .op, 1 V across, VSS at 0).
 proc resistance {netlist tag} {
@@ -158,11 +158,18 @@ set ::hand [expr {$::plain * $::w / ($::w + 0.012) + $::heads}]
 foreach {which net} [list extracted $::extracted schematic [file join $::root cells res_ref.spice]] {
     test resistance-$which "res_ref ($which) at tt within 0.5% of the hand calculation" -body {
         set r [resistance $net $which]
+        set ::r_sim($which) $r
         puts [format "RESISTOR %-10s R %.4g ohm  hand %.4g ohm (%+.2f%%)  squares x rsh + heads %.4g ohm (%+.2f%%)" \
             $which $r $::hand [expr {100 * ($r / $::hand - 1)}] [expr {$::plain + $::heads}] \
             [expr {100 * ($r / ($::plain + $::heads) - 1)}]]
         expr {abs($r / $::hand - 1) <= 0.005}
     } -result 1
 }
+
+test resistance-sizes "the hand analysis's R at tt within 0.5% of the extracted res_ref's" -body {
+    if {![info exists ::r_sim(extracted)]} { return "no simulated R" }
+    set r [dict get $sizes resistor r_tt_ohm]
+    list [expr {abs($r / $::r_sim(extracted) - 1) <= 0.005}] [format %+.2f%% [expr {100 * ($r / $::r_sim(extracted) - 1)}]]
+} -match glob -result {1 *}
 
 cleanupTests

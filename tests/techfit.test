@@ -113,7 +113,7 @@ proc expected_rows {} {
     }
     foreach {q u} {avt_nmos V*um abeta_nmos 1*um avt_pmos V*um abeta_pmos 1*um} { lappend rows "mismatch,any,any,$q" $u }
     foreach c {typ wcs bcs} { lappend rows "rppd,$c,any,rsh" ohm/sq }
-    lappend rows rppd,any,any,tc1 1/K rppd,any,any,tc2 1/K^2
+    lappend rows rppd,any,any,tc1 1/K rppd,any,any,tc2 1/K^2 rppd,any,any,dw um rppd,any,any,rzspec ohm*um
     foreach c {typ wcs bcs} { lappend rows "cmim,$c,any,carea" F/um2 }
     lappend rows cmim,any,any,cjsw F/um
     return $rows
@@ -311,7 +311,7 @@ test techfit-csv-rows "the committed CSV has every expected row with its unit, a
     }
     foreach k [dict keys $got] { if {![dict exists $want $k]} { lappend bad "extra $k" } }
     list [llength $bad] [lrange $bad 0 4] [dict size $got]
-} -result {0 {} 1373}
+} -result {0 {} 1375}
 
 test techfit-csv-sense "the committed figures make sense: n 1 to 2, the stack leaks less than the long NMOS, af near 1" -body {
     set r [read_csv $::committed]
