@@ -5,7 +5,7 @@ PDK      := ihp-sg13g2
 export PDK
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
-GENCELLS  = mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump
+GENCELLS  = mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump varactor
 CELLS     = pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring pair_id_n_min pair_cc_p_min $(GENCELLS)
 GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice)

@@ -27,6 +27,8 @@ namespace eval bench {
     variable benches {
         cp    {figures {i_up_na i_dn_na mismatch_pct} params {vout 0.6 ibias {}}}
         stack {figures {i_in_na i_out_na ratio i_leak_pa out_over_leak} params {iin {} vout 0.55}}
+        varactor {figures {c_low_ff c_midlow_ff c_vcm_ff c_midhigh_ff c_high_ff ig_low_pa ig_high_pa c_inv_ff c_acc_ff}
+                  params {vcm {} dv_low {} dv_high {}}}
     }
 }
 
@@ -36,16 +38,18 @@ proc bench::fail {msg} {
 }
 
 # The default of a parameter that the design fixes: the charge pump's bias current is the
-# hand analysis's loop current at tt (design/sizes.tcl, block chargepump).
+# hand analysis's loop current at tt (design/sizes.tcl, block chargepump), and the varactor's
+# vctrl range about vcm is the hand analysis's (design vctrl_range).
 proc bench::design_default {bench name} {
     variable root
-    if {$bench eq "cp" && $name eq "ibias"} {
-        set f [file join $root design sizes.tcl]
-        if {[catch {source $f} msg] || ![info exists sizes]} { bench::fail "can't read $f for the bias current" }
-        if {![dict exists $sizes chargepump i_cp_a tt]} { bench::fail "$f gives no chargepump i_cp_a tt" }
-        return [dict get $sizes chargepump i_cp_a tt]
-    }
-    return ""
+    set keys [dict create cp.ibias {chargepump i_cp_a tt} varactor.dv_low {design vctrl_range lo_from_vcm} \
+        varactor.dv_high {design vctrl_range hi_from_vcm}]
+    if {![dict exists $keys $bench.$name]} { return "" }
+    set key [dict get $keys $bench.$name]
+    set f [file join $root design sizes.tcl]
+    if {[catch {source $f} msg] || ![info exists sizes]} { bench::fail "can't read $f for $name" }
+    if {![dict exists $sizes {*}$key]} { bench::fail "$f gives no [join $key]" }
+    return [dict get $sizes {*}$key]
 }
 
 # The fields of a template: every {name} of lower-case letters, digits and _.

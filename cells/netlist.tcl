@@ -6,7 +6,7 @@
 #   tclsh cells/netlist.tcl ?-sizes FILE? ?-o DIR? ?CELL ...?     (make netlists)
 #
 # Writes DIR/CELL.spice (default cells/) for each CELL named, or for all of: mirror_n_124,
-# mirror_p_ota, mirror_p_bias, mirror_n_bias, stack_n, chargepump. Each file's first line
+# mirror_p_ota, mirror_p_bias, mirror_n_bias, stack_n, chargepump, varactor. Each file's first line
 # says it is generated. Exits 1 with a message on a missing or garbled sizes file or an
 # unknown cell.
 #
@@ -202,6 +202,18 @@ proc nl::cell {cell sizes} {
             append out "Xin up dn upb dnb vss vss chargepump_inv_n\n"
             append out ".ends\n"
         }
+        varactor {
+            if {![dict exists $sizes varactor w] || ![dict exists $sizes varactor l]} { nl::fail "design/sizes.tcl gives no varactor w and l" }
+            set w [dict get $sizes varactor w]; set l [dict get $sizes varactor l]
+            foreach v [list $w $l] { if {![string is double -strict $v]} { nl::fail "varactor: '$v' is not a number" } }
+            nl::header [list "varactor: one sg13_lv_pmos of W $w L $l um in its own n-well, gate on NODE, source, drain" \
+                "and well on VCTRL; its two dummies have gate, drain and source on VCTRL; VSS ties the substrate."]
+            variable models
+            append out ".subckt varactor NODE VCTRL VSS\n"
+            append out "XV VCTRL NODE VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1\n"
+            append out "XDUM VCTRL VCTRL VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1 m=2\n"
+            append out ".ends\n"
+        }
         default { nl::fail "no generator for cell '$cell'" }
     }
     return $out
@@ -221,7 +233,7 @@ proc nl::main {argv} {
             default { lappend cells $a }
         }
     }
-    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} }
+    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump varactor} }
     if {![file readable $sfile]} { nl::fail "can't read the sizes $sfile" }
     if {[catch {source $sfile} msg] || ![info exists sizes]} { nl::fail "the sizes $sfile can't be read: [expr {[info exists msg] ? $msg : {no dict sizes}}]" }
     if {[catch {dict size $sizes}] || ![dict exists $sizes devices] || ![dict exists $sizes design]} {

@@ -85,5 +85,28 @@ State: the hand analysis budgets the gate current of every gate on bp and lp at 
 the vctrl range, at the eleven corners and code 0, with an area and an edge term fitted on
 the kit's models. The varactor is 1 x 20 um and vctrl stays within vcm +- 0.25 V, where bp
 takes 87.8% of its 10% share at ff_slowrc_70c, code 0, and lp moves 14.4 mV; at vcm +- 0.3 V
-the share is passed and lp would move 36.4 mV (the same run). The varactor is not drawn and the op bench does not run at the vctrl ends
-yet (pending row brief:review2:vctrl_range).
+the share is passed and lp would move 36.4 mV (the same run).
+
+The varactor is drawn (cell varactor, a gate of 1 x 20 um between two dummies) and its bench
+runs on signoff's extraction of the cell (tests/varactor.test, at the commit that drew it),
+with NODE at the corner's vcm:
+
+=============  ============  ================
+vctrl - vcm    C, tt         C, ff 70 C
+=============  ============  ================
+-0.25 V        64.1 fF       66.2 fF
+-0.125 V       60.2 fF       61.8 fF
+0              57.3 fF       58.8 fF
++0.125 V       55.4 fF       61.9 fF
++0.25 V        67.3 fF       131.8 fF
+=============  ============  ================
+
+In strong inversion (NODE at 0, vctrl at 1.2 V) C is 253.0 fF at tt and 257.7 fF at ff 70 C,
+0.722 and 0.706 of Cox W L (350.5 and 365.1 fF from the kit's toxo of 1.9704 nm, times 0.96
+at ff). At ff 70 C the gate current is -7.10 pA at vcm + 0.25 V, against the hand analysis's
+-6.57 pA (+8.2%, inside the prediction's 20%), and 0.59 pA at vcm - 0.25 V. With the pairs'
+gate currents and the smallest OTA current of the hand analysis, bp takes 94.0% of its share
+at ff_slowrc_70c, code 0, and the varactor's current alone moves lp by (1 + gm4/gm2) I / gm3
+= 14.2 mV there (11.8 mV at ff_fastrc_70c), so the range vcm +- 0.25 V holds and stays. The
+op bench does not run at the vctrl ends yet, as the biquad netlist is not built (pending row
+brief:review2:vctrl_range).

@@ -63,4 +63,5 @@ set layout_cells [list \
     chargepump_mirror_n {cp::mirror_n chargepump [dict get $sizes devices chargepump]} \
     chargepump_mirror_p {cp::mirror_p chargepump [dict get $sizes devices chargepump]} \
     chargepump {chargepump chargepump [dict get $sizes devices chargepump]} \
+    varactor {varactor varactor -w [dict get $sizes varactor w] -l [dict get $sizes varactor l]} \
 ]

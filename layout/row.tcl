@@ -95,11 +95,12 @@ proc row::check_length {who what v min {whose "the kit minimum of "}} {
 #                      metal1 run into the ring's, so that no P+ Activ lies more than LU.a's
 #                      20 um from an n-well tie (a bar is a tap piece of its own, apart from
 #                      the ring's diffusion, so that the ring stays one loop)
+#   -well_net NET      the net of a PMOS cell's ntap ring and n-well (VDD)
 # Returns a dict of what was drawn: rows (each {y0 tracks}), ring {x1 y1 x2 y2}, straps.
 proc row::block {who name type rows args} {
     variable track_pitch; variable track_clear; variable ring_clear; variable ring_clear_y
     variable strap_pitch; variable well_clear
-    set o [dict create -ports {} -dummy_rows 0 -gap $rules::act_space -tie_bars 0]
+    set o [dict create -ports {} -dummy_rows 0 -gap $rules::act_space -tie_bars 0 -well_net VDD]
     foreach {k v} $args {
         if {![dict exists $o $k]} { row::fail $who "unknown block option '$k'" }
         dict set o $k $v
@@ -235,7 +236,7 @@ proc row::block {who name type rows args} {
     } else {
         set o2 [expr {$rw + $rules::nw_ntap_enc + $well_clear}]
         set rings [list \
-            [list [tap_ring n [expr {$rx2-$rx1}] [expr {$ry2-$ry1}]] 0 VDD] \
+            [list [tap_ring n [expr {$rx2-$rx1}] [expr {$ry2-$ry1}]] 0 [dict get $o -well_net]] \
             [list [tap_ring p [expr {$rx2-$rx1+2*$o2}] [expr {$ry2-$ry1+2*$o2}]] $o2 VSS]]
     }
     draw::new_cell $name

@@ -67,3 +67,7 @@ declare chargepump_mirror_p -rings {n p} -dummies ends -devices [mirror_devices 
 # flat, its cells' labels are gone (the listed miss nested-centroid), so no device is
 # chosen by name; its rows' dummies and every ring are checked.
 declare chargepump    -rings p -dummies ends
+
+# The varactor (layout/varactor.tcl): one row of a gate on NODE between two dummies on
+# VCTRL, in an ntap ring (its own n-well, on VCTRL) inside a ptap ring.
+declare varactor      -rings {n p} -dummies ends -devices {V {g NODE}}

@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
-foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump} {
+foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump varactor} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -85,6 +85,30 @@ foreach {name call} {
     m-rows-p       {tile_mirror t -type p -ratio {3 1} -w 0.3 -l 2.0 -series 2 -rows 2}
     s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode {3 3} -stack {6 5}}
     s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode {2 2} -stack {4 4}}
+} {
+    test accept-$name "drawn: $call" -body {
+        tile $call
+    } -result {OK 0}
+}
+
+# The varactor's refusals, and its drawings at a long gate, at the kit's minimum W and
+# L (a dog-bone column) and at a short wide gate.
+foreach {name call pattern} {
+    v-no-l       {varactor t -w 1.0}                  {ERROR varactor: L is not given (-l)}
+    v-no-w       {varactor t -l 20.0}                 {ERROR varactor: W is not given (-w)}
+    v-w-min      {varactor t -w 0.145 -l 20.0}        {ERROR varactor: W = 0.145 um is below the kit minimum of 0.15 um}
+    v-l-grid     {varactor t -w 1.0 -l 20.002}        {ERROR varactor: L = 20.002 um is off the 0.005 um grid}
+    v-not-number {varactor t -w one -l 20.0}          {ERROR varactor: W 'one' is not a number}
+    v-unknown    {varactor t -w 1.0 -l 20.0 -fingers 2} {ERROR varactor: unknown option '-fingers'*}
+} {
+    test refuse-$name "refused: $call" -body {
+        string match $pattern [tile $call]
+    } -result 1
+}
+foreach {name call} {
+    v-long   {varactor t -w 1.0 -l 20.0}
+    v-min    {varactor t -w 0.15 -l 0.13}
+    v-wide   {varactor t -w 5.0 -l 1.0}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call

@@ -510,7 +510,7 @@ proc check_run {gdsdir structure work} {
 
 test built-cells "the built cells of layout/cells.tcl pass, exit 0" -body {
     check_run build/gds layout/structure.tcl [file join $::testdir layout_check built]
-} -result {0 {{PASS chargepump} {PASS chargepump_mirror_n} {PASS chargepump_mirror_p} {PASS guard_ring} {PASS mirror_n_124} {PASS mirror_n_bias} {PASS mirror_p_bias} {PASS mirror_p_ota} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {PASS stack_n} {15 passed, 0 failed}}}
+} -result {0 {{PASS chargepump} {PASS chargepump_mirror_n} {PASS chargepump_mirror_p} {PASS guard_ring} {PASS mirror_n_124} {PASS mirror_n_bias} {PASS mirror_p_bias} {PASS mirror_p_ota} {PASS pair_cc_n} {PASS pair_cc_p} {PASS pair_cc_p_min} {PASS pair_id_n} {PASS pair_id_n_min} {PASS pair_id_p} {PASS stack_n} {PASS varactor} {16 passed, 0 failed}}}
 
 # The planted cases: script (in tests/cases/layout_check unless it names its folder), cell.
 set case_dir [file join $::testdir layout_check gds]
@@ -532,6 +532,7 @@ set planted {
     ../empty_lvs/ring_two_pieces guard_ring
     mirror_off_centre lc_mirror_off
     stack_no_dummy    lc_stack_no_dummy
+    varactor_no_dummy lc_varactor_no_dummy
 }
 set ::built_cases {}
 foreach {script cell} $planted {
@@ -614,6 +615,7 @@ foreach {cell result} [list \
     lc_cc_left        {FAIL lc_cc_left: pair A B: the gate-area centroid of A lies 4.380 um left of B's (limit 0.005 um)} \
     lc_id_as_cc       {FAIL lc_id_as_cc: pair A B: the gate-area centroid of A lies 8.760 um left of B's (limit 0.005 um)} \
     lc_mirror_off     {FAIL lc_mirror_off: pair A O1: the gate-area centroid of A lies 2.970 um left of O1's (limit 0.005 um)} \
+    lc_varactor_no_dummy {FAIL lc_varactor_no_dummy: row 1 of 1 (y 0.000 to 1.000 um): the left-end gate (x 3.350 um) is not a dummy (gate NODE, source and drain VCTRL VCTRL)} \
     lc_cc4            {PASS lc_cc4} \
     lc_nested         {PASS lc_nested} \
     lc_garbled        "FAIL lc_garbled: can't be checked: not a layout of lc_garbled: Magic read no cell lc_garbled from $G/lc_garbled.gds" \
@@ -635,9 +637,9 @@ test case-lc_stack_no_dummy "planted case lc_stack_no_dummy: its own line" -body
         [case_line lc_stack_no_dummy]
 } -result 1
 
-test cases-count "the case run: 2 passed, 16 failed, exit 1" -body {
+test cases-count "the case run: 2 passed, 17 failed, exit 1" -body {
     list [lindex $::case_run 0] [lindex $::case_run 1 end]
-} -result {1 {2 passed, 16 failed}}
+} -result {1 {2 passed, 17 failed}}
 
 # Exit status, one condition at a time: a folder of the clean case alone, then with each
 # fault beside it.

@@ -27,3 +27,5 @@ declare guard_ring         -rings p -dummies none
 declare lc_mirror_off      -rings p -dummies ends -devices {A {g IN via IN} O1 {g IN via OUT1}} -centroid {{A O1}}
 # the stack tiler's planted case: its left end dummy missing
 declare lc_stack_no_dummy  -rings p -dummies ends
+# the varactor's planted case: its left end dummy missing
+declare lc_varactor_no_dummy -rings {n p} -dummies ends

@@ -1,0 +1,35 @@
+# varactor: a sg13_lv_pmos gate capacitor in its own n-well, drawn by the row machinery.
+# Gate on NODE; source, drain and well on VCTRL; a dummy of the same W and L at each end of
+# the row, tied to VCTRL. The ntap ring (VCTRL) draws the well, and a ptap ring (VSS) ties
+# the substrate around it.
+#
+#   varactor NAME -w W -l L     (one finger, W and L in um)
+#
+# Ports: NODE on its metal2 track, VCTRL on the columns' metal2 track and the ntap ring's
+# metal1 (joined by a via on the ring's left side), VSS on the ptap ring's metal1.
+
+proc varactor {name args} {
+    set o [row::options varactor {-w "" -l ""} {*}$args]
+    foreach {k what} {-w W -l L} {
+        if {[dict get $o $k] eq ""} { row::fail varactor "$what is not given ($k)" }
+    }
+    set W [dict get $o -w]; set L [dict get $o -l]
+    row::check_length varactor W $W $rules::lv_wmin
+    row::check_length varactor L $L $rules::lv_lmin
+
+    set geo [row::unit_geo $W $L 1]
+    set unit [mos_unit p $W $L 1]
+    set item [dict create cell $unit x 0 geo $geo cnets {VCTRL VCTRL} gnets {NODE}]
+    set rows [list [dict create items [list $item] above {NODE} below {VCTRL} dummy [list p $W $L]]]
+    set d [row::block varactor $name p $rows -ports {NODE VCTRL} -well_net VCTRL]
+
+    # the columns' track runs left onto the ntap ring
+    lassign [dict get $d ring] rx1
+    set half [expr {$rules::via_pad / 2.0}]
+    set yt [dict get $d ports VCTRL]
+    set xv [expr {$rx1 - [dict get $d ring_width] / 2.0}]
+    draw::rect m2 [expr {$xv - $half}] [expr {$yt - $half}] $half [expr {$yt + $half}]
+    draw::via1 $xv $yt
+    select top cell
+    return $name
+}

@@ -24,7 +24,7 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        beside its schematic's gate area (W L ng m over the active devices)
                        by kind, a PMOS long from L = 5 um and an NMOS from 1 um; the area
                        estimate reads it
-    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack), as signoff runs it
+    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor), as signoff runs it
 
 Other targets: `make layout`, `make signoff`, `make clean`, and `make limits`, which copies
 the locked specification from the shared lock. CI is `.ci/run`; it installs what is
@@ -56,6 +56,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
 | chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
+| varactor | the PMOS varactor: one sg13_lv_pmos of W 1 um, L 20 um (design/sizes.tcl) in its own n-well, gate on NODE, source, drain and well on VCTRL, a dummy on VCTRL at each end, in an ntap ring on VCTRL inside a ptap ring | NODE VCTRL VSS |
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
 strips with their metal2 tracks (columns down, gates up), a dummy at each end of each row,
@@ -88,6 +89,13 @@ input, an ngspice error, or a missing or garbled figure.
   0.6 and 0.8 V: i_up_na, i_dn_na, mismatch_pct (the stretch row cp_mismatch).
 - stack: the division stack's ratio and its Vgs = 0 current (tests/stack.test runs it on the
   schematic and on signoff's extracted netlist against the hand analysis).
+- varactor: cell varactor's C at five points of the vctrl range about vcm (NODE at vcm, C from
+  NODE's current at 1 kHz), its gate current at both ends, and its C in strong inversion and
+  accumulation. It is a [[bench]] of signoff for `signoff sim`, but signoff's run leaves it out,
+  as no row names it; tests/varactor.test runs it on signoff's extracted netlist at ff 70 C and
+  tt, and checks/varactor.tcl judges it: C in strong inversion and accumulation within 0.55 to
+  1.05 of Cox W L (the kit's model oxide), the gate current's sense, the top end's within 20%
+  of the hand analysis's, and the share of bp's and lp's 10% budget (the lp offset is printed).
 
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
@@ -216,12 +224,15 @@ fit's options.
                 cells.tcl (what `make layout` builds), build.tcl, gds_box.tcl (a cell's box
                 as its GDS file holds it), structure.tcl (what each cell must hold, for the
                 layout check)
+                varactor.tcl (the varactor cell)
     cells/      SPICE schematic of each cell, written apart from the layout; netlist.tcl
                 (writes the sized ones from design/sizes.tcl); netcheck.tcl
     benches/    run.tcl (the bench driver), cp.sp, stack.sp
+                varactor.sp
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
                 empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
+                varactor.tcl (the varactor bench's figures against hand calculations)
     design/     the hand analysis: techfit.sp, fit.tcl (with fitlib.tcl), techfit.csv
                 (generated); size.tcl with device.tcl, ota.tcl, bias.tcl, filter.tcl,
                 noise.tcl, budgets.tcl and area.tcl; sizes.tcl (generated); drawn.tcl and

@@ -15,7 +15,7 @@ that split the analysis by subject, on the committed fit and drawn table.
 | R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.8 uVrms at the worst of the eleven corners (ss_fastrc_70c at its lowest calibrated fc, 18.86 Hz; 74.6 at tt's code) with C = 29.0 pF an integrator at a gain of 2.4, each device's noise from the fit at its own corner; flicker alone is 52.1 uVrms there, which no C lowers (U5); open: .noise at tt (pending brief:predict:noise) |
 | R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4, each at its least C for 90 uVrms and at 19.3, 29.0 and 57.9 pF): gain 2.4 (7.74 dB with the OTAs' conductances) and 29.0 pF chosen, 89.8 uVrms, THD -49.9 dB, 156,400 um2 on drawn figures (gain 2.0 needs 53.1 pF, 207,800 um2); the noise stretch is out of reach at any C (flicker alone 52.1 uVrms); no C holds the area row with the noise row (U4, pending brief:sizes:area) |
 | R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 18.3 nA at most (ff_fastrc_70c, code 15); VDD current 118 nA at tt, code 7, 196 nA at most (code 15); LP gain 7.40 to 8.02 dB; open: netlists and op bench (pending brief:predict:current) |
-| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); open: op bench at ff 70 C |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
@@ -24,7 +24,7 @@ that split the analysis by subject, on the committed fit and drawn table.
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 2.40 pF on lp, 0.54 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma at every corner, and 1.62 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.6% to 3.7%, Q 0.6301 to 0.7876 at 3 sigma over the eleven corners (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
-| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
@@ -110,6 +110,17 @@ the committed fit and drawn table, unless it names another run.
 | N5 | on drawn figures the block is 156,400 um2, over the area row, and no C holds both the area and the noise rows: the devices alone take 68,200 um2 with routing, which leaves room for about 2 x 24 cap units, where the worst noise is near 120 uVrms | make sizes' area with design/drawn.csv; the area and noise at 34, 42 and 48 units a side (137,500 um2 and 101.0 uVrms; 149,700 and 93.8; 156,400 and 89.8) | listed: brief:sizes:area, stretch:area; the estimate prices OTA1's 2 um wide pair at the 0.3 um rows' ratio, which is high |
 | N6 | the fast RC corners (ss_fastrc_0c, ss_fastrc_70c, ff_fastrc_0c, ff_fastrc_70c) calibrate at code 5 with 20 Hz between codes 4 and 5, a step of 9/8, so the calibration can leave fc at 18.84 to 18.86 Hz there, under the 18.97 Hz that a 10/9 step gives | the noise table of make sizes (fc_low); tests/bias.test (bias-calibrated-low) | counted: the noise budget is taken at each corner's own lowest fc; lp_fc's window (18 Hz) still holds |
 
+## Found at build step 5 (the varactor)
+
+Each row comes from tests/varactor.test, which runs the varactor bench on signoff's extraction
+of cell varactor, at the commit that drew the cell.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| V1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
+| V2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
+| V3 | the varactor tunes almost nothing: over the range its C moves from 55.4 to 67.3 fF at tt and 58.8 to 131.8 fF at ff 70 C, 0.04% and 0.25% of an integrator's 29.0 pF; its C reaches 0.706 of Cox W L (365.1 fF at ff) only in strong inversion, outside the range | the same run (C at five points of the range, and in strong inversion and accumulation) | not mended: a change of 1% in C (290 fF) needs about 25 times the varactor's swing at tt (4 times at ff 70 C), and its gate current grows with its area past the share; the 4-bit trim is what tunes fc |
+
 ## The layout check's planted cases (build step 2)
 
 The plan's section 5 asks the layout check to fail each case below for its own reason.
@@ -135,6 +146,8 @@ with the printed ones to the nanometre.
 | lc_two, lc_empty, lc.bad | a second top cell in the file; an empty cell; a name with a dot | holds other top cells than lc_two: lc_undeclared; the cell is empty; its name is not letters, digits and _ only | fail for their reasons |
 | lc_cc4, lc_nested | clean twins: the four-unit centroid pair as drawn; a PMOS centroid pair one level down | PASS | pass |
 | no_guard_ring fault | tests/faults/no_guard_ring.patch drops the ring placement from the pair tiler | signoff's faults check: the command exited with 2 and printed 'guard ring' | caught |
+| lc_varactor_no_dummy | a varactor of 1 x 2 um without its left dummy | the left-end gate (x 3.350 um) is not a dummy (gate NODE, source and drain VCTRL VCTRL) | fails for its reason |
+| varactor_short fault | tests/faults/varactor_short.patch straps the varactor's NODE track to its VCTRL track in the layout only | signoff's faults check: caught by lvs:varactor, the ports NODE and VCTRL are shorted | caught |
 | nested centroid | the PMOS centroid pair one level down, its devices declared by the inner nets' names | device A (gate GA, drain DA) has no gate in the layout (Magic drops the labels of cells flattened on input) | miss, listed in tests/misses; such a cell is checked for rings and dummies only |
 
 Beside these, tests/layout_check.test holds small layouts written as .mag and .ext text, each
