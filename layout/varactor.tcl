@@ -1,12 +1,6 @@
-# varactor: a sg13_lv_pmos gate capacitor in its own n-well, drawn by the row machinery.
-# Gate on NODE; source, drain and well on VCTRL; a dummy of the same W and L at each end of
-# the row, tied to VCTRL. The ntap ring (VCTRL) draws the well, and a ptap ring (VSS) ties
-# the substrate around it.
-#
-#   varactor NAME -w W -l L     (one finger, W and L in um)
-#
-# Ports: NODE on its metal2 track, VCTRL on the columns' metal2 track and the ntap ring's
-# metal1 (joined by a via on the ring's left side), VSS on the ptap ring's metal1.
+# varactor: a sg13_lv_pmos gate capacitor in its own n-well, drawn by the row machinery. The
+# gate sits on NODE between two dummies on VCTRL, inside an ntap ring on VCTRL (the well) and
+# a ptap ring on VSS; the columns' track, on VCTRL, is joined to the ntap ring.
 
 proc varactor {name args} {
     set o [row::options varactor {-w "" -l ""} {*}$args]

@@ -1,9 +1,6 @@
-# The varactor bench (benches/varactor.sp) on signoff's extracted netlist of cell varactor,
-# judged by checks/varactor.tcl against Cox W L of the kit's oxide and against the hand
-# analysis (the gate current at the top of the vctrl range, the lp offset, the 10% share at
-# ff 70 C); and the judge's limits, sense and inputs. signoff's run leaves the bench out,
-# since no row of the specification names it, so it is run here. Prints a line a figure for
-# the review table.
+# The varactor bench on signoff's extraction of cell varactor, judged by checks/varactor.tcl,
+# and the judge's own limits and inputs. signoff's run leaves the bench out, since no row of
+# the specification names it, so it runs here.
 source [file join [file dirname [file normalize [info script]]] hand.tcl]
 source [file join $::root checks varactor.tcl]
 source [file join $::root design sizes.tcl]

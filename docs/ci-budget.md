@@ -4,6 +4,24 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 5 (the varactor)
+
+The varactor cell, its bench (tests/varactor.test, on signoff's extraction) and the
+varactor_short fault were added: sixteen built cells, fourteen signed off, three faults.
+
+| stage | what runs | 8 cores |
+|---|---|---|
+| install | nothing was absent | 0 |
+| build | `make build`: Magic draws sixteen cells, cells/netlist.tcl, ngspice on fourteen schematics, the layout check | 17 |
+| test | `make test`, of which: | 587 |
+|  | tests/varactor.test (45 tests; signoff extract of varactor, two bench runs, one sizing of the committed design), run alone | 7 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 12, lvs 3, pex 3, spec 7, faults 23 (varactor_short, no_guard_ring, pair_spacing) | |
+| whole `.ci/run` | | 604 |
+
+Run that made these figures: `.ci/run` on a clean clone of the commit that drew the varactor,
+with an empty HOME, on 8 cores shared with other work (so the test stage is slower than at the
+repair). The 2-core run was not made at this step.
+
 ## Stage times at the repair of the hand analysis
 
 The hand analysis now runs at the eleven corners of the specification and is split by
