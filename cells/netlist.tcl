@@ -220,6 +220,18 @@ proc nl::cell {cell sizes} {
             }
             nl::resistor res_ref [dict get $r squares] [dict get $r w] [dict get $r segments]
         }
+        varactor {
+            if {![dict exists $sizes varactor w] || ![dict exists $sizes varactor l]} { nl::fail "design/sizes.tcl gives no varactor w and l" }
+            set w [dict get $sizes varactor w]; set l [dict get $sizes varactor l]
+            foreach v [list $w $l] { if {![string is double -strict $v]} { nl::fail "varactor: '$v' is not a number" } }
+            nl::header [list "varactor: one sg13_lv_pmos of W $w L $l um in its own n-well, gate on NODE, source, drain" \
+                "and well on VCTRL; its two dummies have gate, drain and source on VCTRL; VSS ties the substrate."]
+            variable models
+            append out ".subckt varactor NODE VCTRL VSS\n"
+            append out "XV VCTRL NODE VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1\n"
+            append out "XDUM VCTRL VCTRL VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1 m=2\n"
+            append out ".ends\n"
+        }
         default { nl::fail "no generator for cell '$cell'" }
     }
     return $out
@@ -269,7 +281,7 @@ proc nl::main {argv} {
             default { lappend cells $a }
         }
     }
-    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int res_ref} }
+    if {![llength $cells]} { set cells {mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int res_ref varactor} }
     if {![file readable $sfile]} { nl::fail "can't read the sizes $sfile" }
     if {[catch {source $sfile} msg] || ![info exists sizes]} { nl::fail "the sizes $sfile can't be read: [expr {[info exists msg] ? $msg : {no dict sizes}}]" }
     if {[catch {dict size $sizes}] || ![dict exists $sizes devices] || ![dict exists $sizes design]} {

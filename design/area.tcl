@@ -2,8 +2,8 @@
 # included). Blocks that are drawn count at their drawn box (design/drawn.csv, from `make
 # drawn`); devices not drawn yet count at their gate area times the box-to-gate ratio that
 # the drawn cells of their kind show. The cap array is priced by its shape and the border of
-# the drawn cap_2x2, resistor and varactors by their geometry, and the sum is taken 1.15
-# times for the routing between blocks.
+# the drawn cap_2x2, the varactors at the drawn cell, the resistor by its squares, and the
+# sum is taken 1.15 times for the routing between blocks.
 
 namespace eval size {
     variable drawn_file [file join [file dirname $::size_dir] design drawn.csv]
@@ -171,8 +171,9 @@ proc size::area_parts {} {
     set rw [dict get $ch res w]
     set sqn [dict get $des res_sq]
     set ares [expr {$sqn * $rw * [dict get $ch res pitch] + ceil($sqn / 100.0) * 2 * [dict get $ch res head] * [dict get $ch res pitch]}]
-    # two varactors, each in its own n-well 2 um larger a side
-    set avar [expr {2 * ([dict get $ch varactor w] + 4) * ([dict get $ch varactor l] + 4)}]
+    # two varactors at the drawn cell's box
+    if {![dict exists [drawn] varactor]} { error "drawn: no cell varactor" }
+    set avar [expr {2 * [dict get [drawn] varactor box_um2]}]
     set total [expr {1.15 * ($acap + $adrawn + $aest + $ares + $avar)}]
     return [dict create cap_array $acap cap_rows $rows cap_cols $cols devices [expr {$adrawn + $aest}] \
                 drawn $adrawn estimated $aest by_kind $bykind factors $fac device_units $ndev \

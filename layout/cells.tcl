@@ -83,4 +83,5 @@ set layout_cells [list \
     cap_int cells::cap_int \
     res_ref [list tile_resistor res_ref -squares [dict get $sizes resistor squares] \
         -w [dict get $sizes resistor w] -segments [dict get $sizes resistor segments]] \
+    varactor {varactor varactor -w [dict get $sizes varactor w] -l [dict get $sizes varactor l]} \
 ]

@@ -80,3 +80,7 @@ declare cap_int       -rings p -dummies none -caps [dict merge {A {t C1 b VSS} B
 
 # The reference resistor (layout/resistor.tcl): rppd segments in a ptap ring, no gate.
 declare res_ref       -rings p -dummies none
+
+# The varactor (layout/varactor.tcl): one row of a gate on NODE between two dummies on
+# VCTRL, in an ntap ring (its own n-well, on VCTRL) inside a ptap ring.
+declare varactor      -rings {n p} -dummies ends -devices {V {g NODE}}

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Each expected GDS exists, and its one top cell is the cell itself.
 foreach cell {pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump
-              cap_2x2 cap_4x4 cap_int res_ref} {
+              cap_2x2 cap_4x4 cap_int res_ref varactor} {
     test gds-$cell "build/gds/$cell.gds exists with top cell $cell" -body {
         set f [file join $::root build gds $cell.gds]
         if {![file exists $f]} { return "missing $f" }
@@ -92,8 +92,10 @@ foreach {name call} {
     } -result {OK 0}
 }
 
-# The cap and resistor tilers' refusals, and small drawings of each clean. The resistor's W
-# starts at Rppd.a's 0.5 um, its segments at Rppd.e's 0.5 um (2 squares of 0.5 um in 2 segments).
+# The cap and resistor tilers' and the varactor's refusals, and small drawings of each clean.
+# The resistor's W starts at Rppd.a's 0.5 um, its segments at Rppd.e's 0.5 um (2 squares of
+# 0.5 um in 2 segments); the varactor is drawn at a long gate, at the kit's minimum W and L
+# (a dog-bone column) and at a short wide gate.
 foreach {name call pattern} {
     c-rows      {tile_caparray t -rows 0 -cols 2 -side 20 -gap 2}                    {ERROR tile_caparray: -rows '0' is not a whole number of 1 or more}
     c-side      {tile_caparray t -rows 1 -cols 2 -side x -gap 2}                     {ERROR tile_caparray: -side 'x' is not a positive size}
@@ -118,6 +120,12 @@ foreach {name call pattern} {
     r-short        {tile_resistor t -squares 1.98 -segments 2}          {ERROR tile_resistor: a segment of 0.495 um is shorter than Rppd.e's 0.5 um}
     r-unknown      {tile_resistor t -squares 40 -segments 4 -length 5}  {ERROR tile_resistor: unknown option '-length'*}
     r-odd-options  {tile_resistor t -squares}                           {ERROR tile_resistor: options come in pairs*}
+    v-no-l       {varactor t -w 1.0}                  {ERROR varactor: L is not given (-l)}
+    v-no-w       {varactor t -l 20.0}                 {ERROR varactor: W is not given (-w)}
+    v-w-min      {varactor t -w 0.145 -l 20.0}        {ERROR varactor: W = 0.145 um is below the kit minimum of 0.15 um}
+    v-l-grid     {varactor t -w 1.0 -l 20.002}        {ERROR varactor: L = 20.002 um is off the 0.005 um grid}
+    v-not-number {varactor t -w one -l 20.0}          {ERROR varactor: W 'one' is not a number}
+    v-unknown    {varactor t -w 1.0 -l 20.0 -fingers 2} {ERROR varactor: unknown option '-fingers'*}
 } {
     test refuse-$name "refused: $call" -body {
         string match $pattern [tile $call]
@@ -132,6 +140,9 @@ foreach {name call} {
     r-one       {tile_resistor t -squares 10 -segments 1}
     r-wide      {tile_resistor t -squares 20 -w 1.0 -segments 2}
     r-shortest  {tile_resistor t -squares 2 -segments 2}
+    v-long   {varactor t -w 1.0 -l 20.0}
+    v-min    {varactor t -w 0.15 -l 0.13}
+    v-wide   {varactor t -w 5.0 -l 1.0}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call

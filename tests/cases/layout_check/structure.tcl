@@ -32,3 +32,5 @@ declare lc_stack_no_dummy  -rings p -dummies ends
 declare lc_cap_ring        -rings p -dummies none -caps {A {t A b VSS} D {t VSS b VSS}} -capring D
 declare lc_cap_b_off       -rings p -dummies none -caps {A {t C1 b VSS} B {t C2 b VSS} D {t VSS b VSS}} \
     -capring D -centroid {{A B}}
+# the varactor's planted case: its left end dummy missing
+declare lc_varactor_no_dummy -rings {n p} -dummies ends

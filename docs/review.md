@@ -2,13 +2,14 @@
 
 One row for each finding of the design review of the architecture, first round (R1 to R11),
 of its review of build steps 4 to 8 (T1 to T5) and of its review of build steps 8 to 10 (U1
-to U5), naming the test or run that is to show its fix, and its state here. A row is open until that test or run has landed and passes. Cases of
-the second review of the plan are in "Second review of the plan" (doc folder), rows S1 to S3.
-What the hand analysis found is in rows H1 to H5, below the table; what build step 4 found
-(the mirror, stack and charge pump tilers) in rows M1 to M6; what the repair of the hand
-analysis found in rows N1 to N6; what the reference resistor of build step 5 found in rows
-P1 and P2. Figures marked "make sizes" are from its run at the commit
-that split the analysis by subject, on the committed fit and drawn table.
+to U5), naming the test or run that is to show its fix, and its state here. A row is open
+until that test or run has landed and passes. Cases of the second review of the plan are in
+"Second review of the plan" (doc folder), rows S1 to S3. What the hand analysis found is in
+rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
+tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
+drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and V1 to V3.
+Figures marked "make sizes" are from its run at the commit that split the analysis by
+subject, on the committed fit and drawn table.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
@@ -16,7 +17,7 @@ that split the analysis by subject, on the committed fit and drawn table.
 | R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.8 uVrms at the worst of the eleven corners (ss_fastrc_70c at its lowest calibrated fc, 18.86 Hz; 74.6 at tt's code) with C = 29.0 pF an integrator at a gain of 2.4, each device's noise from the fit at its own corner; flicker alone is 52.1 uVrms there, which no C lowers (U5); open: .noise at tt (pending brief:predict:noise) |
 | R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4, each at its least C for 90 uVrms and at 19.3, 29.0 and 57.9 pF): gain 2.4 (7.74 dB with the OTAs' conductances) and 29.0 pF chosen, 89.8 uVrms, THD -49.9 dB, 156,400 um2 on drawn figures (gain 2.0 needs 53.1 pF, 207,800 um2); the noise stretch is out of reach at any C (flicker alone 52.1 uVrms); no C holds the area row with the noise row (U4, pending brief:sizes:area) |
 | R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 18.3 nA at most (ff_fastrc_70c, code 15); VDD current 118 nA at tt, code 7, 196 nA at most (code 15); LP gain 7.40 to 8.02 dB; open: netlists and op bench (pending brief:predict:current) |
-| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); open: op bench at ff 70 C |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
@@ -25,7 +26,7 @@ that split the analysis by subject, on the committed fit and drawn table.
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 2.40 pF on lp, 0.54 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma at every corner, and 1.62 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.6% to 3.7%, Q 0.6301 to 0.7876 at 3 sigma over the eleven corners (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
-| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); open: the varactor and the op bench at both ends (pending brief:review2:vctrl_range) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
@@ -114,7 +115,8 @@ the committed fit and drawn table, unless it names another run.
 ## Found drawing the passives
 
 The cap arrays, the varactor and the reference resistor were drawn by hand and judged by
-signoff. Each row names the run that shows it.
+signoff. Each row names the run that shows it; the varactor's rows V1 to V3 come from
+tests/varactor.test, which runs the varactor bench on signoff's extraction of the cell.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
@@ -124,6 +126,9 @@ signoff. Each row names the run that shows it.
 | P4 | the extraction of a MIM array takes seconds, not the minutes that signoff's help names for 256 units | `signoff extract` of cap_int (140 units) on 2 cores: 2.0 s | counted in the CI budget |
 | P5 | Magic writes rppd without EXTBlock (111/0), and neither the kit's deck nor the layout check would notice: the deck reports nothing on res_ref without it (Rppd.d measures only an EXTBlock that is there), and the layout check judges rings around gates only, so a segment outside the ring would pass too | the deck on a res_ref drawn without EXTBlock (no item); tests/resistor.test (extblock) | mended for EXTBlock: res_seg and tile_resistor set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output writes as 111/0, the tiler's one block over all 82 bodies; tests/resistor.test checks every body 0.18 um inside it. The ring around the segments is checked by no one (not a pending row: the layout check leaves resistors alone by design). res_ref passes drc, lvs and pex: 80 segments of 0.5 x 78.19 um (12,510.4 squares against the sizes' 12,510, +0.003%), box 83.48 x 81.03 um (6,764 um2, the estimate 6,758), wiring 728 fF; lvs drops the shorted dummies and fails the fault res_dummy_open that leaves them open ("rppd: 3 in the layout, 1 in the schematic") |
 | P6 | the kit's rppd is 2.3% under squares times rsh: its subcircuit widens W by 6 nm and its r3_cmc model by xw = 6 nm again, so 0.5 um counts as 0.512 um, and each head adds rzspec / W = 70 ohm | tests/resistor.test: R at tt by an ngspice .op of signoff's extracted netlist and of the schematic | at the resistor's commit 3.188 MOhm on both, 2.0% under the sizes' r_tt_ohm (3.252 MOhm); mended: the fit reads the widening (rppd dw, 0.012 um) and rzspec (35 ohm um) from the kit's model file, the hand analysis counts the squares at W + dw and two heads a segment (the sizes' segments, 80), and sizes 12,765 squares for the same fc; res_ref simulates 3.251 MOhm at tt, the sizes' r_tt_ohm 3.250 MOhm (tests/resistor.test, resistance-sizes) |
+| V1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
+| V2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
+| V3 | the varactor tunes almost nothing: over the range its C moves from 55.4 to 67.3 fF at tt and 58.8 to 131.8 fF at ff 70 C, 0.04% and 0.25% of an integrator's 29.0 pF; its C reaches 0.706 of Cox W L (365.1 fF at ff) only in strong inversion, outside the range | the same run (C at five points of the range, and in strong inversion and accumulation) | not mended: a change of 1% in C (290 fF) needs about 25 times the varactor's swing at tt (4 times at ff 70 C), and its gate current grows with its area past the share; the 4-bit trim is what tunes fc |
 
 ## The layout check's planted cases (build step 2)
 
@@ -150,6 +155,8 @@ with the printed ones to the nanometre.
 | lc_two, lc_empty, lc.bad | a second top cell in the file; an empty cell; a name with a dot | holds other top cells than lc_two: lc_undeclared; the cell is empty; its name is not letters, digits and _ only | fail for their reasons |
 | lc_cc4, lc_nested | clean twins: the four-unit centroid pair as drawn; a PMOS centroid pair one level down | PASS | pass |
 | no_guard_ring fault | tests/faults/no_guard_ring.patch drops the ring placement from the pair tiler | signoff's faults check: the command exited with 2 and printed 'guard ring' | caught |
+| lc_varactor_no_dummy | a varactor of 1 x 2 um without its left dummy | the left-end gate (x 3.350 um) is not a dummy (gate NODE, source and drain VCTRL VCTRL) | fails for its reason |
+| varactor_short fault | tests/faults/varactor_short.patch straps the varactor's NODE track to its VCTRL track in the layout only | signoff's faults check: caught by lvs:varactor, the ports NODE and VCTRL are shorted | caught |
 | nested centroid | the PMOS centroid pair one level down, its devices declared by the inner nets' names | device A (gate GA, drain DA) has no gate in the layout (Magic drops the labels of cells flattened on input) | miss, listed in tests/misses; such a cell is checked for rings and dummies only |
 
 Beside these, tests/layout_check.test holds small layouts written as .mag and .ext text, each
