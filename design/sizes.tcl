@@ -150,7 +150,7 @@ set sizes {
     noise_tt_uvrms 74.6
     noise_flicker_uvrms 52.05
     thd_db -49.93
-    area_um2 1.564e+05
+    area_um2 1.572e+05
     trim_span_tt 4.879
   }
   budgets {
@@ -174,7 +174,7 @@ set sizes {
     startup_kick_share {value 0.001555 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
     cp_leak_share {value 0.0113 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
     thd_bench_min {value 21.14 max 30 unit min at {4557 device units, 11 corners on 2 cores} status PASS}
-    area {value 1.564e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
+    area {value 1.572e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
     noise {value 89.77 max 100 unit uVrms at {ss_fastrc_70c, lowest calibrated fc} status PASS}
     thd {value -49.93 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
