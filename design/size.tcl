@@ -156,11 +156,13 @@ proc size::size_for {nu} {
     # R from n UT ln K / I_ref, then tuned on fc
     set iref [expr {$iu * [dict get $des ref_par]}]
     set r [expr {$nut * log([dict get $rf k]) / $iref}]
+    # fc goes as 1/R, heads included; a square at least
     lassign [res_parts typ] sq heads
-    dict set des res_sq [expr {($r - $heads) / $sq}]
+    dict set des res_sq [expr {max(1.0, ($r - $heads) / $sq)}]
     for {set i 0} {$i < 8} {incr i} {
         set p [eval_point tt [dict get $ch code_centre]]
-        dict set des res_sq [expr {[dict get $des res_sq] * [dict get $p fc] / [dict get $ch fc_hz]}]
+        set r [expr {[res_ohm typ] * [dict get $p fc] / [dict get $ch fc_hz]}]
+        dict set des res_sq [expr {max(1.0, ($r - $heads) / $sq)}]
     }
     return $des
 }

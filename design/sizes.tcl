@@ -135,7 +135,7 @@ set sizes {
     noise_uvrms 89.77
     noise_corner ss_fastrc_70c
     noise_corners {
-      tt {code 7 fc_hz 20 uvrms 74.6 fc_low_hz 19.06 uvrms_low 77.6}
+      tt {code 7 fc_hz 20 uvrms 74.6 fc_low_hz 19.14 uvrms_low 77.33}
       ss_slowrc_0c {code 9 fc_hz 20.3 uvrms 70.61 fc_low_hz 19.21 uvrms_low 73.74}
       ss_slowrc_70c {code 9 fc_hz 20.01 uvrms 80.42 fc_low_hz 19.22 uvrms_low 83.04}
       ss_fastrc_0c {code 5 fc_hz 20.94 uvrms 73.14 fc_low_hz 18.84 uvrms_low 79.67}
