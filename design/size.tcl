@@ -313,7 +313,7 @@ proc size::sizes_text {res budgets status} {
     append o "  }\n"
     set rw [dict get $ch res w]
     set sqn [dict get $des res_sq]
-    append o "  resistor {squares [fmt $sqn] w $rw segments [dict get $ch res segments] l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [res_ohm typ]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
+    append o "  resistor {squares [format %.0f $sqn] w $rw segments [dict get $ch res segments] l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [res_ohm typ]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
     append o "  varactor {w [dict get $ch varactor w] l [dict get $ch varactor l]}\n"
     append o "  stack_bench {\n[stack_bench $res]  }\n"
     set cpo ""

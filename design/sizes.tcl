@@ -86,7 +86,7 @@ set sizes {
       inv_n {type n fit nlong w 2 l 10 par 1 ser 1}
     }
   }
-  resistor {squares 1.276e+04 w 0.5 segments 80 l_total 6382 r_tt_ohm 3.252e+06 area_um2 6894 k 8}
+  resistor {squares 12765 w 0.5 segments 80 l_total 6382 r_tt_ohm 3.252e+06 area_um2 6894 k 8}
   varactor {w 1.0 l 20.0}
   stack_bench {
     tt.code0 {corner tt temp 27 iin 1.241e-09 vout 0.55 ratio 0.03241}

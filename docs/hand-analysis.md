@@ -29,6 +29,11 @@ One column of the reference's NMOS diode is a DAC unit (N0 = 4, then 1, 2, 4 and
 steered by NMOS pairs into the PMOS bias line or to vdd. The line's PMOS diode feeds every
 tail and OTA1's combiners by count.
 
+The resistor is counted as the kit's model counts it. The rppd subcircuit and its model each
+widen W by 6 nm, so a 0.5 um wide segment carries 0.5/0.512 of its squares' plain resistance,
+and each head adds rzspec/W, 70 ohm. With 80 segments that is 12,765 squares for the same fc
+where the plain count gave 12,510, about 2% fewer ohms than intended.
+
 | part | devices | unit |
 |---|---|---|
 | NMOS chains (diodes, stacks, reference, DAC) | W 2 um L 0.13 um, in series | short units keep the threshold their halo gives them, so a chain leaks far less than one long device |
@@ -64,8 +69,8 @@ is 52 uVrms at the worst corner.
 
 | gain | units a side | C | worst noise | THD at 5 mV | area |
 |---|---|---|---|---|---|
-| 2.0 | 88 | 53.1 pF | 89.7 uVrms | -52.0 dB | 207,800 um2 |
-| 2.4 (chosen) | 48 | 29.0 pF | 89.8 uVrms | -49.9 dB | 156,400 um2 |
+| 2.0 | 88 | 53.1 pF | 89.7 uVrms | -52.0 dB | 208,100 um2 |
+| 2.4 (chosen) | 48 | 29.0 pF | 89.8 uVrms | -49.9 dB | 157,200 um2 |
 
 At the former 20.5 pF (34 units) the worst noise is 101.0 uVrms, over the row. It read
 89.5 uVrms at four MOS corners with typical C at the calibrated code.
@@ -89,8 +94,9 @@ At the former 20.5 pF (34 units) the worst noise is 101.0 uVrms, over the row. I
 The blocks that are drawn count at their drawn boxes: mirror_p_bias once, mirror_p_ota once
 for each OTA, stack_n for each side of OTA2 and OTA3, and mirror_n_bias once. A device that is
 not drawn yet counts at its gate area times the box-to-gate ratio of the drawn cells of its
-kind. The cap array, the resistor and the varactors are priced by their geometry, and the sum
-is taken 1.15 times for the routing between blocks.
+kind. The cap array is priced by its shape (columns A B B A, a multiple of 4, nearest a
+square) with the border of the drawn cap_2x2, the varactors at the drawn cell, and the
+resistor by its squares, and the sum is taken 1.15 times for the routing between blocks.
 
 | kind | measured on | box over gate area |
 |---|---|---|
@@ -108,10 +114,10 @@ stack's ratio.
 |---|---|
 | drawn cells | 39,700 um2 |
 | devices priced by kind | 19,500 um2 (long PMOS 12,200, short NMOS 6,400, short PMOS 900) |
-| cap array, 10 x 10 units and a dummy ring | 69,700 um2 |
-| rppd resistor | 6,800 um2 |
-| varactors | 200 um2 |
-| total, times 1.15 | 156,400 um2 |
+| cap array, 8 x 12 units and a dummy ring (cap_int as drawn) | 69,600 um2 |
+| rppd resistor | 6,900 um2 |
+| varactors, two drawn cells | 900 um2 |
+| total, times 1.15 | 157,200 um2 |
 
 This is over the area row (120,000 um2). The devices alone come to 68,200 um2 with routing,
 which leaves 51,800 um2 for the cap array, about 2 x 24 units, where the worst noise is near
