@@ -61,7 +61,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
 | cap_2x2, cap_4x4 | the cap tiler's proof cells: 2 x 2 and 4 x 4 cap_cmim units of 20 x 20 um (all A) inside a ring of dummy units and a ptap ring | A VSS |
 | cap_int | the integrators' caps: C1 (units cap_unit_a) and C2 (cap_unit_b), 48 units each in 8 rows of 12 columns A B B A, inside a ring of dummy units and a ptap ring; top plates on TopMetal1, joined a column at a time and lifted to a TopMetal2 bus below (C1) or above (C2); every bottom plate and dummy on VSS | C1 C2 VSS |
-| res_ref | the reference's rppd resistor at the squares of design/sizes.tcl: 80 segments of 0.5 x 79.75 um in a serpentine joined in metal1, a dummy segment shorted to VSS at each end, in a ptap ring | PLUS MINUS VSS |
+| res_ref | the reference's rppd resistor at the squares of design/sizes.tcl: 80 segments of 0.5 x 79.78 um in a serpentine joined in metal1, a dummy segment shorted to VSS at each end, in a ptap ring | PLUS MINUS VSS |
 | varactor | the PMOS varactor: one sg13_lv_pmos of W 1 um, L 20 um (design/sizes.tcl) in its own n-well, gate on NODE, source, drain and well on VCTRL, a dummy on VCTRL at each end, in an ntap ring on VCTRL inside a ptap ring | NODE VCTRL VSS |
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series

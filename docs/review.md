@@ -124,7 +124,7 @@ tests/varactor.test, which runs the varactor bench on signoff's extraction of th
 | P2 | Magic refuses paint of a parent cell over a contact of its child (mimcc), so the top plates can't be strapped across the units | Magic's DRC on a first draft ("This layer can't abut or partially overlap between subcells") | mended: each unit carries its TopMetal1 plate 0.1 um past the MIM, and the tiler joins plates only in the gaps between them |
 | P3 | neighbouring A and B columns couple C1 to C2 by 79.2 fF (0.27% of C), and C1 has 25 fF more wiring to VSS than C2, since both edge columns of A B B A ... A B B A are A, beside the ring's VSS plates | checks/cap_figures.tcl on signoff's extraction of cap_int (C1 29.267 pF, C2 29.241 pF, ratio 1.00087), the same figures from an ngspice AC run of that netlist within 0.2% (tests/cap_figures.test) | holds: C1/C2 within 0.5% of 1; the coupling stays in the biquad's extracted netlist |
 | P4 | the extraction of a MIM array takes seconds, not the minutes that signoff's help names for 256 units | `signoff extract` of cap_int (140 units) on 2 cores: 2.0 s | counted in the CI budget |
-| P5 | Magic writes rppd without EXTBlock (111/0), and neither the kit's deck nor the layout check would notice: the deck reports nothing on res_ref without it (Rppd.d measures only an EXTBlock that is there), and the layout check judges rings around gates only, so a segment outside the ring would pass too | the deck on a res_ref drawn without EXTBlock (no item); tests/resistor.test (extblock) | mended for EXTBlock: res_seg and tile_resistor set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output writes as 111/0, the tiler's one block over all 82 bodies; tests/resistor.test checks every body 0.18 um inside it. The ring around the segments is checked by no one (not a pending row: the layout check leaves resistors alone by design). res_ref passes drc, lvs and pex: 80 segments of 0.5 x 78.19 um (12,510.4 squares against the sizes' 12,510, +0.003%), box 83.48 x 81.03 um (6,764 um2, the estimate 6,758), wiring 728 fF; lvs drops the shorted dummies and fails the fault res_dummy_open that leaves them open ("rppd: 3 in the layout, 1 in the schematic") |
+| P5 | Magic writes rppd without EXTBlock (111/0), and neither the kit's deck nor the layout check would notice: the deck reports nothing on res_ref without it (Rppd.d measures only an EXTBlock that is there), and the layout check judges rings around gates only, so a segment outside the ring would pass too | the deck on a res_ref drawn without EXTBlock (no item); tests/resistor.test (extblock) | mended for EXTBlock: res_seg and tile_resistor set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output writes as 111/0, the tiler's one block over all 82 bodies; tests/resistor.test checks every body 0.18 um inside it. The ring around the segments is checked by no one (not a pending row: the layout check leaves resistors alone by design). res_ref passes drc, lvs and pex (at its first commit, before P6 was mended: 80 segments of 0.5 x 78.19 um, 12,510.4 squares against the sizes' 12,510, +0.003%, box 83.48 x 81.03 um, 6,764 um2 against the estimate's 6,758, wiring 728 fF); lvs drops the shorted dummies and fails the fault res_dummy_open that leaves them open ("rppd: 3 in the layout, 1 in the schematic") |
 | P6 | the kit's rppd is 2.3% under squares times rsh: its subcircuit widens W by 6 nm and its r3_cmc model by xw = 6 nm again, so 0.5 um counts as 0.512 um, and each head adds rzspec / W = 70 ohm | tests/resistor.test: R at tt by an ngspice .op of signoff's extracted netlist and of the schematic | at the resistor's commit 3.188 MOhm on both, 2.0% under the sizes' r_tt_ohm (3.252 MOhm); mended: the fit reads the widening (rppd dw, 0.012 um) and rzspec (35 ohm um) from the kit's model file, the hand analysis counts the squares at W + dw and two heads a segment (the sizes' segments, 80), and sizes 12,765 squares for the same fc; res_ref simulates 3.251 MOhm at tt, the sizes' r_tt_ohm 3.250 MOhm (tests/resistor.test, resistance-sizes) |
 | V1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
 | V2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
