@@ -1,14 +1,5 @@
-# res_seg and tile_resistor: rppd segments (unsalicided p+ poly) tiled as a serpentine.
-# Needs layout/rules.tcl and layout/leaf.tcl.
-#
-#   tile_resistor NAME -squares S ?-w W? -segments N
-#
-# N segments of width W side by side at a pitch of W + 0.5 um, each S W / N long (on the
-# 5 nm grid), joined in metal1 at their heads: the first and second at the top, the second
-# and third at the bottom, and so on. PLUS is the first segment's bottom head; MINUS is the
-# last segment's free head (at the bottom for an even N). A dummy segment of the same size
-# closes each end, both its heads run in metal1 to the ring, so that it is shorted to VSS.
-# All sit in a ptap ring (port VSS). Ports are labelled on metal1.
+# res_seg and tile_resistor: rppd segments (unsalicided p+ poly) side by side, joined in
+# metal1 at alternate ends, with a dummy segment shorted to VSS at each end, in a ptap ring.
 
 namespace eval res {
     variable wmin      0.5   ;# Rppd.a: min. rppd width

@@ -75,7 +75,10 @@ sizes (W = 2 um, L = 4 um, two fingers a unit, two units a device); every other 
 from design/sizes.tcl, and cells/netlist.tcl writes those cells' schematics from it (each
 says so in its first line).
 
-The resistor tiler (`tile_resistor`) draws its segments from one leaf, `res_seg`: an rppd
+The resistor tiler, `tile_resistor NAME -squares S ?-w W? -segments N`, places N segments of
+width W at a pitch of W + 0.5 um, each S W / N long on the 5 nm grid, joined in metal1 at
+alternate ends; PLUS is the first segment's bottom head and MINUS the last one's free head.
+It draws its segments from one leaf, `res_seg`: an rppd
 body (Magic's pres) with a poly head at each end, one contact a head 0.20 um from the body
 (Rppd.c asks exactly that from the salicide block, which Magic writes over the body alone)
 and no contact bar (CntB.h1). Magic writes no EXTBlock over rppd, so the leaf and the
@@ -85,7 +88,17 @@ The dummies are shorted to VSS, so signoff's lvs drops them, and the schematic l
 the segments in series. The planted fault tests/faults/res_dummy_open.patch leaves the
 dummies unconnected, and signoff's lvs must then fail res_ref. tests/resistor.test checks
 the EXTBlock in the GDS and compares the resistance of signoff's extracted netlist at tt
-with a hand calculation.
+with a hand calculation and with the hand analysis's.
+
+The cap tiler, `tile_caparray NAME -rows R -cols C -pattern P -side S -gap G ?-nets {A NET B
+NET}?`, places R x C units of one cap_unit drawing (cells cap_unit_a, cap_unit_b and
+cap_unit_d) at the pitch S + G inside a ring of dummy units and a ptap ring. P is A, or one
+letter A or B a column; columns A B B A give both groups one centroid. Each unit carries its
+TopMetal1 plate 0.1 um past its MIM, and the tiler joins plates only in the gaps between
+them, since Magic refuses a parent's paint over a child's MIM contact. A column's plates are
+lifted through TopVia2 to its group's TopMetal2 bus, over the dummy row below (A) or above
+(B); the ring's plates are joined in TopMetal1 and taken down to the ptap ring through via
+stacks at both sides.
 
 The mirror tiler (`tile_mirror`) makes every device's unit count even, drawing each unit as
 two halves where a count is odd (a finger group halved, or a series chain halved, its halves
