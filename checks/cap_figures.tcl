@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
 # The integrators' caps from an extracted netlist of cap_int: each plate's MIM (the kit's
 # area and edge terms, from design/techfit.csv) and wiring, and the match of C1 and C2.
-#
-#   tclsh checks/cap_figures.tcl NETLIST ?-fit FILE? ?-corner typ|wcs|bcs?
 
 namespace eval capfig {
     variable root [file dirname [file dirname [file normalize [info script]]]]

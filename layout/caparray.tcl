@@ -61,7 +61,6 @@ proc cap::groups {rows cols pattern} {
     return $g
 }
 
-# tile_caparray NAME -rows R -cols C -pattern P -side S -gap G ?-nets {A NET B NET}?
 proc tile_caparray {name args} {
     set o [dict create -rows {} -cols {} -pattern A -side {} -gap {} -nets {A A B B}]
     if {[llength $args] % 2} { return -code error "tile_caparray: options come in pairs" }
