@@ -202,6 +202,19 @@ proc layout_check::to_unit {mag lambda unit} {
 # extraction finds there. A list of dicts: type (n, p), strips, box {x1 y1 x2 y2}, area,
 # sx sy (the sums of area times twice the strip centres), gate, terms, dir (v: a vertical
 # gate, its length L along x; h: a horizontal one). Devices of other models are no gates.
+# A piece's area and its first moments in x and y, doubled (sums of w (x1 + x2)).
+proc layout_check::moments {piece} {
+    set area 0; set sx 0; set sy 0
+    foreach s $piece {
+        lassign $s a b c d
+        set w [expr {($c - $a) * ($d - $b)}]
+        incr area $w
+        set sx [expr {$sx + $w * ($a + $c)}]
+        set sy [expr {$sy + $w * ($b + $d)}]
+    }
+    return [list $area $sx $sy]
+}
+
 proc layout_check::gates {mag ext} {
     variable gate_layers
     set regions {}
@@ -211,14 +224,7 @@ proc layout_check::gates {mag ext} {
         lappend models $model
         if {![dict exists $mag $layer]} continue
         foreach piece [geom::pieces [dict get $mag $layer]] {
-            set area 0; set sx 0; set sy 0
-            foreach s $piece {
-                lassign $s a b c d
-                set w [expr {($c - $a) * ($d - $b)}]
-                incr area $w
-                set sx [expr {$sx + $w * ($a + $c)}]
-                set sy [expr {$sy + $w * ($b + $d)}]
-            }
+            lassign [layout_check::moments $piece] area sx sy
             lappend regions [dict create type $type model $model strips $piece \
                 box [geom::bbox $piece] area $area sx $sx sy $sy]
         }
@@ -301,14 +307,7 @@ proc layout_check::mims {mag ext} {
     }
     set regions {}
     foreach piece [geom::pieces $rects] {
-        set area 0; set sx 0; set sy 0
-        foreach s $piece {
-            lassign $s a b c d
-            set w [expr {($c - $a) * ($d - $b)}]
-            incr area $w
-            set sx [expr {$sx + $w * ($a + $c)}]
-            set sy [expr {$sy + $w * ($b + $d)}]
-        }
+        lassign [layout_check::moments $piece] area sx sy
         lappend regions [dict create strips $piece box [geom::bbox $piece] area $area sx $sx sy $sy]
     }
     foreach d [dict get $ext devices] {
