@@ -4,23 +4,34 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
-## Stage times at build step 5 (the varactor)
+## Stage times at build step 5 (the passives)
 
-The varactor cell, its bench (tests/varactor.test, on signoff's extraction) and the
-varactor_short fault were added: sixteen built cells, fourteen signed off, three faults.
+The cap arrays (cap_2x2, cap_4x4, cap_int), the reference resistor (res_ref) and the varactor
+were added with their tests, the layout check's cap rules, the varactor bench and the faults
+res_dummy_open and varactor_short: twenty built cells, eighteen signed off, four faults.
 
-| stage | what runs | 8 cores |
-|---|---|---|
-| install | nothing was absent | 0 |
-| build | `make build`: Magic draws sixteen cells, cells/netlist.tcl, ngspice on fourteen schematics, the layout check | 17 |
-| test | `make test`, of which: | 587 |
-|  | tests/varactor.test (45 tests; signoff extract of varactor, two bench runs, one sizing of the committed design), run alone | 7 |
-|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 12, lvs 3, pex 3, spec 7, faults 23 (varactor_short, no_guard_ring, pair_spacing) | |
-| whole `.ci/run` | | 604 |
+| stage | what runs | 8 cores | 2 cores |
+|---|---|---|---|
+| install | nothing was absent | 0 | 0 |
+| build | `make build`: Magic draws twenty cells, cells/netlist.tcl, ngspice on eighteen schematics, the layout check | 19 | 20 |
+| test | `make test`, of which: | 473 | 546 |
+|  | tests/layout.test (112 tests, with the tilers' Magic runs) | | 36 |
+|  | tests/layout_check.test (155 tests; 154 pass, one is the listed miss) | | 24 |
+|  | tests/varactor.test (45 tests; signoff extract of varactor, two bench runs, one sizing of the committed design) | | 10 |
+|  | tests/cap_figures.test (18 tests; signoff extract of cap_int, one ngspice AC run) | | 2 |
+|  | tests/resistor.test (6 tests; signoff extract of res_ref, two ngspice runs) | | 2 |
+|  | `signoff run signoff/biquad.toml`, by check as it printed them: lock 0, drc 12 (2 cores: 21), lvs 3 (22), pex 3 (22), spec 5 (28), faults 26 (44) | | |
+| whole `.ci/run` | | 492 | 566 |
 
-Run that made these figures: `.ci/run` on a clean clone of the commit that drew the varactor,
-with an empty HOME, on 8 cores shared with other work (so the test stage is slower than at the
-repair). The 2-core run was not made at this step.
+The extraction of cap_int (140 MIM units, capacitance only) by `signoff extract` takes 2.0 s
+under `taskset -c 0,1`, and signoff's lvs and pex of all eighteen cells take 22 s each on two
+cores, so the MIM arrays add seconds, not the minutes that signoff's help names for 256 units.
+
+Runs that made these figures: `.ci/run` on a clean clone with an empty HOME of the commit
+that cut the usage lines out of the cap files' heads, on 8 cores (8 min 12 s), and of the
+commit after it, which only joined two loops of the layout check, under `taskset -c 0,1`
+(9 min 26 s). The test files' times are from runs of each file alone under `taskset -c 2,3`
+while the 2-core CI ran on cores 0 and 1.
 
 ## Stage times at the repair of the hand analysis
 
