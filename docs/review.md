@@ -18,12 +18,12 @@ subject, on the committed fit and drawn table.
 | R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4, each at its least C for 90 uVrms and at 19.3, 29.0 and 57.9 pF): gain 2.4 (7.74 dB with the OTAs' conductances) and 29.0 pF chosen, 89.8 uVrms, THD -49.9 dB, 156,400 um2 on drawn figures (gain 2.0 needs 53.1 pF, 207,800 um2); the noise stretch is out of reach at any C (flicker alone 52.1 uVrms); no C holds the area row with the noise row (U4, pending brief:sizes:area) |
 | R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 18.3 nA at most (ff_fastrc_70c, code 15); VDD current 118 nA at tt, code 7, 196 nA at most (code 15); LP gain 7.40 to 8.02 dB; open: netlists and op bench (pending brief:predict:current) |
 | R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
-| R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: cap arrays (step 5), biquad (step 10) |
+| R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: the biquad (step 10); cap_int draws C1 from cap_unit_a and C2 from cap_unit_b, alike in drawing and named apart, so the patch can halve C2 alone |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
-| R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) have landed; the others have not |
+| R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 2.40 pF on lp, 0.54 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma at every corner, and 1.62 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.6% to 3.7%, Q 0.6301 to 0.7876 at 3 sigma over the eleven corners (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
 | S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
