@@ -261,20 +261,19 @@ fit's options.
 
     layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, mos_strip,
                 dummy, tap_ring), row.tcl (the row machinery), tile_pair.tcl, tile_mirror.tcl,
-                tile_stack.tcl, chargepump.tcl, guard_ring.tcl, resistor.tcl (res_seg,
-                tile_resistor), library.tcl (all of them),
-                cells.tcl (what `make layout` builds), build.tcl, gds_box.tcl (a cell's box
-                as its GDS file holds it), structure.tcl (what each cell must hold, for the
-                layout check)
-                varactor.tcl (the varactor cell)
+                tile_stack.tcl, chargepump.tcl, guard_ring.tcl, caparray.tcl (cap_unit,
+                tile_caparray), resistor.tcl (res_seg, tile_resistor), varactor.tcl,
+                library.tcl (all of them), cells.tcl (what `make layout` builds), build.tcl,
+                gds_box.tcl (a cell's box as its GDS file holds it), structure.tcl (what
+                each cell must hold, for the layout check)
     cells/      SPICE schematic of each cell, written apart from the layout; netlist.tcl
                 (writes the sized ones from design/sizes.tcl); netcheck.tcl
-    benches/    run.tcl (the bench driver), cp.sp, stack.sp
-                varactor.sp
+    benches/    run.tcl (the bench driver), cp.sp, stack.sp, varactor.sp
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
-                empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl
-                varactor.tcl (the varactor bench's figures against hand calculations)
+                empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl,
+                cap_figures.tcl (C1 and C2 of an extracted cap_int), varactor.tcl (the
+                varactor bench's figures against hand calculations)
     design/     the hand analysis: techfit.sp, fit.tcl (with fitlib.tcl), techfit.csv
                 (generated); size.tcl with device.tcl, ota.tcl, bias.tcl, filter.tcl,
                 noise.tcl, budgets.tcl and area.tcl; sizes.tcl (generated); drawn.tcl and
