@@ -1,25 +1,6 @@
 #!/usr/bin/env tclsh
-# run.tcl: the one bench driver (plan section 6). Run by signoff as a command bench, at
-# each corner and sample, or by a developer or a test:
-#
-#   tclsh benches/run.tcl BENCH ?-code N? ?-set NAME=VALUE ...?
-#
-# It reads the template benches/BENCH.sp, fills in its {NAME} fields, writes the deck into
-# $SIGNOFF_DIR (default build/bench/BENCH) beside a copy of the kit's .spiceinit, runs
-# `ngspice -b` on one thread, and prints each figure that the bench names as
-# `name = number`, in the bench's order. Fields:
-#   {header}    .include of $SIGNOFF_HEADER (the corner's models, temperature and
-#               parameters, which signoff writes)
-#   {netlist}   .include of $SIGNOFF_NETLIST (the cell's netlist: extracted under signoff,
-#               the schematic or any other where a test sets it)
-#   {vdd}       $SIGNOFF_VDD (default 1.2)
-#   {code}      -code N (a bench that has a code field needs it)
-#   {NAME}      each parameter of the bench: $SIGNOFF_<NAME> (signoff's corner parameters
-#               and the row's `at` values), or -set NAME=VALUE, or the bench's default
-# The deck prints its figures as lines `FIG name value`; every figure must appear once, as
-# a number. It exits 1, naming the cause, when: the bench is unknown; $SIGNOFF_HEADER or
-# $SIGNOFF_NETLIST is unset or names no file; a field has no value; ngspice is missing,
-# exits non-zero or prints an error; a figure is missing, repeated or not a number.
+# The one bench driver: fills in a template benches/BENCH.sp, runs ngspice on one thread and
+# prints the bench's figures. Its fields and failures are in the README's bench section.
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]

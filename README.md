@@ -110,11 +110,17 @@ cascode.
 
 ## Benches
 
-`tclsh benches/run.tcl BENCH` (the one bench driver) fills in the template benches/BENCH.sp
-(the corner's header $SIGNOFF_HEADER, the cell's netlist $SIGNOFF_NETLIST, vdd and the
-bench's parameters), writes it into $SIGNOFF_DIR with a copy of the kit's .spiceinit, runs
-ngspice on one thread and prints its figures as `name = number`; it exits 1 on a missing
-input, an ngspice error, or a missing or garbled figure.
+`tclsh benches/run.tcl BENCH ?-code N? ?-set NAME=VALUE ...?` (the one bench driver, which
+signoff runs as a command bench at each corner and sample) fills in the template
+benches/BENCH.sp, writes it into $SIGNOFF_DIR (default build/bench/BENCH) with a copy of the
+kit's .spiceinit, runs ngspice on one thread and prints each figure as `name = number`, in
+the bench's order. Its fields are {header} (an .include of $SIGNOFF_HEADER, the corner's
+models, temperature and parameters), {netlist} (an .include of $SIGNOFF_NETLIST, the
+extracted cell under signoff, or the schematic a test names), {vdd} ($SIGNOFF_VDD, 1.2 V by
+default), {code} (-code N) and each bench parameter, from $SIGNOFF_<NAME>, -set or the
+bench's default. The deck prints its figures as lines `FIG name value`. The driver exits 1,
+naming the cause, on an unknown bench, a header or netlist that is unset or missing, a field
+with no value, ngspice missing or failing, or a figure missing, repeated or not a number.
 
 - cp: a [[bench]] of signoff on cell chargepump (extracted), at the 11 corners and vout 0.4,
   0.6 and 0.8 V: i_up_na, i_dn_na, mismatch_pct (the stretch row cp_mismatch).
