@@ -6,10 +6,12 @@ export PDK
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 GENCELLS  = mirror_n_124 mirror_p_ota mirror_p_bias mirror_n_bias stack_n chargepump cap_2x2 cap_4x4 cap_int res_ref varactor
+# the block netlists: schematics only, not drawn yet
+BLOCKS    = stack_n_ota1 stack_n_ota4 mirror_n_comb ota_cb ota_cb7 ota_vc bias dac biquad
 CELLS     = pair_id_n pair_cc_n pair_id_p pair_cc_p guard_ring pair_id_n_min pair_cc_p_min $(GENCELLS)
 GDS       = $(CELLS:%=build/gds/%.gds)
-SCHEMS    = $(CELLS:%=cells/%.spice)
-GENSCHEMS = $(GENCELLS:%=cells/%.spice)
+SCHEMS    = $(CELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
+GENSCHEMS = $(GENCELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
 
 .PHONY: all build layout netlists signoff test clean limits check-env check-layout techfit sizes drawn
@@ -39,7 +41,7 @@ drawn: layout $(GENSCHEMS)
 
 # the generated schematics are committed; remade when the sizes or the generator change
 $(GENSCHEMS) &: design/sizes.tcl cells/netlist.tcl
-	tclsh cells/netlist.tcl $(GENCELLS)
+	tclsh cells/netlist.tcl $(GENCELLS) $(BLOCKS)
 
 build/netlists/.checked: $(SCHEMS) cells/netcheck.tcl | check-env
 	tclsh cells/netcheck.tcl $(SCHEMS)

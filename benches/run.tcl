@@ -10,6 +10,10 @@ namespace eval bench {
         stack {figures {i_in_na i_out_na ratio i_leak_pa out_over_leak} params {iin {} vout 0.55}}
         varactor {figures {c_low_ff c_midlow_ff c_vcm_ff c_midhigh_ff c_high_ff ig_low_pa ig_high_pa c_inv_ff c_acc_ff}
                   params {vcm {} dv_low {} dv_high {}}}
+        ota   {figures {gm1_ns gm2_ns gm3_ns gm4_ns i1_na i2_na i3_na i4_na tail1_na tail2_na tail3_na tail4_na i_vdd_na}
+               params {vcm {}}}
+        filter {figures {i_vdd_na v_lp v_bp lp_gain_1hz_db lp_fc_hz lp_q f90_hz bp_f0_hz bp_gain_db points}
+                params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}}}
     }
 }
 
@@ -19,12 +23,14 @@ proc bench::fail {msg} {
 }
 
 # The default of a parameter that the design fixes: the charge pump's bias current is the
-# hand analysis's loop current at tt (design/sizes.tcl, block chargepump), and the varactor's
-# vctrl range about vcm is the hand analysis's (design vctrl_range).
+# hand analysis's loop current at tt (design/sizes.tcl, block chargepump), the varactor's
+# vctrl range about vcm is the hand analysis's (design vctrl_range), and the filter's load on
+# lp and bp is the largest that the hand analysis states (design largest_load).
 proc bench::design_default {bench name} {
     variable root
     set keys [dict create cp.ibias {chargepump i_cp_a tt} varactor.dv_low {design vctrl_range lo_from_vcm} \
-        varactor.dv_high {design vctrl_range hi_from_vcm}]
+        varactor.dv_high {design vctrl_range hi_from_vcm} filter.c_lp {design largest_load lp_f} \
+        filter.c_bp {design largest_load bp_f} filter.i_lp {design largest_load lp_dc_a}]
     if {![dict exists $keys $bench.$name]} { return "" }
     set key [dict get $keys $bench.$name]
     set f [file join $root design sizes.tcl]
@@ -98,7 +104,11 @@ proc bench::main {argv} {
     dict set values header ".include [file normalize $::env(SIGNOFF_HEADER)]"
     dict set values netlist ".include [file normalize $::env(SIGNOFF_NETLIST)]"
     dict set values vdd [expr {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne "" ? $::env(SIGNOFF_VDD) : 1.2}]
-    if {$code ne ""} { dict set values code $code }
+    # the code's bits as static CMOS levels
+    if {$code ne ""} {
+        dict set values code $code
+        for {set k 0} {$k < 4} {incr k} { dict set values b$k [expr {($code >> $k) & 1 ? [dict get $values vdd] : 0}] }
+    }
     dict for {p def} [dict get $spec params] {
         if {[dict exists $values $p]} continue
         set ev SIGNOFF_[string toupper $p]

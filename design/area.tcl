@@ -101,6 +101,11 @@ proc size::device_blocks {} {
     lappend b [list "" 1 [list [comp ppair [dict get $rf w] [dict get $rf l] 1 1] [comp ppair [dict get $rf w] [dict get $rf l] [dict get $rf k] 1]]]
     lappend b [list "" [expr {2 * $ndac}] [list [dict get $des dac_switch]]]
     lappend b [list "" 1 [list [dict get $des su_kick]]]
+    lappend b [list "" [dict get $ch bits] [dict values [dac_inverter]]]
+    set cd [combiner_devices]
+    lappend b [list "" 2 [list [dict get $cd comb_follow] [dict get $cd comb_cs]]]
+    lappend b [list "" 1 [list [dict get $cd comb_ndiode] [dict get $cd comb_ncasc] [dict get $cd comb_sink] [dict get $cd comb_sink_casc]]]
+    lappend b [list "" 2 [list [dict get $cd comb_inject]]]
     lappend b [list "" [dict get $ch startup pdiodes] [list [dict get $des su_pdiode]]]
     return $b
 }

@@ -16,6 +16,12 @@ proc size::ref_nd {part {cols 0}} {
     set ser [expr {$part eq "b" ? [dict get $rf nd_ser] - [dict get $rf nd_casc] : [dict get $rf nd_casc]}]
     return [comp nstk 2.0 0.13 $cols $ser]
 }
+# the code's inverters, one a bit: a short PMOS over a chain of short NMOS units, which
+# leaks far less than one long device with its gate at 0 V
+proc size::dac_inverter {} {
+    variable ch
+    return [dict create inv_p [comp pm 0.3 1.0 1 1] inv_n [comp nstk 2.0 0.13 1 [dict get $ch dac inv_n_ser]]]
+}
 proc size::dac_units {} {
     variable ch
     return [expr {[dict get $ch n0] + (1 << [dict get $ch bits]) - 1}]

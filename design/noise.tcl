@@ -93,7 +93,7 @@ proc size::thd_db {r amp fin} {
     set vlp [expr {$amp * $g1 * $g2 / $d1}]
     set w [expr {2 * $pi * $fin}]
     set vbp [expr {$vlp * $w * $c / $g2}]
-    set avc [dict get $ch avc]
+    set avc [avc [dict get $cx mos] [dict get $cx temp]]
     set h {}
     foreach {k v gain} [list ota1 $amp $avc ota2 $vbp 1.0 ota3 $vlp 1.0 ota4 $vbp 1.0] {
         set x [expr {$v * $gain}]

@@ -43,9 +43,36 @@ proc size::combiner_source {} {
     variable ch
     return [comp pl 0.3 10.0 [dict get $ch comb units] [dict get $ch tail ser]]
 }
+# OTA1's voltage combiners: the combiner source feeds an NMOS diode whose cascoded mirror
+# (units : sink) sinks the common source of the cross-coupled common-source pair (comb_cs,
+# gates on the opposite inputs); each side's follower (comb_follow, drain at vdd) carries its
+# half less what a PMOS source of inject columns puts into its output. The follower is long,
+# so its Vgs sits well under the short-unit chain's and the pair keeps its Vds. Its body is on
+# VSS, so its source sees gm + gmb = I / UT: in weak inversion
+# A_vc = (gmA + gmB) / (gmA + gmbA) = 1/nA + r/nB with r = I_B / I_A, 1.57 for r = 1; the
+# injection makes r = (sink/2) / (sink/2 - inject).
+proc size::comb_r {} {
+    variable ch
+    set h [expr {[dict get $ch comb sink] / 2.0}]
+    return [expr {$h / ($h - [dict get $ch comb inject])}]
+}
+proc size::avc {mc tc} {
+    return [expr {1.0 / [tf n nlong $mc $tc] + [comb_r] / [tf n nstk $mc $tc]}]
+}
+proc size::combiner_devices {} {
+    variable ch
+    set u [dict get $ch comb units]
+    set k [dict get $ch comb sink]
+    return [dict create \
+        comb_follow [comp nlong 2.0 10.0 [dict get $ch comb follow_par] 1] \
+        comb_cs [comp nstk 2.0 0.13 1 [dict get $ch comb cs_ser]] \
+        comb_ndiode [ref_nd b $u] comb_ncasc [ref_nd c $u] \
+        comb_sink [ref_nd b $k] comb_sink_casc [ref_nd c $k] \
+        comb_inject [comp pl 0.3 10.0 [dict get $ch comb inject] [dict get $ch tail ser]]]
+}
 
 # The four OTAs at corner cx with the line's diode carrying iline: a dict ota1..ota4 of
-# each one's figures, i_comb (each of OTA1's two combiner branches) and i_otas, their
+# each one's figures, i_comb (the combiner diode's branch, OTA1's largest) and i_otas, their
 # whole VDD current.
 proc size::ota_points {cx iline} {
     variable ch; variable des
@@ -79,7 +106,7 @@ proc size::ota_points {cx iline} {
         set vsgpc [vg_diode $pd $mc $tc [expr {$iob}]]
         lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vdd - $vsgpc}]] ias - ena
         lassign [mirror $pd [dict get $dv pout] $mc $tc $ias [expr {$vdd - $vcm}]] ioa - ep
-        set avc [expr {$k eq "ota1" ? [dict get $ch avc] : 1.0}]
+        set avc [expr {$k eq "ota1" ? [avc $mc $tc] : 1.0}]
         set gm [expr {$avc * $gmp / 2 * ((1 + $ena) * (1 + $ep) + (1 + $enb)) / $M}]
         # output conductance of sink and source, by +-10 mV at the output
         set dv_ 0.01
@@ -100,7 +127,7 @@ proc size::ota_points {cx iline} {
     # OTA1's two combiner branches, from the line
     set ic1 [expr {$iline * [sq [combiner_source]] / [sq $ld]}]
     dict set r i_comb $ic1
-    dict set r i_otas [expr {$itot + 2 * $ic1}]
+    dict set r i_otas [expr {$itot + $ic1 * (1.0 + [dict get $ch comb sink] / double([dict get $ch comb units]))}]
     return $r
 }
 

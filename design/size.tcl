@@ -97,7 +97,6 @@ proc size::choices {} {
         slices {ota1 6 ota2 5 ota3 5 ota4 7}
         gain_slices {5 6}
         noise_target {stretch 50.0 binding 90.0}
-        avc 2.0
         base 210
         ninf {w 2.0 l 0.13 s_diode 42 j_stack 6 casc_frac 0.5}
         pout {ser 4}
@@ -105,9 +104,9 @@ proc size::choices {} {
         line_mult 1
         pin  {fam pm par 4}
         pin1 {fam pmir par 1}
-        comb {units 6}
+        comb {units 6 sink 10 inject 2 follow_par 2 cs_ser 21}
         ref  {k 8 i_ref 20e-9 w 4.0 l 1.0 nd_ser 8 nd_casc 2}
-        dac  {}
+        dac  {inv_n_ser 4}
         res  {w 0.5 pitch 1.0 head 2.0 segments 80}
         startup {pdiodes 6 pser 1 kick_ser 20}
         cp {units 2 vout_min 0.4 vout_max 0.8}
@@ -167,15 +166,16 @@ proc size::size_for {nu} {
     return $des
 }
 
-# The smallest array (an even count of units an integrator) whose worst noise meets
-# target: bisection on the count, since noise falls as C grows. {units} or {} when even the
-# largest misses.
+# The smallest array (a count of units an integrator that is a multiple of 4) whose worst
+# noise meets target: bisection on the count, since noise falls as C grows. {units} or {}
+# when even the largest misses. With 4k units a group, the A B B A columns always fill a
+# shape of 8 columns; a count such as 38 (76 units) fits only 4 columns of 19 rows.
 proc size::units_for_noise {target {lo 8} {hi 600}} {
     size_for $hi
     if {[lindex [noise_worst] 0] > $target} { return {} }
-    while {$hi - $lo > 2} {
-        set m [expr {(($lo + $hi) / 2) & ~1}]
-        if {$m <= $lo} { set m [expr {$lo + 2}] }
+    while {$hi - $lo > 4} {
+        set m [expr {(($lo + $hi) / 2) & ~3}]
+        if {$m <= $lo} { set m [expr {$lo + 4}] }
         size_for $m
         if {[lindex [noise_worst] 0] <= $target} { set hi $m } else { set lo $m }
     }
@@ -188,7 +188,7 @@ proc size::option {g1 nu} {
     size_for $nu
     lassign [noise_worst] nz wc
     set thd [thd_db [eval_point tt [dict get $ch code_centre]] 5e-3 8.544921875]
-    return [list [expr {[dict get $ch avc] * $g1 / double([dict get $ch slices ota3])}] \
+    return [list [expr {[avc tt 27] * $g1 / double([dict get $ch slices ota3])}] \
         [dict get $des c_f] $nz $wc $thd [dict get [area_parts] total]]
 }
 
@@ -282,6 +282,8 @@ proc size::device_table {} {
     dict set d dac unit [ref_nd b 1]
     dict set d dac unit_casc [ref_nd c 1]
     dict set d dac switch [dict get $des dac_switch]
+    dict for {n c} [dac_inverter] { dict set d dac $n $c }
+    dict for {n c} [combiner_devices] { dict set d ota1 $n $c }
     dict for {n c} [cp_devices] { dict set d chargepump $n $c }
     return $d
 }
@@ -294,12 +296,13 @@ proc size::sizes_text {res budgets status} {
     set gl [dict get $res gate]
     append o "  design {\n"
     append o "    fc_hz [fmt [dict get $ch fc_hz]]\n    code_centre [dict get $ch code_centre]\n    n0 [dict get $ch n0]\n    bits [dict get $ch bits]\n"
-    append o "    slices {[dict get $ch slices]}\n    q_units {5 7}\n    avc [fmt [dict get $ch avc]]\n"
-    append o "    gain_ratio [fmt [expr {[dict get $ch avc] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]\n"
+    append o "    slices {[dict get $ch slices]}\n    q_units {5 7}\n    avc [fmt [avc tt 27]]\n"
+    append o "    gain_ratio [fmt [expr {[avc tt 27] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]\n"
     append o "    division_ratio [fmt [division_ratio]]\n"
     append o "    c_integrator_f [fmt [dict get $des c_f]]\n"
     append o "    cap_unit {side [dict get $ch cap side] gap [dict get $ch cap gap] units_per_integrator [dict get $des cap_units] rows [dict get $area cap_rows] cols [dict get $area cap_cols] dummy_ring 1}\n"
     append o "    vctrl_range {lo_from_vcm -[fmt [dict get $res vctrl_dv]] hi_from_vcm [fmt [dict get $res vctrl_dv]]}\n"
+    append o "    startup_pdiodes [dict get $ch startup pdiodes]\n"
     append o "    largest_load {lp_f [fmt [dict get $res load_lp]] bp_f [fmt [dict get $res load_bp]] lp_dc_a [fmt [dict get $res load_lp_dc]]}\n"
     append o "  }\n"
     append o "  devices {\n"
@@ -316,6 +319,20 @@ proc size::sizes_text {res budgets status} {
     append o "  resistor {squares [format %.0f $sqn] w $rw segments [dict get $ch res segments] l_total [fmt [expr {$sqn * $rw}]] r_tt_ohm [fmt [res_ohm typ]] area_um2 [fmt [dict get $area resistor]] k [dict get $ch ref k]}\n"
     append o "  varactor {w [dict get $ch varactor w] l [dict get $ch varactor l]}\n"
     append o "  stack_bench {\n[stack_bench $res]  }\n"
+    append o "  reference {\n"
+    foreach cn [corner_names] {
+        set cx [corner $cn]
+        set tc [dict get $cx temp]
+        set rx [expr {[res_ohm [dict get $cx res]] * (1 + [tf tc1 rppd any any] * ($tc - 27))}]
+        set n [tf n ppair [dict get $cx mos] $tc]
+        append o "    $cn {r_ohm [fmt $rx] n [fmt $n] ut_v [fmt [ut $tc]] i_nutlnk_a [fmt [expr {$n * [ut $tc] * log([dict get $ch ref k]) / $rx}]] i_ref_a [fmt [dict get [pt $res $cn 7] i_ref]]}\n"
+    }
+    append o "  }\n"
+    set p [pt $res tt [dict get $ch code_centre]]
+    lassign [sigma_q $p] sq so
+    append o "  q_mismatch {tt.code[dict get $ch code_centre] {sigma_q [fmt $sq]"
+    foreach k {ota1 ota2 ota3 ota4} { append o " sigma_gm_$k [fmt [dict get $so $k]]" }
+    append o "}}\n"
     set cpo ""
     foreach cn [corner_names] { append cpo " $cn [fmt [lindex [cp_point $res $cn] 0]]" }
     append o "  chargepump {units [dict get $ch cp units] i_cp_a {[string trim $cpo]}}\n"
@@ -374,7 +391,7 @@ proc size::report {res budgets status} {
     puts [format "C search: %s" [dict get $res search]]
     puts [format "C = %s per integrator (%d units of %g x %g um), M = %g, gain ratio %g, Q units 5:7" \
         [si [dict get $des c_f] F] [dict get $des cap_units] [dict get $ch cap side] [dict get $ch cap side] \
-        [division_ratio] [expr {[dict get $ch avc] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]
+        [division_ratio] [expr {[avc tt 27] * [dict get $ch slices ota1] / double([dict get $ch slices ota3])}]]
     puts [format "rppd: %.0f squares (%s at tt with the kit's wider W and the heads), W %g um, %.0f um long; reference K = %d" [dict get $des res_sq] \
         [si [res_ohm typ] ohm] [dict get $ch res w] \
         [expr {[dict get $des res_sq] * [dict get $ch res w]}] [dict get $ch ref k]]

@@ -8,13 +8,14 @@ set sizes {
     bits 4
     slices {ota1 6 ota2 5 ota3 5 ota4 7}
     q_units {5 7}
-    avc 2
-    gain_ratio 2.4
+    avc 2.058
+    gain_ratio 2.47
     division_ratio 30
-    c_integrator_f 2.895e-11
-    cap_unit {side 20.0 gap 2.0 units_per_integrator 48 rows 8 cols 12 dummy_ring 1}
+    c_integrator_f 2.413e-11
+    cap_unit {side 20.0 gap 2.0 units_per_integrator 40 rows 10 cols 8 dummy_ring 1}
     vctrl_range {lo_from_vcm -0.25 hi_from_vcm 0.25}
-    largest_load {lp_f 2.4e-12 bp_f 5.416e-13 lp_dc_a 1.62e-12}
+    startup_pdiodes 6
+    largest_load {lp_f 2.004e-12 bp_f 4.424e-13 lp_dc_a 4.553e-13}
   }
   devices {
     ota1 {
@@ -26,6 +27,13 @@ set sizes {
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
       tail {type p fit pl w 0.3 l 10 par 6 ser 4}
       pair {type p fit pmir w 2 l 10 par 6 ser 1}
+      comb_follow {type n fit nlong w 2 l 10 par 2 ser 1}
+      comb_cs {type n fit nstk w 2 l 0.13 par 1 ser 21}
+      comb_ndiode {type n fit nstk w 2 l 0.13 par 6 ser 6}
+      comb_ncasc {type n fit nstk w 2 l 0.13 par 6 ser 2}
+      comb_sink {type n fit nstk w 2 l 0.13 par 10 ser 6}
+      comb_sink_casc {type n fit nstk w 2 l 0.13 par 10 ser 2}
+      comb_inject {type p fit pl w 0.3 l 10 par 2 ser 4}
     }
     ota2 {
       ndiode {type n fit nstk w 2 l 0.13 par 5 ser 21}
@@ -60,10 +68,10 @@ set sizes {
     bias {
       ref_p1 {type p fit ppair w 4 l 1 par 1 ser 1}
       ref_pk {type p fit ppair w 4 l 1 par 8 ser 1}
-      ref_ndiode {type n fit nstk w 2 l 0.13 par 15 ser 6}
-      ref_ncasc_in {type n fit nstk w 2 l 0.13 par 15 ser 2}
-      ref_nmirror {type n fit nstk w 2 l 0.13 par 15 ser 6}
-      ref_ncasc_out {type n fit nstk w 2 l 0.13 par 15 ser 2}
+      ref_ndiode {type n fit nstk w 2 l 0.13 par 18 ser 6}
+      ref_ncasc_in {type n fit nstk w 2 l 0.13 par 18 ser 2}
+      ref_nmirror {type n fit nstk w 2 l 0.13 par 18 ser 6}
+      ref_ncasc_out {type n fit nstk w 2 l 0.13 par 18 ser 2}
       line_diode {type p fit pl w 0.3 l 10 par 11 ser 4}
       combiner_source {type p fit pl w 0.3 l 10 par 6 ser 4}
       startup_mirror {type n fit nstk w 2 l 0.13 par 1 ser 6}
@@ -75,6 +83,8 @@ set sizes {
       unit {type n fit nstk w 2 l 0.13 par 1 ser 6}
       unit_casc {type n fit nstk w 2 l 0.13 par 1 ser 2}
       switch {type n fit nstk w 2 l 0.13 par 1 ser 1}
+      inv_p {type p fit pm w 0.3 l 1 par 1 ser 1}
+      inv_n {type n fit nstk w 2 l 0.13 par 1 ser 4}
     }
     chargepump {
       ndiode {type n fit nstk w 2 l 0.13 par 2 ser 6}
@@ -86,110 +96,124 @@ set sizes {
       inv_n {type n fit nlong w 2 l 10 par 1 ser 1}
     }
   }
-  resistor {squares 12765 w 0.5 segments 80 l_total 6382 r_tt_ohm 3.252e+06 area_um2 6894 k 8}
+  resistor {squares 12737 w 0.5 segments 80 l_total 6368 r_tt_ohm 3.245e+06 area_um2 6880 k 8}
   varactor {w 1.0 l 20.0}
   stack_bench {
-    tt.code0 {corner tt temp 27 iin 1.241e-09 vout 0.55 ratio 0.03241}
-    tt.code15 {corner tt temp 27 iin 5.898e-09 vout 0.55 ratio 0.03307}
-    ff70.code0 {corner ff temp 70 iin 1.583e-09 vout 0.5 ratio 0.03285}
-    ff70.code15 {corner ff temp 70 iin 7.517e-09 vout 0.5 ratio 0.03296}
-    ss0.code0 {corner ss temp 0 iin 1.044e-09 vout 0.6 ratio 0.03244}
-    ss0.code15 {corner ss temp 0 iin 4.96e-09 vout 0.6 ratio 0.03298}
-    leak_ff70 {corner ff temp 70 vout 0.5 i0 3.635e-12 iout_code0 5.198e-11}
+    tt.code0 {corner tt temp 27 iin 1.036e-09 vout 0.55 ratio 0.03222}
+    tt.code15 {corner tt temp 27 iin 4.926e-09 vout 0.55 ratio 0.03304}
+    ff70.code0 {corner ff temp 70 iin 1.325e-09 vout 0.5 ratio 0.03332}
+    ff70.code15 {corner ff temp 70 iin 6.291e-09 vout 0.5 ratio 0.03294}
+    ss0.code0 {corner ss temp 0 iin 8.72e-10 vout 0.6 ratio 0.03234}
+    ss0.code15 {corner ss temp 0 iin 4.142e-09 vout 0.6 ratio 0.03294}
+    leak_ff70 {corner ff temp 70 vout 0.5 i0 3.635e-12 iout_code0 4.414e-11}
   }
-  chargepump {units 2 i_cp_a {tt 2.758e-09 ss_slowrc_0c 2.314e-09 ss_slowrc_70c 2.867e-09 ss_fastrc_0c 2.825e-09 ss_fastrc_70c 3.511e-09 ff_slowrc_0c 2.324e-09 ff_slowrc_70c 2.889e-09 ff_fastrc_0c 2.85e-09 ff_fastrc_70c 3.536e-09 ff_lowr_highc_70c 3.536e-09 ss_highr_lowc_0c 2.314e-09}}
+  reference {
+    tt {r_ohm 3.245e+06 n 1.194 ut_v 0.02586 i_nutlnk_a 1.978e-08 i_ref_a 2.073e-08}
+    ss_slowrc_0c {r_ohm 3.552e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.608e-08 i_ref_a 1.739e-08}
+    ss_slowrc_70c {r_ohm 3.595e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 2.026e-08 i_ref_a 2.155e-08}
+    ss_fastrc_0c {r_ohm 2.908e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.964e-08 i_ref_a 2.123e-08}
+    ss_fastrc_70c {r_ohm 2.943e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 2.474e-08 i_ref_a 2.639e-08}
+    ff_slowrc_0c {r_ohm 3.552e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 1.674e-08 i_ref_a 1.748e-08}
+    ff_slowrc_70c {r_ohm 3.595e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.035e-08 i_ref_a 2.178e-08}
+    ff_fastrc_0c {r_ohm 2.908e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 2.045e-08 i_ref_a 2.143e-08}
+    ff_fastrc_70c {r_ohm 2.943e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.485e-08 i_ref_a 2.666e-08}
+    ff_lowr_highc_70c {r_ohm 2.943e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.485e-08 i_ref_a 2.666e-08}
+    ss_highr_lowc_0c {r_ohm 3.552e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.608e-08 i_ref_a 1.739e-08}
+  }
+  q_mismatch {tt.code7 {sigma_q 0.031 sigma_gm_ota1 0.02522 sigma_gm_ota2 0.02543 sigma_gm_ota3 0.02543 sigma_gm_ota4 0.02525}}
+  chargepump {units 2 i_cp_a {tt 2.303e-09 ss_slowrc_0c 1.933e-09 ss_slowrc_70c 2.395e-09 ss_fastrc_0c 2.359e-09 ss_fastrc_70c 2.932e-09 ff_slowrc_0c 1.942e-09 ff_slowrc_70c 2.42e-09 ff_fastrc_0c 2.381e-09 ff_fastrc_70c 2.961e-09 ff_lowr_highc_70c 2.961e-09 ss_highr_lowc_0c 1.933e-09}}
   predicted {
-    tt.code0 {fc_hz 7.101 q 0.7078 gain_db 7.857 i_vdd 8.678e-08 i_ref 2.069e-08 i_u 1.379e-09 gm_ota1 3.19e-09 gm_ota2 1.29e-09 gm_ota3 1.29e-09 gm_ota4 1.822e-09}
-    tt.code7 {fc_hz 20 q 0.7115 gain_db 7.736 i_vdd 1.18e-07 i_ref 2.069e-08 i_u 1.379e-09 gm_ota1 8.813e-09 gm_ota2 3.615e-09 gm_ota3 3.615e-09 gm_ota4 5.078e-09}
-    tt.code15 {fc_hz 34.65 q 0.7124 gain_db 7.629 i_vdd 1.536e-07 i_ref 2.069e-08 i_u 1.379e-09 gm_ota1 1.506e-08 gm_ota2 6.255e-09 gm_ota3 6.255e-09 gm_ota4 8.774e-09}
-    ss_slowrc_0c.code0 {fc_hz 6.142 q 0.7084 gain_db 7.656 i_vdd 7.285e-08 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 2.963e-09 gm_ota2 1.227e-09 gm_ota3 1.227e-09 gm_ota4 1.73e-09}
-    ss_slowrc_0c.code7 {fc_hz 17.15 q 0.711 gain_db 7.55 i_vdd 9.905e-08 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 8.145e-09 gm_ota2 3.414e-09 gm_ota3 3.414e-09 gm_ota4 4.798e-09}
-    ss_slowrc_0c.code15 {fc_hz 29.75 q 0.7119 gain_db 7.449 i_vdd 1.29e-07 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 1.394e-08 gm_ota2 5.912e-09 gm_ota3 5.912e-09 gm_ota4 8.299e-09}
-    ss_slowrc_70c.code0 {fc_hz 6.136 q 0.712 gain_db 7.714 i_vdd 9.028e-08 i_ref 2.151e-08 i_u 1.434e-09 gm_ota1 2.965e-09 gm_ota2 1.219e-09 gm_ota3 1.219e-09 gm_ota4 1.711e-09}
-    ss_slowrc_70c.code7 {fc_hz 16.93 q 0.7129 gain_db 7.617 i_vdd 1.228e-07 i_ref 2.151e-08 i_u 1.434e-09 gm_ota1 8.08e-09 gm_ota2 3.36e-09 gm_ota3 3.36e-09 gm_ota4 4.71e-09}
-    ss_slowrc_70c.code15 {fc_hz 29.24 q 0.713 gain_db 7.519 i_vdd 1.599e-07 i_ref 2.151e-08 i_u 1.434e-09 gm_ota1 1.38e-08 gm_ota2 5.802e-09 gm_ota3 5.802e-09 gm_ota4 8.131e-09}
-    ss_fastrc_0c.code0 {fc_hz 9.193 q 0.709 gain_db 7.64 i_vdd 8.89e-08 i_ref 2.119e-08 i_u 1.412e-09 gm_ota1 3.618e-09 gm_ota2 1.501e-09 gm_ota3 1.501e-09 gm_ota4 2.115e-09}
-    ss_fastrc_0c.code7 {fc_hz 25.64 q 0.7113 gain_db 7.519 i_vdd 1.209e-07 i_ref 2.119e-08 i_u 1.412e-09 gm_ota1 9.918e-09 gm_ota2 4.172e-09 gm_ota3 4.172e-09 gm_ota4 5.861e-09}
-    ss_fastrc_0c.code15 {fc_hz 44.4 q 0.7121 gain_db 7.399 i_vdd 1.574e-07 i_ref 2.119e-08 i_u 1.412e-09 gm_ota1 1.692e-08 gm_ota2 7.217e-09 gm_ota3 7.217e-09 gm_ota4 1.013e-08}
-    ss_fastrc_70c.code0 {fc_hz 9.197 q 0.7122 gain_db 7.701 i_vdd 1.106e-07 i_ref 2.634e-08 i_u 1.756e-09 gm_ota1 3.629e-09 gm_ota2 1.495e-09 gm_ota3 1.495e-09 gm_ota4 2.097e-09}
-    ss_fastrc_70c.code7 {fc_hz 25.34 q 0.7129 gain_db 7.586 i_vdd 1.503e-07 i_ref 2.634e-08 i_u 1.756e-09 gm_ota1 9.858e-09 gm_ota2 4.114e-09 gm_ota3 4.114e-09 gm_ota4 5.767e-09}
-    ss_fastrc_70c.code15 {fc_hz 43.74 q 0.713 gain_db 7.469 i_vdd 1.958e-07 i_ref 2.634e-08 i_u 1.756e-09 gm_ota1 1.678e-08 gm_ota2 7.101e-09 gm_ota3 7.101e-09 gm_ota4 9.951e-09}
-    ff_slowrc_0c.code0 {fc_hz 5.812 q 0.7053 gain_db 8.015 i_vdd 7.319e-08 i_ref 1.743e-08 i_u 1.162e-09 gm_ota1 2.935e-09 gm_ota2 1.166e-09 gm_ota3 1.166e-09 gm_ota4 1.652e-09}
-    ff_slowrc_0c.code7 {fc_hz 16.1 q 0.7062 gain_db 7.923 i_vdd 9.938e-08 i_ref 1.743e-08 i_u 1.162e-09 gm_ota1 8.032e-09 gm_ota2 3.225e-09 gm_ota3 3.225e-09 gm_ota4 4.564e-09}
-    ff_slowrc_0c.code15 {fc_hz 28.2 q 0.7083 gain_db 7.813 i_vdd 1.294e-07 i_ref 1.743e-08 i_u 1.162e-09 gm_ota1 1.385e-08 gm_ota2 5.633e-09 gm_ota3 5.633e-09 gm_ota4 7.947e-09}
-    ff_slowrc_70c.code0 {fc_hz 6.053 q 0.7111 gain_db 7.896 i_vdd 9.062e-08 i_ref 2.167e-08 i_u 1.445e-09 gm_ota1 2.991e-09 gm_ota2 1.204e-09 gm_ota3 1.204e-09 gm_ota4 1.691e-09}
-    ff_slowrc_70c.code7 {fc_hz 16.39 q 0.7102 gain_db 7.814 i_vdd 1.232e-07 i_ref 2.167e-08 i_u 1.444e-09 gm_ota1 8.032e-09 gm_ota2 3.264e-09 gm_ota3 3.264e-09 gm_ota4 4.59e-09}
-    ff_slowrc_70c.code15 {fc_hz 28.28 q 0.7114 gain_db 7.716 i_vdd 1.603e-07 i_ref 2.167e-08 i_u 1.444e-09 gm_ota1 1.368e-08 gm_ota2 5.624e-09 gm_ota3 5.624e-09 gm_ota4 7.899e-09}
-    ff_fastrc_0c.code0 {fc_hz 8.696 q 0.7049 gain_db 8.006 i_vdd 8.972e-08 i_ref 2.137e-08 i_u 1.425e-09 gm_ota1 3.591e-09 gm_ota2 1.428e-09 gm_ota3 1.428e-09 gm_ota4 2.025e-09}
-    ff_fastrc_0c.code7 {fc_hz 24.27 q 0.7071 gain_db 7.886 i_vdd 1.219e-07 i_ref 2.137e-08 i_u 1.425e-09 gm_ota1 9.854e-09 gm_ota2 3.973e-09 gm_ota3 3.973e-09 gm_ota4 5.615e-09}
-    ff_fastrc_0c.code15 {fc_hz 42.41 q 0.7089 gain_db 7.759 i_vdd 1.587e-07 i_ref 2.137e-08 i_u 1.425e-09 gm_ota1 1.692e-08 gm_ota2 6.924e-09 gm_ota3 6.924e-09 gm_ota4 9.761e-09}
-    ff_fastrc_70c.code0 {fc_hz 8.899 q 0.7106 gain_db 7.888 i_vdd 1.11e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 3.596e-09 gm_ota2 1.449e-09 gm_ota3 1.449e-09 gm_ota4 2.037e-09}
-    ff_fastrc_70c.code7 {fc_hz 24.54 q 0.7106 gain_db 7.782 i_vdd 1.508e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 9.797e-09 gm_ota2 3.996e-09 gm_ota3 3.996e-09 gm_ota4 5.617e-09}
-    ff_fastrc_70c.code15 {fc_hz 42.33 q 0.7112 gain_db 7.667 i_vdd 1.963e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 1.666e-08 gm_ota2 6.889e-09 gm_ota3 6.889e-09 gm_ota4 9.679e-09}
-    ff_lowr_highc_70c.code0 {fc_hz 7.281 q 0.7106 gain_db 7.888 i_vdd 1.11e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 3.596e-09 gm_ota2 1.449e-09 gm_ota3 1.449e-09 gm_ota4 2.037e-09}
-    ff_lowr_highc_70c.code7 {fc_hz 20.08 q 0.7106 gain_db 7.782 i_vdd 1.508e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 9.797e-09 gm_ota2 3.996e-09 gm_ota3 3.996e-09 gm_ota4 5.617e-09}
-    ff_lowr_highc_70c.code15 {fc_hz 34.63 q 0.7112 gain_db 7.667 i_vdd 1.963e-07 i_ref 2.653e-08 i_u 1.768e-09 gm_ota1 1.666e-08 gm_ota2 6.889e-09 gm_ota3 6.889e-09 gm_ota4 9.679e-09}
-    ss_highr_lowc_0c.code0 {fc_hz 7.507 q 0.7084 gain_db 7.656 i_vdd 7.285e-08 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 2.963e-09 gm_ota2 1.227e-09 gm_ota3 1.227e-09 gm_ota4 1.73e-09}
-    ss_highr_lowc_0c.code7 {fc_hz 20.97 q 0.711 gain_db 7.55 i_vdd 9.905e-08 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 8.145e-09 gm_ota2 3.414e-09 gm_ota3 3.414e-09 gm_ota4 4.798e-09}
-    ss_highr_lowc_0c.code15 {fc_hz 36.36 q 0.7119 gain_db 7.449 i_vdd 1.29e-07 i_ref 1.736e-08 i_u 1.157e-09 gm_ota1 1.394e-08 gm_ota2 5.912e-09 gm_ota3 5.912e-09 gm_ota4 8.299e-09}
-    noise_uvrms 89.77
-    noise_corner ss_fastrc_70c
+    tt.code0 {fc_hz 7.054 q 0.7065 gain_db 8.126 i_vdd 8.106e-08 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 2.728e-09 gm_ota2 1.07e-09 gm_ota3 1.07e-09 gm_ota4 1.514e-09}
+    tt.code7 {fc_hz 20 q 0.7111 gain_db 8.013 i_vdd 1.101e-07 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 7.586e-09 gm_ota2 3.014e-09 gm_ota3 3.014e-09 gm_ota4 4.236e-09}
+    tt.code15 {fc_hz 34.71 q 0.7121 gain_db 7.919 i_vdd 1.432e-07 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 1.3e-08 gm_ota2 5.223e-09 gm_ota3 5.223e-09 gm_ota4 7.33e-09}
+    ss_slowrc_0c.code0 {fc_hz 6.133 q 0.7077 gain_db 8.348 i_vdd 6.805e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 2.672e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.443e-09}
+    ss_slowrc_0c.code7 {fc_hz 17.15 q 0.7106 gain_db 8.254 i_vdd 9.238e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 7.364e-09 gm_ota2 2.846e-09 gm_ota3 2.846e-09 gm_ota4 4.002e-09}
+    ss_slowrc_0c.code15 {fc_hz 29.78 q 0.7116 gain_db 8.167 i_vdd 1.202e-07 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 1.264e-08 gm_ota2 4.934e-09 gm_ota3 4.934e-09 gm_ota4 6.929e-09}
+    ss_slowrc_70c.code0 {fc_hz 6.139 q 0.7117 gain_db 8.515 i_vdd 8.433e-08 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 2.712e-09 gm_ota2 1.017e-09 gm_ota3 1.017e-09 gm_ota4 1.428e-09}
+    ss_slowrc_70c.code7 {fc_hz 16.97 q 0.7128 gain_db 8.431 i_vdd 1.145e-07 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 7.412e-09 gm_ota2 2.807e-09 gm_ota3 2.807e-09 gm_ota4 3.934e-09}
+    ss_slowrc_70c.code15 {fc_hz 29.3 q 0.7129 gain_db 8.348 i_vdd 1.49e-07 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 1.268e-08 gm_ota2 4.846e-09 gm_ota3 4.846e-09 gm_ota4 6.793e-09}
+    ss_fastrc_0c.code0 {fc_hz 9.185 q 0.7085 gain_db 8.333 i_vdd 8.305e-08 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 3.265e-09 gm_ota2 1.251e-09 gm_ota3 1.251e-09 gm_ota4 1.764e-09}
+    ss_fastrc_0c.code7 {fc_hz 25.65 q 0.711 gain_db 8.227 i_vdd 1.128e-07 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 8.975e-09 gm_ota2 3.48e-09 gm_ota3 3.48e-09 gm_ota4 4.89e-09}
+    ss_fastrc_0c.code15 {fc_hz 44.47 q 0.7119 gain_db 8.124 i_vdd 1.467e-07 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 1.536e-08 gm_ota2 6.026e-09 gm_ota3 6.026e-09 gm_ota4 8.459e-09}
+    ss_fastrc_70c.code0 {fc_hz 9.205 q 0.712 gain_db 8.503 i_vdd 1.033e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 3.321e-09 gm_ota2 1.247e-09 gm_ota3 1.247e-09 gm_ota4 1.75e-09}
+    ss_fastrc_70c.code7 {fc_hz 25.4 q 0.713 gain_db 8.404 i_vdd 1.402e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 9.047e-09 gm_ota2 3.436e-09 gm_ota3 3.436e-09 gm_ota4 4.816e-09}
+    ss_fastrc_70c.code15 {fc_hz 43.85 q 0.713 gain_db 8.304 i_vdd 1.825e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 1.544e-08 gm_ota2 5.933e-09 gm_ota3 5.933e-09 gm_ota4 8.315e-09}
+    ff_slowrc_0c.code0 {fc_hz 5.834 q 0.7056 gain_db 8.049 i_vdd 6.84e-08 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 2.463e-09 gm_ota2 9.748e-10 gm_ota3 9.748e-10 gm_ota4 1.38e-09}
+    ff_slowrc_0c.code7 {fc_hz 16.04 q 0.7054 gain_db 7.978 i_vdd 9.273e-08 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 6.721e-09 gm_ota2 2.681e-09 gm_ota3 2.681e-09 gm_ota4 3.799e-09}
+    ff_slowrc_0c.code15 {fc_hz 28.16 q 0.7077 gain_db 7.881 i_vdd 1.207e-07 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 1.163e-08 gm_ota2 4.692e-09 gm_ota3 4.692e-09 gm_ota4 6.626e-09}
+    ff_slowrc_70c.code0 {fc_hz 6.123 q 0.7095 gain_db 8.245 i_vdd 8.484e-08 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 2.631e-09 gm_ota2 1.017e-09 gm_ota3 1.017e-09 gm_ota4 1.43e-09}
+    ff_slowrc_70c.code7 {fc_hz 16.46 q 0.7099 gain_db 8.179 i_vdd 1.152e-07 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 7.012e-09 gm_ota2 2.732e-09 gm_ota3 2.732e-09 gm_ota4 3.844e-09}
+    ff_slowrc_70c.code15 {fc_hz 28.41 q 0.7111 gain_db 8.096 i_vdd 1.498e-07 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 1.197e-08 gm_ota2 4.709e-09 gm_ota3 4.709e-09 gm_ota4 6.617e-09}
+    ff_fastrc_0c.code0 {fc_hz 8.732 q 0.7052 gain_db 8.042 i_vdd 8.387e-08 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 3.016e-09 gm_ota2 1.194e-09 gm_ota3 1.194e-09 gm_ota4 1.693e-09}
+    ff_fastrc_0c.code7 {fc_hz 24.21 q 0.7063 gain_db 7.946 i_vdd 1.137e-07 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 8.257e-09 gm_ota2 3.307e-09 gm_ota3 3.307e-09 gm_ota4 4.678e-09}
+    ff_fastrc_0c.code15 {fc_hz 42.39 q 0.7083 gain_db 7.834 i_vdd 1.48e-07 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 1.423e-08 gm_ota2 5.773e-09 gm_ota3 5.773e-09 gm_ota4 8.145e-09}
+    ff_fastrc_70c.code0 {fc_hz 9.075 q 0.7111 gain_db 8.236 i_vdd 1.039e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 3.179e-09 gm_ota2 1.231e-09 gm_ota3 1.231e-09 gm_ota4 1.729e-09}
+    ff_fastrc_70c.code7 {fc_hz 24.65 q 0.7103 gain_db 8.152 i_vdd 1.41e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 8.561e-09 gm_ota2 3.347e-09 gm_ota3 3.347e-09 gm_ota4 4.705e-09}
+    ff_fastrc_70c.code15 {fc_hz 42.52 q 0.7114 gain_db 8.053 i_vdd 1.834e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 1.458e-08 gm_ota2 5.766e-09 gm_ota3 5.766e-09 gm_ota4 8.098e-09}
+    ff_lowr_highc_70c.code0 {fc_hz 7.425 q 0.7111 gain_db 8.236 i_vdd 1.039e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 3.179e-09 gm_ota2 1.231e-09 gm_ota3 1.231e-09 gm_ota4 1.729e-09}
+    ff_lowr_highc_70c.code7 {fc_hz 20.16 q 0.7103 gain_db 8.152 i_vdd 1.41e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 8.561e-09 gm_ota2 3.347e-09 gm_ota3 3.347e-09 gm_ota4 4.705e-09}
+    ff_lowr_highc_70c.code15 {fc_hz 34.79 q 0.7114 gain_db 8.053 i_vdd 1.834e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 1.458e-08 gm_ota2 5.766e-09 gm_ota3 5.766e-09 gm_ota4 8.098e-09}
+    ss_highr_lowc_0c.code0 {fc_hz 7.496 q 0.7077 gain_db 8.348 i_vdd 6.805e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 2.672e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.443e-09}
+    ss_highr_lowc_0c.code7 {fc_hz 20.97 q 0.7106 gain_db 8.254 i_vdd 9.238e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 7.364e-09 gm_ota2 2.846e-09 gm_ota3 2.846e-09 gm_ota4 4.002e-09}
+    ss_highr_lowc_0c.code15 {fc_hz 36.4 q 0.7116 gain_db 8.167 i_vdd 1.202e-07 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 1.264e-08 gm_ota2 4.934e-09 gm_ota3 4.934e-09 gm_ota4 6.929e-09}
+    noise_uvrms 87.53
+    noise_corner ff_fastrc_70c
     noise_corners {
-      tt {code 7 fc_hz 20 uvrms 74.6 fc_low_hz 19.14 uvrms_low 77.33}
-      ss_slowrc_0c {code 9 fc_hz 20.3 uvrms 70.61 fc_low_hz 19.21 uvrms_low 73.74}
-      ss_slowrc_70c {code 9 fc_hz 20.01 uvrms 80.42 fc_low_hz 19.22 uvrms_low 83.04}
-      ss_fastrc_0c {code 5 fc_hz 20.94 uvrms 73.14 fc_low_hz 18.84 uvrms_low 79.67}
-      ss_fastrc_70c {code 5 fc_hz 20.73 uvrms 83.03 fc_low_hz 18.86 uvrms_low 89.77}
-      ff_slowrc_0c {code 10 fc_hz 20.63 uvrms 65.28 fc_low_hz 19.25 uvrms_low 68.93}
-      ff_slowrc_70c {code 9 fc_hz 19.38 uvrms 78.3 fc_low_hz 19.27 uvrms_low 78.67}
-      ff_fastrc_0c {code 5 fc_hz 19.74 uvrms 71.9 fc_low_hz 18.94 uvrms_low 74.43}
-      ff_fastrc_70c {code 5 fc_hz 20.06 uvrms 81.07 fc_low_hz 18.85 uvrms_low 85.49}
-      ff_lowr_highc_70c {code 7 fc_hz 20.08 uvrms 76.11 fc_low_hz 19.07 uvrms_low 79.37}
-      ss_highr_lowc_0c {code 7 fc_hz 20.97 uvrms 73.06 fc_low_hz 19.06 uvrms_low 78.91}
+      tt {code 7 fc_hz 20 uvrms 76.79 fc_low_hz 19.14 uvrms_low 79.71}
+      ss_slowrc_0c {code 9 fc_hz 20.31 uvrms 68.93 fc_low_hz 19.21 uvrms_low 72.13}
+      ss_slowrc_70c {code 9 fc_hz 20.05 uvrms 77.48 fc_low_hz 19.22 uvrms_low 80.25}
+      ss_fastrc_0c {code 5 fc_hz 20.94 uvrms 71.65 fc_low_hz 18.84 uvrms_low 78.29}
+      ss_fastrc_70c {code 5 fc_hz 20.78 uvrms 80.24 fc_low_hz 18.86 uvrms_low 87.15}
+      ff_slowrc_0c {code 10 fc_hz 20.58 uvrms 68.89 fc_low_hz 19.25 uvrms_low 72.76}
+      ff_slowrc_70c {code 9 fc_hz 19.47 uvrms 79.49 fc_low_hz 19.27 uvrms_low 80.18}
+      ff_fastrc_0c {code 5 fc_hz 19.68 uvrms 76.32 fc_low_hz 18.94 uvrms_low 78.89}
+      ff_fastrc_70c {code 5 fc_hz 20.14 uvrms 82.58 fc_low_hz 18.85 uvrms_low 87.53}
+      ff_lowr_highc_70c {code 7 fc_hz 20.16 uvrms 77.19 fc_low_hz 19.07 uvrms_low 80.92}
+      ss_highr_lowc_0c {code 7 fc_hz 20.97 uvrms 71.56 fc_low_hz 19.06 uvrms_low 77.52}
     }
-    noise_tt_uvrms 74.6
-    noise_flicker_uvrms 52.05
-    thd_db -49.93
-    area_um2 1.572e+05
-    trim_span_tt 4.879
+    noise_tt_uvrms 76.79
+    noise_flicker_uvrms 46.01
+    thd_db -49.39
+    area_um2 1.504e+05
+    trim_span_tt 4.92
   }
   budgets {
-    i_vdd {value 1.963e-07 max 1e-06 unit A at {ff_fastrc_70c code 15} status PASS}
-    trim_span_tt {value 4.879 min 4.3 unit 1 at {tt} status PASS}
+    i_vdd {value 1.834e-07 max 1e-06 unit A at {ff_fastrc_70c code 15} status PASS}
+    trim_span_tt {value 4.92 min 4.3 unit 1 at {tt} status PASS}
     fc_nonrising_steps {value 0 max 0 unit 1 at {tt} status PASS}
-    fc_window_miss_hz {value 0.9592 max 2 unit Hz at {ss_highr_lowc_0c} status PASS}
-    q_min {value 0.7049 min 0.6 unit 1 at {ff_fastrc_0c code 0} status PASS}
+    fc_window_miss_hz {value 0.9627 max 2 unit Hz at {ss_highr_lowc_0c} status PASS}
+    q_min {value 0.7052 min 0.6 unit 1 at {ff_fastrc_0c code 0} status PASS}
     q_max {value 0.713 max 0.8 unit 1 at {ss_fastrc_70c code 15} status PASS}
-    q_min_3sigma {value 0.6301 min 0.6 unit 1 at {ss_highr_lowc_0c code 0} status PASS}
+    q_min_3sigma {value 0.6293 min 0.6 unit 1 at {ss_highr_lowc_0c code 0} status PASS}
     q_max_3sigma {value 0.7876 max 0.8 unit 1 at {ss_slowrc_0c code 7} status PASS}
-    gain_min_db {value 7.399 min 0 unit dB at {ss_fastrc_0c code 15} status PASS}
-    gain_max_db {value 8.015 max 10 unit dB at {ff_slowrc_0c code 0} status PASS}
-    mirror_error {value 0.0372 max 0.05 unit 1 at {ota2.stack_b, ff_fastrc_0c code 0} status PASS}
-    gate_current_share {value 0.8774 max 1 unit 1 at {bp, ff_slowrc_70c code 0, vctrl = vcm +- 0.25 V} status PASS}
-    ic_pair_code15 {value 0.04053 max 0.05 unit 1 at {ota1, ss_fastrc_70c code 15} status PASS}
-    ic_ndiode_code0 {value 0.0005676 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
-    vgs_ndiode_ut_ff70 {value 3.2 min 4 unit UT at {ota2 ndiode, ff_slowrc_70c code 0} status PENDING}
-    ota1_branch {value 1.833e-08 max 2e-08 unit A at {combiner, ff_fastrc_70c code 15} status PASS}
-    headroom {value 0.1291 min 0.12 unit V at {ota4 pair, ss_fastrc_0c code 15} status PASS}
-    startup_kick_share {value 0.001555 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
-    cp_leak_share {value 0.0113 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
-    thd_bench_min {value 21.14 max 30 unit min at {4557 device units, 11 corners on 2 cores} status PASS}
-    area {value 1.572e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
-    noise {value 89.77 max 100 unit uVrms at {ss_fastrc_70c, lowest calibrated fc} status PASS}
-    thd {value -49.93 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
+    gain_min_db {value 7.834 min 0 unit dB at {ff_fastrc_0c code 15} status PASS}
+    gain_max_db {value 8.515 max 10 unit dB at {ss_slowrc_70c code 0} status PASS}
+    mirror_error {value 0.03519 max 0.05 unit 1 at {ota2.pmirror, ff_slowrc_0c code 0} status PASS}
+    gate_current_share {value 0.9821 max 1 unit 1 at {bp, ff_slowrc_70c code 0, vctrl = vcm +- 0.25 V} status PASS}
+    ic_pair_code15 {value 0.03385 max 0.05 unit 1 at {ota1, ss_fastrc_70c code 15} status PASS}
+    ic_ndiode_code0 {value 0.0004738 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
+    vgs_ndiode_ut_ff70 {value 2.984 min 4 unit UT at {ota2 ndiode, ff_slowrc_70c code 0} status PENDING}
+    ota1_branch {value 1.536e-08 max 2e-08 unit A at {combiner, ff_fastrc_70c code 15} status PASS}
+    headroom {value 0.1344 min 0.12 unit V at {ota4 pair, ss_fastrc_0c code 15} status PASS}
+    startup_kick_share {value 0.001547 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
+    cp_leak_share {value 0.01349 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
+    thd_bench_min {value 22.34 max 30 unit min at {4815 device units, 11 corners on 2 cores} status PASS}
+    area {value 1.504e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
+    noise {value 87.53 max 100 unit uVrms at {ff_fastrc_70c, lowest calibrated fc} status PASS}
+    thd {value -49.39 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
   pred {
-    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.17108 vds 0.6 id 3.416e-09 gm 1.0683e-07 tol 0.2}
-    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.25008 vds 0.6 id 1.1759e-10 gm 3.2096e-09 tol 0.2}
-    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind device corner tt temp 27 vgs 0.36433 vds 0.6 id 6.84e-09 gm 1.4899e-07 tol 0.2}
-    stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.416e-09 vout 0.55 ratio 0.03295 tol 0.1}
-    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 4.3517e-09 vout 0.5 ratio 0.032961 tol 0.1}
-    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.8708e-09 vout 0.6 ratio 0.032846 tol 0.1}
-    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 4} out {par 5 ser 4} iin 1.5173e-08 vout 0.72108 ratio 0.45348 tol 0.1}
-    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 5.2084e-11 vout 0.5 ratio 0.98775 tol 0.1}
+    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.16532 vds 0.6 id 2.8527e-09 gm 8.9216e-08 tol 0.2}
+    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.24346 vds 0.6 id 9.8168e-11 gm 2.6784e-09 tol 0.2}
+    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind device corner tt temp 27 vgs 0.35620 vds 0.6 id 5.7116e-09 gm 1.2874e-07 tol 0.2}
+    stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.8527e-09 vout 0.55 ratio 0.032893 tol 0.1}
+    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.6457e-09 vout 0.5 ratio 0.032945 tol 0.1}
+    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.3968e-09 vout 0.6 ratio 0.032791 tol 0.1}
+    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 4} out {par 5 ser 4} iin 1.2672e-08 vout 0.71532 ratio 0.45352 tol 0.1}
+    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 4.4222e-11 vout 0.5 ratio 0.98774 tol 0.1}
     leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind leak corner ff temp 70 vds 0.5 i0 6.2034e-12 tol 0.2}
     leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind leak corner ff temp 70 vds 0.6 i0 9.5116e-12 tol 0.2}
     gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.5 vwell 0.75 ig -6.5667e-12 tol 0.2}
-    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.5 vwell 0.57920 ig -2.1124e-12 tol 0.2}
+    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.5 vwell 0.57273 ig -1.9398e-12 tol 0.2}
   }
 }
