@@ -107,3 +107,157 @@ proc prove::fig {res tag name} {
     }
     return [dict get $figs $name]
 }
+
+# The OTAs: gm of each at codes 0, 7 and 15 at tt and the hand analysis's ff 70 C and ss 0 C
+# corners, with the bench's whole VDD current (bias, DAC and the four OTAs, outputs at vcm).
+proc prove::part_ota {} {
+    variable root
+    set sz [prove::sizes]
+    set net [file join $root cells biquad.spice]
+    set jobs {}
+    foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {
+        foreach code {0 7 15} { lappend jobs [prove::job ota-$cn-$code ota $cn $net -code $code] }
+    }
+    set res [prove::runall $jobs]
+    foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {
+        foreach code {0 7 15} {
+            set tag ota-$cn-$code
+            set p [dict get $sz predicted $cn.code$code]
+            foreach k {1 2 3 4} {
+                set g [prove::fig $res $tag gm${k}_ns]
+                if {$g ne ""} { prove::line ota $cn $code gm$k $g [expr {[dict get $p gm_ota$k] * 1e9}] 1.5 }
+            }
+            set i [prove::fig $res $tag i_vdd_na]
+            if {$i ne ""} { prove::line ota $cn $code i_vdd_na $i [expr {[dict get $p i_vdd] * 1e9}] 1.5 }
+            foreach k {1 2 3 4} {
+                set a [prove::fig $res $tag i${k}_na]; set t [prove::fig $res $tag tail${k}_na]
+                if {$a ne "" && $t ne ""} { puts [format "SUPPLY  %-18s %4s ota%d  own %8.3f nA  tail %8.3f nA" $cn $code $k $a $t] }
+            }
+        }
+    }
+}
+
+# The filter at tt, code 7 against the hand analysis: VDD current, lp_fc, lp_q, the LP gain at
+# 1 Hz, and bp's peak: its frequency against the natural frequency sqrt(gm2 gm3 / (C1 C2)) / 2 pi
+# and its gain against gm1 / gm4, from the hand analysis's gm and C.
+proc prove::part_filter {} {
+    variable root
+    set sz [prove::sizes]
+    set res [prove::runall [list [prove::job filter-tt-7 filter tt [file join $root cells biquad.spice] -code 7]]]
+    prove::filter_lines filter $res filter-tt-7 [dict get $sz predicted tt.code7] [dict get $sz design c_integrator_f]
+}
+proc prove::filter_lines {part res tag p c} {
+    set pi 3.14159265358979
+    set hand [dict create i_vdd_na [expr {[dict get $p i_vdd] * 1e9}] lp_fc_hz [dict get $p fc_hz] lp_q [dict get $p q] \
+        lp_gain_1hz [expr {pow(10, [dict get $p gain_db] / 20.0)}] \
+        bp_f0_hz [expr {sqrt([dict get $p gm_ota2] * [dict get $p gm_ota3]) / $c / (2 * $pi)}] \
+        bp_gain [expr {[dict get $p gm_ota1] / [dict get $p gm_ota4]}]]
+    foreach {fig name bound} {i_vdd_na i_vdd_na 1.5 lp_fc_hz lp_fc_hz 1.25 lp_q lp_q 1.25 lp_gain_1hz_db lp_gain_1hz 1.25
+                              bp_f0_hz bp_f0_hz 1.25 bp_gain_db bp_gain 1.25} {
+        set v [prove::fig $res $tag $fig]
+        if {$v eq ""} continue
+        if {[string match *_db $fig]} { set v [expr {pow(10, $v / 20.0)}] }
+        prove::line $part tt 7 $name $v [dict get $hand $name] $bound
+    }
+    foreach fig {v_lp v_bp f90_hz points} {
+        set v [prove::fig $res $tag $fig]
+        if {$v ne ""} { puts [format "FILTER  %-7s %-16s %g" $part $fig $v] }
+    }
+}
+
+# The filter's Q under the gm-ratio mismatch budget of the hand analysis (second review of the
+# plan, case 2): a copy of the netlist whose tails of OTA2 and OTA3 run high and OTA4's low.
+# Each tail's gate is moved by n UT ln(1 + d) (n of the tail's unit from the technology fit),
+# with d the 3-sigma point of the budget where Q is highest: d_k = 3 a_k s_k^2 / s_Q, with
+# a = 1/2, 1/2, -1 the sensitivities of ln Q to ln gm2, gm3, gm4 and s the budget's sigmas.
+proc prove::qmm_shifts {sz} {
+    set m [dict get $sz q_mismatch tt.code7]
+    set sq [dict get $m sigma_q]
+    set d {}
+    foreach {k a} {2 0.5 3 0.5 4 -1.0} {
+        set s [dict get $m sigma_gm_ota$k]
+        dict set d $k [expr {3 * $a * $s * $s / $sq}]
+    }
+    return $d
+}
+proc prove::qmm_netlist {text shifts nut} {
+    set out ""
+    set in 0
+    set done {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt mirror_p_bias } $line]} { set in 1 }
+        if {$in && [regexp {^Xd([234])_\S+ \S+ IN } $line -> k]} {
+            set line [regsub {^(X\S+ \S+) IN } $line "\\1 IN$k "]
+            dict set done $k 1
+        }
+        if {$in && $line eq ".ends"} {
+            dict for {k d} $shifts {
+                append out [format "Vmm%s IN IN%s %.6g\n" $k $k [expr {$nut * log(1 + $d)}]]
+            }
+            set in 0
+        }
+        append out $line\n
+    }
+    if {[dict size $done] != 3} { error "prove: the netlist's mirror_p_bias has no tails of OTA2 to OTA4 to move" }
+    return $out
+}
+proc prove::fit {fam corner temp q} {
+    variable root
+    set f [open [file join $root design techfit.csv]]; set t [read $f]; close $f
+    foreach l [split $t \n] {
+        if {[string match "$fam,$corner,$temp,$q,*" $l]} { return [lindex [split $l ,] 4] }
+    }
+    error "prove: design/techfit.csv has no $fam $corner $temp $q"
+}
+proc prove::part_qmm {} {
+    variable root
+    variable fails
+    set sz [prove::sizes]
+    set sh [prove::qmm_shifts $sz]
+    set nut [expr {[prove::fit pl tt 27 n] * 8.617333e-5 * 300.15}]
+    set f [open [file join $root cells biquad.spice]]; set t [read $f]; close $f
+    file mkdir [file join $root build prove]
+    set net [file join $root build prove biquad_qmm.spice]
+    set f [open $net w]; puts -nonewline $f [prove::qmm_netlist $t $sh $nut]; close $f
+    set res [prove::runall [list [prove::job qmm-filter filter tt $net -code 7] [prove::job qmm-ota ota tt $net -code 7] \
+        [prove::job qmm-ota-nom ota tt [file join $root cells biquad.spice] -code 7]]]
+    foreach k {2 3 4} {
+        set g [prove::fig $res qmm-ota gm${k}_ns]; set g0 [prove::fig $res qmm-ota-nom gm${k}_ns]
+        if {$g ne "" && $g0 ne ""} {
+            puts [format "QMM gm%d moved %+.2f%% (the budget's point %+.2f%%)" $k [expr {100 * ($g / $g0 - 1)}] [expr {100 * [dict get $sh $k]}]]
+        }
+    }
+    set q [prove::fig $res qmm-filter lp_q]
+    if {$q eq ""} return
+    set v [expr {$q >= 0.6 && $q <= 0.8 ? "PASS" : "FAIL"}]
+    if {$v ne "PASS"} { incr fails }
+    puts [format "PROVE qmm     %-18s %4s %-16s %11.4g %11s %7s %5s %s (limit 0.6 to 0.8)" tt 7 lp_q $q - - - $v]
+}
+
+proc prove::main {argv} {
+    variable jobs; variable fails
+    set parts {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {$a eq "-jobs"} {
+            set jobs [lindex $argv [incr i]]
+            if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "prove: -jobs takes a count"; exit 1 }
+        } else { lappend parts $a }
+    }
+    if {![llength $parts]} { puts stderr "usage: tclsh benches/prove.tcl PART... ?-jobs N?"; exit 1 }
+    foreach p $parts {
+        if {[info procs ::prove::part_$p] eq ""} { puts stderr "prove: no part '$p'"; exit 1 }
+    }
+    foreach p $parts { ::prove::part_$p }
+    puts "prove: [expr {$fails ? "$fails failed" : "all within their bounds"}]"
+    exit [expr {$fails ? 1 : 0}]
+}
+
+foreach part {bias dac} {
+    set f [file join $prove::root benches prove_$part.tcl]
+    if {[file exists $f]} { source $f }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    prove::main $argv
+}

@@ -52,6 +52,9 @@ proc bench::parse {out figures} {
         if {[regexp -nocase {^(error|.*\merror:)} $line] && ![string match "FIG *" $line]} {
             error "ngspice: $line"
         }
+        if {[regexp -nocase {source stepping failed|iteration limit reached|simulation\(s\) aborted} $line]} {
+            error "ngspice found no operating point: $line"
+        }
         if {![string match "FIG *" $line]} continue
         set w [regexp -all -inline {\S+} $line]
         if {[llength $w] != 3} { error "a garbled figure line: '$line'" }

@@ -174,7 +174,7 @@ set sizes {
     noise_tt_uvrms 76.79
     noise_flicker_uvrms 46.01
     thd_db -49.39
-    area_um2 1.504e+05
+    area_um2 1.513e+05
     trim_span_tt 4.92
   }
   budgets {
@@ -198,7 +198,7 @@ set sizes {
     startup_kick_share {value 0.001547 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
     cp_leak_share {value 0.01349 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
     thd_bench_min {value 22.34 max 30 unit min at {4815 device units, 11 corners on 2 cores} status PASS}
-    area {value 1.504e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
+    area {value 1.513e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
     noise {value 87.53 max 100 unit uVrms at {ff_fastrc_70c, lowest calibrated fc} status PASS}
     thd {value -49.39 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
