@@ -14,6 +14,9 @@ namespace eval bench {
                params {vcm {}}}
         filter {figures {i_vdd_na v_lp v_bp lp_gain_1hz_db lp_fc_hz lp_q f90_hz bp_f0_hz bp_gain_db points}
                 params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}}}
+        dac   {figures {i_c0_na i_c1_na i_c2_na i_c3_na i_c4_na i_c5_na i_c6_na i_c7_na i_c8_na i_c9_na i_c10_na
+                        i_c11_na i_c12_na i_c13_na i_c14_na i_c15_na monotonic span i_leak_pa points}
+               params {vcm {}}}
     }
 }
 

@@ -133,6 +133,13 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
   tt, and checks/varactor.tcl judges it: C in strong inversion and accumulation within 0.55 to
   1.05 of Cox W L (the kit's model oxide), the gate current's sense, the top end's within 20%
   of the hand analysis's, and the share of bp's and lp's 10% budget (the lp offset is printed).
+- dac: the bias and the DAC (subcircuits bias and dac of the netlist), the line's current at
+  each of the 16 codes in one ngspice session, the bits altered between operating points:
+  i_c0_na to i_c15_na, monotonic, span (code 15 over code 0), i_leak_pa (the line's current at
+  code 0 above the N0 units' own) and points (17: the session's first operating point lands on
+  the bias's other state, so it is solved once before the codes). Part dac of the proof
+  (benches/prove_dac.tcl) judges it at tt and ff 70 C against the hand analysis;
+  tests/dac_bench.test runs it.
 
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
