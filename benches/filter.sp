@@ -7,10 +7,10 @@
 * Run by benches/run.tcl filter -code N.
 {header}
 {netlist}
-* The op fails by gmin stepping and, from some starts, by source stepping too: gmin stepping
-* is skipped, and 1 Tohm from every node to ground (0.6 pA at most) holds the chains' inner
-* nodes while the sources step.
-.option gminsteps=0 rshunt=1e12
+* The op fails by gmin stepping, and source stepping fails after a failed first Newton
+* iteration: both are skipped, and 1 Tohm from every node to ground (1.2 pA at most) holds
+* the chains' inner nodes while the sources step.
+.option gminsteps=0 noopiter rshunt=1e12
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vctrl vctrl 0 {vctrl}

@@ -61,10 +61,15 @@ proc prove::runall {jobs} {
         while {[llength $queue] && $running < $prove::jobs} {
             lassign [lindex $queue 0] tag e cmd
             set queue [lrange $queue 1 end]
-            set keep [array get ::env]
-            dict for {k v} $e { set ::env($k) $v }
+            set keep {}
+            dict for {k v} $e {
+                if {[info exists ::env($k)]} { dict set keep $k $::env($k) }
+                set ::env($k) $v
+            }
             set ch [open "|$cmd 2>@1" r]
-            array unset ::env; array set ::env $keep
+            dict for {k v} $e {
+                if {[dict exists $keep $k]} { set ::env($k) [dict get $keep $k] } else { unset ::env($k) }
+            }
             fconfigure $ch -blocking 0
             dict set pending $ch [list $tag ""]
             fileevent $ch readable [list prove::collect $ch]
@@ -99,10 +104,19 @@ proc prove::sizes {} {
 proc prove::fig {res tag name} {
     variable fails
     if {![dict exists $res $tag]} { incr fails; puts "PROVE $tag: not run"; return "" }
+    variable told
     lassign [dict get $res $tag] st figs out
-    if {$st || ![dict exists $figs $name]} {
+    if {$st} {
+        if {![info exists told($tag)]} {
+            incr fails
+            set told($tag) 1
+            puts "PROVE $tag: the run failed: [string trim [lindex [split [string trim $out] \n] end]]"
+        }
+        return ""
+    }
+    if {![dict exists $figs $name]} {
         incr fails
-        puts "PROVE $tag: no figure $name ([expr {$st ? "the run failed" : "not printed"}]): [string trim [lindex [split [string trim $out] \n] end]]"
+        puts "PROVE $tag: no figure $name"
         return ""
     }
     return [dict get $figs $name]
@@ -139,18 +153,24 @@ proc prove::part_ota {} {
 
 # The filter at tt, code 7 against the hand analysis: VDD current, lp_fc, lp_q, the LP gain at
 # 1 Hz, and bp's peak: its frequency against the natural frequency sqrt(gm2 gm3 / (C1 C2)) / 2 pi
-# and its gain against gm1 / gm4, from the hand analysis's gm and C.
+# and its gain against gm1 / gm4, from the hand analysis's gm and C. The hand analysis's fc and
+# Q are of the unloaded filter; the bench loads lp and bp, so C1 and C2 take their loads here:
+# f0 and fc scale by sqrt(C1 C2 / C1' C2'), Q by sqrt(C1' C2 / C1 C2').
 proc prove::part_filter {} {
     variable root
     set sz [prove::sizes]
     set res [prove::runall [list [prove::job filter-tt-7 filter tt [file join $root cells biquad.spice] -code 7]]]
-    prove::filter_lines filter $res filter-tt-7 [dict get $sz predicted tt.code7] [dict get $sz design c_integrator_f]
+    prove::filter_lines filter $res filter-tt-7 [dict get $sz predicted tt.code7] [dict get $sz design c_integrator_f] \
+        [dict get $sz design largest_load]
 }
-proc prove::filter_lines {part res tag p c} {
+proc prove::filter_lines {part res tag p c load} {
     set pi 3.14159265358979
-    set hand [dict create i_vdd_na [expr {[dict get $p i_vdd] * 1e9}] lp_fc_hz [dict get $p fc_hz] lp_q [dict get $p q] \
+    set c1 [expr {$c + [dict get $load bp_f]}]; set c2 [expr {$c + [dict get $load lp_f]}]
+    set kf [expr {$c / sqrt($c1 * $c2)}]
+    set hand [dict create i_vdd_na [expr {[dict get $p i_vdd] * 1e9}] lp_fc_hz [expr {[dict get $p fc_hz] * $kf}] \
+        lp_q [expr {[dict get $p q] * sqrt($c1 / $c2)}] \
         lp_gain_1hz [expr {pow(10, [dict get $p gain_db] / 20.0)}] \
-        bp_f0_hz [expr {sqrt([dict get $p gm_ota2] * [dict get $p gm_ota3]) / $c / (2 * $pi)}] \
+        bp_f0_hz [expr {sqrt([dict get $p gm_ota2] * [dict get $p gm_ota3] / ($c1 * $c2)) / (2 * $pi)}] \
         bp_gain [expr {[dict get $p gm_ota1] / [dict get $p gm_ota4]}]]
     foreach {fig name bound} {i_vdd_na i_vdd_na 1.5 lp_fc_hz lp_fc_hz 1.25 lp_q lp_q 1.25 lp_gain_1hz_db lp_gain_1hz 1.25
                               bp_f0_hz bp_f0_hz 1.25 bp_gain_db bp_gain 1.25} {
@@ -180,7 +200,8 @@ proc prove::qmm_shifts {sz} {
     }
     return $d
 }
-proc prove::qmm_netlist {text shifts nut} {
+# The netlist's copy with the tail k's gates moved down by volts k (a dict k -> V).
+proc prove::qmm_netlist {text volts} {
     set out ""
     set in 0
     set done {}
@@ -191,9 +212,7 @@ proc prove::qmm_netlist {text shifts nut} {
             dict set done $k 1
         }
         if {$in && $line eq ".ends"} {
-            dict for {k d} $shifts {
-                append out [format "Vmm%s IN IN%s %.6g\n" $k $k [expr {$nut * log(1 + $d)}]]
-            }
+            dict for {k v} $volts { append out [format "Vmm%s IN IN%s %.6g\n" $k $k $v] }
             set in 0
         }
         append out $line\n
@@ -209,22 +228,34 @@ proc prove::fit {fam corner temp q} {
     }
     error "prove: design/techfit.csv has no $fam $corner $temp $q"
 }
+# Two passes: the gate steps from the fit's n, then each scaled by what it moved in the ota
+# bench, so that the copy's gm lands on the budget's point.
 proc prove::part_qmm {} {
     variable root
     variable fails
     set sz [prove::sizes]
     set sh [prove::qmm_shifts $sz]
     set nut [expr {[prove::fit pl tt 27 n] * 8.617333e-5 * 300.15}]
+    set volts {}
+    dict for {k d} $sh { dict set volts $k [expr {$nut * log(1 + $d)}] }
     set f [open [file join $root cells biquad.spice]]; set t [read $f]; close $f
     file mkdir [file join $root build prove]
-    set net [file join $root build prove biquad_qmm.spice]
-    set f [open $net w]; puts -nonewline $f [prove::qmm_netlist $t $sh $nut]; close $f
-    set res [prove::runall [list [prove::job qmm-filter filter tt $net -code 7] [prove::job qmm-ota ota tt $net -code 7] \
-        [prove::job qmm-ota-nom ota tt [file join $root cells biquad.spice] -code 7]]]
-    foreach k {2 3 4} {
-        set g [prove::fig $res qmm-ota gm${k}_ns]; set g0 [prove::fig $res qmm-ota-nom gm${k}_ns]
-        if {$g ne "" && $g0 ne ""} {
-            puts [format "QMM gm%d moved %+.2f%% (the budget's point %+.2f%%)" $k [expr {100 * ($g / $g0 - 1)}] [expr {100 * [dict get $sh $k]}]]
+    set nom [prove::runall [list [prove::job qmm-ota-nom ota tt [file join $root cells biquad.spice] -code 7]]]
+    foreach pass {1 2} {
+        set net [file join $root build prove biquad_qmm$pass.spice]
+        set f [open $net w]; puts -nonewline $f [prove::qmm_netlist $t $volts]; close $f
+        set jobs [list [prove::job qmm-ota$pass ota tt $net -code 7]]
+        if {$pass == 2} { lappend jobs [prove::job qmm-filter filter tt $net -code 7] }
+        set res [dict merge $nom [prove::runall $jobs]]
+        set moved {}
+        foreach k {2 3 4} {
+            set g [prove::fig $res qmm-ota$pass gm${k}_ns]; set g0 [prove::fig $res qmm-ota-nom gm${k}_ns]
+            if {$g eq "" || $g0 eq ""} return
+            set a [expr {$g / $g0 - 1}]
+            set d [dict get $sh $k]
+            puts [format "QMM pass %d gm%d moved %+.2f%% (the budget's point %+.2f%%) by %.3f mV" $pass $k [expr {100 * $a}] [expr {100 * $d}] [expr {1e3 * [dict get $volts $k]}]]
+            if {$a == 0 || $a * $d < 0} { incr fails; puts "PROVE qmm: tail $k did not move in its sense"; return }
+            dict set volts $k [expr {[dict get $volts $k] * log(1 + $d) / log(1 + $a)}]
         }
     }
     set q [prove::fig $res qmm-filter lp_q]

@@ -107,7 +107,8 @@ proc size::ota_points {cx iline} {
         lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vdd - $vsgpc}]] ias - ena
         lassign [mirror $pd [dict get $dv pout] $mc $tc $ias [expr {$vdd - $vcm}]] ioa - ep
         set avc [expr {$k eq "ota1" ? [avc $mc $tc] : 1.0}]
-        set gm [expr {$avc * $gmp / 2 * ((1 + $ena) * (1 + $ep) + (1 + $enb)) / $M}]
+        # a pair with no current (a line eaten by gate current) has no gm, whatever its mirrors' errors
+        set gm [expr {$gmp > 0 ? $avc * $gmp / 2 * ((1 + $ena) * (1 + $ep) + (1 + $enb)) / $M : 0.0}]
         # output conductance of sink and source, by +-10 mV at the output
         set dv_ 0.01
         set gsink [expr {([lindex [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vcm + $dv_}]] 0] \

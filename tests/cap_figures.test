@@ -92,8 +92,8 @@ proc built_figures {} {
     capfig::figures [capfig::read_netlist [slurp $::extracted] $ca $cs]
 }
 
-# By hand: 48 units of 603.2 fF are 28.954 pF a plate; the wiring adds at most 3%.
-test hand "C1 and C2 of the extraction lie 0 to 3% above 48 units by hand, and match within 0.5%" -body {
+# By hand: 40 units of 603.2 fF are 24.128 pF a plate; the wiring adds at most 3%.
+test hand "C1 and C2 of the extraction lie 0 to 3% above the units by hand, and match within 0.5%" -body {
     source [file join $::root design sizes.tcl]
     set n [dict get $sizes design cap_unit units_per_integrator]
     set s [dict get $sizes design cap_unit side]
@@ -105,7 +105,7 @@ test hand "C1 and C2 of the extraction lie 0 to 3% above 48 units by hand, and m
         lappend r [expr {$x >= 1.0 && $x <= 1.03}]
     }
     lappend r [format %.2f [expr {$hand * 1e12}]] [dict get $f match]
-} -result {1 1 28.95 PASS}
+} -result {1 1 24.13 PASS}
 
 # ngspice at 1 kHz on the same netlist, each plate driven alone: the current over 2 pi f C.
 test second-simulation "ngspice's C of each plate agrees with the figures within 0.2%" -body {

@@ -24,6 +24,14 @@ test netcheck-garbled "a garbled parameter fails" -body {
     lindex [netcheck::run [file join $cases garbled.spice] $out] 1
 } -match glob -result {ngspice: Syntax error*}
 
+test netcheck-ideal "an ideal element in a schematic fails" -body {
+    lindex [netcheck::run [file join $cases ideal.spice] $out] 1
+} -result "an ideal element: Rload out VSS 1meg"
+
+test netcheck-ideal-none "a schematic of kit devices and subcells holds no ideal element" -body {
+    netcheck::ideal "* a comment\n.subckt a x y\nXr x y VSS rppd w=0.5u l=2u\n+ m=1\n.ends\n"
+} -result ""
+
 test netcheck-missing "a missing schematic fails" -body {
     lindex [netcheck::run [file join $cases none.spice] $out] 1
 } -match glob -result "can't read *none.spice"

@@ -3,7 +3,7 @@
 The hand analysis sizes the Tow-Thomas biquad from its target fc of 20 Hz and predicts what
 the benches will measure. It is Tcl code (design/, run by `make sizes`), and this note gives
 the circuit it sizes and the choices it makes. Figures are from `make sizes` on the
-committed technology fit, at the commit that split the analysis by subject.
+committed technology fit and drawn table, at the commit that wrote the block netlists.
 
 ## The circuit
 
@@ -14,9 +14,18 @@ diode's Vds, while the diode's own top units are diode-connected. Side a's chain
 diode whose PMOS mirror sources the output, and side b's chain sinks it. So gm is the pair's
 gm over M, and the output branches carry I_d / M.
 
-OTA1 is built of the same slices. Its voltage combiners raise the pair's gm by
-A_vc = 1 + gmB/gmA, which is 2 in weak inversion, and every one of its currents, the
-combiners' too, comes from the trimmed bias line.
+OTA1 is built of the same slices. Its two voltage combiners drive the pair's gates: each is
+a long NMOS follower (gate on its input, drain at vdd) over a chain of short units whose gate
+is on the other input, and the two chains share one source, which a cascoded NMOS mirror
+sinks. So the pair sees A_vc times the input. The seed's A_vc = 1 + gmB/gmA ignores the
+follower's body effect: its body is on vss, so its source sees gm + gmb = I / UT, and in weak
+inversion A_vc = (gmA + gmB) / (gmA + gmbA) = 1/nA + r/nB. With one current in both
+(r = 1) that is 1.57 at tt, and the first netlist measured gm1 at 0.77 of the prediction. A
+PMOS source of two columns from the line now feeds each combiner's output, so the chain
+carries 5/3 of the follower's current and A_vc is 2.06 at tt (2.0 to 2.1 over the corners,
+from each corner's fitted n). Every one of OTA1's currents comes from the trimmed bias line:
+the combiner source (6 columns) feeds the sink's diode, the sink takes 10, and the injection
+2 a side.
 
 Ratios are made by device count at equal current density. OTA2, OTA3, OTA4 and OTA1 are
 built of 5, 5, 7 and 6 slices: the tails, the pairs and the NMOS diodes are one column a
@@ -67,27 +76,31 @@ whose worst noise is 90 uVrms or less, a tenth under the row, and then the optio
 area. The noise stretch (50 uVrms) is out of reach at any C, because the flicker part alone
 is 52 uVrms at the worst corner.
 
+The array's unit count a group is a multiple of 4, so that its A B B A columns fill a shape
+of 8 columns: 38 units (76 in all) would fit only 4 columns of 19 rows.
+
 | gain | units a side | C | worst noise | THD at 5 mV | area |
 |---|---|---|---|---|---|
-| 2.0 | 88 | 53.1 pF | 89.7 uVrms | -52.0 dB | 208,100 um2 |
-| 2.4 (chosen) | 48 | 29.0 pF | 89.8 uVrms | -49.9 dB | 157,200 um2 |
+| 2.06 | 64 | 38.6 pF | 89.4 uVrms | -51.4 dB | 182,800 um2 |
+| 2.47 (chosen) | 40 | 24.1 pF | 87.5 uVrms | -49.4 dB | 151,300 um2 |
 
-At the former 20.5 pF (34 units) the worst noise is 101.0 uVrms, over the row. It read
-89.5 uVrms at four MOS corners with typical C at the calibrated code.
+With A_vc taken as 2 at every corner the choice was 48 units (29.0 pF) at a gain of 2.4;
+counted at each corner's n, the gain is 2.47 at tt and the worst corner moves to
+ff_fastrc_70c.
 
 | corner | code | fc | noise | lowest fc | noise there |
 |---|---|---|---|---|---|
-| tt | 7 | 20.00 Hz | 74.6 uVrms | 19.14 Hz | 77.3 uVrms |
-| ss_slowrc_0c | 9 | 20.30 | 70.6 | 19.21 | 73.7 |
-| ss_slowrc_70c | 9 | 20.00 | 80.4 | 19.22 | 83.0 |
-| ss_fastrc_0c | 5 | 20.95 | 73.1 | 18.84 | 79.7 |
-| ss_fastrc_70c | 5 | 20.74 | 83.0 | 18.86 | 89.8 |
-| ff_slowrc_0c | 10 | 20.63 | 65.3 | 19.25 | 68.9 |
-| ff_slowrc_70c | 9 | 19.38 | 78.3 | 19.27 | 78.7 |
-| ff_fastrc_0c | 5 | 19.75 | 71.9 | 18.94 | 74.4 |
-| ff_fastrc_70c | 5 | 20.07 | 81.0 | 18.85 | 85.5 |
-| ff_lowr_highc_70c | 7 | 20.08 | 76.1 | 19.07 | 79.4 |
-| ss_highr_lowc_0c | 7 | 20.96 | 73.1 | 19.06 | 78.9 |
+| tt | 7 | 20.00 Hz | 76.8 uVrms | 19.14 Hz | 79.7 uVrms |
+| ss_slowrc_0c | 9 | 20.31 | 68.9 | 19.21 | 72.1 |
+| ss_slowrc_70c | 9 | 20.05 | 77.5 | 19.22 | 80.3 |
+| ss_fastrc_0c | 5 | 20.94 | 71.7 | 18.84 | 78.3 |
+| ss_fastrc_70c | 5 | 20.78 | 80.2 | 18.86 | 87.2 |
+| ff_slowrc_0c | 10 | 20.58 | 68.9 | 19.25 | 72.8 |
+| ff_slowrc_70c | 9 | 19.47 | 79.5 | 19.27 | 80.2 |
+| ff_fastrc_0c | 5 | 19.68 | 76.3 | 18.94 | 78.9 |
+| ff_fastrc_70c | 5 | 20.14 | 82.6 | 18.85 | 87.5 |
+| ff_lowr_highc_70c | 7 | 20.16 | 77.2 | 19.07 | 80.9 |
+| ss_highr_lowc_0c | 7 | 20.97 | 71.6 | 19.06 | 77.5 |
 
 ## Area
 
@@ -112,15 +125,15 @@ stack's ratio.
 
 | part | area |
 |---|---|
-| drawn cells | 39,700 um2 |
-| devices priced by kind | 19,500 um2 (long PMOS 12,200, short NMOS 6,400, short PMOS 900) |
-| cap array, 8 x 12 units and a dummy ring (cap_int as drawn) | 69,600 um2 |
+| drawn cells | 40,500 um2 |
+| devices priced by kind | 23,200 um2 (long PMOS 14,500, short NMOS 7,000, short PMOS 1,000, long NMOS 800) |
+| cap array, 10 x 8 units and a dummy ring (cap_int as drawn) | 60,000 um2 |
 | rppd resistor | 6,900 um2 |
 | varactors, two drawn cells | 900 um2 |
-| total, times 1.15 | 157,200 um2 |
+| total, times 1.15 | 151,300 um2 |
 
-This is over the area row (120,000 um2). The devices alone come to 68,200 um2 with routing,
-which leaves 51,800 um2 for the cap array, about 2 x 24 units, where the worst noise is near
+This is over the area row (120,000 um2). The devices alone come to 73,300 um2 with routing,
+which leaves 46,700 um2 for the cap array, about 2 x 20 units, where the worst noise is near
 120 uVrms. So no C holds both rows with today's drawn cells, and the area budget is listed as
 pending until the rows are folded and the floorplan is drawn.
 
@@ -129,18 +142,18 @@ pending until the rows are folded and the floorplan is drawn.
 The OTAs' currents grow with C at a fixed fc, so the VDD current, the DAC unit and the charge
 pump's current grow with it. The reference keeps its 20 nA, with fewer columns (15) a side.
 
-| figure | at 20.5 pF | at 29.0 pF |
-|---|---|---|
-| fc, Q, LP gain at tt, code 7 | 20.0 Hz, 0.711, 7.78 dB | 20.0 Hz, 0.712, 7.74 dB |
-| gm1 to gm4 at tt, code 7 | 6.28, 2.56, 2.56, 3.61 nS | 8.81, 3.62, 3.62, 5.08 nS |
-| VDD current at tt, code 7 | 96 nA | 118 nA |
-| VDD current at most (code 15) | 155 nA | 196 nA |
-| trim span at tt | 4.96 | 4.88 |
-| THD at 5 mV, tt | -49.9 dB | -49.9 dB |
-| DAC unit at tt | 0.98 nA | 1.38 nA |
-| charge pump current at tt | 1.96 nA | 2.76 nA |
-| largest load on lp, bp | 1.71 pF, 0.46 pF | 2.40 pF, 0.54 pF |
+| figure | at 20.5 pF | at 29.0 pF | at 24.1 pF, A_vc counted |
+|---|---|---|---|
+| fc, Q, LP gain at tt, code 7 | 20.0 Hz, 0.711, 7.78 dB | 20.0 Hz, 0.712, 7.74 dB | 20.0 Hz, 0.711, 8.01 dB |
+| gm1 to gm4 at tt, code 7 | 6.28, 2.56, 2.56, 3.61 nS | 8.81, 3.62, 3.62, 5.08 nS | 7.59, 3.01, 3.01, 4.24 nS |
+| VDD current at tt, code 7 | 96 nA | 118 nA | 110 nA |
+| VDD current at most (code 15) | 155 nA | 196 nA | 183 nA |
+| trim span at tt | 4.96 | 4.88 | 4.92 |
+| THD at 5 mV, tt | -49.9 dB | -49.9 dB | -49.4 dB |
+| DAC unit at tt | 0.98 nA | 1.38 nA | 1.15 nA |
+| charge pump current at tt | 1.96 nA | 2.76 nA | 2.30 nA |
+| largest load on lp, bp | 1.71 pF, 0.46 pF | 2.40 pF, 0.54 pF | 2.00 pF, 0.44 pF |
 
-The vctrl range stays vcm +- 0.25 V. The gate-current share is now worst at ff_slowrc_70c
-(87.8% of it at code 0), because the slow RC corner gives the smallest OTA currents at the
-highest gate current.
+The vctrl range stays vcm +- 0.25 V. The gate-current share is worst at ff_slowrc_70c
+(98.2% of it at code 0, at 24.1 pF), because the slow RC corner gives the smallest OTA
+currents at the highest gate current. The reference keeps its 20 nA with 18 columns a side.

@@ -7,16 +7,17 @@ until that test or run has landed and passes. Cases of the second review of the 
 "Second review of the plan" (doc folder), rows S1 to S3. What the hand analysis found is in
 rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
 tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
-drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and V1 to V3.
+drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and V1 to V3;
+what writing the block netlists found in rows B1 to B8.
 Figures marked "make sizes" are from its run at the commit that split the analysis by
 subject, on the committed fit and drawn table.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes): span 4.88 at tt (4.67 to 4.88 over the eleven corners), input pairs at IC 0.041 at most at code 15 (OTA1, ss_fastrc_70c), N0 = 4; open: the DAC and trim bench (steps 7, 8), pending brief:predict:span_thd |
-| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 89.8 uVrms at the worst of the eleven corners (ss_fastrc_70c at its lowest calibrated fc, 18.86 Hz; 74.6 at tt's code) with C = 29.0 pF an integrator at a gain of 2.4, each device's noise from the fit at its own corner; flicker alone is 52.1 uVrms there, which no C lowers (U5); open: .noise at tt (pending brief:predict:noise) |
-| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.0 and 2.4, each at its least C for 90 uVrms and at 19.3, 29.0 and 57.9 pF): gain 2.4 (7.74 dB with the OTAs' conductances) and 29.0 pF chosen, 89.8 uVrms, THD -49.9 dB, 156,400 um2 on drawn figures (gain 2.0 needs 53.1 pF, 207,800 um2); the noise stretch is out of reach at any C (flicker alone 52.1 uVrms); no C holds the area row with the noise row (U4, pending brief:sizes:area) |
-| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | predicted (make sizes): every OTA1 branch from the bias line, 18.3 nA at most (ff_fastrc_70c, code 15); VDD current 118 nA at tt, code 7, 196 nA at most (code 15); LP gain 7.40 to 8.02 dB; open: netlists and op bench (pending brief:predict:current) |
+| R1 | trim_span can't pass with N0 = 5 | the hand analysis's span prediction with IC compression and leakage (>= 4.3, IC < 0.05 at code 15), its comparison with the trim bench, and spec row trim_span at tt | predicted (make sizes): span 4.92 at tt (4.64 to 4.92 over the eleven corners), input pairs at IC 0.034 at most at code 15 (OTA1, ss_fastrc_70c), N0 = 4; the DAC alone (dac bench, schematic) spans 4.737 at tt and 4.671 at ff 70 C against 4.75, monotonic at both (B6); open: the trim bench (step 8), pending brief:predict:span_thd |
+| R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 87.5 uVrms at the worst of the eleven corners (ff_fastrc_70c at its lowest calibrated fc, 18.85 Hz; 76.8 at tt's code) with C = 24.1 pF an integrator at a gain of 2.47 (B1, B2), each device's noise from the fit at its own corner; open: .noise at tt (pending brief:predict:noise) |
+| R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.06 and 2.47, each at its least C for 90 uVrms, units in fours): gain 2.47 (8.01 dB with the OTAs' conductances) and 24.1 pF chosen, 87.5 uVrms, THD -49.4 dB, 151,300 um2 on drawn figures (gain 2.06 needs 38.6 pF, 182,800 um2); the noise stretch is out of reach at any C; no C holds the area row with the noise row (U4, pending brief:sizes:area) |
+| R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | every OTA1 branch from the bias line, 15.4 nA at most (make sizes: the combiner's diode, ff_fastrc_70c, code 15); the netlist (ota_vc) takes its pair's tail, its combiners' sink feed and their injection from the line, and its gm follows the code: 3.25, 7.79, 12.4 nS at codes 0, 7, 15 at tt (ota bench), 1.19, 1.03, 0.95 of the prediction; VDD current of the filter 107.7 nA at tt, code 7 (filter bench, 0.98 of 110.1 nA); open: the op bench at 11 corners (step 8) and ss 0 C (B4) |
 | R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: the biquad (step 10); cap_int draws C1 from cap_unit_a and C2 from cap_unit_b, alike in drawing and named apart, so the patch can halve C2 alone |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
@@ -24,13 +25,13 @@ subject, on the committed fit and drawn table.
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
-| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes: 2.40 pF on lp, 0.54 pF on bp, with Q inside 0.6 to 0.8 at 3 sigma at every corner, and 1.62 pA DC on lp (what the gate currents leave of the 10% share); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
-| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 2.6% to 3.7%, Q 0.6301 to 0.7876 at 3 sigma over the eleven corners (the kit's A_VT and A_beta, the devices' areas); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
+| S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes and in the biquad netlist's head: 2.00 pF on lp, 0.44 pF on bp, 0.46 pA DC on lp (Q inside 0.6 to 0.8 at 3 sigma at every corner); the ota and filter benches attach it (the filter's fc and Q compared with the hand analysis's at that load); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
+| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 3.1% at tt, code 7, Q 0.6293 to 0.7876 at 3 sigma over the eleven corners; a copy of the netlist with gm2 and gm3 3.11% high and gm4 6.20% low (the budget's 3-sigma point where Q is highest, tails moved by their gates) gives lp_q 0.773 at tt, code 7, against 0.701 without (filter bench, benches/prove.tcl qmm); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
 | S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
-| T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 |
+| T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 Each OTA's gm at codes 0, 7, 15 (ota bench, schematic): at tt 1.10 to 1.24, 0.98 to 1.03, 0.95 to 0.97 of the hand analysis; at ff_fastrc_70c 1.06 to 1.12, 1.01 to 1.03, 1.00 to 1.02; at ss_slowrc_0c no operating point (B4); Q 0.701 at tt, code 7 with the load (0.986 of the loaded prediction) |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
-| T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | open: build step 8 |
+| T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | held for the netlists: benches/run.tcl takes -code N and sets the code's bits, and every schematic-level bench of build step 7 runs through it on headers written from the specification's corners (benches/corner.tcl, as signoff writes them); open: the calibration and signoff's benches (build step 8) |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make build` builds only (layouts, netlists, the layout check), CI's build stage runs it, and the sign-off runs once, inside `make test` (CI budget, "Stage times", build step 4) |
 | U1 | the THD bench's 0.2 ms step limit breaks its point share | the thd bench's point count at 11 corners, and the quarter-step comparison outside CI within 0.5 dB | open: the thd bench is build step 9. The hand analysis's budget thd_bench_min now counts the bench as planned, 0.25 s of settling and 4096 points at 5 kHz at a 0.3 ms step, 3,564 points a corner: 21.1 minutes at 11 corners on 2 cores for 4,557 device units (make sizes), inside its 30; pending brief:sizes:thd_bench_min removed |
 | U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | open: build step 8 |
@@ -129,6 +130,24 @@ tests/varactor.test, which runs the varactor bench on signoff's extraction of th
 | V1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
 | V2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
 | V3 | the varactor tunes almost nothing: over the range its C moves from 55.4 to 67.3 fF at tt and 58.8 to 131.8 fF at ff 70 C, 0.04% and 0.25% of an integrator's 29.0 pF; its C reaches 0.706 of Cox W L (365.1 fF at ff) only in strong inversion, outside the range | the same run (C at five points of the range, and in strong inversion and accumulation) | not mended: a change of 1% in C (290 fF) needs about 25 times the varactor's swing at tt (4 times at ff 70 C), and its gate current grows with its area past the share; the 4-bit trim is what tunes fc |
+
+## Found writing the block netlists (build step 7)
+
+Each finding comes from the netlists' schematic-level benches (benches/prove.tcl, parts ota,
+filter and qmm, and the dac and bias parts), run outside signoff on headers written from
+the specification's corners, at the commit that wrote this table, or from the hand
+analysis's run at that commit.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| B1 | the seed's A_vc = 1 + gmB/gmA ignores the combiner follower's body effect: its body is on vss, so its source sees gm + gmb = I / UT and in weak inversion A_vc = 1/nA + r/nB, 1.57 at tt with one current in both devices | the first ota_vc netlist: gm1 6.80 nS against 8.81 predicted (0.77), gm2 to gm4 at 0.96 | mended: a PMOS source of two line columns feeds each combiner's output, so the chain carries 5/3 of the follower's current (A_vc 2.06 at tt); the hand analysis counts A_vc from each corner's fitted n; gm1 now 1.03 of the prediction at tt, code 7 |
+| B2 | with A_vc counted the noise search picked 38 units a group, whose 76 units the A B B A columns fit only as 4 columns of 19 rows | make sizes at that commit | mended: the search takes unit counts in multiples of 4 (8 columns always fit); C = 40 units, 24.1 pF, 10 rows of 8, worst noise 87.5 uVrms at ff_fastrc_70c; cap_int, res_ref (12,737 squares) and mirror_n_bias (18 columns) redrawn from the sizes |
+| B3 | ngspice's op of the block fails: gmin stepping always, and source stepping after a failed first Newton iteration; after a failed op ngspice ran its 10 us transient op and printed its state as figures (lp at 6 mV, pg above vdd) | the filter bench at tt; the ota bench at ss 0 C | mended in the benches: gmin stepping and the first iteration are skipped and 1 Tohm ties each node to ground (rshunt; about 1 pA a supply on ideal blocks, tests/prove.test); benches/run.tcl fails a run whose output says source stepping failed |
+| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: bias and DAC alone, and with OTA1, converge; with OTA2 they do not, and at vcm 0.5 V they do (tail 1.71 nA): the pair and its tail lack headroom there | the ota bench at ss_slowrc_0c, codes 0, 7, 15, and its parts | listed: brief:netlist:ota_ss0 and the tests/misses row prove.test prove-ota |
+| B5 | the bias has two operating points that differ in the start-up's PMOS string and the kick chain's inner nodes: the first op of a session gives the DAC's units 1.55% more current at tt (0.8% at ff 70 C) than every later op | the dac bench | counted: the dac bench solves one op before its codes, so all sit on one state; the ota and filter benches sit on the first; a transient start decides which state a start-up reaches (bias part start) |
+| B6 | the DAC's off switches leak by gate-edge tunnelling at their channel's 1 V, 3.3 times (tt) and 5.2 times (ff 70 C) what the hand analysis counts at 0.6 V | the dac bench at code 0: 14.2 and 105 pA against 4.3 and 20.4 pA | listed: brief:netlist:dac_leak, tests/misses rows dac-ff_fastrc_70c-span and dac-leak-ff70 (the DAC's span 4.671 at ff 70 C) |
+| B7 | lp sits 9.6 mV above vcm at tt, code 7 (bp 1.8 mV under) with the inputs at vcm: the OTAs' systematic output offsets, which the hand analysis does not count (it counts gate currents only) | the filter bench's op at tt, code 7 | open: near the offset row's 10 mV (stretch); its 40 samples are build step 9 |
+| B8 | the hand analysis counts two combiner sources on the bias line; the netlist draws one (6 columns) and the two injection sources (2 a side) | cells/ota_vc.spice | counted as is: the line's gate area and the estimate's two combiner sources are 2 columns high, a conservative price |
 
 ## The layout check's planted cases (build step 2)
 
