@@ -54,15 +54,30 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | guard_ring | a ptap ring alone | VSS |
 | mirror_n_124 | the mirror tiler's fixed proof cell: NMOS 1:2:4, W 2 um, L 2 um, two fingers a unit (drawn as one-finger halves) | IN OUT1 OUT2 S VSS |
 | mirror_p_ota | the OTAs' PMOS output mirror 1:1 (chains of 4 gates of 0.3 x 10 um, drawn as halves: A B B A) | IN OUT1 S VDD VSS |
-| mirror_p_bias | the bias line's PMOS mirror 11:6:5:5:7:6 (the line's diode; the tails of OTA1 to OTA4; OTA1's combiner sources), four rows with ntap bars between them | IN OUT1..OUT5 S VDD VSS |
-| mirror_n_bias | the reference's cascoded NMOS mirror 21:21:1:4:1:2:4:8 (its diode; its mirror; the start-up's column; the DAC's N0, b0 to b3 units), chains of 6 gates under 2 cascode gates, W 2 um, L 0.13 um | IN OUT1..OUT7 S VB VSS |
+| mirror_p_bias | the bias line's PMOS mirror 11:6:5:5:7:6 (the line's diode; the tails of OTA1 to OTA4; OTA1's combiner source), four rows with ntap bars between them | IN OUT1..OUT5 S VDD VSS |
+| mirror_n_bias | the reference's cascoded NMOS mirror 18:18:1:4:1:2:4:8 (its diode; its mirror; the start-up's column; the DAC's N0, b0 to b3 units), chains of 6 gates under 2 cascode gates, W 2 um, L 0.13 um | IN OUT1..OUT7 S VB VSS |
 | stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
 | chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
 | cap_2x2, cap_4x4 | the cap tiler's proof cells: 2 x 2 and 4 x 4 cap_cmim units of 20 x 20 um (all A) inside a ring of dummy units and a ptap ring | A VSS |
-| cap_int | the integrators' caps: C1 (units cap_unit_a) and C2 (cap_unit_b), 48 units each in 8 rows of 12 columns A B B A, inside a ring of dummy units and a ptap ring; top plates on TopMetal1, joined a column at a time and lifted to a TopMetal2 bus below (C1) or above (C2); every bottom plate and dummy on VSS | C1 C2 VSS |
+| cap_int | the integrators' caps: C1 (units cap_unit_a) and C2 (cap_unit_b), 40 units each in 10 rows of 8 columns A B B A, inside a ring of dummy units and a ptap ring; top plates on TopMetal1, joined a column at a time and lifted to a TopMetal2 bus below (C1) or above (C2); every bottom plate and dummy on VSS | C1 C2 VSS |
 | res_ref | the reference's rppd resistor at the squares of design/sizes.tcl: 80 segments of 0.5 x 79.78 um in a serpentine joined in metal1, a dummy segment shorted to VSS at each end, in a ptap ring | PLUS MINUS VSS |
 | varactor | the PMOS varactor: one sg13_lv_pmos of W 1 um, L 20 um (design/sizes.tcl) in its own n-well, gate on NODE, source, drain and well on VCTRL, a dummy on VCTRL at each end, in an ntap ring on VCTRL inside a ptap ring | NODE VCTRL VSS |
+
+The blocks are schematics only so far (cells/netlist.tcl writes them from design/sizes.tcl;
+each file carries its subcells' definitions before its own, so that it stands alone); they are
+not drawn yet.
+
+| block | what | ports |
+|---|---|---|
+| ota_cb, ota_cb7 | the current-biased OTA (reference design, Fig. 4) of 5 slices (OTA2, OTA3) and 7 (OTA4, so gm4 / gm3 = 7/5 by count): a PMOS pair in its own n-well on TAIL over a cascoded NMOS division on each side (stack_n, stack_n_ota4, M = 30), side a through mirror_p_ota | INP INN OUT TAIL VDD VSS |
+| ota_vc | OTA1, the voltage-combiner-biased OTA (Figs. 2 and 3) of 6 slices: two cross-coupled combiners (a long NMOS follower over a chain of short units gated by the other input, a common source sunk by mirror_n_comb, and a PMOS injection from LINE into each output) drive a PMOS pair (W 2 L 10 um) over stack_n_ota1 | INP INN OUT TAIL COMB LINE VDD VSS |
+| bias | the rppd constant-gm reference (res_ref, a PMOS pair 1:8 each in its own n-well, mirror_n_bias), its start-up (six PMOS diodes and a kick chain of 20 units), and the bias line's mirror mirror_p_bias | LINE UN0 UB0..UB3 T1..T4 COMB VDD VSS |
+| dac | the DAC's current steering: a switch pair a unit, into LINE or to VDD, N0's held on; an inverter a bit | LINE UN0 UB0..UB3 B0..B3 VDD VSS |
+| biquad | the Tow-Thomas of the plan: bias, dac, OTA1 to OTA4, cap_int (C1 on bp, C2 on lp), a varactor on each; its head states the largest load on lp and bp | vdd vss inp inn vcm lp bp vctrl b0 b1 b2 b3 |
+
+cells/netcheck.tcl runs every schematic in ngspice and refuses one that places an ideal
+element (a source, or the simulator's own R, C, L).
 
 Every tiler draws through one row machinery (layout/row.tcl): rows of units or series
 strips with their metal2 tracks (columns down, gates up), a dummy at each end of each row,
@@ -140,6 +155,38 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
   the bias's other state, so it is solved once before the codes). Part dac of the proof
   (benches/prove_dac.tcl) judges it at tt and ff 70 C against the hand analysis;
   tests/dac_bench.test runs it.
+
+- ota: the bias, the DAC and the four OTAs at code N, each OTA's + input on inp (ac 1), its
+  output held at vcm, its own supply and its tail through 0 V sources: gm1_ns to gm4_ns,
+  i1_na to i4_na, tail1_na to tail4_na, i_vdd_na.
+- filter: the biquad at code N with the largest load of the hand analysis on lp and bp: op
+  (i_vdd_na, v_lp, v_bp) and .ac from 0.5 to 200 Hz at 40 points a decade: lp_gain_1hz_db,
+  lp_fc_hz (3 dB under the 1 Hz gain), f90_hz (LP phase -90 deg), lp_q = |H(f90)| / |H(1 Hz)|,
+  bp_f0_hz (BP phase 0) and bp_gain_db there, each crossing interpolated in log f; points.
+
+The block benches skip ngspice's gmin stepping and first Newton iteration and tie each node to
+ground by 1 Tohm (rshunt): the op of the block fails otherwise (review table, B3).
+
+### The schematic-level proof
+
+`tclsh benches/prove.tcl PART... ?-jobs N?` runs benches through run.tcl on the schematic at
+the specification's corners, outside signoff: benches/corner.tcl writes each corner's header
+as signoff writes its own (the kit's corner libraries, .temp, vdd and the corner's params),
+and each run has its own folder under build/prove, one ngspice thread, at most N at once. It
+prints each figure beside the hand analysis's (design/sizes.tcl), `PROVE part corner code
+figure sim hand ratio bound PASS|FAIL`, and exits 1 on a failed run or a ratio outside its
+bound. Parts:
+
+- ota: gm of each OTA at codes 0, 7, 15 at tt, ff_fastrc_70c and ss_slowrc_0c, bound 1.5, and
+  the bench's VDD current;
+- filter: at tt, code 7, the VDD current (1.5), lp_fc, lp_q, the 1 Hz gain, bp's f0 and gain
+  (1.25), the hand analysis's f0, fc and Q taken with the load on C1 and C2;
+- qmm: a copy of the netlist whose tails of OTA2 and OTA3 run high and OTA4's low, to the
+  3-sigma point of the hand analysis's gm-ratio budget where Q is highest (the gates moved in
+  two passes, the second scaled by what the first moved), and its lp_q inside 0.6 to 0.8;
+- dac (benches/prove_dac.tcl): the line current at each code at tt and ff_fastrc_70c.
+
+tests/prove.test runs the parts and checks the decks on ideal blocks of known value.
 
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
@@ -281,7 +328,8 @@ fit's options.
                 each cell must hold, for the layout check)
     cells/      SPICE schematic of each cell, written apart from the layout; netlist.tcl
                 (writes the sized ones from design/sizes.tcl); netcheck.tcl
-    benches/    run.tcl (the bench driver), cp.sp, stack.sp, varactor.sp
+    benches/    run.tcl (the bench driver), cp.sp, stack.sp, varactor.sp, ota.sp, filter.sp, dac.sp;
+                corner.tcl (the corners as headers), prove.tcl and prove_dac.tcl (the schematic-level proof)
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
                 empty_lvs.tcl (the guard ring's stand-in for LVS), extract_flat.tcl,

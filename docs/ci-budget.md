@@ -4,6 +4,23 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 7 (the block netlists)
+
+The block netlists (ota_cb, ota_cb7, ota_vc with stack_n_ota1, stack_n_ota4 and mirror_n_comb,
+bias, dac, biquad) were added as schematics, with their benches (ota, filter, dac, bias, start,
+zero) and the schematic-level proof (benches/prove.tcl), run by tests/prove.test,
+tests/dac_bench.test and tests/bias_bench.test. The filter costs its points in operating
+points and .ac frequencies, as the plan's budget counts them:
+
+| bench | runs in CI | points a run | seconds a run (one core) |
+|---|---|---|---|
+| ota (bias, DAC, four OTAs: op and one .ac point) | 9 (3 corners x codes 0, 7, 15) | 1 op + 1 | 40 to 75 (the three at ss_slowrc_0c fail after about 70) |
+| filter (the biquad: op and 105 .ac points) | 1, and 1 on the mismatch copy | 1 op + 105 | 35 to 60 |
+| ota on the mismatch copy | 3 | 1 op + 1 | 40 to 60 |
+| dac (bias and DAC, 16 codes in one session) | 2 | 17 ops | 7 to 8 |
+
+STAGES_PLACEHOLDER
+
 ## Stage times at build step 5 (the passives)
 
 The cap arrays (cap_2x2, cap_4x4, cap_int), the reference resistor (res_ref) and the varactor
