@@ -107,8 +107,8 @@ proc prove::fig {res tag name} {
     variable told
     lassign [dict get $res $tag] st figs out
     if {$st} {
+        incr fails
         if {![info exists told($tag)]} {
-            incr fails
             set told($tag) 1
             puts "PROVE $tag: the run failed: [string trim [lindex [split [string trim $out] \n] end]]"
         }
