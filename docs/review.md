@@ -143,7 +143,7 @@ analysis's run at that commit.
 | B1 | the seed's A_vc = 1 + gmB/gmA ignores the combiner follower's body effect: its body is on vss, so its source sees gm + gmb = I / UT and in weak inversion A_vc = 1/nA + r/nB, 1.57 at tt with one current in both devices | the first ota_vc netlist: gm1 6.80 nS against 8.81 predicted (0.77), gm2 to gm4 at 0.96 | mended: a PMOS source of two line columns feeds each combiner's output, so the chain carries 5/3 of the follower's current (A_vc 2.06 at tt); the hand analysis counts A_vc from each corner's fitted n; gm1 now 1.03 of the prediction at tt, code 7 |
 | B2 | with A_vc counted the noise search picked 38 units a group, whose 76 units the A B B A columns fit only as 4 columns of 19 rows | make sizes at that commit | mended: the search takes unit counts in multiples of 4 (8 columns always fit); C = 40 units, 24.1 pF, 10 rows of 8, worst noise 87.5 uVrms at ff_fastrc_70c; cap_int, res_ref (12,737 squares) and mirror_n_bias (18 columns) redrawn from the sizes |
 | B3 | ngspice's op of the block fails: gmin stepping always, and source stepping after a failed first Newton iteration; after a failed op ngspice ran its 10 us transient op and printed its state as figures (lp at 6 mV, pg above vdd) | the filter bench at tt; the ota bench at ss 0 C | mended in the benches: gmin stepping and the first iteration are skipped and 1 Tohm ties each node to ground (rshunt; about 1 pA a supply on ideal blocks, tests/prove.test); benches/run.tcl fails a run whose output says source stepping failed |
-| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: bias and DAC alone, and with OTA1, converge; with OTA2 they do not, and at vcm 0.5 V they do (tail 1.71 nA): the pair and its tail lack headroom there | the ota bench at ss_slowrc_0c, codes 0, 7, 15, and its parts | listed: brief:netlist:ota_ss0 and the tests/misses row prove.test prove-ota |
+| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: bias and DAC alone, and with OTA1, converge; with OTA2 they do not, and at vcm 0.5 V they do (tail 1.71 nA): either the pair and its tail lack headroom there (the hand analysis gives 0.134 V at worst) or ngspice misses a point that exists; not settled | the ota bench at ss_slowrc_0c, codes 0, 7, 15, and its parts | listed: brief:netlist:ota_ss0 and the tests/misses row prove.test prove-ota |
 | B5 | the bias has two operating points that differ in the start-up's PMOS string and the kick chain's inner nodes: the first op of a session gives the DAC's units 1.55% more current at tt (0.8% at ff 70 C) than every later op | the dac bench | counted: the dac bench solves one op before its codes, so all sit on one state; the ota and filter benches sit on the first; a transient start decides which state a start-up reaches (bias part start) |
 | B6 | the DAC's off switches leak by gate-edge tunnelling at their channel's 1 V, 3.3 times (tt) and 5.2 times (ff 70 C) what the hand analysis counts at 0.6 V | the dac bench at code 0: 14.2 and 105 pA against 4.3 and 20.4 pA | listed: brief:netlist:dac_leak, tests/misses rows dac-ff_fastrc_70c-span and dac-leak-ff70 (the DAC's span 4.671 at ff 70 C) |
 | B7 | lp sits 9.6 mV above vcm at tt, code 7 (bp 1.8 mV under) with the inputs at vcm: the OTAs' systematic output offsets, which the hand analysis does not count (it counts gate currents only) | the filter bench's op at tt, code 7 | open: near the offset row's 10 mV (stretch); its 40 samples are build step 9 |
