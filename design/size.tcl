@@ -112,6 +112,7 @@ proc size::choices {} {
         cp {units 2 vout_min 0.4 vout_max 0.8}
         cap  {side 20.0 gap 2.0}
         varactor {w 1.0 l 20.0}
+        gate_margin 1.2
         sim {us_per_device_point 14.2 corners 11 cores 2 limit_min 30}
         thd {settle_s 0.25 points 4096 fs_hz 5000 step_s 0.3e-3}
     }
@@ -520,14 +521,16 @@ proc size::main {argv} {
     set res [analyse $units]
     dict set res techfit $tfile
     variable ch; variable des
-    # the vctrl range: the widest of 0.30 to 0.05 V whose gate current holds the 10% share at
-    # both ends at every corner, code 0
+    # the vctrl range: the widest of 0.30 to 0.05 V whose gate current, taken at the top of the
+    # fit's tolerance, holds the 10% share at both ends at every corner, code 0 (the extracted
+    # varactor passed 8% more than the fit at ff 70 C)
     set dvc 0.0
+    set gmarg [dict get $ch gate_margin]
     foreach d {0.30 0.25 0.20 0.15 0.10 0.05} {
         set ok 1
         foreach cn [corner_names] {
             set gc [gate_currents [pt $res $cn 0] $d]
-            foreach node {bp lp} { if {[dict get $gc $node] > 0.1 * [dict get $gc i_ota_min]} { set ok 0 } }
+            foreach node {bp lp} { if {$gmarg * [dict get $gc $node] > 0.1 * [dict get $gc i_ota_min]} { set ok 0 } }
         }
         if {$ok} { set dvc $d; break }
     }

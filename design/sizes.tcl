@@ -13,9 +13,9 @@ set sizes {
     division_ratio 30
     c_integrator_f 2.413e-11
     cap_unit {side 20.0 gap 2.0 units_per_integrator 40 rows 10 cols 8 dummy_ring 1}
-    vctrl_range {lo_from_vcm -0.25 hi_from_vcm 0.25}
+    vctrl_range {lo_from_vcm -0.2 hi_from_vcm 0.2}
     startup_pdiodes 6
-    largest_load {lp_f 2.004e-12 bp_f 4.424e-13 lp_dc_a 4.553e-13}
+    largest_load {lp_f 2.004e-12 bp_f 4.424e-13 lp_dc_a 3.369e-12}
   }
   devices {
     ota1 {
@@ -189,7 +189,7 @@ set sizes {
     gain_min_db {value 7.834 min 0 unit dB at {ff_fastrc_0c code 15} status PASS}
     gain_max_db {value 8.515 max 10 unit dB at {ss_slowrc_70c code 0} status PASS}
     mirror_error {value 0.03519 max 0.05 unit 1 at {ota2.pmirror, ff_slowrc_0c code 0} status PASS}
-    gate_current_share {value 0.9821 max 1 unit 1 at {bp, ff_slowrc_70c code 0, vctrl = vcm +- 0.25 V} status PASS}
+    gate_current_share {value 0.7858 max 1 unit 1 at {bp, ff_slowrc_0c code 0, vctrl = vcm +- 0.20 V} status PASS}
     ic_pair_code15 {value 0.03385 max 0.05 unit 1 at {ota1, ss_fastrc_70c code 15} status PASS}
     ic_ndiode_code0 {value 0.0004738 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
     vgs_ndiode_ut_ff70 {value 2.984 min 4 unit UT at {ota2 ndiode, ff_slowrc_70c code 0} status PENDING}
@@ -213,7 +213,7 @@ set sizes {
     mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 4.4222e-11 vout 0.5 ratio 0.98774 tol 0.1}
     leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind leak corner ff temp 70 vds 0.5 i0 6.2034e-12 tol 0.2}
     leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind leak corner ff temp 70 vds 0.6 i0 9.5116e-12 tol 0.2}
-    gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.5 vwell 0.75 ig -6.5667e-12 tol 0.2}
+    gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.5 vwell 0.7 ig -2.719e-12 tol 0.2}
     gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.5 vwell 0.57273 ig -1.9398e-12 tol 0.2}
   }
 }

@@ -108,5 +108,10 @@ at ff). At ff 70 C the gate current is -7.10 pA at vcm + 0.25 V, against the han
 gate currents and the smallest OTA current of the hand analysis, bp takes 94.0% of its share
 at ff_slowrc_70c, code 0, and the varactor's current alone moves lp by (1 + gm4/gm2) I / gm3
 = 14.2 mV there (11.8 mV at ff_fastrc_70c), so the range vcm +- 0.25 V holds and stays. The
-op bench does not run at the vctrl ends yet, as the biquad netlist is not built (pending row
-brief:review2:vctrl_range).
+op bench does not run at the vctrl ends yet (pending row brief:review2:vctrl_range).
+
+At the commit that wrote the block netlists the integrators shrank to 24.1 pF (the project's
+review table, B1 and B2), the OTAs' currents with them, and at vcm + 0.25 V the drawn
+varactor took 1.056 of bp's share at ff_slowrc_70c. The range is now the widest whose gate
+current at 1.2 times the fit's holds the share: vcm +- 0.2 V, where the extracted varactor
+takes 42.4% of bp's share and moves lp 5.96 mV at ff_slowrc_70c (tests/varactor.test).

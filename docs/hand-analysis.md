@@ -154,6 +154,9 @@ pump's current grow with it. The reference keeps its 20 nA, with fewer columns (
 | charge pump current at tt | 1.96 nA | 2.76 nA | 2.30 nA |
 | largest load on lp, bp | 1.71 pF, 0.46 pF | 2.40 pF, 0.54 pF | 2.00 pF, 0.44 pF |
 
-The vctrl range stays vcm +- 0.25 V. The gate-current share is worst at ff_slowrc_70c
-(98.2% of it at code 0, at 24.1 pF), because the slow RC corner gives the smallest OTA
-currents at the highest gate current. The reference keeps its 20 nA with 18 columns a side.
+The vctrl range is now vcm +- 0.2 V. It is the widest whose gate current, taken 1.2 times
+the fit's (the fit's tolerance; the drawn varactor passed 8% more than the fit at ff 70 C),
+holds the 10% share at both ends: at 24.1 pF the OTAs' currents are smaller, and at
+vcm + 0.25 V the drawn varactor took 1.056 of bp's share at ff_slowrc_70c. At +- 0.2 V the
+share is 78.6% by hand at worst (ff_slowrc_0c, code 0), and 42.4% on the drawn varactor
+(tests/varactor.test). The reference keeps its 20 nA with 18 columns a side.
