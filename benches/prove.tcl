@@ -61,10 +61,17 @@ proc prove::runall {jobs} {
         while {[llength $queue] && $running < $prove::jobs} {
             lassign [lindex $queue 0] tag e cmd
             set queue [lrange $queue 1 end]
-            set keep [array get ::env]
-            dict for {k v} $e { set ::env($k) $v }
+            # restore key by key: an unset of the whole env array unties it from the
+            # process's environment, and every later job would inherit the first one's
+            set keep [dict create]
+            dict for {k v} $e {
+                if {[info exists ::env($k)]} { dict set keep $k $::env($k) }
+                set ::env($k) $v
+            }
             set ch [open "|$cmd 2>@1" r]
-            array unset ::env; array set ::env $keep
+            dict for {k v} $e {
+                if {[dict exists $keep $k]} { set ::env($k) [dict get $keep $k] } else { unset ::env($k) }
+            }
             fconfigure $ch -blocking 0
             dict set pending $ch [list $tag ""]
             fileevent $ch readable [list prove::collect $ch]
