@@ -3,6 +3,7 @@
 * at vcm. i_ref is XP1's current, i_refk XPK's. Run by benches/run.tcl bias -code N.
 {header}
 {netlist}
+* a source step at ss_slowrc_0c can take over 500 Newton iterations
 .option gminsteps=0 itl2=2000
 Vdd vdd 0 {vdd}
 Vb0 b0 0 {b0}
@@ -15,6 +16,8 @@ Vline line line_dac 0
 Xdac line_dac un0 ub0 ub1 ub2 ub3 b0 b1 b2 b3 vdd 0 dac
 .control
 set num_threads=1
+* Source stepping alone: Newton from zero fails on these chains, and ngspice's transient
+* fallback returns a state that is not an op (pg above VDD at ss_slowrc_0c).
 optran 0 0 1 0 1m 0
 op
 let iref = abs(@n.xbias.xp1.nsg13_lv_pmos[ids]) * 1e9

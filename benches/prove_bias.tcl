@@ -55,11 +55,28 @@ proc prove::limit {part corner code fig sim max} {
     return $v
 }
 
+# The VDD current of the bias bench by hand, in A: both branches of the reference, every DAC
+# unit (into the line or straight to VDD) and the line's mirror outputs (the four tails and
+# COMB, held at vcm), which carry the line's current times their columns over the line's. The
+# start-up's column is left out: its diode string passes far less than a unit, so su sits
+# near 0 V.
+proc prove::bias_vdd_hand {s corner code} {
+    set iref [dict get $s reference $corner i_ref_a]
+    set iu [dict get $s predicted $corner.code$code i_u]
+    set n0 [dict get $s design n0]
+    set units [expr {$n0 + (1 << [dict get $s design bits]) - 1}]
+    set out 0
+    foreach ota {ota1 ota2 ota3 ota4} { incr out [dict get $s devices $ota tail par] }
+    incr out [dict get $s devices bias combiner_source par]
+    set line [dict get $s devices bias line_diode par]
+    return [expr {2 * $iref + $units * $iu + double($out) / $line * $iu * ($n0 + $code)}]
+}
+
 # The reference current at every corner at code 7: against n UT ln K / R within 1.25 (the
 # formula leaves out the PMOS pair's finite inversion and the NMOS mirror's error, which the
-# hand analysis puts at 4% to 9%; a K of 4 or 16 instead of 8 moves it by 0.67 or 1.33,
-# and half the resistor by 2), and against the hand analysis's solution and its line
-# current i_u (N0 + 7), both within 1.1.
+# hand analysis puts at 4% to 8%; a K of 4 or 16 instead of 8 moves it by 0.67 or 1.33,
+# and half the resistor by 2), and against the hand analysis's solution; XPK's current, the
+# line current i_u (N0 + 7) and the VDD current against the hand analysis's, each within 1.1.
 proc prove::part_bias {} {
     variable bias_code
     set s [prove::sizes]
@@ -79,10 +96,14 @@ proc prove::part_bias {} {
             prove::line bias $c $code i_ref $iref [expr {[dict get $ref i_ref_a] * 1e9}] 1.1
             dict set ratios $c [expr {$iref / $formula}]
         }
+        set irefk [prove::fig $res bias_$c i_refk_na]
+        if {$irefk ne ""} { prove::line bias $c $code i_refk $irefk [expr {[dict get $ref i_ref_a] * 1e9}] 1.1 }
         set iline [prove::fig $res bias_$c i_line_na]
         if {$iline ne ""} {
             prove::line bias $c $code i_line $iline [expr {[dict get $pred i_u] * ($n0 + $code) * 1e9}] 1.1
         }
+        set ivdd [prove::fig $res bias_$c i_vdd_na]
+        if {$ivdd ne ""} { prove::line bias $c $code i_vdd $ivdd [expr {[prove::bias_vdd_hand $s $c $code] * 1e9}] 1.1 }
     }
     if {[dict size $ratios]} {
         set w [prove::worst $ratios]

@@ -15,7 +15,7 @@ namespace eval bench {
         filter {figures {i_vdd_na v_lp v_bp lp_gain_1hz_db lp_fc_hz lp_q f90_hz bp_f0_hz bp_gain_db points}
                 params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}}}
         bias  {figures {i_ref_na i_refk_na v_pg v_su v_line i_line_na i_vdd_na} params {vcm {}}}
-        start {figures {points i_vdd_op_na i_ref_op_na settle_ms} params {vcm {}}}
+        start {figures {points i_vdd_op_na i_ref_op_na v_pg_end settle_ms} params {vcm {}}}
         zero  {figures {points ratio_low i_ref_na} params {vcm {} i_low {}}}
     }
 }

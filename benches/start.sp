@@ -1,14 +1,13 @@
-* start bench: the bias and the DAC at one trim code from every node at 0 V, VDD ramped from
-* 0 to vdd in 1 ms (the set bits and the tails' level with it). The ramp is written in 50
-* pieces so that the solver steps at most 20 us through it: steps of 50 us there end in
-* "timestep too small" where the reference turns on. The op gives the working
-* point's VDD current; settle_ms is the time from the ramp's end after which the VDD current
-* stays within 10% of it, the band's crossing interpolated between the samples around it.
-* Only a current held in the band for the second half of the 1 s window settles; otherwise
-* settle_ms is not printed and the run fails. Run by benches/run.tcl start -code N.
+* start bench: the bias and the DAC at one trim code from every node at 0 V, VDD ramped from 0
+* to vdd in 1 ms (the set bits and the tails' level with it) and run to 1 s, then the op.
+* settle_ms is the time from the ramp's end after which the VDD current stays within 10% of the
+* op's; a current not in that band over the second half of the run prints none, so the run
+* fails. Run by benches/run.tcl start -code N.
 {header}
 {netlist}
 .option gminsteps=0 itl2=2000
+* The ramp is written in 50 pieces so that no step through it is longer than 20 us: longer
+* steps end in "timestep too small" where the reference turns on.
 Vdd vdd 0 dc {vdd} pwl(0 0
 + 20u {{vdd}*0.02} 40u {{vdd}*0.04} 60u {{vdd}*0.06} 80u {{vdd}*0.08} 100u {{vdd}*0.10} 120u {{vdd}*0.12} 140u {{vdd}*0.14} 160u {{vdd}*0.16} 180u {{vdd}*0.18} 200u {{vdd}*0.20}
 + 220u {{vdd}*0.22} 240u {{vdd}*0.24} 260u {{vdd}*0.26} 280u {{vdd}*0.28} 300u {{vdd}*0.30} 320u {{vdd}*0.32} 340u {{vdd}*0.34} 360u {{vdd}*0.36} 380u {{vdd}*0.38} 400u {{vdd}*0.40}
@@ -25,9 +24,11 @@ Vline line line_dac 0
 Xdac line_dac un0 ub0 ub1 ub2 ub3 b0 b1 b2 b3 vdd 0 dac
 .control
 set num_threads=1
+* The transient comes first: after an op, the same transient fails at ss_slowrc_0c.
 tran 0.1m 1 0 5m uic
 let n = length(time)
 echo FIG points $&n
+* source stepping alone, with no transient fallback, whose state would not be an op
 optran 0 0 1 0 1m 0
 op
 let iop = -i(vdd)
@@ -40,8 +41,10 @@ setplot tran1
 let t = time
 let ivdd = -i(vdd)
 let iop = $iopv
+let pgend = v(xbias.pg)[n - 1]
+echo FIG v_pg_end $&pgend
 
-* the last sample outside the band
+* the last sample outside the band, and the crossing of the band's edge after it
 let band = 0.1 * abs(iop)
 let last = -1
 let k = n - 1

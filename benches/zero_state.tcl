@@ -9,9 +9,11 @@
 namespace eval zero_state {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt ss_slowrc_0c}
-    # an operating point below this share of the hand analysis's reference current is the
-    # zero-current state
-    variable low_share 0.01
+    # A rest below this share of the hand analysis's reference current is the zero-current
+    # state. The state sits at the leakage floor, which is near 1% of i_ref at tt (0.17 nA
+    # with a leak planted on pg), so the line is drawn at 10%: ten times over that floor and
+    # eight times under the working point's lower bound.
+    variable low_share 0.1
     # the working point found by the cut loop against the hand analysis's reference current
     variable bound 1.25
 }

@@ -133,6 +133,30 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
   tt, and checks/varactor.tcl judges it: C in strong inversion and accumulation within 0.55 to
   1.05 of Cox W L (the kit's model oxide), the gate current's sense, the top end's within 20%
   of the hand analysis's, and the share of bp's and lp's 10% budget (the lp offset is printed).
+- bias: the reference and the DAC at a code (`-code N`), the DAC's units steered into LINE
+  through a 0 V source and the tails held at vcm: i_ref_na and i_refk_na (XP1's and XPK's
+  currents), v_pg, v_su, v_line, i_line_na (the line diode's current), i_vdd_na. Its op runs
+  source stepping alone, 2000 iterations a step, since Newton from zero fails on these chains
+  and ngspice's transient fallback returns a state that is not an op (pg above VDD at
+  ss_slowrc_0c).
+- start: the same from every node at 0 V, VDD ramped in 1 ms and run to 1 s, then the op:
+  settle_ms is the time from the ramp's end after which the VDD current stays within 10% of
+  the op's. A current not in that band over the second half of the run prints no settle_ms,
+  and the run fails. Also points, i_vdd_op_na, i_ref_op_na and v_pg_end.
+- zero: the reference's loop cut at its NMOS mirror's output, which an ideal buffer holds at
+  pg while a test current drawn from pg is swept from 1 fA to 63 nA. i_ref_na is where the
+  loop first returns no more than it is given (where it rests when started from zero),
+  ratio_low its least return below i_low. It runs on the netlist that
+  `tclsh benches/zero_state.tcl ?-netlist FILE?` writes (the bias with the ports pg and pgo),
+  which runs it at tt and ss_slowrc_0c and exits 1, saying "zero-current state", where the
+  loop rests under 10% of the hand analysis's i_ref, and 0 where it rests within 1.25 of it.
+  ngspice can't hold the zero state by nodesets here: its Newton diverges from any start
+  that is not already a solution, and its source stepping starts from zero supply.
+
+benches/prove_bias.tcl holds the bias's parts of the schematic-level proof (prove::part_bias,
+the eleven corners at code 7, and prove::part_start, tt, ff_fastrc_70c and ss_slowrc_0c);
+tests/bias_bench.test runs them, zero_state.tcl on the design, on a planted leak and on the
+startup_removed fault, and the measurements' own cases.
 
 What is not built or not met yet is listed, a row each with its reason, in
 `signoff/pending`; CI prints it. No release while it holds a row.
