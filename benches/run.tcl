@@ -17,6 +17,9 @@ namespace eval bench {
         dac   {figures {i_c0_na i_c1_na i_c2_na i_c3_na i_c4_na i_c5_na i_c6_na i_c7_na i_c8_na i_c9_na i_c10_na
                         i_c11_na i_c12_na i_c13_na i_c14_na i_c15_na monotonic span i_leak_pa points}
                params {vcm {}}}
+        bias  {figures {i_ref_na i_refk_na v_pg v_su v_line i_line_na i_vdd_na} params {vcm {}}}
+        start {figures {points i_vdd_op_na i_ref_op_na v_pg_end settle_ms} params {vcm {}}}
+        zero  {figures {points ratio_low i_ref_na} params {vcm {} i_low {}}}
     }
 }
 
