@@ -8,7 +8,7 @@ until that test or run has landed and passes. Cases of the second review of the 
 rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
 tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
 drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and V1 to V3;
-what writing the block netlists found in rows B1 to B9.
+what writing the block netlists found in rows B1 to B10.
 Figures marked "make sizes" are from its run at the commit that split the analysis by
 subject, on the committed fit and drawn table.
 
@@ -21,7 +21,7 @@ subject, on the committed fit and drawn table.
 | R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: the biquad (step 10); cap_int draws C1 from cap_unit_a and C2 from cap_unit_b, alike in drawing and named apart, so the patch can halve C2 alone |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
-| R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | open: bias and start bench (steps 7, 8), fault (step 10) |
+| R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | the bias's start bench (schematic, bias and DAC at code 7, every node at 0 V, a 1 ms VDD ramp, 1 s): the VDD current is within 10% of its op before the ramp ends at tt, ff_fastrc_70c and ss_slowrc_0c (in the band from 0.45, 0.32 and 0.88 ms; settle_ms 0 from the ramp's end; 440 points, 5 to 10 s a run); the start-up-removed fault is planted but not caught (B10); open: the biquad's start bench under signoff at 11 corners (step 8) |
 | R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
@@ -29,7 +29,7 @@ subject, on the committed fit and drawn table.
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 3.1% at tt, code 7, Q 0.6293 to 0.7876 at 3 sigma over the eleven corners; a copy of the netlist with gm2 and gm3 3.11% high and gm4 6.20% low (the budget's 3-sigma point where Q is highest, tails moved by their gates) gives lp_q 0.773 at tt, code 7, against 0.701 without (filter bench, benches/prove.tcl qmm); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
 | S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 Each OTA's gm at codes 0, 7, 15 (ota bench, schematic): at tt 1.10 to 1.24, 0.98 to 1.03, 0.95 to 0.97 of the hand analysis; at ff_fastrc_70c 1.06 to 1.12, 1.01 to 1.03, 1.00 to 1.02; at ss_slowrc_0c no operating point (B4); Q 0.701 at tt, code 7 with the load (1.016 of the prediction taken with the load; filter bench) |
-| T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | open: bias and fault (steps 7, 10); sized here: a six-diode PMOS string on one column of the reference, the kick device's current in the working state 0.13% of I_ref at most |
+| T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | the zero state checked at tt and ss_slowrc_0c by benches/zero_state.tcl (the reference's loop cut at its NMOS mirror's output, a current drawn from pg swept from 1 fA: where the loop rests from zero), since ngspice's Newton diverges from nodesets at zero current on these chains: with the start-up the loop rests at 20.25 and 16.39 nA (hand i_ref 20.7 and 17.4); without its kick at the same currents, since its least return below 10% of i_ref is still 3.7 times the current given (a hand value of 3.69 at tt): the reference has no zero-current state at either corner, and the fault can't be caught (B10); a 30 Mohm leak planted on pg makes the state (0.17 nA at tt) and is caught |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
 | T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | held for the netlists: benches/run.tcl takes -code N and sets the code's bits, and every schematic-level bench of build step 7 runs through it on headers written from the specification's corners (benches/corner.tcl, as signoff writes them); open: the calibration and signoff's benches (build step 8) |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make build` builds only (layouts, netlists, the layout check), CI's build stage runs it, and the sign-off runs once, inside `make test` (CI budget, "Stage times", build step 4) |
@@ -149,6 +149,7 @@ analysis's run at that commit.
 | B7 | lp sits 9.6 mV above vcm at tt, code 7 (bp 1.8 mV under) with the inputs at vcm: the OTAs' systematic output offsets, which the hand analysis does not count (it counts gate currents only) | the filter bench's op at tt, code 7 | open: near the offset row's 10 mV (stretch); its 40 samples are build step 9 |
 | B8 | the hand analysis counts two combiner sources on the bias line; the netlist draws one (6 columns) and the two injection sources (2 a side) | cells/ota_vc.spice | counted as is: the line's gate area and the estimate's two combiner sources are 2 columns high, a conservative price |
 | B9 | at C = 24.1 pF the OTAs' currents are smaller, and the drawn varactor at vcm + 0.25 V took 1.056 of bp's 10% share (lp 1.011) at ff_slowrc_70c, code 0; the hand analysis put it at 0.982 with the fit's gate current, 8% under the extraction's | tests/varactor.test on signoff's extraction, run by CI at the commit that wrote B1 to B8 | mended: the range is the widest whose gate current at 1.2 times the fit's (its tolerance) holds the share: vcm +- 0.2 V, share 0.786 by hand at worst (ff_slowrc_0c); on the drawn varactor bp takes 0.424 and lp 0.379 at ff_slowrc_70c, the top end's gate current -2.52 pA (hand -2.72 pA) and lp moves 5.96 mV |
+| B10 | the reference has no zero-current state at tt or ss_slowrc_0c, with or without its start-up's kick: at 1 fA given its loop returns 0.30 nA at tt, and its least return below 10% of i_ref is 3.72 times at tt (3.67 at ss 0 C), a gain near K exp(-I R / n UT) (3.69 by hand), so leakage alone starts it | benches/zero_state.tcl on the design, on the fault's copy and on a planted 30 Mohm leak on pg (tests/bias_bench.test) | listed: the fault startup_removed is planted and run by signoff's faults check, and not caught (pending brief:fault:startup_removed, biquad:faults:startup_removed; tests/misses bias_bench.test fault-caught); the state the plan feared exists only with a leak of that size on pg |
 
 ## The layout check's planted cases (build step 2)
 
