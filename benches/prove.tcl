@@ -185,8 +185,8 @@ proc prove::filter_lines {part res tag p c load} {
     }
 }
 
-# The filter's Q under the gm-ratio mismatch budget of the hand analysis (second review of the
-# plan, case 2): a copy of the netlist whose tails of OTA2 and OTA3 run high and OTA4's low.
+# The filter's Q under the gm-ratio mismatch budget of the hand analysis: a copy of the
+# netlist whose tails of OTA2 and OTA3 run high and OTA4's low.
 # Each tail's gate is moved by n UT ln(1 + d) (n of the tail's unit from the technology fit),
 # with d the 3-sigma point of the budget where Q is highest: d_k = 3 a_k s_k^2 / s_Q, with
 # a = 1/2, 1/2, -1 the sensitivities of ln Q to ln gm2, gm3, gm4 and s the budget's sigmas.

@@ -444,7 +444,7 @@ proc nl::biquad {sizes} {
     variable out
     if {![dict exists $sizes design largest_load]} { nl::fail "design/sizes.tcl gives no largest_load" }
     set ld [dict get $sizes design largest_load]
-    nl::header [list "biquad: the Gm-C Tow-Thomas low-pass of the plan. OTA1 (ota_vc) drives bp from inp - inn; OTA2 (ota_cb)" \
+    nl::header [list "biquad: the Gm-C Tow-Thomas low-pass. OTA1 (ota_vc) drives bp from inp - inn; OTA2 (ota_cb)" \
         "integrates bp onto lp; OTA3 (ota_cb) feeds lp back to bp; OTA4 (ota_cb7) damps bp. C1 (bp) and C2 (lp) are" \
         "cap_int's two groups, each node has a varactor on vctrl, and bias and dac set every tail from the code b3..b0." \
         "Largest load (the hand analysis's, Q inside 0.6 to 0.8 with its 3-sigma mismatch at every corner):" \
