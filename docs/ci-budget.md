@@ -19,7 +19,28 @@ points and .ac frequencies, as the plan's budget counts them:
 | ota on the mismatch copy | 3 | 1 op + 1 | 40 to 60 |
 | dac (bias and DAC, 16 codes in one session) | 2 | 17 ops | 7 to 8 |
 
-STAGES_PLACEHOLDER
+| stage | what runs | 8 cores |
+|---|---|---|
+| install | nothing was absent | 0 |
+| build | `make build`: Magic draws twenty cells, cells/netlist.tcl, ngspice on 27 schematics, the layout check | 49 |
+| test | `make test`: 838 tests pass and 5 are listed misses; of which the new files: | 1257 |
+|  | tests/bias_bench.test (73 tests: the bias part at 11 corners 31 s, the start part at 3 corners 18 s, zero_state.tcl on the design 15 s, on a planted leak 23 s, on the fault's copy 31 s of make netlists and 21 s) | about 160 |
+|  | tests/prove.test (16 tests: the ota part's nine runs, the three at ss_slowrc_0c failing; filter; the mismatch copy's four runs; two jobs at once) | about 600, not timed alone: the stage's 1,257 s less the 473 s of build step 5 and the two other new files |
+|  | tests/dac_bench.test (58 tests; two dac runs, the stubs) | 10 |
+|  | `signoff run signoff/biquad.toml`, by check: lock 0, drc 12, lvs 3, pex 3, spec 6, faults 79 (startup_removed's copy runs make netlists and zero_state.tcl) | |
+| whole `.ci/run` | | 1307 |
+
+The proof's runs are ngspice on one thread each, two at once, so on 2 cores they take about
+the same wall time as here; the rest of the test stage took 546 s on 2 cores at build step 5.
+The estimate of the whole `.ci/run` on 2 cores is therefore about 546 + 900 + 100 = 1,550 s,
+26 minutes, against 60; it was not measured. The block benches cost their operating points:
+an op of the whole filter takes 20 to 40 s (the source stepping of about 4,800 device units),
+much more than the 66 ms of a transient point, so the op count is the figure to budget in the
+signoff benches of build step 8.
+
+Runs that made these figures: `.ci/run` on a clean clone with an empty HOME of the commit
+that wrote the review rows R8, T2 and B10 (21 min 47 s on 8 cores, no other job running
+after its first minutes); the part times are from that run's log.
 
 ## Stage times at build step 5 (the passives)
 
