@@ -18,6 +18,9 @@ points and .ac frequencies, as the plan's budget counts them:
 | filter (the biquad: op and 105 .ac points) | 1, and 1 on the mismatch copy | 1 op + 105 | 35 to 60 |
 | ota on the mismatch copy | 3 | 1 op + 1 | 40 to 60 |
 | dac (bias and DAC, 16 codes in one session) | 2 | 17 ops | 7 to 8 |
+| bias (bias and DAC, one op) | 11 (every corner, code 7) | 1 op | 1.6 to 6.6, 25.7 at ss_fastrc_0c |
+| start (bias and DAC, 1 s transient from 0 V, then the op) | 3 | 440 + 1 op | 5 to 10 |
+| zero (the cut loop, a DC sweep of the test current) | 2, on the design, a planted leak and the fault's copy | 79 | 15 to 23 for both corners |
 
 | stage | what runs | 8 cores |
 |---|---|---|
