@@ -13,12 +13,13 @@ GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
 GENSCHEMS = $(GENCELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
+JOBS     ?= $(shell nproc)
 
-.PHONY: all build layout netlists signoff test clean limits check-env check-layout techfit sizes drawn
+.PHONY: all build layout netlists nodesets signoff test clean limits check-env check-layout techfit sizes drawn
 
 all: build signoff
 
-build: layout netlists check-layout
+build: layout netlists check-layout nodesets
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
@@ -34,6 +35,15 @@ build/gds/.built: $(wildcard layout/*.tcl) design/sizes.tcl | check-env
 	@touch $@
 
 netlists: build/netlists/.checked
+
+# the filter's working point at every corner, code 7: a power-up a corner, written as the
+# nodeset from which the filter's benches start Newton (build/op/)
+nodesets: build/op/.built
+
+build/op/.built: cells/biquad.spice benches/powerup.sp benches/nodeset.tcl benches/run.tcl benches/prove.tcl \
+		benches/corner.tcl signoff/biquad.limits.toml design/sizes.tcl | check-env
+	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 7 -jobs $(JOBS)
+	@touch $@
 
 # each built cell's box beside its schematic's gate areas (design/drawn.csv, committed)
 drawn: layout $(GENSCHEMS)
@@ -55,10 +65,10 @@ check-layout: layout
 	    echo "check-layout: Magic ended without its count line:"; tail -n 20 build/layout_check/run.log; exit 1; fi; \
 	  exit $$s
 
-signoff: layout netlists
+signoff: layout netlists nodesets
 	signoff run $(CONFIG)
 
-test: layout netlists check-layout
+test: layout netlists check-layout nodesets
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"

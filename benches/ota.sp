@@ -5,10 +5,10 @@
 * supply current and its tail current. Run by benches/run.tcl ota -code N.
 {header}
 {netlist}
-* The op fails by gmin stepping, and source stepping fails after a failed first Newton
-* iteration: both are skipped, and 1 Tohm from every node to ground (1.2 pA at most) holds
-* the chains' inner nodes while the sources step.
-.option gminsteps=0 noopiter rshunt=1e12
+{nodeset}
+* Newton from the nodeset at tight tolerances (the chains carry picoamperes, under the kit's
+* abstol of 1 pA), and no gmin or source stepping: an op not found from the nodeset fails.
+.option reltol=1e-4 abstol=1e-15 vntol=1e-7 gminsteps=0 srcsteps=0
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vin inp vcm dc 0 ac 1
@@ -37,6 +37,8 @@ Xo4 inp vcm o4 t4m vd4 0 ota_cb7
 .control
 set num_threads=1
 op
+rusage totiter
+print all > op.nodes
 let i1 = -i(vd1) * 1e9
 let i2 = -i(vd2) * 1e9
 let i3 = -i(vd3) * 1e9

@@ -11,6 +11,8 @@ namespace eval prove {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable jobs 2
     variable fails 0
+    # each run's folder is workdir/TAG
+    variable workdir [file join $root build prove]
 }
 source [file join $prove::root benches corner.tcl]
 
@@ -37,8 +39,8 @@ proc prove::line {part corner code fig sim hand bound} {
 # One bench run as signoff would make it: header of the corner, netlist, own folder. Returns a
 # command line and its environment for prove::runall.
 proc prove::job {tag bench corner netlist args} {
-    variable root
-    set dir [file join $root build prove $tag]
+    variable root; variable workdir
+    set dir [file join $workdir $tag]
     file mkdir $dir
     set c [corner::get $corner]
     set h [file join $dir header.spice]
@@ -128,9 +130,11 @@ proc prove::part_ota {} {
     variable root
     set sz [prove::sizes]
     set net [file join $root cells biquad.spice]
+    # the ota bench's own circuit powered up at code 7; codes 0 and 15 start from its nodeset
+    if {[catch {nodeset::ensure ota $net {tt ff_fastrc_70c ss_slowrc_0c} 7} msg]} { variable fails; incr fails; puts "PROVE ota: $msg" }
     set jobs {}
     foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {
-        foreach code {0 7 15} { lappend jobs [prove::job ota-$cn-$code ota $cn $net -code $code] }
+        foreach code {0 7 15} { lappend jobs [prove::job ota-$cn-$code ota $cn $net -code $code -nodeset-code 7] }
     }
     set res [prove::runall $jobs]
     foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {
@@ -235,6 +239,8 @@ proc prove::part_qmm {} {
     variable fails
     set sz [prove::sizes]
     set sh [prove::qmm_shifts $sz]
+    set nomnet [file join $root cells biquad.spice]
+    if {[catch {nodeset::ensure ota $nomnet tt 7} msg]} { incr fails; puts "PROVE qmm: $msg"; return }
     set nut [expr {[prove::fit pl tt 27 n] * 8.617333e-5 * 300.15}]
     set volts {}
     dict for {k d} $sh { dict set volts $k [expr {$nut * log(1 + $d)}] }
@@ -244,8 +250,14 @@ proc prove::part_qmm {} {
     foreach pass {1 2} {
         set net [file join $root build prove biquad_qmm$pass.spice]
         set f [open $net w]; puts -nonewline $f [prove::qmm_netlist $t $volts]; close $f
-        set jobs [list [prove::job qmm-ota$pass ota tt $net -code 7]]
-        if {$pass == 2} { lappend jobs [prove::job qmm-filter filter tt $net -code 7] }
+        # the copy's own power-up at its first pass; the second pass moves only its sources' values
+        if {$pass == 1} {
+            if {[catch {nodeset::ensure ota $net tt 7} nsota] || [catch {nodeset::ensure filter $net tt 7} nsfilter]} {
+                incr fails; puts "PROVE qmm: [expr {[info exists nsfilter] ? $nsfilter : $nsota}]"; return
+            }
+        }
+        set jobs [list [prove::job qmm-ota$pass ota tt $net -code 7 -nodeset [dict get $nsota tt]]]
+        if {$pass == 2} { lappend jobs [prove::job qmm-filter filter tt $net -code 7 -nodeset [dict get $nsfilter tt]] }
         set res [dict merge $nom [prove::runall $jobs]]
         set moved {}
         foreach k {2 3 4} {
@@ -283,6 +295,8 @@ proc prove::main {argv} {
     puts "prove: [expr {$fails ? "$fails failed" : "all within their bounds"}]"
     exit [expr {$fails ? 1 : 0}]
 }
+
+if {[info procs ::nodeset::ensure] eq ""} { source [file join $prove::root benches nodeset.tcl] }
 
 foreach part {bias dac} {
     set f [file join $prove::root benches prove_$part.tcl]

@@ -121,7 +121,7 @@ proc prove::part_start {} {
     set code $bias_code
     set max [prove::spec_max startup]
     set jobs {}
-    foreach c $start_corners { lappend jobs [prove::job start_$c start $c [prove::block_netlist] -code $code] }
+    foreach c $start_corners { lappend jobs [prove::job start_$c start_bias $c [prove::block_netlist] -code $code] }
     set res [prove::runall $jobs]
     foreach c $start_corners {
         set iref [prove::fig $res start_$c i_ref_op_na]

@@ -76,7 +76,7 @@ set prove::fails 0
 proc start_case {name} {
     return [run_in $::root [dict create SIGNOFF_HEADER [file join $::root tests cases bench tt.sp] \
         SIGNOFF_NETLIST [file join $::cases $name.spice] SIGNOFF_VCM 0.55 SIGNOFF_DIR [file join $::work $name]] \
-        tclsh [file join $::root benches run.tcl] start -code 7]
+        tclsh [file join $::root benches run.tcl] start_bias -code 7]
 }
 test settle-inside "a current that ends 9.9% over the op's settles where it crosses the band's edge" -body {
     lassign [start_case settle_inside] st out
@@ -97,7 +97,7 @@ test settle-ramp "a current in the band before the ramp's end settles at 0 ms" -
 } -result {0 0}
 
 # --- the driver's parse with these benches' figures -----------------------------------------
-set ::start_figs [dict get $bench::benches start figures]
+set ::start_figs [dict get $bench::benches start_bias figures]
 set ::zero_figs [dict get $bench::benches zero figures]
 test parse-start-missing "start output without settle_ms fails" -body {
     list [catch {bench::parse "FIG points 441\nFIG i_vdd_op_na 95.9\nFIG i_ref_op_na 20.6\nFIG v_pg_end 0.948\n" $::start_figs} msg] \

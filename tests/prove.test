@@ -60,6 +60,7 @@ test qmm-netlist-garbled "a netlist without the bias line's tails is an error" -
 
 # The decks on ideal blocks: the figures by hand.
 proc ideal_run {bench args} {
+    if {[catch {nodeset::ensure $bench $::ideal tt 7} msg]} { return "no nodeset: $msg" }
     set j [prove::job ideal-$bench $bench tt $::ideal {*}$args]
     lassign [dict get [prove::runall [list $j]] ideal-$bench] st figs out
     if {$st} { return "run failed: $out" }
@@ -67,7 +68,6 @@ proc ideal_run {bench args} {
 }
 test ota-ideal "the ota bench gives each OTA's gm, supply and tail current in its own place" -body {
     set f [ideal_run ota -code 7]
-    # rshunt's 1 Tohm a node adds about 1 pA to each supply
     lmap {k v} {gm1_ns 8 gm2_ns 3 gm3_ns 3 gm4_ns 4 i1_na 1 i2_na 2 i3_na 2 i4_na 4 tail1_na 10 tail2_na 20 tail3_na 30
                 tail4_na 40 i_vdd_na 100} {
         expr {abs([dict get $f $k] - $v) < 0.002 * $v}

@@ -1,0 +1,20 @@
+* the start bench's op: its circuit with the filter's nodeset, as the op bench solves it
+{header}
+{netlist}
+{nodeset}
+* Newton from the nodeset at tight tolerances (the chains carry picoamperes, under the kit's
+* abstol of 1 pA), and no gmin or source stepping: an op not found from the nodeset fails.
+.option reltol=1e-4 abstol=1e-15 vntol=1e-7 gminsteps=0 srcsteps=0
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Vctrl vctrl 0 {vctrl}
+Vb0 b0 0 {b0}
+Vb1 b1 0 {b1}
+Vb2 b2 0 {b2}
+Vb3 b3 0 {b3}
+Vin inp vcm 0
+Xf vdd 0 inp vcm vcm lp bp vctrl b0 b1 b2 b3 biquad
+Clp lp 0 {c_lp}
+Cbp bp 0 {c_bp}
+Ilp lp 0 {i_lp}
+.end

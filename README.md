@@ -10,7 +10,8 @@ and mismatch, pass DRC and LVS, and still work after extraction.
 ## Commands
 
     make build         builds every layout (build/gds/), writes and checks every netlist
-                       (build/netlists/) and checks every layout's structure; no sign-off
+                       (build/netlists/), checks every layout's structure and writes the
+                       filter's nodesets (build/op/); no sign-off
     make test          the project's tests, then `signoff run signoff/biquad.toml` (the one
                        sign-off of a CI run), then prints signoff/pending
     make               make build, then the sign-off
@@ -24,7 +25,8 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        beside its schematic's gate area (W L ng m over the active devices)
                        by kind, a PMOS long from L = 5 um and an NMOS from 1 um; the area
                        estimate reads it
-    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor), as signoff runs it
+    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor, op, start), as signoff runs it
+    make nodesets      the filter's power-up at every corner, code 7: the nodesets (build/op/)
     tclsh checks/cap_figures.tcl build/extracted/cap_int.spice
                        C1, C2 (MIM and wiring), their ratio and each plate's wiring, from
                        the netlist that `signoff extract signoff/biquad.toml cap_int` writes
@@ -125,17 +127,67 @@ cascode.
 
 ## Benches
 
-`tclsh benches/run.tcl BENCH ?-code N? ?-set NAME=VALUE ...?` (the one bench driver, which
-signoff runs as a command bench at each corner and sample) fills in the template
-benches/BENCH.sp, writes it into $SIGNOFF_DIR (default build/bench/BENCH) with a copy of the
-kit's .spiceinit, runs ngspice on one thread and prints each figure as `name = number`, in
-the bench's order. Its fields are {header} (an .include of $SIGNOFF_HEADER, the corner's
-models, temperature and parameters), {netlist} (an .include of $SIGNOFF_NETLIST, the
-extracted cell under signoff, or the schematic a test names), {vdd} ($SIGNOFF_VDD, 1.2 V by
-default), {code} (-code N) and each bench parameter, from $SIGNOFF_<NAME>, -set or the
+`tclsh benches/run.tcl BENCH ?-code N? ?-nodeset-code N | -nodeset FILE? ?-template FILE?
+?-set NAME=VALUE ...?` (the one bench driver, which signoff runs as a command bench at each
+corner and sample) fills in the template benches/BENCH.sp (or the one -template names),
+writes it into $SIGNOFF_DIR (default build/bench/BENCH) with a copy of the kit's .spiceinit,
+runs ngspice on one thread and prints each figure as `name = number`, in the bench's order.
+Its fields are {header} (an .include of $SIGNOFF_HEADER, the corner's models, temperature
+and parameters), {netlist} (an .include of $SIGNOFF_NETLIST, the extracted cell under
+signoff, or the schematic a test names), {vdd} ($SIGNOFF_VDD, 1.2 V by default), {code}
+(-code N), {nodeset} (below) and each bench parameter, from $SIGNOFF_<NAME>, -set or the
 bench's default. The deck prints its figures as lines `FIG name value`. The driver exits 1,
 naming the cause, on an unknown bench, a header or netlist that is unset or missing, a field
 with no value, ngspice missing or failing, or a figure missing, repeated or not a number.
+
+### The working point
+
+The filter's benches (op, start, filter, ota, and the ac-type benches to come) start Newton
+from a nodeset: the state that the circuit reaches when it is powered up. `tclsh
+benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-code N? ?-jobs
+N?` runs the circuit's power-up bench (powerup, or powerup_ota for the ota bench's own top
+level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm, vctrl and the code's
+levels in proportion, then run to 400 ms. A node holds when it stays within 0.1 mV of its
+last value over the last 50 ms; where one does not, the power-up runs again to 800 ms and
+then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.nodeset (its
+first line names the generator, the netlist, the corner and the code). NETLIST is the top
+subcircuit and a CRC of the netlist's subcircuits without comments and in name order, so that
+signoff's copy of a schematic, which orders the subcircuits its own way, finds the schematic's
+nodeset, and an extraction (whose node names differ) gets its own. `make build` writes the
+filter's at the 11 corners, code 7 (`make nodesets`).
+
+For a bench with a nodeset circuit, run.tcl needs -code N and $SIGNOFF_CORNER, includes the
+nodeset of that netlist, corner and code (of code M with -nodeset-code M, or a file with
+-nodeset), and then fails the run, naming the corner and code, when the nodeset file is
+missing or garbled, when ngspice warns that it names a node the circuit lacks, when the op's
+listing (op.nodes, ngspice's `print all`) holds a node that the nodeset misses, and when
+ngspice finds no operating point from it. The decks set tight tolerances (reltol 1e-4, abstol
+1 fA, vntol 0.1 uV) and no gmin or source stepping. ngspice's last fallback, a transient from
+zero whose end it takes for an op, can't be switched off: run.tcl stops ngspice as soon as it
+says it starts one and fails the run. Each such bench also gets op_iterations, the Newton
+iterations of its op (from ngspice's `rusage totiter`).
+
+- op: a [[bench]] of signoff on cell biquad, the biquad at code N with its inputs at vcm and
+  the largest load of the hand analysis: i_core_ua (VDD current of filter, bias and DAC),
+  offset_mv (|lp - vcm|), v_lp, v_bp, v_line (the bias line), v_t1 to v_t4 (each OTA's tail
+  node), v_rs (the reference resistor's low end), headroom_tail_v and headroom_pair_v (the
+  least of the four OTAs' vdd - tail node, and of tail node - either pair drain); points is
+  the op's iterations.
+- steady: the op bench's circuit and op, then a transient of 50 ms from the op (no uic),
+  stopped after 200 points: run.tcl adds steady_mv and steady_pct, the largest move of any
+  node and of the VDD current over it against the op, and fails the run past 0.1 mV or 0.1%,
+  or when the transient did not come to 50 ms (tran_end_ms). tests/nodeset.test runs it at
+  every corner that has a nodeset.
+- start: a [[bench]] of signoff on cell biquad: the power-up of the nodesets with the largest
+  load, run to 1 s, then the op from the nodeset. settle_ms is the time after the ramp's end
+  from which the VDD current stays within 10% of that op's (a current not in that band over
+  the second half of the run prints none, and the run fails). run.tcl judges the end state
+  against the hand analysis at the corner and code: the VDD current, and the reference current
+  from the drop across res_ref (v_rs_end and the corner's R), each within 1.25 of the hand
+  analysis's, and lp and bp within 50 mV of vcm (lp_end_mv, bp_end_mv); otherwise the run
+  fails. Also points, i_vdd_end_na, i_vdd_op_na, i_ref_end_na.
+- powerup, powerup_ota: the power-ups that benches/nodeset.tcl runs (window_points,
+  i_vdd_na, and for the filter lp_mv and bp_mv at the end); each writes state.dat.
 
 - cp: a [[bench]] of signoff on cell chargepump (extracted), at the 11 corners and vout 0.4,
   0.6 and 0.8 V: i_up_na, i_dn_na, mismatch_pct (the stretch row cp_mismatch).
@@ -164,8 +216,8 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
   lp_fc_hz (3 dB under the 1 Hz gain), f90_hz (LP phase -90 deg), lp_q = |H(f90)| / |H(1 Hz)|,
   bp_f0_hz (BP phase 0) and bp_gain_db there, each crossing interpolated in log f; points.
 
-The block benches skip ngspice's gmin stepping and first Newton iteration and tie each node to
-ground by 1 Tohm (rshunt): the op of the block fails otherwise (review table, B3).
+Both start from their circuit's nodeset; the ota bench's own top level has its own (circuit
+ota), and codes 0 and 15 start from code 7's.
 
 ### The schematic-level proof
 
@@ -197,7 +249,7 @@ The bias's benches, and its parts of the proof:
   source stepping alone, 2000 iterations a step, since Newton from zero fails on these chains
   and ngspice's transient fallback returns a state that is not an op (pg above VDD at
   ss_slowrc_0c).
-- start: the same from every node at 0 V, VDD ramped in 1 ms and run to 1 s, then the op:
+- start_bias: the same from every node at 0 V, VDD ramped in 1 ms and run to 1 s, then the op:
   settle_ms is the time from the ramp's end after which the VDD current stays within 10% of
   the op's. A current not in that band over the second half of the run prints no settle_ms,
   and the run fails. Also points, i_vdd_op_na, i_ref_op_na and v_pg_end.
@@ -356,7 +408,9 @@ fit's options.
                 each cell must hold, for the layout check)
     cells/      SPICE schematic of each cell, written apart from the layout; netlist.tcl
                 (writes the sized ones from design/sizes.tcl); netcheck.tcl
-    benches/    run.tcl (the bench driver), cp.sp, stack.sp, varactor.sp, ota.sp, filter.sp, dac.sp;
+    benches/    run.tcl (the bench driver), cp.sp, stack.sp, varactor.sp, ota.sp, filter.sp, dac.sp,
+                op.sp, start.sp, powerup.sp, powerup_ota.sp, bias.sp, start_bias.sp, zero.sp;
+                nodeset.tcl (the power-up nodesets);
                 corner.tcl (the corners as headers), prove.tcl and prove_dac.tcl (the schematic-level proof)
     checks/     the project's own checks: layout_check.tcl (the layout check, with geom.tcl,
                 plane geometry of rectangles, and ext.tcl, a reader of Magic's .ext),
@@ -374,7 +428,7 @@ fit's options.
     tests/      *.test (tcltest), all.tcl, misses, cases/ (inputs the project writes),
                 faults/*.patch (planted faults); files from elsewhere would go in fixtures/
     docs/       review.md (the project's review table), ci-budget.md (stage times),
-                hand-analysis.md (the design notes of the hand analysis)
-    doc/        design_review.rst (cases of the second review of the plan)
+                hand-analysis.md (the design notes of the hand analysis), second-review.md
+                (cases of the second review of the plan)
 
 The plan is the shared architecture document; its review is the shared design review.

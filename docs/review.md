@@ -4,11 +4,11 @@ One row for each finding of the design review of the architecture, first round (
 of its review of build steps 4 to 8 (T1 to T5) and of its review of build steps 8 to 10 (U1
 to U5), naming the test or run that is to show its fix, and its state here. A row is open
 until that test or run has landed and passes. Cases of the second review of the plan are in
-"Second review of the plan" (doc folder), rows S1 to S3. What the hand analysis found is in
+"Second review of the plan" (docs folder), rows S1 to S3. What the hand analysis found is in
 rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
 tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
-drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and V1 to V3;
-what writing the block netlists found in rows B1 to B10.
+drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and VR1 to VR3;
+what writing the block netlists found in rows B1 to B11; the rows V1, V2 and W1 to W5 are those of the shared design review on the working point.
 Figures marked "make sizes" are from its run at the commit that split the analysis by
 subject, on the committed fit and drawn table.
 
@@ -18,7 +18,7 @@ subject, on the committed fit and drawn table.
 | R2 | C sized from kT/C under-reads the noise row about 9x in power | size.tcl's integral of the row's own input-referred density (OTA2 term, flicker) at the worst corner, compared with .noise at tt; spec row noise at 11 corners | predicted (make sizes): 87.5 uVrms at the worst of the eleven corners (ff_fastrc_70c at its lowest calibrated fc, 18.85 Hz; 76.8 at tt's code) with C = 24.1 pF an integrator at a gain of 2.47 (B1, B2), each device's noise from the fit at its own corner; open: .noise at tt (pending brief:predict:noise) |
 | R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.06 and 2.47, each at its least C for 90 uVrms, units in fours): gain 2.47 (8.01 dB with the OTAs' conductances) and 24.1 pF chosen, 87.5 uVrms, THD -49.4 dB, 151,300 um2 on drawn figures (gain 2.06 needs 38.6 pF, 182,800 um2); the noise stretch is out of reach at any C; no C holds the area row with the noise row (U4, pending brief:sizes:area) |
 | R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | every OTA1 branch from the bias line, 15.4 nA at most (make sizes: the combiner's diode, ff_fastrc_70c, code 15); the netlist (ota_vc) takes its pair's tail, its combiners' sink feed and their injection from the line, and its gm follows the code: 3.25, 7.79, 12.4 nS at codes 0, 7, 15 at tt (ota bench), 1.19, 1.03, 0.95 of the prediction; VDD current of the filter 107.7 nA at tt, code 7 (filter bench, 0.98 of 110.1 nA); open: the op bench at 11 corners (step 8) and ss 0 C (B4) |
-| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (V1); open: op bench at ff 70 C |
+| R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (VR1); open: op bench at ff 70 C |
 | R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: the biquad (step 10); cap_int draws C1 from cap_unit_a and C2 from cap_unit_b, alike in drawing and named apart, so the patch can halve C2 alone |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | the bias's start bench (schematic, bias and DAC at code 7, every node at 0 V, a 1 ms VDD ramp, 1 s): the VDD current is within 10% of its op before the ramp ends at tt, ff_fastrc_70c and ss_slowrc_0c (in the band from 0.45, 0.32 and 0.88 ms; settle_ms 0 from the ramp's end; 440 points, 5 to 10 s a run); the start-up-removed fault is planted but not caught (B10); open: the biquad's start bench under signoff at 11 corners (step 8) |
@@ -27,7 +27,7 @@ subject, on the committed fit and drawn table.
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes and in the biquad netlist's head: 2.00 pF on lp, 0.44 pF on bp, 3.37 pA DC on lp (Q inside 0.6 to 0.8 at 3 sigma at every corner); the ota and filter benches attach it (the filter's fc and Q compared with the hand analysis's at that load); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
 | S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 3.1% at tt, code 7, Q 0.6293 to 0.7876 at 3 sigma over the eleven corners; a copy of the netlist with gm2 and gm3 3.11% high and gm4 6.20% low (the budget's 3-sigma point where Q is highest, tails moved by their gates) gives lp_q 0.773 at tt, code 7, against 0.701 without (filter bench, benches/prove.tcl qmm); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
-| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (V1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
+| S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (VR1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 Each OTA's gm at codes 0, 7, 15 (ota bench, schematic): at tt 1.10 to 1.24, 0.98 to 1.03, 0.95 to 0.97 of the hand analysis; at ff_fastrc_70c 1.06 to 1.12, 1.01 to 1.03, 1.00 to 1.02; at ss_slowrc_0c no operating point (B4); Q 0.701 at tt, code 7 with the load (1.016 of the prediction taken with the load; filter bench) |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | the zero state checked at tt and ss_slowrc_0c by benches/zero_state.tcl (the reference's loop cut at its NMOS mirror's output, a current drawn from pg swept from 1 fA: where the loop rests from zero), since ngspice's Newton diverges from nodesets at zero current on these chains: with the start-up the loop rests at 20.25 and 16.39 nA (hand i_ref 20.7 and 17.4); without its kick at the same currents, since its least return below 10% of i_ref is still 3.7 times the current given (a hand value of 3.69 at tt): the reference has no zero-current state at either corner, and the fault can't be caught (B10); a 30 Mohm leak planted on pg makes the state (0.17 nA at tt) and is caught |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
@@ -38,6 +38,13 @@ subject, on the committed fit and drawn table.
 | U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | open: build steps 8 and 9; the stage times of this step are in the CI budget |
 | U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5), 151,300 um2 at C = 24.1 pF (B2); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
 | U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brought it to 89.8 uVrms, a 10.2% margin (now 24.1 pF and 87.5 uVrms with A_vc counted, B1, B2), with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
+| V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners no op (B4, pending brief:nodeset:filter:*) |
+| V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); @CI@ |
+| W1 | a nodeset written from one netlist is read by benches on another | nodesets named by netlist (top subcircuit and a CRC of its subcircuits in name order), corner and code; a bench fails on a nodeset that misses a node or names one the circuit lacks | signoff's copy of the schematic (subcircuits reordered, .ends named) finds the schematic's nodeset (tests/nodeset.test tag-copy); a nodeset without xf.xbias.pg and one with a node the circuit lacks fail the op bench (op-nodeset-short, op-nodeset-long), so do a garbled and a missing file; the ota proof's top level has its own (circuit ota) |
+| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | at tt Newton from code 7's nodeset does not reach code 0 or 15 (ngspice starts its transient op, which run.tcl stops), while the op from each code's own power-up converges in 11 and 7 iterations, steady within 0.092 and 0.020 mV; so the trim and cal benches need a nodeset a code (pending brief:nodeset:codes: a power-up that steps through the codes, not built); at ss_slowrc_0c no code has a nodeset (B4) |
+| W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; @CI@ |
+| W4 | the startup row has no independent reference | the start bench against the checked op (Newton from the nodeset), its end state against the hand analysis, currents through 0 V sources | the start bench solves its op from the nodeset on a second circuit (ngspice applies a nodeset to the first step of a uic transient too, where it stopped the power-up at once), and run.tcl fails a run whose VDD or reference current (the drop across res_ref over the corner's R) lies outside 1.25 of the hand analysis's, or whose lp or bp ends over 50 mV from vcm (tests/nodeset.test start-*); at tt 107.90 nA at the end against an op of 107.90 nA, i_ref 20.51 nA (0.989 of the hand's), lp -1.93 mV, bp +1.21 mV; signoff's run: settle_ms 0 at the 8 corners with a nodeset (453 to 554 points, the reference 0.974 to 1.007 of the hand analysis's), no value at the ss 0 C corners; at tt a run at reltol 1e-5 (872 points) moves no figure more than 0.12% (lp_end_mv -1.9236 against -1.9259 mV) |
+| W5 | the check of a nodeset op, and the fallback, need an op found without a nodeset | no rshunt, no noopiter, no fallback; the op proved steady by a transient from it | the steady bench runs 50 ms from the op and fails past 0.1 mV or 0.1%, or when its transient does not come to 50 ms in 200 points (tests/nodeset.test steady-*): steady at tt and the five ff corners (0.050 mV and 0.0084% at worst), not proved at ss_slowrc_70c and ss_fastrc_70c (9.14 ms in 200 points, pending brief:steady:ss_70c); ngspice's transient op can't be switched off, so run.tcl stops ngspice when it says it starts one (op-no-convergence: from a nodeset of zeros at tt the run ends in 14 s) |
 
 ## Found by the hand analysis (build step 3)
 
@@ -116,7 +123,7 @@ the committed fit and drawn table, unless it names another run.
 ## Found drawing the passives
 
 The cap arrays, the varactor and the reference resistor were drawn by hand and judged by
-signoff. Each row names the run that shows it; the varactor's rows V1 to V3 come from
+signoff. Each row names the run that shows it; the varactor's rows VR1 to VR3 come from
 tests/varactor.test, which runs the varactor bench on signoff's extraction of the cell.
 
 | ID | finding | shown by | state |
@@ -127,9 +134,9 @@ tests/varactor.test, which runs the varactor bench on signoff's extraction of th
 | P4 | the extraction of a MIM array takes seconds, not the minutes that signoff's help names for 256 units | `signoff extract` of cap_int (140 units) on 2 cores: 2.0 s | counted in the CI budget |
 | P5 | Magic writes rppd without EXTBlock (111/0), and neither the kit's deck nor the layout check would notice: the deck reports nothing on res_ref without it (Rppd.d measures only an EXTBlock that is there), and the layout check judges rings around gates only, so a segment outside the ring would pass too | the deck on a res_ref drawn without EXTBlock (no item); tests/resistor.test (extblock) | mended for EXTBlock: res_seg and tile_resistor set the cell property MASKHINTS_EXTBLOCK, which the kit's GDS output writes as 111/0, the tiler's one block over all 82 bodies; tests/resistor.test checks every body 0.18 um inside it. The ring around the segments is checked by no one (not a pending row: the layout check leaves resistors alone by design). res_ref passes drc, lvs and pex (at its first commit, before P6 was mended: 80 segments of 0.5 x 78.19 um, 12,510.4 squares against the sizes' 12,510, +0.003%, box 83.48 x 81.03 um, 6,764 um2 against the estimate's 6,758, wiring 728 fF); lvs drops the shorted dummies and fails the fault res_dummy_open that leaves them open ("rppd: 3 in the layout, 1 in the schematic") |
 | P6 | the kit's rppd is 2.3% under squares times rsh: its subcircuit widens W by 6 nm and its r3_cmc model by xw = 6 nm again, so 0.5 um counts as 0.512 um, and each head adds rzspec / W = 70 ohm | tests/resistor.test: R at tt by an ngspice .op of signoff's extracted netlist and of the schematic | at the resistor's commit 3.188 MOhm on both, 2.0% under the sizes' r_tt_ohm (3.252 MOhm); mended: the fit reads the widening (rppd dw, 0.012 um) and rzspec (35 ohm um) from the kit's model file, the hand analysis counts the squares at W + dw and two heads a segment (the sizes' segments, 80), and sizes 12,765 squares for the same fc; res_ref simulates 3.251 MOhm at tt, the sizes' r_tt_ohm 3.250 MOhm (tests/resistor.test, resistance-sizes) |
-| V1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
-| V2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
-| V3 | the varactor tunes almost nothing: over the range its C moves from 55.4 to 67.3 fF at tt and 58.8 to 131.8 fF at ff 70 C, 0.04% and 0.25% of an integrator's 29.0 pF; its C reaches 0.706 of Cox W L (365.1 fF at ff) only in strong inversion, outside the range | the same run (C at five points of the range, and in strong inversion and accumulation) | not mended: a change of 1% in C (290 fF) needs about 25 times the varactor's swing at tt (4 times at ff 70 C), and its gate current grows with its area past the share; the 4-bit trim is what tunes fc |
+| VR1 | the vctrl range vcm +- 0.25 V holds the 10% share on the drawn varactor: at ff 70 C and vcm + 0.25 V its gate current is -7.10 pA, against the hand analysis's -6.57 pA (+8.2%); with the hand analysis's pairs and smallest OTA current, bp takes 94.0% of its share at ff_slowrc_70c, code 0, and the varactor alone moves lp 14.2 mV there (11.8 mV at ff_fastrc_70c) | the varactor bench at ff 70 C, judged by checks/varactor.tcl (the top end within 20% of the hand analysis's) | holds; the range stays; the op bench at both ends waits for the biquad (pending brief:review2:vctrl_range) |
+| VR2 | at the bottom of the range the extracted varactor's gate current is 0.59 pA against the hand analysis's 0.91 pA at ff 70 C (-35%), while the schematic gives 0.90 pA: the extraction sets pre_layout = 0, which shortens the modelled gate overlap that carries the fit's edge term | the same run, and the bench on cells/varactor.spice | counted: the top end sets the share, and there the hand analysis is 8% low |
+| VR3 | the varactor tunes almost nothing: over the range its C moves from 55.4 to 67.3 fF at tt and 58.8 to 131.8 fF at ff 70 C, 0.04% and 0.25% of an integrator's 29.0 pF; its C reaches 0.706 of Cox W L (365.1 fF at ff) only in strong inversion, outside the range | the same run (C at five points of the range, and in strong inversion and accumulation) | not mended: a change of 1% in C (290 fF) needs about 25 times the varactor's swing at tt (4 times at ff 70 C), and its gate current grows with its area past the share; the 4-bit trim is what tunes fc |
 
 ## Found writing the block netlists (build step 7)
 
@@ -143,13 +150,14 @@ analysis's run at that commit.
 | B1 | the seed's A_vc = 1 + gmB/gmA ignores the combiner follower's body effect: its body is on vss, so its source sees gm + gmb = I / UT and in weak inversion A_vc = 1/nA + r/nB, 1.57 at tt with one current in both devices | the first ota_vc netlist: gm1 6.80 nS against 8.81 predicted (0.77), gm2 to gm4 at 0.96 | mended: a PMOS source of two line columns feeds each combiner's output, so the chain carries 5/3 of the follower's current (A_vc 2.06 at tt); the hand analysis counts A_vc from each corner's fitted n; gm1 now 1.03 of the prediction at tt, code 7 |
 | B2 | with A_vc counted the noise search picked 38 units a group, whose 76 units the A B B A columns fit only as 4 columns of 19 rows | make sizes at that commit | mended: the search takes unit counts in multiples of 4 (8 columns always fit); C = 40 units, 24.1 pF, 10 rows of 8, worst noise 87.5 uVrms at ff_fastrc_70c; cap_int, res_ref (12,737 squares) and mirror_n_bias (18 columns) redrawn from the sizes |
 | B3 | ngspice's op of the block fails: gmin stepping always, and source stepping after a failed first Newton iteration; after a failed op ngspice ran its 10 us transient op and printed its state as figures (lp at 6 mV, pg above vdd) | the filter bench at tt; the ota bench at ss 0 C | mended in the benches: gmin stepping and the first iteration are skipped and 1 Tohm ties each node to ground (rshunt; about 1 pA a supply on ideal blocks, tests/prove.test); benches/run.tcl fails a run whose output says source stepping failed |
-| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: bias and DAC alone, and with OTA1, converge; with OTA2 they do not, and at vcm 0.5 V they do (tail 1.71 nA): either the pair and its tail lack headroom there (the hand analysis gives 0.134 V at worst) or ngspice misses a point that exists; not settled | the ota bench at ss_slowrc_0c, codes 0, 7, 15, and its parts | listed: brief:netlist:ota_ss0 and the tests/misses row prove.test prove-ota |
-| B5 | the bias has two operating points that differ in the start-up's PMOS string and the kick chain's inner nodes: the first op of a session gives the DAC's units 1.55% more current at tt (0.8% at ff 70 C) than every later op | the dac bench | counted: the dac bench solves one op before its codes, so all sit on one state; the ota and filter benches sit on the first; a transient start decides which state a start-up reaches (bias part start) |
+| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: either the pair and its tail lack headroom or ngspice misses a point that exists | the power-up at the three ss 0 C corners (filter and ota circuits) and Newton from its state | settled in part: the power-up reaches a working point at ss_slowrc_0c, ss_fastrc_0c and ss_highr_lowc_0c (lp and bp within 2 mV of vcm at 400 ms, VDD 87.8 and 107.4 nA at the first two, the tails 5.58, 4.65, 4.65 and 6.51 nA at ss_slowrc_0c, 0.96 of the hand analysis's), every tail with 0.34 V or more; but OTA1's pair has only 8 to 11 mV (B11), and ngspice's Newton finds no op from the power-up's state (100 or 1000 iterations, the kit's tolerances, pivtol 1e-22 and gmin stepping all fail, KLU runs out of memory), nor on a copy without the start-up's string and kick; the start-up's diode string still creeps at 1.6 s at two of them; listed: brief:nodeset:filter:*, brief:nodeset:ota:ss_slowrc_0c, brief:netlist:ota_ss0 |
+| B5 | the bias has two operating points that differ in the start-up's PMOS string and the kick chain's inner nodes: the first op of a session gives the DAC's units 1.55% more current at tt (0.8% at ff 70 C) than every later op | the dac bench | counted: the dac bench solves one op before its codes, so all sit on one state; the ota and filter benches sit on the first; a transient start decides which state a start-up reaches (bias part start); restated at the working point: the benches now start from the power-up, so its state is the one they use (op bench at tt: 107.90 nA); which of the dac bench's two states it equals was not run |
 | B6 | the DAC's off switches leak by gate-edge tunnelling at their channel's 1 V, 3.3 times (tt) and 5.2 times (ff 70 C) what the hand analysis counts at 0.6 V | the dac bench at code 0: 14.2 and 105 pA against 4.3 and 20.4 pA | listed: brief:netlist:dac_leak, tests/misses rows dac-ff_fastrc_70c-span and dac-leak-ff70 (the DAC's span 4.671 at ff 70 C) |
 | B7 | lp sits 9.6 mV above vcm at tt, code 7 (bp 1.8 mV under) with the inputs at vcm: the OTAs' systematic output offsets, which the hand analysis does not count (it counts gate currents only) | the filter bench's op at tt, code 7 | open: near the offset row's 10 mV (stretch); its 40 samples are build step 9 |
 | B8 | the hand analysis counts two combiner sources on the bias line; the netlist draws one (6 columns) and the two injection sources (2 a side) | cells/ota_vc.spice | counted as is: the line's gate area and the estimate's two combiner sources are 2 columns high, a conservative price |
 | B9 | at C = 24.1 pF the OTAs' currents are smaller, and the drawn varactor at vcm + 0.25 V took 1.056 of bp's 10% share (lp 1.011) at ff_slowrc_70c, code 0; the hand analysis put it at 0.982 with the fit's gate current, 8% under the extraction's | tests/varactor.test on signoff's extraction, run by CI at the commit that wrote B1 to B8 | mended: the range is the widest whose gate current at 1.2 times the fit's (its tolerance) holds the share: vcm +- 0.2 V, share 0.786 by hand at worst (ff_slowrc_0c); on the drawn varactor bp takes 0.424 and lp 0.379 at ff_slowrc_70c, the top end's gate current -2.52 pA (hand -2.72 pA) and lp moves 5.96 mV |
 | B10 | the reference has no zero-current state at tt or ss_slowrc_0c, with or without its start-up's kick: at 1 fA given its loop returns 0.30 nA at tt, and its least return below 10% of i_ref is 3.72 times at tt (3.67 at ss 0 C), a gain near K exp(-I R / n UT) (3.69 by hand), so leakage alone starts it | benches/zero_state.tcl on the design, on the fault's copy and on a planted 30 Mohm leak on pg (tests/bias_bench.test) | listed: the fault startup_removed is planted and run by signoff's faults check, and not caught (pending brief:fault:startup_removed, biquad:faults:startup_removed; tests/misses bias_bench.test fault-caught); the state the plan feared exists only with a leak of that size on pg |
+| B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | listed: brief:design:ota1_pair_headroom; the hand analysis is to count OTA1's common source from the combiners' level before the pair, its tail or the division is resized; not done |
 
 ## The layout check's planted cases (build step 2)
 

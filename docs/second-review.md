@@ -1,12 +1,10 @@
-Second review of the plan
-=========================
+# Second review of the plan
 
 Cases found by reading the plan and the specification, entered here where they held for the
 plan. Each names what shows it and its state. The block is not built yet, so none of them is
 fixed; each stands as a row of the pending list until the part it names lands.
 
-Case 1: the lp output drives no stated load
--------------------------------------------
+## Case 1: the lp output drives no stated load
 
 Port lp is the C2 node itself, driven by about 2.5 nS (20 pF at 20 Hz), and no bench loads
 it. From the plan's own Q = sqrt(gm3 gm2 C1 / C2) / gm4, a 10 pF load (an ADC input with its
@@ -23,15 +21,16 @@ load current on lp and bp; the hand analysis sizes C and the gm ratios with that
 filter bench (op, ac, trim, noise, psrr, thd, start, cal) attaches it; where a realistic ADC
 load does not fit, a buffer is added within the 1.0 uA of row core_current.
 
-State: the hand analysis (its run at the commit that split it by subject, on the committed
-technology fit) states the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma
-mismatch spread at the eleven corners and codes 0, 7 and 15: 2.40 pF on lp, 0.54 pF on bp, and
-1.62 pA of DC current on lp (what the gate currents leave of the 10% share).
-A 10 pF ADC input does not fit, so a buffer is needed; it is not designed, and no bench
-attaches a load yet (pending row brief:review2:lp_load).
+State: the hand analysis (make sizes at the commit that wrote the block netlists, C = 24.1 pF
+an integrator) states the largest load that keeps Q inside 0.6 to 0.8 with its 3-sigma
+mismatch spread at the eleven corners and codes 0, 7 and 15: 2.00 pF on lp, 0.44 pF on bp, and
+3.37 pA of DC current on lp (what the gate currents leave of the 10% share). The biquad
+netlist's head states it, and every filter bench attaches it (ota, filter, op, start and the
+power-up that writes the nodesets). At the commit that split the analysis by subject, with
+C = 29.0 pF, the same rule gave 2.40 pF, 0.54 pF and 1.62 pA. A 10 pF ADC input does not fit,
+so a buffer is needed; it is not designed (pending row brief:review2:lp_load).
 
-Case 2: Q is never checked with mismatch, and the trim can't correct it
------------------------------------------------------------------------
+## Case 2: Q is never checked with mismatch, and the trim can't correct it
 
 Only the offset and fc_yield rows use mismatch samples, and the hand analysis has no
 mismatch budget for the gm ratios. A sample with gm2 and gm3 6% high and gm4 8% low gives
@@ -48,11 +47,10 @@ sample's own calibrated code, and any sample out of the row is listed as pending
 
 State: the hand analysis carries the budget (A_VT and A_beta from the kit's mismatch file,
 each device's area; the tails, the NMOS division and the PMOS output mirror of each OTA):
-sigma of Q is 2.6% to 3.7%, and Q lies in 0.6301 to 0.7876 at 3 sigma over the eleven
-corners (the same run). The cal bench's lp_q at each sample's own code is not built (pending row brief:review2:q_mismatch).
+sigma of Q is 3.1% at tt, code 7, and Q lies in 0.6293 to 0.7876 at 3 sigma over the eleven
+corners and codes 0, 7 and 15 (make sizes at the commit that wrote the block netlists). The cal bench's lp_q at each sample's own code is not built (pending row brief:review2:q_mismatch).
 
-Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
---------------------------------------------------------------------------------------------
+## Case 3: the vctrl range is never simulated, and its gate current can break the offset budget
 
 Every corner sets vctrl = vcm, where the varactor's oxide sees no voltage, while the
 datasheet is to allow vcm +- 0.3 V. Gate current at lp moves lp by (1 + gm4/gm2) I / gm3,
@@ -62,14 +60,12 @@ Shown by the study deck of the varactor's gate current (design study "varactor g
 current", run on the kit's models: one sg13_lv_pmos of 10 x 10 um, gate at vcm, source,
 drain and well at vctrl, ngspice 45 operating points):
 
-======  =====  ========  =============================  ===================
-corner  temp   vcm       worst gate current             lp offset, 2.4 I/gm
-======  =====  ========  =============================  ===================
-tt      27 C   0.55 V    9.4 pA at vctrl = vcm + 0.3 V  9.0 mV
-ff      70 C   0.50 V    94.7 pA at vctrl = vcm + 0.3 V 91 mV
-ff      0 C    0.50 V    34.1 pA at vctrl = vcm + 0.3 V 33 mV
-ss      0 C    0.60 V    0.9 pA at vctrl = vcm + 0.3 V  0.9 mV
-======  =====  ========  =============================  ===================
+| corner | temp | vcm | worst gate current | lp offset, 2.4 I/gm |
+|---|---|---|---|---|
+| tt | 27 C | 0.55 V | 9.4 pA at vctrl = vcm + 0.3 V | 9.0 mV |
+| ff | 70 C | 0.50 V | 94.7 pA at vctrl = vcm + 0.3 V | 91 mV |
+| ff | 0 C | 0.50 V | 34.1 pA at vctrl = vcm + 0.3 V | 33 mV |
+| ss | 0 C | 0.60 V | 0.9 pA at vctrl = vcm + 0.3 V | 0.9 mV |
 
 At vctrl = vcm the current is zero. The same deck, at tt with the well at 1.2 V, gives
 640 pA, against the plan's 0.6 nA. The case holds and is worse than the reviewer's estimate
@@ -91,15 +87,13 @@ The varactor is drawn (cell varactor, a gate of 1 x 20 um between two dummies) a
 runs on signoff's extraction of the cell (tests/varactor.test, at the commit that drew it),
 with NODE at the corner's vcm:
 
-=============  ============  ================
-vctrl - vcm    C, tt         C, ff 70 C
-=============  ============  ================
--0.25 V        64.1 fF       66.2 fF
--0.125 V       60.2 fF       61.8 fF
-0              57.3 fF       58.8 fF
-+0.125 V       55.4 fF       61.9 fF
-+0.25 V        67.3 fF       131.8 fF
-=============  ============  ================
+| vctrl - vcm | C, tt | C, ff 70 C |
+|---|---|---|
+| -0.25 V | 64.1 fF | 66.2 fF |
+| -0.125 V | 60.2 fF | 61.8 fF |
+| 0 | 57.3 fF | 58.8 fF |
+| +0.125 V | 55.4 fF | 61.9 fF |
+| +0.25 V | 67.3 fF | 131.8 fF |
 
 In strong inversion (NODE at 0, vctrl at 1.2 V) C is 253.0 fF at tt and 257.7 fF at ff 70 C,
 0.722 and 0.706 of Cox W L (350.5 and 365.1 fF from the kit's toxo of 1.9704 nm, times 0.96
