@@ -130,11 +130,15 @@ proc prove::part_ota {} {
     variable root
     set sz [prove::sizes]
     set net [file join $root cells biquad.spice]
-    # the ota bench's own circuit powered up at code 7; codes 0 and 15 start from its nodeset
-    if {[catch {nodeset::ensure ota $net {tt ff_fastrc_70c ss_slowrc_0c} 7} msg]} { variable fails; incr fails; puts "PROVE ota: $msg" }
+    # the ota bench's own circuit powered up at each code, since Newton from code 7's nodeset does
+    # not reach codes 0 and 15; ss_slowrc_0c, which has none (signoff/pending), is tried at code 7 only
+    foreach code {0 7 15} {
+        set cs [expr {$code == 7 ? {tt ff_fastrc_70c ss_slowrc_0c} : {tt ff_fastrc_70c}}]
+        if {[catch {nodeset::ensure ota $net $cs $code} msg]} { variable fails; incr fails; puts "PROVE ota: $msg" }
+    }
     set jobs {}
     foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {
-        foreach code {0 7 15} { lappend jobs [prove::job ota-$cn-$code ota $cn $net -code $code -nodeset-code 7] }
+        foreach code {0 7 15} { lappend jobs [prove::job ota-$cn-$code ota $cn $net -code $code] }
     }
     set res [prove::runall $jobs]
     foreach cn {tt ff_fastrc_70c ss_slowrc_0c} {

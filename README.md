@@ -217,7 +217,7 @@ iterations of its op (from ngspice's `rusage totiter`).
   bp_f0_hz (BP phase 0) and bp_gain_db there, each crossing interpolated in log f; points.
 
 Both start from their circuit's nodeset; the ota bench's own top level has its own (circuit
-ota), and codes 0 and 15 start from code 7's.
+ota), one a code, since Newton from code 7's nodeset does not reach codes 0 and 15.
 
 ### The schematic-level proof
 
