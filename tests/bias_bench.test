@@ -201,7 +201,7 @@ foreach c $prove::start_corners {
     test second-vpg-$c "pg of the bias bench's op and of the start bench's end agree at $c" -body {
         set v1 ""; set v2 ""
         regexp -line {^FIG v_pg (\S+)} [slurp [file join $::root build prove bias_$c bias.out]] -> v1
-        regexp -line {^FIG v_pg_end (\S+)} [slurp [file join $::root build prove start_$c start.out]] -> v2
+        regexp -line {^FIG v_pg_end (\S+)} [slurp [file join $::root build prove start_$c start_bias.out]] -> v2
         expr {abs($v1 - $v2) < 0.005}
     } -result 1
 }

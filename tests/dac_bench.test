@@ -228,7 +228,7 @@ test stub-step-just-falls "the step to code 8 falls by 1 pA: monotonic 0" -body 
 } -result {0 0 11.01 11.009}
 test stub-no-op "a netlist whose op fails: the run fails, naming ngspice" -body {
     lassign [stub no_op] st f out
-    list $st [string match "*ngspice exited 1*" $out]
+    list $st [string match "*ngspice found no operating point*" $out]
 } -result {1 1}
 
 cleanupTests

@@ -4,6 +4,33 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 8, first half (the working point)
+
+The filter's benches now start Newton from a nodeset that a power-up writes (benches/nodeset.tcl,
+in `make build`), with no shunt and no source stepping. The op and start benches run under
+signoff on the schematic at the 11 corners, and the op bench also at tt on the offset row's 40
+mismatch samples. The schematic-level proof reads nodesets of its own circuits, and
+tests/nodeset.test runs the steady bench at every corner that has a nodeset. Points are
+ngspice's transient timepoints or Newton iterations; seconds are of one core, measured in
+`.ci/run` on 8 cores (where eight runs share the machine) unless said.
+
+| bench | where it runs | runs | points a run | seconds a run |
+|---|---|---|---|---|
+| power-up of the filter (code 7) | make build | 11: 8 hold at 400 ms; the 3 ss 0 C corners run 400 ms and are listed (pending brief:nodeset:filter:*) | 338 to 456; about 800 at ss 0 C | 40 to 91; about 210 at ss 0 C |
+| start (power-up to 1 s, then the op on a second circuit) | signoff | 11 (3 fail at once, no nodeset) | 453 to 554, and 4 to 31 Newton iterations | about 80 |
+| op | signoff | 11 + 40 samples at tt | 4 to 45 Newton iterations | about 20, most of it reading the deck |
+| steady (the op, then 50 ms) | tests/nodeset.test | 8 | the op and 21 to 24 points; 200 (the cap) at ss 70 C | about 25; about 250 at ss 70 C, where the cap stops it |
+| op and filter at tt, the nodeset's tests | tests/nodeset.test | 8 op, 2 filter | as op; filter 105 .ac points | 15 to 25 |
+| power-up of the ota bench's circuit | tests/prove.test | 5 (tt and ff_fastrc_70c at codes 0, 7, 15) + 1 at ss_slowrc_0c (listed) | 326 to 377 | 37 to 45; about 210 at ss_slowrc_0c |
+| ota, filter (the proof) | tests/prove.test | 9 + 1 | 1 op + 1 or 105 | about 20 |
+| power-up and runs of the mismatch copy (qmm) | tests/prove.test | 2 power-ups, 2 runs | as above | |
+
+Before this step the filter's op took 1,610 iterations and 57 s by source stepping with the
+shunts at tt (the design review's measurement); from the nodeset it takes 4 or 5 iterations
+at tt and 4 to 31 at the other corners with a nodeset, and a run of the op bench 20 s, of
+which the reading of the deck is about 15 s.
+
+@STAGES@
 ## Stage times at build step 7 (the block netlists)
 
 The block netlists (ota_cb, ota_cb7, ota_vc with stack_n_ota1, stack_n_ota4 and mirror_n_comb,

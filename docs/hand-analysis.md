@@ -27,6 +27,12 @@ from each corner's fitted n). Every one of OTA1's currents comes from the trimme
 the combiner source (6 columns) feeds the sink's diode, the sink takes 10, and the injection
 2 a side.
 
+The headroom budget does not yet see where OTA1's pair sits. It takes every pair's common
+source at vcm plus the pair's Vsg, but OTA1's gates are the combiners' outputs, which the
+power-up finds 0.12 V (tt) to 0.17 V (ss 0 C) under vcm. At the ss 0 C corners the NMOS
+division's input rises to 0.74 V, and OTA1's pair is left with 8 to 11 mV of |Vds| (126 mV
+at tt), against the budget's 0.12 V (project review table, B11).
+
 Ratios are made by device count at equal current density. OTA2, OTA3, OTA4 and OTA1 are
 built of 5, 5, 7 and 6 slices: the tails, the pairs and the NMOS diodes are one column a
 slice, and the NMOS stacks are 210 j / g units in series, so that every OTA's division runs at
