@@ -30,7 +30,32 @@ shunts at tt (the design review's measurement); from the nodeset it takes 4 or 5
 at tt and 4 to 31 at the other corners with a nodeset, and a run of the op bench 20 s, of
 which the reading of the deck is about 15 s.
 
-@STAGES@
+| stage | what runs | 8 cores | 2 cores, estimated |
+|---|---|---|---|
+| install | nothing was absent | 0 | 0 |
+| build | `make build`: layouts, netlists, the layout check, and the power-ups of the 11 corners (eight at once; the ss 0 C corners take about 210 s each) | 265 | about 620: 50 of the rest and 1,140 core-seconds of power-ups on two cores |
+| test | `make test`: 900 tests pass, 9 are listed misses (tests/all.tcl about 1,490 s), then signoff by check: lock 0, drc 20, lvs 16, pex 15, spec 172, faults 66 | 1760 | about 2,850: the tests at the ratio of build step 7 (1.27), 1,890, and signoff's spec at its 1,600 core-seconds on two cores, 800 |
+| whole `.ci/run` | | 2025 (33 min 45 s) | about 3,470 (58 min) |
+
+The 2-core column is an estimate from these stages and the runs' core-seconds; `.ci/run` was
+not run under `taskset -c 0,1` at this step. Most of tests/all.tcl runs one file at a time on
+one core, so it takes about as long on 2 cores as on 8 (at build step 7 the ratio was 1.27);
+the power-ups, signoff's spec (eleven starts, eleven ops and the 40 samples' ops) and the
+proof's two jobs at once are what the cores share.
+
+The estimate is over 55 minutes already, and build step 9 adds the thd bench (21 minutes on 2
+cores by the hand analysis's count) and the noise and psrr benches. What gives way, in this
+order: the schematic-level proof (tests/prove.test, about 7 minutes on 2 cores with its six
+power-ups) leaves CI once the ac bench under signoff measures the same figures at every
+corner; the steady bench's cap of 200 points, which at the two ss 70 C corners spends about
+250 s a run on an op it can't prove, comes down to the points a proved op needs (24 at most
+so far); then the sharing of OTA2's and OTA4's input stage (project review table, H5) for the
+transient benches. No corner and no mismatch sample is dropped.
+
+Runs that made these figures: `.ci/run` on a clean clone with an empty HOME of the commit
+that fixed the tests of the renamed start_bias bench (33 min 45 s on 8 cores); the benches'
+points and seconds a run are from that run's logs and from the runs named in the project's
+review table (V1, W1 to W5).
 ## Stage times at build step 7 (the block netlists)
 
 The block netlists (ota_cb, ota_cb7, ota_vc with stack_n_ota1, stack_n_ota4 and mirror_n_comb,

@@ -39,10 +39,10 @@ subject, on the committed fit and drawn table.
 | U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5), 151,300 um2 at C = 24.1 pF (B2); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
 | U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brought it to 89.8 uVrms, a 10.2% margin (now 24.1 pF and 87.5 uVrms with A_vc counted, B1, B2), with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
 | V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners no op (B4, pending brief:nodeset:filter:*) |
-| V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); @CI@ |
+| V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); `.ci/run` on a clean clone took 33 min 45 s on 8 cores, about 58 min on 2 cores by its stages (CI budget, build step 8) |
 | W1 | a nodeset written from one netlist is read by benches on another | nodesets named by netlist (top subcircuit and a CRC of its subcircuits in name order), corner and code; a bench fails on a nodeset that misses a node or names one the circuit lacks | signoff's copy of the schematic (subcircuits reordered, .ends named) finds the schematic's nodeset (tests/nodeset.test tag-copy); a nodeset without xf.xbias.pg and one with a node the circuit lacks fail the op bench (op-nodeset-short, op-nodeset-long), so do a garbled and a missing file; the ota proof's top level has its own (circuit ota) |
 | W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | at tt Newton from code 7's nodeset does not reach code 0 or 15 (ngspice starts its transient op, which run.tcl stops), while the op from each code's own power-up converges in 11 and 7 iterations, steady within 0.092 and 0.020 mV; so the trim and cal benches need a nodeset a code (pending brief:nodeset:codes: a power-up that steps through the codes, not built); at ss_slowrc_0c no code has a nodeset (B4) |
-| W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; @CI@ |
+| W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; a corner listed as not holding runs its first length only (the three ss 0 C corners, about 210 s each); the whole `.ci/run` by stages in the CI budget, with what gives way past 55 minutes |
 | W4 | the startup row has no independent reference | the start bench against the checked op (Newton from the nodeset), its end state against the hand analysis, currents through 0 V sources | the start bench solves its op from the nodeset on a second circuit (ngspice applies a nodeset to the first step of a uic transient too, where it stopped the power-up at once), and run.tcl fails a run whose VDD or reference current (the drop across res_ref over the corner's R) lies outside 1.25 of the hand analysis's, or whose lp or bp ends over 50 mV from vcm (tests/nodeset.test start-*); at tt 107.90 nA at the end against an op of 107.90 nA, i_ref 20.51 nA (0.989 of the hand's), lp -1.93 mV, bp +1.21 mV; signoff's run: settle_ms 0 at the 8 corners with a nodeset (453 to 554 points, the reference 0.974 to 1.007 of the hand analysis's), no value at the ss 0 C corners; at tt a run at reltol 1e-5 (872 points) moves no figure more than 0.12% (lp_end_mv -1.9236 against -1.9259 mV) |
 | W5 | the check of a nodeset op, and the fallback, need an op found without a nodeset | no rshunt, no noopiter, no fallback; the op proved steady by a transient from it | the steady bench runs 50 ms from the op and fails past 0.1 mV or 0.1%, or when its transient does not come to 50 ms in 200 points (tests/nodeset.test steady-*): steady at tt and the five ff corners (0.050 mV and 0.0084% at worst), not proved at ss_slowrc_70c and ss_fastrc_70c (9.14 ms in 200 points, pending brief:steady:ss_70c); ngspice's transient op can't be switched off, so run.tcl stops ngspice when it says it starts one (op-no-convergence: from a nodeset of zeros at tt the run ends in 14 s) |
 
