@@ -13,13 +13,14 @@ GDS       = $(CELLS:%=build/gds/%.gds)
 SCHEMS    = $(CELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
 GENSCHEMS = $(GENCELLS:%=cells/%.spice) $(BLOCKS:%=cells/%.spice)
 CONFIG    = signoff/biquad.toml
-JOBS     ?= $(shell nproc)
+# the cores to use; signoff sets OMP_NUM_THREADS to 1 in its runs and its faults' builds
+JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all build layout netlists nodesets signoff test clean limits check-env check-layout techfit sizes drawn
+.PHONY: all build layout netlists nodesets calibrate cal signoff test clean limits check-env check-layout techfit sizes drawn
 
 all: build signoff
 
-build: layout netlists check-layout nodesets
+build: layout netlists check-layout nodesets calibrate
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
@@ -36,14 +37,28 @@ build/gds/.built: $(wildcard layout/*.tcl) design/sizes.tcl | check-env
 
 netlists: build/netlists/.checked
 
-# the filter's working point at every corner, code 7: a power-up a corner, written as the
-# nodeset from which the filter's benches start Newton (build/op/)
+# the filter's working point at every corner, codes 0 and 7: a power-up a corner and code,
+# written as the nodeset from which the filter's benches start Newton (build/op/); the trim
+# bench walks from these two to the other codes
 nodesets: build/op/.built
 
 build/op/.built: cells/biquad.spice benches/powerup.sp benches/nodeset.tcl benches/run.tcl benches/prove.tcl \
 		benches/corner.tcl signoff/biquad.limits.toml design/sizes.tcl | check-env
-	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 7 -jobs $(JOBS)
+	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 0,7 -jobs $(JOBS)
 	@touch $@
+
+# the calibration: the trim bench at every corner (signoff sim), the code nearest 20 Hz at
+# each (build/cal/codes.csv, which signoff compares with the committed cal/codes.csv) and the
+# trim's op at every code as its nodeset (build/op/)
+calibrate: build/cal/.built
+
+build/cal/.built: build/op/.built benches/calibrate.tcl benches/trim.sp benches/trim_code.sp $(CONFIG)
+	tclsh benches/calibrate.tcl
+	@touch $@
+
+# the committed table, after a change that moves fc: make calibrate cal, then commit
+cal: calibrate
+	cp build/cal/codes.csv cal/codes.csv
 
 # each built cell's box beside its schematic's gate areas (design/drawn.csv, committed)
 drawn: layout $(GENSCHEMS)
@@ -65,10 +80,10 @@ check-layout: layout
 	    echo "check-layout: Magic ended without its count line:"; tail -n 20 build/layout_check/run.log; exit 1; fi; \
 	  exit $$s
 
-signoff: layout netlists nodesets
+signoff: layout netlists nodesets calibrate
 	signoff run $(CONFIG)
 
-test: layout netlists check-layout nodesets
+test: layout netlists check-layout nodesets calibrate
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"

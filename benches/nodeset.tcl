@@ -18,7 +18,8 @@ namespace eval nodeset {
 # A netlist's name for its nodesets: its top subcircuit (the one no other instantiates) and a
 # CRC of its subcircuits in name order, without comments, case or the names after .ends, so
 # that signoff's copy of a schematic, which orders and heads the subcircuits its own way, gets
-# the name of the schematic it copied.
+# the name of the schematic it copied. A capacitor's value moves no node at DC, so it is left
+# out: a capacitor (C...) and an instance of the kit's MIM capacitors keep their nodes only.
 proc nodeset::tag {netlist} {
     if {![file readable $netlist]} { error "nodeset: can't read the netlist $netlist" }
     set f [open $netlist]; set text [::read $f]; close $f
@@ -38,8 +39,12 @@ proc nodeset::tag {netlist} {
             continue
         }
         if {[string index $line 0] eq "x"} {
-            foreach w [lrange [split $line " "] 1 end] { if {[string first = $w] < 0} { set model $w } }
+            set ws [split $line " "]
+            foreach w [lrange $ws 1 end] { if {[string first = $w] < 0} { set model $w } }
             lappend used $model
+            if {$model in {cap_cmim cap_rfcmim}} { set line [join [lmap w $ws { expr {[string first = $w] < 0 ? $w : [continue]} }] " "] }
+        } elseif {[string index $line 0] eq "c"} {
+            set line [join [lrange [split $line " "] 0 2] " "]
         }
         if {$cur eq ""} { lappend outside $line } else { dict append blocks $cur "\n$line" }
     }
@@ -191,6 +196,54 @@ proc nodeset::mismatch {missing extra} {
     return [join $m "; "]
 }
 
+# The start of Newton at a code from the op of a neighbouring code (ngspice's listing of it):
+# every node as there, but the code's levels (b0..b3) and their inverses in the DAC (bn_K) at
+# the code's logic levels, and the nodes of each bit that switches (its unit's drain ubK and its
+# inverter's stack inK_*) as those of a bit that already stands where it goes, when there is
+# one. From code 7's op, Newton does not find code 6 when bn_0 starts on the wrong rail, and
+# finds it in 16 iterations when it starts on the right one (tt); from code 3's op it finds
+# code 2 only with the switched bit's own nodes moved too.
+proc nodeset::compose {listing code vdd} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "nodeset: code '$code' is not 0 to 15" }
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "nodeset: vdd '$vdd' is not a positive number" }
+    set op [nodeset::op_nodes $listing]
+    set out [dict create]
+    dict for {k v} $op { if {[string first # $k] < 0} { dict set out $k $v } }
+    foreach b {0 1 2 3} {
+        if {![dict exists $out b$b]} { error "nodeset: $listing names no node b$b" }
+        set was($b) [expr {[dict get $out b$b] > $vdd / 2}]
+        set now($b) [expr {($code >> $b) & 1}]
+    }
+    # the bit-owned nodes: NAME -> {bit prefix suffix} for ...bn_K, ...ubK, ...inK_rest
+    set owned [dict create]
+    foreach k [dict keys $out] {
+        if {[regexp {^(.*(?:^|\.))(bn_|ub|in)([0-3])((?:_\S*)?)$} $k -> pre kind bit rest] && ($kind ne "in" || $rest ne "")} {
+            dict set owned $k [list $bit $pre$kind $rest]
+        }
+    }
+    foreach b {0 1 2 3} {
+        if {![dict exists $out [lindex [lsearch -inline -glob [dict keys $owned] *bn_$b] 0]]} { error "nodeset: $listing names no node bn_$b" }
+    }
+    set new $out
+    dict for {k o} $owned {
+        lassign $o bit head rest
+        if {$was($bit) == $now($bit)} continue
+        # a bit that already stands where this one goes lends its node
+        set from ""
+        foreach j {0 1 2 3} {
+            if {$j != $bit && $was($j) == $now($bit) && [dict exists $out $head$j$rest]} { set from $head$j$rest; break }
+        }
+        if {$from ne ""} { dict set new $k [dict get $out $from] }
+    }
+    foreach b {0 1 2 3} {
+        dict set new b$b [expr {$now($b) ? $vdd : 0}]
+        foreach k [dict keys $owned] {
+            if {[string match *bn_$b $k]} { dict set new $k [expr {$now($b) ? 0 : $vdd}] }
+        }
+    }
+    return $new
+}
+
 # The corners whose power-up of a circuit signoff/pending lists as not holding, a row each
 # `brief:nodeset:CIRCUIT:CORNER reason`.
 proc nodeset::listed {circuit {file ""}} {
@@ -208,35 +261,38 @@ proc nodeset::listed {circuit {file ""}} {
 # Power-ups at the corners: a list of {corner status text} for the log, the nodeset files written.
 # A corner listed as not holding runs its first length only: PENDING when it does not hold there,
 # a failure when it holds, until its row goes.
-proc nodeset::generate {circuit netlist corners code} {
+proc nodeset::generate {circuit netlist corners codes} {
     variable circuits; variable horizons; variable window_s; variable hold_v; variable root
     if {![dict exists $circuits $circuit]} { error "nodeset: no circuit '$circuit' (known: [join [dict keys $circuits] {, }])" }
     set bench [dict get $circuits $circuit]
     set tag [nodeset::tag $netlist]
     set listed [nodeset::listed $circuit]
-    set todo $corners
+    set todo {}
+    foreach c $corners { foreach code $codes { lappend todo [list $c $code] } }
     set out {}
     set keep $prove::workdir
     set prove::workdir [file join $root build op run]
     foreach horizon $horizons {
         if {![llength $todo]} break
         set jobs {}
-        foreach c $todo {
+        foreach item $todo {
+            lassign $item c code
             lappend jobs [prove::job $circuit-$tag-$c-c$code $bench $c $netlist -code $code \
                 -set tstop=$horizon -set tstart=[expr {$horizon - $window_s}]]
         }
         set res [prove::runall $jobs]
         set next {}
-        foreach c $todo {
+        foreach item $todo {
+            lassign $item c code
             set jt $circuit-$tag-$c-c$code
             lassign [dict get $res $jt] st figs text
             set dir [file join $prove::workdir $jt]
             if {$st} {
-                lappend out [list $c FAIL "the power-up to [expr {$horizon * 1e3}] ms failed: [string trim [lindex [split [string trim $text] \n] end]]"]
+                lappend out [list $c $code FAIL "the power-up to [expr {$horizon * 1e3}] ms failed: [string trim [lindex [split [string trim $text] \n] end]]"]
                 continue
             }
             if {[catch {nodeset::wrdata [file join $dir state.dat]} data]} {
-                lappend out [list $c FAIL $data]
+                lappend out [list $c $code FAIL $data]
                 continue
             }
             lassign $data names rows
@@ -244,15 +300,15 @@ proc nodeset::generate {circuit netlist corners code} {
             set moving [format "at %g ms %s still moves %.3g mV in the last %g ms" [expr {$horizon * 1e3}] $node [expr {$dv * 1e3}] [expr {$window_s * 1e3}]]
             if {$c in $listed} {
                 if {$dv > $hold_v} {
-                    lappend out [list $c PENDING "$moving (signoff/pending: brief:nodeset:$circuit:$c)"]
+                    lappend out [list $c $code PENDING "$moving (signoff/pending: brief:nodeset:$circuit:$c)"]
                 } else {
-                    lappend out [list $c FAIL "holds at [expr {$horizon * 1e3}] ms, but signoff/pending lists brief:nodeset:$circuit:$c: remove the row"]
+                    lappend out [list $c $code FAIL "holds at [expr {$horizon * 1e3}] ms, but signoff/pending lists brief:nodeset:$circuit:$c: remove the row"]
                 }
                 continue
             }
             if {$dv > $hold_v} {
-                lappend next $c
-                lappend out [list $c MOVING $moving]
+                lappend next $item
+                lappend out [list $c $code MOVING $moving]
                 continue
             }
             set file [nodeset::path $circuit $netlist $c $code]
@@ -265,7 +321,7 @@ proc nodeset::generate {circuit netlist corners code} {
                 regexp -line {^Transient timepoints = (\d+)} $log -> points
                 regexp -line {^Total elapsed time \(seconds\) = (\S+)} $log -> secs
             }
-            lappend out [list $c HELD [format "%s: %d nodes, the most moving %s by %.3g mV in the last %g ms of %g ms; %s points, %s s" \
+            lappend out [list $c $code HELD [format "%s: %d nodes, the most moving %s by %.3g mV in the last %g ms of %g ms; %s points, %s s" \
                 [file tail $file] [dict size [nodeset::last_state $names $rows]] $node [expr {$dv * 1e3}] [expr {$window_s * 1e3}] \
                 [expr {$horizon * 1e3}] $points $secs]]
         }
@@ -287,7 +343,7 @@ proc nodeset::ensure {circuit netlist corners code} {
     }
     if {[llength $todo]} {
         set out [nodeset::generate $circuit $netlist $todo $code]
-        foreach l $out { puts [format "NODESET %-18s %-6s %s" {*}$l] }
+        foreach l $out { puts [format "NODESET %-18s c%-2s %-7s %s" {*}$l] }
         set bad [lmap c $todo { expr {[file exists [dict get $files $c]] || $c in [nodeset::listed $circuit] ? [continue] : $c} }]
         if {[llength $bad]} { error "nodeset: no nodeset of circuit $circuit at [join $bad {, }], code $code" }
     }
@@ -300,6 +356,7 @@ proc nodeset::main {argv} {
     set netlist [file join $root cells biquad.spice]
     set corners all
     set code 7
+    set compose ""; set out ""; set vdd 1.2
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         set v [lindex $argv [incr i]]
@@ -308,30 +365,42 @@ proc nodeset::main {argv} {
             -netlist { set netlist $v }
             -corners { set corners $v }
             -code {
-                if {![string is integer -strict $v] || $v < 0 || $v > 15} { puts stderr "nodeset: -code takes 0 to 15"; exit 1 }
+                foreach k [split $v ,] {
+                    if {![string is integer -strict $k] || $k < 0 || $k > 15} { puts stderr "nodeset: -code takes codes 0 to 15, comma-separated"; exit 1 }
+                }
                 set code $v
             }
+            -compose { set compose $v }
+            -out { set out $v }
+            -vdd { set vdd $v }
             -jobs {
                 if {![string is integer -strict $v] || $v < 1} { puts stderr "nodeset: -jobs takes a count"; exit 1 }
                 set jobs $v
             }
-            default { puts stderr "usage: tclsh benches/nodeset.tcl ?-circuit C? ?-netlist FILE? ?-corners all|A,B? ?-code N? ?-jobs N?"; exit 1 }
+            default { puts stderr "usage: tclsh benches/nodeset.tcl ?-circuit C? ?-netlist FILE? ?-corners all|A,B? ?-code N,N..? ?-jobs N? | -compose LISTING -code N -vdd V -out FILE"; exit 1 }
         }
+    }
+    if {$compose ne ""} {
+        if {$out eq ""} { puts stderr "nodeset: -compose writes to -out FILE"; exit 1 }
+        if {[catch {nodeset::compose $compose $code $vdd} d]} { puts stderr $d; exit 1 }
+        nodeset::write $out $d "from the op listing [file tail $compose] with the levels of code $code (vdd $vdd V); do not edit"
+        exit 0
     }
     set prove::jobs $jobs
     if {$corners eq "all"} { set corners [corner::names] } else { set corners [split $corners ,] }
     foreach c $corners {
         if {[catch {corner::get $c} msg]} { puts stderr $msg; exit 1 }
     }
-    if {[catch {nodeset::generate $circuit $netlist $corners $code} out]} { puts stderr $out; exit 1 }
+    if {[catch {nodeset::generate $circuit $netlist $corners [split $code ,]} out]} { puts stderr $out; exit 1 }
     set bad 0
     foreach l $out {
-        lassign $l c st text
-        puts [format "NODESET %-18s %-6s %s" $c $st $text]
+        puts [format "NODESET %-18s c%-2s %-7s %s" {*}$l]
     }
     foreach c $corners {
-        set final [lindex [lsearch -all -inline -index 0 $out $c] end]
-        if {[lindex $final 1] ni {HELD PENDING}} { incr bad; puts "NODESET $c: no nodeset written" }
+        foreach k [split $code ,] {
+            set final [lindex [lmap l $out { expr {[lindex $l 0] eq $c && [lindex $l 1] == $k ? $l : [continue]} }] end]
+            if {[lindex $final 2] ni {HELD PENDING}} { incr bad; puts "NODESET $c c$k: no nodeset written" }
+        }
     }
     exit [expr {$bad ? 1 : 0}]
 }

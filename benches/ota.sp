@@ -6,9 +6,9 @@
 {header}
 {netlist}
 {nodeset}
-* Newton from the nodeset at tight tolerances (the chains carry picoamperes, under the kit's
-* abstol of 1 pA), and no gmin or source stepping: an op not found from the nodeset fails.
-.option reltol=1e-4 abstol=1e-15 vntol=1e-7 gminsteps=0 srcsteps=0
+* Newton from the nodeset at tight tolerances, and no gmin or source stepping: an op not found
+* from the nodeset fails (benches/op.sp gives the tolerances' reasons).
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vin inp vcm dc 0 ac 1
@@ -36,6 +36,8 @@ Vo4 o4 0 {vcm}
 Xo4 inp vcm o4 t4m vd4 0 ota_cb7
 .control
 set num_threads=1
+* ngspice's transient op can't be switched off; at 1 ns it ends at once (run.tcl fails the run)
+optran 1 0 0 1n 1n 0
 op
 rusage totiter
 print all > op.nodes

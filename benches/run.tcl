@@ -23,6 +23,9 @@ namespace eval bench {
                params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter}
         start {figures {points settle_ms i_vdd_end_na i_vdd_op_na v_rs_end lp_end_mv bp_end_mv}
                params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} reltol 1e-4} nodeset filter companion start_op}
+        trim  {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter
+               percode {companion trim_code codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} starts {0 7}} text {script}}
+        ac    {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter}
         powerup {figures {window_points i_vdd_na lp_mv bp_mv} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} tstop {} tstart {}}}
         powerup_ota {figures {window_points i_vdd_na} params {vcm {} tstop {} tstart {}}}
         dac   {figures {i_c0_na i_c1_na i_c2_na i_c3_na i_c4_na i_c5_na i_c6_na i_c7_na i_c8_na i_c9_na i_c10_na
@@ -77,6 +80,7 @@ proc bench::parse {out figures} {
         if {[regexp -nocase {^(error|.*\merror:)} $line] && ![string match "FIG *" $line]} {
             error "ngspice: $line"
         }
+        if {[regexp -nocase {timestep too small|simulation aborted} $line]} { error "ngspice's transient stopped: $line" }
         if {[regexp -nocase {source stepping failed|iteration limit reached|simulation\(s\) aborted|transient op started} $line]} {
             error "ngspice found no operating point: $line"
         }
@@ -206,6 +210,13 @@ proc bench::derived {name dir out nodes figs code} {
         op {
             dict set more points [dict get $more op_iterations]
         }
+        ac {
+            set rows [bench::acdata [file join $dir ac.dat] {lpm lpp bpm bpp}]
+            set more [dict merge $more [bench::lp_bp $rows]]
+            dict set more code $code
+            dict set more ac_points [llength $rows]
+            dict set more points [expr {[dict get $more op_iterations] + [llength $rows]}]
+        }
         steady {
             if {[dict get $figs tran_end_ms] < 50.0 * (1 - 1e-9)} {
                 error [format "the transient from the op came to %.4g ms of 50 in %d points, so the op is not proved steady" \
@@ -229,10 +240,309 @@ proc bench::derived {name dir out nodes figs code} {
     return $more
 }
 
+# The trim's walk through the codes: a flat list {code from ...} in the session's order, from ""
+# at a start (its power-up's nodeset), otherwise the code whose op it starts from. Each start
+# comes first, then the codes towards the next start up to half way, then the codes above the
+# last start; codes under the first start walk down from it.
+proc bench::walk {starts codes} {
+    set starts [lsort -integer -unique $starts]
+    foreach s $starts { if {$s ni $codes} { error "the walk's start $s is not one of its codes" } }
+    set out {}
+    set done {}
+    foreach s $starts { set owner($s) $s }
+    foreach c $codes {
+        if {[info exists owner($c)]} continue
+        set below ""; set above ""
+        foreach s $starts { if {$s < $c} { set below $s } elseif {$above eq ""} { set above $s } }
+        if {$below eq ""} { set owner($c) $above } elseif {$above eq "" || $c - $below <= $above - $c} { set owner($c) $below } else { set owner($c) $above }
+    }
+    foreach s $starts {
+        lappend out $s ""
+        set down [lsort -integer -decreasing [lmap c $codes { expr {$owner($c) == $s && $c < $s ? $c : [continue]} }]]
+        set up [lsort -integer -increasing [lmap c $codes { expr {$owner($c) == $s && $c > $s ? $c : [continue]} }]]
+        foreach c $down { lappend out $c [expr {$c + 1}] }
+        foreach c $up { lappend out $c [expr {$c - 1}] }
+    }
+    return $out
+}
+
+# The corner's code in the calibration table (corner,code,fc_hz, a header line, comments '#').
+proc bench::cal_code {file corner} {
+    if {![file readable $file]} { error "no calibration table $file (make build writes it: benches/calibrate.tcl)" }
+    set f [open $file]; set text [read $f]; close $f
+    set found ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#" || $line eq "corner,code,fc_hz"} continue
+        set w [split $line ,]
+        if {[llength $w] != 3 || ![string is integer -strict [lindex $w 1]] || [lindex $w 1] < 0 || [lindex $w 1] > 15 ||
+            ![string is double -strict [lindex $w 2]]} {
+            error "the calibration table $file line $n is not corner,code,fc_hz: $line"
+        }
+        if {[lindex $w 0] eq $corner} {
+            if {$found ne ""} { error "the calibration table $file names $corner twice" }
+            set found [lindex $w 1]
+        }
+    }
+    if {$found eq ""} { error "the calibration table $file has no code for corner $corner" }
+    return $found
+}
+
+# An ac response written by wrdata (frequency first, then the named columns): a list of rows
+# {f c1 c2 ...}. Errors on a missing or garbled file, fewer than 3 rows or a falling frequency.
+proc bench::acdata {file cols} {
+    if {![file readable $file]} { error "no ac response $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set lines [split [string trim $text] \n]
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$head ne [concat frequency $cols]} { error "$file has columns '$head', not 'frequency $cols'" }
+    set rows {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != [llength $head]} { error "$file line $n has [llength $w] columns, not [llength $head]" }
+        foreach x $w { if {![string is double -strict $x] || [string match -nocase *n* $x]} { error "$file line $n holds '$x', not a number" } }
+        if {[llength $rows] && [lindex $w 0] <= [lindex $rows end 0]} { error "$file line $n: the frequency does not rise" }
+        lappend rows $w
+    }
+    if {[llength $rows] < 3} { error "$file holds [llength $rows] rows, fewer than 3" }
+    return $rows
+}
+
+# Where the response's magnitude (column 1 of rows {f mag ...}) first falls to ref/sqrt(2),
+# ref its magnitude at the first row, interpolated in dB over log f: the -3 dB frequency.
+proc bench::fc3db {rows} {
+    set ref [lindex $rows 0 1]
+    if {!($ref > 0)} { error "the response at [lindex $rows 0 0] Hz is [lindex $rows 0 1], no level to fall from" }
+    set target [expr {20 * log10($ref) - 10 * log10(2)}]
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lassign [lindex $rows [expr {$k - 1}]] fa ma
+        lassign [lindex $rows $k] fb mb
+        if {!($mb > 0)} { error "the response at $fb Hz is $mb" }
+        set da [expr {20 * log10($ma)}]; set db [expr {20 * log10($mb)}]
+        if {$da > $target && $db <= $target} {
+            set x [expr {($target - $da) / ($db - $da)}]
+            return [expr {exp(log($fa) + $x * (log($fb) - log($fa)))}]
+        }
+    }
+    error [format "the response never falls 3 dB under its level at %g Hz between %g and %g Hz" [lindex $rows 0 0] [lindex $rows 0 0] [lindex $rows end 0]]
+}
+
+# The phase (radians, column pcol) unwrapped from the first row on, in degrees.
+proc bench::unwrap {rows pcol} {
+    set out {}
+    set pi 3.14159265358979
+    set prev ""; set add 0.0
+    foreach r $rows {
+        set p [lindex $r $pcol]
+        if {$prev ne ""} {
+            while {$p + $add - $prev > $pi} { set add [expr {$add - 2 * $pi}] }
+            while {$p + $add - $prev < -$pi} { set add [expr {$add + 2 * $pi}] }
+        }
+        set prev [expr {$p + $add}]
+        lappend out [expr {$prev * 180 / $pi}]
+    }
+    return $out
+}
+
+# Where the unwrapped phase (degrees, a list beside rows) first falls through target, and the
+# magnitude (column mcol) there, each interpolated over log f: {f mag}.
+proc bench::phase_cross {rows phases target mcol} {
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        set pa [lindex $phases [expr {$k - 1}]]; set pb [lindex $phases $k]
+        if {$pa > $target && $pb <= $target} {
+            set x [expr {($target - $pa) / ($pb - $pa)}]
+            lassign [lindex $rows [expr {$k - 1}]] fa
+            lassign [lindex $rows $k] fb
+            set ma [lindex $rows [expr {$k - 1}] $mcol]; set mb [lindex $rows $k $mcol]
+            set f [expr {exp(log($fa) + $x * (log($fb) - log($fa)))}]
+            set m [expr {pow(10, (20 * log10($ma) + $x * (20 * log10($mb) - 20 * log10($ma))) / 20.0)}]
+            return [list $f $m]
+        }
+    }
+    error [format "the phase never falls through %g deg between %g and %g Hz" $target [lindex $rows 0 0] [lindex $rows end 0]]
+}
+
+# The lp and bp figures of a response {f lpm lpp bpm bpp}: the LP gain at the first row
+# (1 Hz); lp_fc at -3 dB under it; f90 where the LP phase has fallen 90 deg from its DC value
+# (the multiple of 180 deg nearest the first row's), and lp_q = |H(f90)| / |H(1 Hz)|, since a
+# second-order low-pass has |H(w0)| = Q H0 and its phase -90 deg there; bp_f0 where the BP
+# phase falls through the multiple of 180 deg under the first row's (its peak), and bp's gain
+# there.
+proc bench::lp_bp {rows} {
+    set g1 [lindex $rows 0 1]
+    set fc [bench::fc3db $rows]
+    set lph [bench::unwrap $rows 2]
+    set dc [expr {180.0 * round([lindex $lph 0] / 180.0)}]
+    lassign [bench::phase_cross $rows $lph [expr {$dc - 90}] 1] f90 m90
+    set bph [bench::unwrap $rows 4]
+    lassign [bench::phase_cross $rows $bph [expr {180.0 * floor([lindex $bph 0] / 180.0)}] 3] fb mb
+    return [dict create lp_gain_1hz_db [format %.6g [expr {20 * log10($g1)}]] lp_fc_hz [format %.6g $fc] \
+        lp_q [format %.6g [expr {$m90 / $g1}]] f90_hz [format %.6g $f90] bp_f0_hz [format %.6g $fb] \
+        bp_gain_db [format %.6g [expr {20 * log10($mb)}]]]
+}
+
+# A least-squares fit of H0 w0^2 / (s^2 + s w0 / Q + w0^2) to a response {f mag phase(rad) ...}:
+# 1/H = c - a w^2 + j b w with c = 1/H0, a = 1/(H0 w0^2), b = 1/(H0 w0 Q), so c and a come
+# from the real parts and b from the imaginary ones. {h0 f0_hz q}.
+proc bench::fit2 {rows} {
+    set pi 3.14159265358979
+    set s11 0.0; set s12 0.0; set s22 0.0; set r1 0.0; set r2 0.0; set bw 0.0; set ww 0.0
+    # an inverting response is fitted as its negative
+    set flip [expr {cos([lindex $rows 0 2]) < 0 ? $pi : 0.0}]
+    foreach r $rows {
+        lassign $r f m p
+        set p [expr {$p + $flip}]
+        set w [expr {2 * $pi * $f}]
+        set re [expr {cos(-$p) / $m}]; set im [expr {sin(-$p) / $m}]
+        set x [expr {-$w * $w}]
+        set s11 [expr {$s11 + 1}]; set s12 [expr {$s12 + $x}]; set s22 [expr {$s22 + $x * $x}]
+        set r1 [expr {$r1 + $re}]; set r2 [expr {$r2 + $re * $x}]
+        set bw [expr {$bw + $im * $w}]; set ww [expr {$ww + $w * $w}]
+    }
+    set det [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$det == 0 || $ww == 0} { error "the fit has too few distinct frequencies" }
+    set c [expr {($r1 * $s22 - $r2 * $s12) / $det}]
+    set a [expr {($s11 * $r2 - $s12 * $r1) / $det}]
+    set b [expr {$bw / $ww}]
+    if {!($a > 0 && $c > 0 && $b > 0)} { error "the response fits no second-order low-pass (a $a, b $b, c $c)" }
+    set w0 [expr {sqrt($c / $a)}]
+    return [list [expr {1.0 / $c}] [expr {$w0 / (2 * $pi)}] [expr {$c / ($b * $w0)}]]
+}
+
+# The trim bench's figures from the per-code responses and op listings (codes in the session's
+# order, each circuit's own 'Total iterations'): fc at each code, monotonic (1 when fc rises at every step up), the least step's
+# ratio and its upper code, span (fc at the highest code over the lowest), and the points (op
+# iterations and ac frequencies). Each code's op listing must name exactly its nodeset's nodes.
+proc bench::derived_codes {name dir out pnodes codes} {
+    set totals [lmap {- n} [regexp -all -line -inline {^Total iterations = (\d+)\s*$} $out] { set n }]
+    if {[llength $totals] != [llength $codes]} { error "ngspice printed [llength $totals] 'Total iterations' lines for [llength $codes] codes" }
+    set more [dict create]
+    set fcs {}
+    set iters 0; set acpts 0; set most 0
+    # each code's circuit counts its own iterations
+    foreach c $codes it $totals {
+        set iters [expr {$iters + $it}]
+        if {$it > $most} { set most $it }
+        if {[catch {nodeset::op_nodes [file join $dir op_c$c.nodes]} op]} { error "code $c: $op" }
+        lassign [nodeset::compare [dict get $pnodes $c] $op] missing extra
+        set m [nodeset::mismatch $missing $extra]
+        if {$m ne ""} { error "code $c: the nodeset $m" }
+        if {[catch {bench::acdata [file join $dir ac_c$c.dat] {lpm lpp bpm bpp}} rows]} { error "code $c: $rows" }
+        incr acpts [llength $rows]
+        if {[catch {bench::fc3db $rows} fc]} { error "code $c: lp's $fc" }
+        set fcat($c) $fc
+    }
+    set codes [lsort -integer $codes]
+    foreach c $codes {
+        dict set more fc_c$c [format %.6g $fcat($c)]
+        lappend fcs $fcat($c)
+    }
+    set mono 1
+    set worst ""
+    for {set k 1} {$k < [llength $fcs]} {incr k} {
+        set r [expr {[lindex $fcs $k] / [lindex $fcs [expr {$k - 1}]]}]
+        if {$worst eq "" || $r < $worst} { set worst $r; set wk $k }
+        if {!([lindex $fcs $k] > [lindex $fcs [expr {$k - 1}]])} { set mono 0 }
+    }
+    dict set more monotonic $mono
+    dict set more least_step [format %.6g $worst]
+    dict set more least_step_code [lindex $codes $wk]
+    dict set more span [format %.6g [expr {[lindex $fcs end] / [lindex $fcs 0]}]]
+    dict set more op_iterations $iters
+    dict set more most_op_iterations $most
+    dict set more ac_points $acpts
+    dict set more points [expr {$iters + $acpts}]
+    return $more
+}
+
+# The cal bench's search within one mismatch sample: fc rises with the code, so a bisection
+# finds the lowest code whose fc is at least the target (4 runs over 16 codes), then the better
+# of it and the code under it, nearest the target in log (the lower on a tie). fcof is a
+# command prefix that gives fc at a code. {code fc runs}, runs the codes it ran in order.
+proc bench::search {fcof target {lo 0} {hi 15}} {
+    set seen [dict create]
+    set runs {}
+    set a $lo; set b [expr {$hi + 1}]
+    while {$b - $a > 0} {
+        set m [expr {($a + $b) / 2}]
+        if {$m > $hi} break
+        if {![dict exists $seen $m]} { dict set seen $m [{*}$fcof $m]; lappend runs $m }
+        if {[dict get $seen $m] >= $target} { set b $m } else { set a [expr {$m + 1}] }
+    }
+    # a: the lowest code at or over the target (hi + 1 when none is)
+    set cands [lmap c [list [expr {$a - 1}] $a] { expr {$c >= $lo && $c <= $hi ? $c : [continue]} }]
+    set best ""; set bd ""
+    foreach c $cands {
+        if {![dict exists $seen $c]} { dict set seen $c [{*}$fcof $c]; lappend runs $c }
+        set d [expr {abs(log([dict get $seen $c] / double($target)))}]
+        if {$bd eq "" || $d < $bd} { set bd $d; set best $c }
+    }
+    return [list $best [dict get $seen $best] $runs]
+}
+
+# One run of a bench as a child of this one, in a folder of its own under dir: its figures.
+proc bench::child {dir sub args} {
+    variable root
+    set keep [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) [file join $dir $sub]
+    set st [catch {exec tclsh [file join $root benches run.tcl] {*}$args 2>@1} out]
+    set ::env(SIGNOFF_DIR) $keep
+    if {$st} { error "$sub: [string trim $out]" }
+    set figs [dict create]
+    foreach l [split $out \n] { if {[regexp {^(\w+) = (\S+)$} $l -> k v]} { dict set figs $k $v } }
+    return $figs
+}
+
+# The cal bench: within one mismatch sample (the header's seed), the search over the codes by
+# the ac bench (each code from the nominal nodeset of the corner and code), then the steady
+# bench at the code found. code, fc_hz, fits (1 when fc lies within the lp_fc row's limits),
+# lp_q and lp_gain_1hz_db at that code, runs, points (the ac runs' and the steady run's),
+# steady_mv, steady_pct.
+proc bench::cal_main {argv} {
+    variable root
+    if {[llength $argv]} { bench::fail "bench cal takes no argument" }
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} { bench::fail "\$$v is not set" }
+    }
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? $::env(SIGNOFF_DIR) : [file join $root build bench cal]}]
+    file mkdir $dir
+    if {[info procs ::cal::window] eq ""} { source [file join $root benches calibrate.tcl] }
+    if {[catch {cal::window [file join $root signoff biquad.limits.toml]} win]} { bench::fail $win }
+    lassign $win lo hi
+    set points 0
+    proc ::bench::cal_fc {dir code} {
+        upvar #0 ::bench::cal_points points
+        set f [bench::child $dir ac_c$code ac -code $code]
+        set points [expr {$points + [dict get $f points]}]
+        dict set ::bench::cal_figs $code $f
+        return [dict get $f lp_fc_hz]
+    }
+    set ::bench::cal_figs [dict create]
+    set ::bench::cal_points 0
+    if {[catch {bench::search [list ::bench::cal_fc $dir] $cal::target_hz} r]} { bench::fail "at $::env(SIGNOFF_CORNER): $r" }
+    lassign $r code fc runs
+    if {[catch {bench::child $dir steady steady -code $code} st]} { bench::fail "at $::env(SIGNOFF_CORNER), code $code: $st" }
+    set points [expr {$::bench::cal_points + [dict get $st points]}]
+    puts "code = $code"
+    puts "fc_hz = [format %.6g $fc]"
+    puts "fits = [expr {$fc >= $lo && $fc <= $hi ? 1 : 0}]"
+    puts "lp_q = [dict get $::bench::cal_figs $code lp_q]"
+    puts "lp_gain_1hz_db = [dict get $::bench::cal_figs $code lp_gain_1hz_db]"
+    puts "runs = [llength $runs]"
+    puts "points = $points"
+    puts "steady_mv = [dict get $st steady_mv]"
+    puts "steady_pct = [dict get $st steady_pct]"
+}
+
 proc bench::main {argv} {
     variable root
     variable benches
     set name [lindex $argv 0]
+    if {$name eq "cal"} { bench::cal_main [lrange $argv 1 end]; return }
     if {$name eq ""} { bench::fail "usage: tclsh benches/run.tcl BENCH ?-code N? ?-nodeset-code N | -nodeset FILE? ?-template FILE? ?-set NAME=VALUE ...?" }
     if {![dict exists $benches $name]} { bench::fail "unknown bench '$name' (known: [join [dict keys $benches] {, }])" }
     set spec [dict get $benches $name]
@@ -246,7 +556,9 @@ proc bench::main {argv} {
         switch -- $a {
             -code {
                 set code [lindex $argv [incr i]]
-                if {![string is integer -strict $code] || $code < 0 || $code > 15} { bench::fail "-code takes 0 to 15, not '$code'" }
+                if {$code ne "cal" && (![string is integer -strict $code] || $code < 0 || $code > 15)} {
+                    bench::fail "-code takes 0 to 15 or cal (the corner's code in cal/codes.csv), not '$code'"
+                }
             }
             -nodeset-code {
                 set nscode [lindex $argv [incr i]]
@@ -278,11 +590,49 @@ proc bench::main {argv} {
     dict set values netlist ".include [file normalize $::env(SIGNOFF_NETLIST)]"
     set circuit [expr {[dict exists $spec nodeset] ? [dict get $spec nodeset] : ""}]
     set where ""
+    set percode [expr {[dict exists $spec percode] ? [dict get $spec percode] : ""}]
     if {$circuit ne ""} {
-        if {$code eq ""} { bench::fail "bench $name starts from the nodeset of a code: give -code N" }
         if {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq ""} {
             bench::fail "bench $name starts from a corner's nodeset: \$SIGNOFF_CORNER is not set"
         }
+        if {$code eq "cal"} {
+            if {[catch {bench::cal_code [file join $root cal codes.csv] $::env(SIGNOFF_CORNER)} code]} { bench::fail $code }
+        }
+    }
+    if {$circuit ne "" && $percode ne ""} {
+        if {$code ne "" || $nscode ne "" || $nsgiven ne ""} { bench::fail "bench $name runs every code from its own nodeset: give no -code or -nodeset" }
+        set where "at $::env(SIGNOFF_CORNER)"
+        set pcodes [dict get $percode codes]
+        set walk [bench::walk [dict get $percode starts] $pcodes]
+        set pfiles [dict create]
+        set startnodes ""
+        foreach {c from} $walk {
+            if {$from ne ""} continue
+            if {[catch {nodeset::path $circuit $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) $c} f] || [catch {nodeset::read $f} ns]} {
+                bench::fail "$where, code $c: [expr {[info exists ns] ? $ns : $f}] (make build writes the nodesets)"
+            }
+            if {$startnodes eq ""} { set startnodes $ns }
+            dict set pfiles $c $f
+        }
+        set script {}
+        set vdd [expr {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne "" ? $::env(SIGNOFF_VDD) : 1.2}]
+        set order {}
+        foreach {c from} $walk {
+            lappend order $c
+            if {$from ne ""} {
+                dict set pfiles $c ns_c$c.nodeset
+                lappend script "shell tclsh [file join $root benches nodeset.tcl] -compose op_c$from.nodes -code $c -vdd $vdd -out ns_c$c.nodeset"
+            }
+            lappend script "source [dict get $percode companion]_c$c.sp" "ac dec 30 1 80" "rusage totiter" \
+                "let lpm = mag(v(lp))" "let lpp = vp(lp)" "let bpm = mag(v(bp))" "let bpp = vp(bp)" \
+                "wrdata ac_c$c.dat lpm lpp bpm bpp" "setplot op1" "print all > op_c$c.nodes" "destroy all" "remcirc"
+        }
+        set pnodes [dict create]
+        foreach c $pcodes { dict set pnodes $c $startnodes }
+        set pcodes $order
+        dict set values script [join $script \n]
+    } elseif {$circuit ne ""} {
+        if {$code eq ""} { bench::fail "bench $name starts from the nodeset of a code: give -code N or -code cal" }
         set where "at $::env(SIGNOFF_CORNER), code $code"
         if {$nscode eq ""} { set nscode $code }
         if {$nscode != $code} { append where " (from the nodeset of code $nscode)" }
@@ -320,16 +670,36 @@ proc bench::main {argv} {
         if {![file readable $ctpl]} { bench::fail "no template $ctpl" }
         set f [open $ctpl]; lappend decks [dict get $spec companion].sp $ctpl [read $f]; close $f
     }
+    if {$percode ne "" && $circuit ne ""} {
+        set ctpl [file join $root benches [dict get $percode companion].sp]
+        if {![file readable $ctpl]} { bench::fail "no template $ctpl" }
+        set f [open $ctpl]; set ctext [read $f]; close $f
+        set base $values
+        set filled {}
+        foreach c $pcodes {
+            set v $base
+            dict set v nodeset ".include [dict get $pfiles $c]"
+            dict set v code $c
+            for {set k 0} {$k < 4} {incr k} { dict set v b$k [expr {($c >> $k) & 1 ? [dict get $v vdd] : 0}] }
+            lappend filled [list [dict get $percode companion]_c$c.sp $ctpl $ctext $v]
+        }
+        set per $filled
+    } else {
+        set per {}
+    }
     set filled {}
-    foreach {file t body} $decks {
+    foreach {file t body} [concat $decks [join [lmap x $per { lrange $x 0 2 }]]] {
+        set vals $values
+        foreach x $per { if {[lindex $x 0] eq $file} { set vals [lindex $x 3] } }
         foreach fld [bench::fields $body] {
-            if {![dict exists $values $fld]} { bench::fail "field {$fld} of $t has no value (set it with -set $fld=VALUE)" }
-            if {$fld ni {header netlist nodeset} && ![string is double -strict [dict get $values $fld]]} {
-                bench::fail "field {$fld} is not a number: '[dict get $values $fld]'"
+            if {![dict exists $vals $fld]} { bench::fail "field {$fld} of $t has no value (set it with -set $fld=VALUE)" }
+            set texts [concat {header netlist nodeset} [expr {[dict exists $spec text] ? [dict get $spec text] : {}}]]
+            if {$fld ni $texts && ![string is double -strict [dict get $vals $fld]]} {
+                bench::fail "field {$fld} is not a number: '[dict get $vals $fld]'"
             }
         }
         set deck $body
-        dict for {k v} $values { set deck [string map [list "{$k}" $v] $deck] }
+        dict for {k v} $vals { set deck [string map [list "{$k}" $v] $deck] }
         lappend filled $file $deck
     }
 
@@ -346,7 +716,7 @@ proc bench::main {argv} {
     cd $dir
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
-    foreach f {op.nodes steady.dat state.dat} { file delete [file join $dir $f] }
+    foreach f [concat {op.nodes steady.dat state.dat ac.dat} [glob -nocomplain -tails -directory $dir ac_c*.dat op_c*.nodes ns_c*.nodeset]] { file delete [file join $dir $f] }
     lassign [bench::ngspice $name.sp] st out opts
     cd $old
     set f [open [file join $dir $name.out] w]; puts -nonewline $f $out; close $f
@@ -361,7 +731,11 @@ proc bench::main {argv} {
     set log [file join $dir $name.out]
     if {[catch {bench::parse $out [dict get $spec figures]} got]} { bench::fail "[string trim "$where: $got" ": "] (its output: $log)" }
     set figures [dict get $spec figures]
-    if {$circuit ne ""} {
+    if {$circuit ne "" && $percode ne ""} {
+        if {[catch {bench::derived_codes $name $dir $out $pnodes $pcodes} more]} { bench::fail "$where: $more (its output: $log)" }
+        set got [dict merge $got $more]
+        lappend figures {*}[dict keys $more]
+    } elseif {$circuit ne ""} {
         if {[catch {bench::derived $name $dir $out $nodes $got $code} more]} { bench::fail "$where: $more (its output: $log)" }
         set got [dict merge $got $more]
         lappend figures {*}[dict keys $more]

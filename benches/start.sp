@@ -31,6 +31,8 @@ Cbp bp 0 {c_bp}
 Ilp lp 0 {i_lp}
 .control
 set num_threads=1
+* ngspice's transient op can't be switched off; at 1 ns it ends at once (run.tcl fails the run)
+optran 1 0 0 1n 1n 0
 tran 1u 1 0 5m uic
 let n = length(time)
 echo FIG points $&n

@@ -2,9 +2,9 @@
 {header}
 {netlist}
 {nodeset}
-* Newton from the nodeset at tight tolerances (the chains carry picoamperes, under the kit's
-* abstol of 1 pA), and no gmin or source stepping: an op not found from the nodeset fails.
-.option reltol=1e-4 abstol=1e-15 vntol=1e-7 gminsteps=0 srcsteps=0
+* Newton from the nodeset at tight tolerances, and no gmin or source stepping: an op not found
+* from the nodeset fails (benches/op.sp gives the tolerances' reasons).
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vctrl vctrl 0 {vctrl}

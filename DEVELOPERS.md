@@ -24,6 +24,8 @@ equal copy in signoff/biquad.limits.toml (`make limits` makes it; signoff compar
 - Benches are templates benches/NAME.sp run by the one driver, `tclsh benches/run.tcl NAME`,
   which signoff calls as a command bench; a test can give it its own header and netlist.
 - CI's build stage is `make build` (no sign-off); the sign-off runs once, inside `make test`.
+  `make build` also runs the calibration (`signoff sim` of the trim bench, which is not a
+  sign-off); after a change that moves fc, `make calibrate cal` and commit cal/codes.csv.
 - The hand analysis runs at every corner of the specification. Its area estimate reads
   design/drawn.csv: after a change that moves a drawn cell, run `make layout drawn`, then
   `make sizes` (tests/drawn.test and tests/size.test fail until both are committed anew).

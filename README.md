@@ -10,8 +10,9 @@ and mismatch, pass DRC and LVS, and still work after extraction.
 ## Commands
 
     make build         builds every layout (build/gds/), writes and checks every netlist
-                       (build/netlists/), checks every layout's structure and writes the
-                       filter's nodesets (build/op/); no sign-off
+                       (build/netlists/), checks every layout's structure, writes the
+                       filter's nodesets (build/op/) and runs the calibration
+                       (build/cal/codes.csv); no sign-off
     make test          the project's tests, then `signoff run signoff/biquad.toml` (the one
                        sign-off of a CI run), then prints signoff/pending
     make               make build, then the sign-off
@@ -25,8 +26,12 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        beside its schematic's gate area (W L ng m over the active devices)
                        by kind, a PMOS long from L = 5 um and an NMOS from 1 um; the area
                        estimate reads it
-    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor, op, start), as signoff runs it
-    make nodesets      the filter's power-up at every corner, code 7: the nodesets (build/op/)
+    tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor, op, start, trim, ac, cal), as signoff runs it
+    make nodesets      the filter's power-up at every corner, codes 0 and 7: the nodesets (build/op/)
+    make calibrate     benches/calibrate.tcl: the trim bench at every corner (signoff sim), the
+                       code nearest 20 Hz at each (build/cal/codes.csv) and a nodeset a code
+    make cal           copies build/cal/codes.csv to cal/codes.csv, the committed table that
+                       the benches read; commit it after a change that moves fc
     tclsh checks/cap_figures.tcl build/extracted/cap_int.spice
                        C1, C2 (MIM and wiring), their ratio and each plate's wiring, from
                        the netlist that `signoff extract signoff/biquad.toml cap_int` writes
@@ -142,8 +147,7 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
 
 ### The working point
 
-The filter's benches (op, start, filter, ota, and the ac-type benches to come) start Newton
-from a nodeset: the state that the circuit reaches when it is powered up. `tclsh
+The filter's benches (op, start, trim, ac, filter, ota) start Newton from a nodeset: the state that the circuit reaches when it is powered up. `tclsh
 benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-code N? ?-jobs
 N?` runs the circuit's power-up bench (powerup, or powerup_ota for the ota bench's own top
 level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm, vctrl and the code's
@@ -153,8 +157,21 @@ then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.no
 first line names the generator, the netlist, the corner and the code). NETLIST is the top
 subcircuit and a CRC of the netlist's subcircuits without comments and in name order, so that
 signoff's copy of a schematic, which orders the subcircuits its own way, finds the schematic's
-nodeset, and an extraction (whose node names differ) gets its own. `make build` writes the
-filter's at the 11 corners, code 7 (`make nodesets`).
+nodeset, and an extraction (whose node names differ) gets its own. A capacitor's value moves
+no node at DC, so the name leaves it out: a netlist that differs from another only in its
+capacitors (a C element's value, the parameters of an instance of the kit's MIM capacitor)
+shares its nodesets. `make build` writes the filter's at the 11 corners, codes 0 and 7 (`make
+nodesets`, `-code 0,7`).
+
+ngspice keeps a nodeset in its circuit, and Newton from one code's state does not reach the
+next code when the DAC's inverters start on the wrong rail (from code 7's state with code
+6's levels it fails; with bn_0 set to its new rail it converges in 16 iterations at tt). The
+other codes' nodesets therefore come from the trim bench's walk (below): each code's circuit
+starts from the op of its neighbour, composed by `tclsh benches/nodeset.tcl -compose LISTING
+-code N -vdd V -out FILE` (the listing's nodes; the levels b0..b3 and their inverses bn_K at the
+code's logic; the drain ubK and the inverter's stack inK_* of each bit that switches taken
+from a bit that already stands where it goes). benches/calibrate.tcl writes each code's op
+from the trim's runs as that code's nodeset.
 
 For a bench with a nodeset circuit, run.tcl needs -code N and $SIGNOFF_CORNER, includes the
 nodeset of that netlist, corner and code (of code M with -nodeset-code M, or a file with
@@ -162,7 +179,8 @@ nodeset of that netlist, corner and code (of code M with -nodeset-code M, or a f
 missing or garbled, when ngspice warns that it names a node the circuit lacks, when the op's
 listing (op.nodes, ngspice's `print all`) holds a node that the nodeset misses, and when
 ngspice finds no operating point from it. The decks set tight tolerances (reltol 1e-4, abstol
-1 fA, vntol 0.1 uV) and no gmin or source stepping. ngspice's last fallback, a transient from
+1 fA, vntol 0.1 uV), up to 500 Newton iterations (from code 3's op, code 2 takes 125 at tt)
+and no gmin or source stepping. ngspice's last fallback, a transient from
 zero whose end it takes for an op, can't be switched off: run.tcl stops ngspice as soon as it
 says it starts one and fails the run. Each such bench also gets op_iterations, the Newton
 iterations of its op (from ngspice's `rusage totiter`).
@@ -186,6 +204,32 @@ iterations of its op (from ngspice's `rusage totiter`).
   from the drop across res_ref (v_rs_end and the corner's R), each within 1.25 of the hand
   analysis's, and lp and bp within 50 mV of vcm (lp_end_mv, bp_end_mv); otherwise the run
   fails. Also points, i_vdd_end_na, i_vdd_op_na, i_ref_end_na.
+- trim: a [[bench]] of signoff on cell biquad: lp's response at the 16 codes in one ngspice
+  session, each code its own circuit (benches/trim_code.sp: its levels and nodeset) loaded with
+  ngspice's source. Codes 0 and 7 start from their power-up's nodesets; 1 to 3 walk up from
+  0, 6 to 4 down from 7 and 8 to 15 up from 7, each from the op of the code before it
+  (bench::walk, nodeset::compose). Each ac runs from 1 Hz to 80 Hz at 30 points a decade (58
+  points); fc_c0 to fc_c15 are 3 dB under the 1 Hz gain (bench::fc3db). monotonic is 1 when
+  fc rises at every step up, least_step the least ratio of a step and least_step_code its
+  upper code, span fc at code 15 over code 0; op_iterations (the sum over the codes),
+  most_op_iterations, ac_points, points. Each code's op listing (op_cN.nodes, from the ac's op
+  kept by keepopinfo) must name the start nodeset's nodes.
+- ac: a [[bench]] of signoff on cell biquad at the corner's code (-code cal: cal/codes.csv),
+  the largest load on lp and bp, 1 Hz to 80 Hz at 30 points a decade (bench::lp_bp):
+  lp_gain_1hz_db; lp_fc_hz, 3 dB under the 1 Hz gain; f90_hz, where lp's phase has fallen 90
+  deg from its DC value; lp_q = |H(f90)| / |H(1 Hz)|, since a second-order low-pass has
+  |H(w0)| = Q H0 with its phase at -90 deg there; bp_f0_hz, where bp's phase falls through the
+  multiple of 180 deg under its 1 Hz phase (its peak), and bp_gain_db there; code, ac_points,
+  points. tests/trim.test compares lp_q once with the Q of a least-squares fit of the
+  second-order response (bench::fit2) at tt.
+- cal: a [[bench]] of signoff on cell biquad for row fc_yield, run in each of the 40 mismatch
+  samples at tt (the header's seed holds the sample in every run): the search over the codes
+  (bench::search: a bisection for the lowest code whose fc is at least 20 Hz, 4 runs of the ac
+  bench over 16 codes, then the better of it and the code under it, nearest 20 Hz in log),
+  each code's ac from the nominal nodeset of that code, then the steady bench at the code
+  found. code, fc_hz, fits (1 when fc lies within the lp_fc row's limits), lp_q and
+  lp_gain_1hz_db at that code (the second review's case 2), runs, points,
+  steady_mv, steady_pct; it fails when the sample's op is not steady.
 - powerup, powerup_ota: the power-ups that benches/nodeset.tcl runs (window_points,
   i_vdd_na, and for the filter lp_mv and bp_mv at the end); each writes state.dat.
 
@@ -218,6 +262,20 @@ iterations of its op (from ngspice's `rusage totiter`).
 
 Both start from their circuit's nodeset; the ota bench's own top level has its own (circuit
 ota), one a code, since Newton from code 7's nodeset does not reach codes 0 and 15.
+
+### The calibration
+
+`tclsh benches/calibrate.tcl ?-corners all|A,B? ?-out FILE? ?-sim FILE?` runs `signoff sim
+signoff/biquad.toml trim --corner ... --samples 0` once for every corner that has a nodeset
+(a corner listed as brief:nodeset:filter:CORNER prints PENDING and is left out), picks at
+each corner the code whose fc is nearest 20 Hz in log (the first on a tie), prints it (`CAL
+corner code N fc F Hz`), and writes the table (default build/cal/codes.csv; generated,
+corner,code,fc_hz). It exits 1 and writes no table when at some corner no code puts fc
+within the lp_fc row's 18 to 22 Hz, naming each such corner, or when signoff's printout lacks a
+corner or is garbled. It then writes each code's op from the trim's run folders as that code's
+nodeset (build/op/). `-sim FILE` reads a printout instead (the tests). The committed
+cal/codes.csv is the table the benches read (`-code cal`); `make cal` copies a fresh one
+there, and signoff's [[rebuilt]] compares the two.
 
 ### The schematic-level proof
 

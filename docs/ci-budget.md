@@ -4,6 +4,46 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times at build step 8, second half (trim, calibration and ac)
+
+`make build` now powers the filter up at codes 0 and 7 at every corner and runs the
+calibration: benches/calibrate.tcl calls `signoff sim` on the trim bench at the eight corners
+that have a nodeset, writes build/cal/codes.csv and each code's op as its nodeset. The trim
+bench walks the 16 codes in one ngspice session, but ngspice keeps a nodeset in its circuit,
+so each code is a circuit of its own, read again with source: the reading (about 8 s) and the
+op's first load (about 3 s) are paid 16 times a corner. Under signoff the trim bench runs
+again at every corner, the ac bench at every corner, the cal bench in each of the 40
+mismatch samples at tt (the search's 4 or 5 ac runs and a steady run), and the faults
+halved_cap (its build remakes the layout and the netlists; the ac bench at 11 corners) and
+trim_msb (its build remakes the netlists and the 22 power-ups of the patched netlist; the trim
+bench at 11 corners). Seconds are of one core.
+
+| bench | where it runs | runs | points a run | seconds a run |
+|---|---|---|---|---|
+| power-up of the filter, code 0 | make build | 11: 5 hold at 400 ms, 3 at 800 ms; the 3 ss 0 C corners run 400 ms and are listed | 408 to 464 at 800 ms | 40 to 50 at 800 ms; about 210 at ss 0 C |
+| trim (16 circuits, an op and 58 ac points each) | make build (calibration), signoff | 8 + 8 (the 3 ss 0 C corners fail at once, no nodeset) | 1,023 to 1,065 (95 to 137 op iterations, 928 ac points) | about 250 with eight at once on 8 cores (13 a code alone at tt) |
+| ac (op and 58 points) | signoff; the halved_cap fault | 11 + 11 (3 fail at once each) | 62 to 68 | about 15 |
+| cal (4 or 5 ac runs, then steady) | signoff, 40 samples at tt | 40 | about 273 | about 95 |
+| steady at the calibrated code | tests/nodeset.test | 8 | the op and 21 to 24 points | about 25 |
+| ac and filter at tt, code 7, and a power-up at code 15 | tests/trim.test | 3 | 62, 106, about 430 | 15, 20, about 60 |
+
+| stage | what runs | 8 cores | 2 cores, estimated |
+|---|---|---|---|
+| build | `make build`: as at the first half, plus 11 power-ups at code 0 (about 990 core-seconds) and the calibration (2,010 core-seconds: 4 min 51 s on 8 cores) | CI_BUILD | about 2,150: the first half's 620, 495 of power-ups and 1,005 of calibration on two cores |
+| test | `make test`: the tests (tests/all.tcl), then signoff: trim 2,010, cal about 3,800 and the faults' about 3,900 core-seconds more than at the first half | CI_TEST | about 7,900: the first half's 2,850 and 5,050 more on two cores |
+| whole `.ci/run` | | CI_WHOLE | about 10,050 (168 min) |
+
+CI_NOTE
+
+What gives way, in this order, to bring it to 60 minutes on 2 cores: the 16 readings of the
+netlist a corner (a trim bench that reads the netlist once needs a way to change a nodeset in
+a running circuit, which ngspice 45 has not; the walk's codes could instead share one circuit
+where Newton reaches a neighbour, which it does not at the DAC's bit edges), the schematic-level
+proof (tests/prove.test) now that the ac bench measures its figures at every corner, the
+steady run in each cal sample where the sample's op is shown steady once, then the sharing of
+OTA2's and OTA4's input stage (review H5). No corner and no sample is dropped. The 60 minutes
+on 2 cores are not met: pending brief:ci:two_cores.
+
 ## Stage times at build step 8, first half (the working point)
 
 The filter's benches now start Newton from a nodeset that a power-up writes (benches/nodeset.tcl,

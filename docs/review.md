@@ -8,7 +8,7 @@ until that test or run has landed and passes. Cases of the second review of the 
 rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
 tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
 drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and VR1 to VR3;
-what writing the block netlists found in rows B1 to B11; the rows V1, V2 and W1 to W5 are those of the shared design review on the working point.
+what writing the block netlists found in rows B1 to B11; the rows V1, V2 and W1 to W5 are those of the shared design review on the working point; what the trim, the calibration and the ac bench found in rows C1 to C9.
 Figures marked "make sizes" are from its run at the commit that split the analysis by
 subject, on the committed fit and drawn table.
 
@@ -19,10 +19,10 @@ subject, on the committed fit and drawn table.
 | R3 | noise stretch and area stretch collide at a 5 dB gain | size.tcl's table of gain, C, noise, area and THD, choosing gm1/gm3 in 1.8 to 2.5 | printed by make sizes (gain 2.06 and 2.47, each at its least C for 90 uVrms, units in fours): gain 2.47 (8.01 dB with the OTAs' conductances) and 24.1 pF chosen, 87.5 uVrms, THD -49.4 dB, 151,300 um2 on drawn figures (gain 2.06 needs 38.6 pF, 182,800 um2); the noise stretch is out of reach at any C; no C holds the area row with the noise row (U4, pending brief:sizes:area) |
 | R4 | OTA1 has no tail, so the trim doesn't reach it | every OTA1 current from the trimmed bias (<= 20 nA a branch); size.tcl's VDD current at every corner; spec rows core_current and lp_gain_1hz at 11 corners | every OTA1 branch from the bias line, 15.4 nA at most (make sizes: the combiner's diode, ff_fastrc_70c, code 15); the netlist (ota_vc) takes its pair's tail, its combiners' sink feed and their injection from the line, and its gm follows the code: 3.25, 7.79, 12.4 nS at codes 0, 7, 15 at tt (ota bench), 1.19, 1.03, 0.95 of the prediction; VDD current of the filter 107.7 nA at tt, code 7 (filter bench, 0.98 of 110.1 nA); open: the op bench at 11 corners (step 8) and ss 0 C (B4) |
 | R5 | gate tunnelling into bp and lp exceeds what the OTAs drive | size.tcl's gate-current budget (< 10% of the smallest OTA output current at every corner) and its offset; op at ff 70 C; a varactor bench at the vctrl ends | predicted (make sizes): budgeted at the eleven corners, code 0, both vctrl ends, with the gate's area and edge terms; varactor 1 x 20 um and vctrl within vcm +- 0.25 V (bp at 87.8% of its share at ff_slowrc_70c, code 0, where the slow RC leaves the smallest OTA currents; lp offset 14.4 mV there); the fit's gate current compared with simulation at ff 70 C (tests/sizes_sim.test); the varactor bench at both vctrl ends on the extracted cell holds the share (VR1); open: op bench at ff 70 C |
-| R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | open: the biquad (step 10); cap_int draws C1 from cap_unit_a and C2 from cap_unit_b, alike in drawing and named apart, so the patch can halve C2 alone |
+| R6 | the halved-cap fault can't hit one integrator | [[fault]] halving cap_unit_b, failing spec:lp_fc, its build leaving the calibration table alone | planted: tests/faults/halved_cap.patch halves cap_unit_b's MIM (and the contact over it) in the layout and C2's unit in the schematic; its build (make layout netlists) leaves cal/codes.csv alone. A capacitor moves no node at DC, so the nodesets are named without capacitor values (benches/nodeset.tcl) and the patched netlist starts from the nominal ones. Caught or not: signoff's faults check at the commit that wrote it (CI budget, build step 8, second half) |
 | R7 | the FFT checks its arguments, not the record | tests of checks/fft.tcl: 8.6 Hz record with nominal parameters, 4095 rows, uneven steps, a -40 dB third harmonic | open: build step 9 |
 | R8 | start-up is never gated | spec row startup at 11 corners, and the start-up-removed fault failing it | the bias's start bench (schematic, bias and DAC at code 7, every node at 0 V, a 1 ms VDD ramp, 1 s): the VDD current is within 10% of its op before the ramp ends at tt, ff_fastrc_70c and ss_slowrc_0c (in the band from 0.45, 0.32 and 0.88 ms; settle_ms 0 from the ramp's end; 440 points, 5 to 10 s a run); the start-up-removed fault is planted but not caught (B10); open: the biquad's start bench under signoff at 11 corners (step 8) |
-| R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | open: build step 9 |
+| R9 | the "no code fits" calibration test would pass | tests of benches/calibrate.tcl with both caps x4, failing at every corner | tests/calibrate.test caps-x4: the committed calibration's printout with every fc scaled by the hand's factor for both caps times 4 with the benches' loads (0.2593) fails at each of the 8 corners that are run, each named (tt: code 15 gives 8.10 Hz); a trim run at tt on a copy of the netlist whose C1 and C2 units have four times the area gave 8.18 Hz at code 15. The three ss 0 C corners have no nodeset and are not run (pending brief:calibration:ss0) |
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes and in the biquad netlist's head: 2.00 pF on lp, 0.44 pF on bp, 3.37 pA DC on lp (Q inside 0.6 to 0.8 at 3 sigma at every corner); the ota and filter benches attach it (the filter's fc and Q compared with the hand analysis's at that load); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
@@ -31,17 +31,17 @@ subject, on the committed fit and drawn table.
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 Each OTA's gm at codes 0, 7, 15 (ota bench, schematic): at tt 1.10 to 1.24, 0.98 to 1.03, 0.95 to 0.97 of the hand analysis; at ff_fastrc_70c 1.06 to 1.12, 1.01 to 1.03, 1.00 to 1.02; at ss_slowrc_0c no operating point (B4); Q 0.701 at tt, code 7 with the load (1.016 of the prediction taken with the load; filter bench) |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | the zero state checked at tt and ss_slowrc_0c by benches/zero_state.tcl (the reference's loop cut at its NMOS mirror's output, a current drawn from pg swept from 1 fA: where the loop rests from zero), since ngspice's Newton diverges from nodesets at zero current on these chains: with the start-up the loop rests at 20.25 and 16.39 nA (hand i_ref 20.7 and 17.4); without its kick at the same currents, since its least return below 10% of i_ref is still 3.7 times the current given (a hand value of 3.69 at tt): the reference has no zero-current state at either corner, and the fault can't be caught (B10); a 30 Mohm leak planted on pg makes the state (0.17 nA at tt) and is caught |
 | T3 | the mirror row's centroid rule can't hold for odd unit counts | the layout check passing each mirror row, and its planted off-centre case failing | holds (build step 4): tile_mirror makes every count even, drawing each unit as two halves where a count is odd, and fills its slots by an interleave and its point reflection; the layout check passes mirror_n_124 (1:2:4), mirror_p_ota (1:1, A B B A), mirror_p_bias (11:6:5:5:7:6 in four rows) and mirror_n_bias (cascoded, eight devices: both the bottom and the cascode gates checked) with every output's centroid on the reference's within 5 nm, and fails the planted row A B A B (lc_mirror_off: 2.970 um) (tests/layout_check.test) |
-| T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | held for the netlists: benches/run.tcl takes -code N and sets the code's bits, and every schematic-level bench of build step 7 runs through it on headers written from the specification's corners (benches/corner.tcl, as signoff writes them); open: the calibration and signoff's benches (build step 8) |
+| T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | the calibration comes first in the issue: `make build` runs benches/calibrate.tcl (the trim bench by signoff sim at every corner with a nodeset) and writes build/cal/codes.csv; the committed cal/codes.csv holds 8 corners, and op, start and ac read it (-code cal), failing at a corner it lacks (tests/trim.test cal-missing-corner); signoff's [[rebuilt]] compares the two tables |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make build` builds only (layouts, netlists, the layout check), CI's build stage runs it, and the sign-off runs once, inside `make test` (CI budget, "Stage times", build step 4) |
 | U1 | the THD bench's 0.2 ms step limit breaks its point share | the thd bench's point count at 11 corners, and the quarter-step comparison outside CI within 0.5 dB | open: the thd bench is build step 9. The hand analysis's budget thd_bench_min now counts the bench as planned, 0.25 s of settling and 4096 points at 5 kHz at a 0.3 ms step, 3,564 points a corner: 21.1 minutes at 11 corners on 2 cores for 4,557 device units (make sizes), inside its 30; pending brief:sizes:thd_bench_min removed |
-| U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | open: build step 8 |
-| U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | open: build steps 8 and 9; the stage times of this step are in the CI budget |
+| U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | the trim bench runs its 16 codes in one ngspice session, but ngspice keeps a nodeset in its circuit, so each code is a circuit of its own, loaded with source: about 13 s a code at tt, of which some 8 s read the netlist and 3 s the op's first load, 0.6 s the 58 ac points; 1,023 to 1,065 points a corner (95 to 137 op iterations, 928 ac points). Calibration reads the trim's printout (one signoff sim call); ac sweeps 1 to 80 Hz at 30 points a decade (58 points, 62 to 68 points with the op). The cal bench is not built (pending brief:bench:cal) |
+| U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | the points and minutes of every bench, the two new faults and the calibration's signoff sim are in the CI budget (build step 8, second half); the biquad is not extracted yet (no layout). `.ci/run` on 2 cores is estimated there, over 60 minutes |
 | U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5), 151,300 um2 at C = 24.1 pF (B2); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
 | U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brought it to 89.8 uVrms, a 10.2% margin (now 24.1 pF and 87.5 uVrms with A_vc counted, B1, B2), with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
 | V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners no op (B4, pending brief:nodeset:filter:*) |
 | V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); `.ci/run` on a clean clone took 33 min 45 s on 8 cores, about 58 min on 2 cores by its stages (CI budget, build step 8) |
 | W1 | a nodeset written from one netlist is read by benches on another | nodesets named by netlist (top subcircuit and a CRC of its subcircuits in name order), corner and code; a bench fails on a nodeset that misses a node or names one the circuit lacks | signoff's copy of the schematic (subcircuits reordered, .ends named) finds the schematic's nodeset (tests/nodeset.test tag-copy); a nodeset without xf.xbias.pg and one with a node the circuit lacks fail the op bench (op-nodeset-short, op-nodeset-long), so do a garbled and a missing file; the ota proof's top level has its own (circuit ota) |
-| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | at tt Newton from code 7's nodeset does not reach code 0 or 15 (ngspice starts its transient op, which run.tcl stops), while the op from each code's own power-up converges in 11 and 7 iterations, steady within 0.092 and 0.020 mV; so the trim and cal benches need a nodeset a code (pending brief:nodeset:codes: a power-up that steps through the codes, not built); at ss_slowrc_0c no code has a nodeset (B4) |
+| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | Newton from one code's op reaches the next only with the DAC's inverters started on their new rail: from code 7's op with code 6's levels it fails, with bn_0 moved it converges in 16 iterations at tt. A power-up stepped through the codes (one transient, each code held, snapshots by wrnodev) collapses at tt as bit 0 switches (timestep too small at the bias resistor's inner node, with edges of 10 us, 1, 10 and 100 ms, Gear or trapezoidal, reltol 1e-4 or 1e-3), so the trim bench walks instead: codes 0 and 7 from their power-ups, the others from a neighbour's op with the code's levels (benches/nodeset.tcl -compose). At tt the walk's op at code 15 lies within 0.041 mV of code 15's own power-up at every node (tests/trim.test walk-own); at abstol 1 fA Newton failed at ff_slowrc_0c, code 0, from the power-up's state and at ss_slowrc_70c, code 13, from code 12's op, and converged in 4 and 5 iterations at 10 fA, so the op-based decks now use 10 fA. ss_slowrc_0c has no nodeset (B4, pending brief:nodeset:codes:ss_slowrc_0c); the mismatch samples start from the nominal nodeset at tt's code 8 (the op bench's offset row) |
 | W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; a corner listed as not holding runs its first length only (the three ss 0 C corners, about 210 s each); the whole `.ci/run` by stages in the CI budget, with what gives way past 55 minutes |
 | W4 | the startup row has no independent reference | the start bench against the checked op (Newton from the nodeset), its end state against the hand analysis, currents through 0 V sources | the start bench solves its op from the nodeset on a second circuit (ngspice applies a nodeset to the first step of a uic transient too, where it stopped the power-up at once), and run.tcl fails a run whose VDD or reference current (the drop across res_ref over the corner's R) lies outside 1.25 of the hand analysis's, or whose lp or bp ends over 50 mV from vcm (tests/nodeset.test start-*); at tt 107.90 nA at the end against an op of 107.90 nA, i_ref 20.51 nA (0.989 of the hand's), lp -1.93 mV, bp +1.21 mV; signoff's run: settle_ms 0 at the 8 corners with a nodeset (453 to 554 points, the reference 0.974 to 1.007 of the hand analysis's), no value at the ss 0 C corners; at tt a run at reltol 1e-5 (872 points) moves no figure more than 0.12% (lp_end_mv -1.9236 against -1.9259 mV) |
 | W5 | the check of a nodeset op, and the fallback, need an op found without a nodeset | no rshunt, no noopiter, no fallback; the op proved steady by a transient from it | the steady bench runs 50 ms from the op and fails past 0.1 mV or 0.1%, or when its transient does not come to 50 ms in 200 points (tests/nodeset.test steady-*): steady at tt and the five ff corners (0.050 mV and 0.0084% at worst), not proved at ss_slowrc_70c and ss_fastrc_70c (9.14 ms in 200 points, pending brief:steady:ss_70c); ngspice's transient op can't be switched off, so run.tcl stops ngspice when it says it starts one (op-no-convergence: from a nodeset of zeros at tt the run ends in 14 s) |
@@ -158,6 +158,24 @@ analysis's run at that commit.
 | B9 | at C = 24.1 pF the OTAs' currents are smaller, and the drawn varactor at vcm + 0.25 V took 1.056 of bp's 10% share (lp 1.011) at ff_slowrc_70c, code 0; the hand analysis put it at 0.982 with the fit's gate current, 8% under the extraction's | tests/varactor.test on signoff's extraction, run by CI at the commit that wrote B1 to B8 | mended: the range is the widest whose gate current at 1.2 times the fit's (its tolerance) holds the share: vcm +- 0.2 V, share 0.786 by hand at worst (ff_slowrc_0c); on the drawn varactor bp takes 0.424 and lp 0.379 at ff_slowrc_70c, the top end's gate current -2.52 pA (hand -2.72 pA) and lp moves 5.96 mV |
 | B10 | the reference has no zero-current state at tt or ss_slowrc_0c, with or without its start-up's kick: at 1 fA given its loop returns 0.30 nA at tt, and its least return below 10% of i_ref is 3.72 times at tt (3.67 at ss 0 C), a gain near K exp(-I R / n UT) (3.69 by hand), so leakage alone starts it | benches/zero_state.tcl on the design, on the fault's copy and on a planted 30 Mohm leak on pg (tests/bias_bench.test) | listed: the fault startup_removed is planted and run by signoff's faults check, and not caught (pending brief:fault:startup_removed, biquad:faults:startup_removed; tests/misses bias_bench.test fault-caught); the state the plan feared exists only with a leak of that size on pg |
 | B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | listed: brief:design:ota1_pair_headroom; the hand analysis is to count OTA1's common source from the combiners' level before the pair, its tail or the division is resized; not done |
+
+## Found at build step 8, second half (trim, calibration and ac)
+
+Each finding comes from the trim, ac and cal benches and the calibration, run on the schematic
+by `signoff sim` and by benches/run.tcl on headers from benches/corner.tcl, at the commit that
+wrote them.
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| C1 | ngspice keeps a nodeset in its circuit and applies it at every op (INITFIX), and `reset` or `alterparam` reads the whole netlist again; so one session can't start each code from its own nodeset without reading the circuit again, about 8 s a code, and every op also costs about 3 s in its first load | rusage of an op run twice and of `source` and `reset` at tt: 7.4 s of subcircuit expansion a reading, 3.1 s of load for 5 iterations (70 ms an iteration past the first) | the trim bench reads a circuit a code in one session (13 s a code at tt); its cost is in the CI budget; pending brief:ci:two_cores |
+| C2 | Newton from one code's state fails at the next code when the DAC's inverters start on the wrong rail | op at code 6 from code 7's nodeset: fails; with b0 and bn_0 at code 6's levels, 16 iterations (tt) | mended: nodeset::compose sets the levels, the inverses and the switched bits' own nodes; tests/trim.test compose-* |
+| C3 | a power-up stepped through the codes collapses as a bit switches ("timestep too small" at the bias resistor's inner node, tt, code 15 to 14) | the stepped power-up with edges of 10 us, 1, 10 and 100 ms, Gear and trapezoidal, reltol 1e-4 and 1e-3: each stops where the bit's level passes mid-rail | not mended: the codes are reached by the walk (C2) instead; the cause is not found |
+| C4 | at abstol 1 fA Newton fails from a good start | op at ff_slowrc_0c, code 0, from the power-up's state, and at ss_slowrc_70c, code 13, from code 12's op: no op at 1 fA, 4 and 5 iterations at 10 fA | mended: the op-based decks take abstol 10 fA (the power-up's), itl1 500 |
+| C5 | a stuck op ran for 20 minutes without the transient op's note reaching run.tcl | the first calibration: the trim at ss_slowrc_70c, ss_fastrc_70c and ff_fastrc_0c ran into signoff's 20-minute limit | mended: every op-based deck sets `optran 1 0 0 1n 1n 0`, so ngspice's transient op ends at once, and run.tcl fails a run whose output names it |
+| C6 | the second-order fit's Q over the whole sweep is 0.888 against the phase's 0.712 at tt, code 7 | bench::fit2 on the ac bench's response, 1 to 80 Hz; 0.727 up to 2 f90, 0.715 from 9 to 27 Hz | the ac bench's Q is the phase method's (|H(f90)| / |H(1 Hz)|); tests/trim.test compares it with the fit up to 2 f90 within 3% (past 2 f0 the OTAs' own poles and zeros bend the response) |
+| C7 | a copy of the netlist with each integrator's units at m = 160 gives no op at tt, code 0, from the nominal nodeset (abstol 1 fA), while units of four times the area at m = 40 do | the caps-times-4 probe of review R9 | not explained; the probe used the larger units. The kit's MIM capacitor has 55 mohm in series, 0.34 mohm at m = 160 |
+| C8 | signoff runs a fault's build with OMP_NUM_THREADS = 1, so `nproc` gave the power-ups of trim_msb's build one job | the fault's build log: `-jobs 1` | mended: the Makefile's JOBS counts the cores without OMP_NUM_THREADS |
+| C9 | at ss_highr_lowc_0c Newton from the power-up's state at code 7 finds no op at 10 fA either | the power-up to 1.6 s (holds, 0.057 mV) and the op from it | open: pending brief:nodeset:filter:ss_highr_lowc_0c |
 
 ## The layout check's planted cases (build step 2)
 
