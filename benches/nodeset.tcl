@@ -94,17 +94,17 @@ proc nodeset::write {file nodes first} {
 }
 
 # ngspice's wrdata with wr_vecnames and wr_singlescale: a list {names rows}, names without the
-# scale columns, the scale (time) first in each row.
-proc nodeset::wrdata {file} {
+# scale columns, the scale (time, or another) first in each row; nan and inf are no numbers.
+proc nodeset::wrdata {file {scale time}} {
     if {![file readable $file]} { error "nodeset: no data file $file" }
     set f [open $file]; set text [::read $f]; close $f
     set lines [split [string trim $text] \n]
     set head [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $head 0] ne "time"} { error "nodeset: $file does not start with a time column" }
+    if {[lindex $head 0] ne $scale} { error "nodeset: $file does not start with a $scale column" }
     set keep {}
     set names {}
     for {set i 1} {$i < [llength $head]} {incr i} {
-        if {[lindex $head $i] eq "time"} continue
+        if {[lindex $head $i] eq $scale} continue
         lappend keep $i; lappend names [lindex $head $i]
     }
     set rows {}
@@ -114,7 +114,7 @@ proc nodeset::wrdata {file} {
         set w [regexp -all -inline {\S+} $line]
         if {[llength $w] != [llength $head]} { error "nodeset: $file line $n has [llength $w] columns, not [llength $head]" }
         foreach x $w {
-            if {![string is double -strict $x]} { error "nodeset: $file line $n holds '$x', not a number" }
+            if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { error "nodeset: $file line $n holds '$x', not a number" }
         }
         set row [list [lindex $w 0]]
         foreach i $keep { lappend row [lindex $w $i] }

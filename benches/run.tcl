@@ -294,19 +294,14 @@ proc bench::cal_code {file corner} {
 # {f c1 c2 ...}. Errors on a missing or garbled file, fewer than 3 rows or a falling frequency.
 proc bench::acdata {file cols} {
     if {![file readable $file]} { error "no ac response $file" }
-    set f [open $file]; set text [read $f]; close $f
-    set lines [split [string trim $text] \n]
-    set head [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$head ne [concat frequency $cols]} { error "$file has columns '$head', not 'frequency $cols'" }
-    set rows {}
+    lassign [nodeset::wrdata $file frequency] names rows
+    if {$names ne $cols} { error "$file has columns 'frequency $names', not 'frequency $cols'" }
     set n 1
-    foreach line [lrange $lines 1 end] {
+    set prev ""
+    foreach r $rows {
         incr n
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] != [llength $head]} { error "$file line $n has [llength $w] columns, not [llength $head]" }
-        foreach x $w { if {![string is double -strict $x] || [string match -nocase *n* $x]} { error "$file line $n holds '$x', not a number" } }
-        if {[llength $rows] && [lindex $w 0] <= [lindex $rows end 0]} { error "$file line $n: the frequency does not rise" }
-        lappend rows $w
+        if {$prev ne "" && [lindex $r 0] <= $prev} { error "$file line $n: the frequency does not rise" }
+        set prev [lindex $r 0]
     }
     if {[llength $rows] < 3} { error "$file holds [llength $rows] rows, fewer than 3" }
     return $rows

@@ -132,7 +132,7 @@ cascode.
 
 ## Benches
 
-`tclsh benches/run.tcl BENCH ?-code N? ?-nodeset-code N | -nodeset FILE? ?-template FILE?
+`tclsh benches/run.tcl BENCH ?-code N|cal? ?-nodeset-code N | -nodeset FILE? ?-template FILE?
 ?-set NAME=VALUE ...?` (the one bench driver, which signoff runs as a command bench at each
 corner and sample) fills in the template benches/BENCH.sp (or the one -template names),
 writes it into $SIGNOFF_DIR (default build/bench/BENCH) with a copy of the kit's .spiceinit,
@@ -140,7 +140,8 @@ runs ngspice on one thread and prints each figure as `name = number`, in the ben
 Its fields are {header} (an .include of $SIGNOFF_HEADER, the corner's models, temperature
 and parameters), {netlist} (an .include of $SIGNOFF_NETLIST, the extracted cell under
 signoff, or the schematic a test names), {vdd} ($SIGNOFF_VDD, 1.2 V by default), {code}
-(-code N), {nodeset} (below) and each bench parameter, from $SIGNOFF_<NAME>, -set or the
+(-code N, or -code cal: the corner's code in cal/codes.csv, a corner missing there failing the
+run), {nodeset} (below) and each bench parameter, from $SIGNOFF_<NAME>, -set or the
 bench's default. The deck prints its figures as lines `FIG name value`. The driver exits 1,
 naming the cause, on an unknown bench, a header or netlist that is unset or missing, a field
 with no value, ngspice missing or failing, or a figure missing, repeated or not a number.
