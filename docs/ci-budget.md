@@ -29,18 +29,23 @@ bench at 11 corners). Seconds are of one core.
 
 | stage | what runs | 8 cores | 2 cores, estimated |
 |---|---|---|---|
-| build | `make build`: as at the first half, plus 11 power-ups at code 0 (about 990 core-seconds) and the calibration (2,010 core-seconds: 4 min 51 s on 8 cores) | CI_BUILD | about 2,150: the first half's 620, 495 of power-ups and 1,005 of calibration on two cores |
-| test | `make test`: the tests (tests/all.tcl), then signoff: trim 2,010, cal about 3,800 and the faults' about 3,900 core-seconds more than at the first half | CI_TEST | about 7,900: the first half's 2,850 and 5,050 more on two cores |
-| whole `.ci/run` | | CI_WHOLE | about 10,050 (168 min) |
+| build | `make build`: as at the first half, plus 11 power-ups at code 0 (about 990 core-seconds) and the calibration (2,010 core-seconds: 4 min 51 s on 8 cores) | 845 (a CI run alone on the machine); 1,333 in the run below, which shared the machine with a second sign-off's faults check | about 2,150: the first half's 620, 495 of power-ups and 1,005 of calibration on two cores |
+| test | `make test`: the tests (tests/all.tcl), then signoff: trim 2,010, cal about 3,800 and the faults' about 3,900 core-seconds more than at the first half | tests/all.tcl about 2,100 (971 pass, 7 listed misses); signoff by check: lock 0, rebuilt 0, lvs 24, pex 24, drc 30, spec 948, faults over 45 minutes (its trim_msb fault runs the trim bench at 11 corners on the patched netlist and again on the clean copy, two runs at a time) | about 7,900: the first half's 2,850 and 5,050 more on two cores |
+| whole `.ci/run` | | over 110 minutes: build 1,333, the tests and signoff's other checks about 3,160, the faults check not finished when this was written | about 10,050 (168 min), and the faults' second trim on the clean copy (about 1,000 more) |
 
-CI_NOTE
+The 8-core column is from `.ci/run` on a clean clone with an empty HOME at the commit that
+tested a missing nodeset on a never-powered netlist; its faults check had not ended when these
+lines were written, so the whole run's time and its last line are not recorded here. An
+earlier run at the commit that wrote the trim bench built in 845 s alone on the machine and
+stopped in its tests on one case (a missing nodeset at code 3, which the walk now writes),
+since mended. `.ci/run` was not run on 2 cores: at these stages it would take some three hours.
 
 What gives way, in this order, to bring it to 60 minutes on 2 cores: the 16 readings of the
 netlist a corner (a trim bench that reads the netlist once needs a way to change a nodeset in
 a running circuit, which ngspice 45 has not; the walk's codes could instead share one circuit
 where Newton reaches a neighbour, which it does not at the DAC's bit edges), the schematic-level
-proof (tests/prove.test) now that the ac bench measures its figures at every corner, the
-steady run in each cal sample where the sample's op is shown steady once, then the sharing of
+proof (tests/prove.test) now that the ac bench measures its figures at every corner, the cal
+bench's steady run in each sample (about 1,000 core-seconds), then the sharing of
 OTA2's and OTA4's input stage (review H5). No corner and no sample is dropped. The 60 minutes
 on 2 cores are not met: pending brief:ci:two_cores.
 

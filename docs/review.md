@@ -26,7 +26,7 @@ subject, on the committed fit and drawn table.
 | R10 | the biquad would be extracted many times a CI run | one `signoff sim` call for all corners; faults that rebuild only what they touch; the stage times in docs/ci-budget.md | open: the stage times of this step are recorded (CI budget, "Stage times"); the biquad and its calibration are not built |
 | R11 | build steps 4 to 6 of the first plan were many sessions each | each issue's landing in about three hours | open: build steps 1 (skeleton and pair tiler), 2 (the layout check), 3 (the hand analysis) and 4 (mirror, stack and charge pump) and 5 (the passives) have landed; the others have not |
 | S1 | lp drives no stated load, and no bench loads it | the largest load of lp and bp stated, allowed for in size.tcl, attached in every filter bench | stated by make sizes and in the biquad netlist's head: 2.00 pF on lp, 0.44 pF on bp, 3.37 pA DC on lp (Q inside 0.6 to 0.8 at 3 sigma at every corner); the ota and filter benches attach it (the filter's fc and Q compared with the hand analysis's at that load); a 10 pF ADC input needs a buffer (not designed); open (pending brief:review2:lp_load) |
-| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 3.1% at tt, code 7, Q 0.6293 to 0.7876 at 3 sigma over the eleven corners; a copy of the netlist with gm2 and gm3 3.11% high and gm4 6.20% low (the budget's 3-sigma point where Q is highest, tails moved by their gates) gives lp_q 0.773 at tt, code 7, against 0.701 without (filter bench, benches/prove.tcl qmm); the 40 samples wait for the cal bench (pending brief:review2:q_mismatch) |
+| S2 | Q is never checked with mismatch, and the trim can't correct it | a gm-ratio mismatch budget in size.tcl; lp_q at each of 40 mismatch samples at its own calibrated code | budget holds (make sizes): sigma of Q 3.1% at tt, code 7, Q 0.6293 to 0.7876 at 3 sigma over the eleven corners; the 3-sigma copy gives lp_q 0.7825 at tt, code 7 (benches/prove.tcl qmm); the cal bench prints lp_q at each sample's own code: 0.645 to 0.793 over the 36 of 40 samples that give a value (signoff's cal runs in the CI run of the commit that wrote the trim bench); 4 samples give none (pending stretch:fc_yield) |
 | S3 | the vctrl range is never simulated, and its gate current can break the offset budget | gate current and lp offset at both vctrl ends at ff 70 C with the (1 + gm4/gm2) factor | budgeted (make sizes): vcm +- 0.25 V for a 1 x 20 um varactor; at +- 0.3 V the gate current would pass the share and move lp 36.4 mV at ff_slowrc_70c (the factor's own 37.0 mV); the varactor bench on the extracted cell holds the range (VR1); open: the op bench at both ends (pending brief:review2:vctrl_range) |
 | T1 | NMOS diodes and mirrors at IC < 0.05 sit within a few UT of Vgs = 0 at ff 70 C | the stack's division ratio at tt, ff 70 C, ss 0 C within 10% of the hand analysis; each OTA's gm and Q at codes 0, 7, 15 | division ratio of cell stack_n (OTA2's cascoded division, M = 30) by the stack bench (tests/stack.test, build step 4), schematic / signoff's extracted netlist against make sizes: tt -2.9% / -0.8% at code 0, -2.1% / -1.4% at code 15; ff 70 C -1.7% / -0.7%, -1.6% / -0.5%; ss 0 C -1.5% / -0.4%, -1.4% / -1.1% (bound 10%). At ff 70 C, code 0, the stack's output (37 pA) is 6.2 times its devices' Vgs = 0 current (6.0 pA simulated, 3.6 pA by the hand analysis: 10.5 times), 7.4 times on the extracted netlist. Every NMOS mirror output is held at its diode's Vds (the cascoded rows mirror_n_bias, chargepump). The rule's IC 0.3 and 4 UT are out of reach (H4, pending brief:sizes:ic_ndiode_code0 and vgs_ndiode_ut_ff70); the OTAs' gm and Q are build step 7 Each OTA's gm at codes 0, 7, 15 (ota bench, schematic): at tt 1.10 to 1.24, 0.98 to 1.03, 0.95 to 0.97 of the hand analysis; at ff_fastrc_70c 1.06 to 1.12, 1.01 to 1.03, 1.00 to 1.02; at ss_slowrc_0c no operating point (B4); Q 0.701 at tt, code 7 with the load (1.016 of the prediction taken with the load; filter bench) |
 | T2 | the start-up-removed fault can't fail spec:startup | the faults check's zero-state operating point, and the start row | the zero state checked at tt and ss_slowrc_0c by benches/zero_state.tcl (the reference's loop cut at its NMOS mirror's output, a current drawn from pg swept from 1 fA: where the loop rests from zero), since ngspice's Newton diverges from nodesets at zero current on these chains: with the start-up the loop rests at 20.25 and 16.39 nA (hand i_ref 20.7 and 17.4); without its kick at the same currents, since its least return below 10% of i_ref is still 3.7 times the current given (a hand value of 3.69 at tt): the reference has no zero-current state at either corner, and the fault can't be caught (B10); a 30 Mohm leak planted on pg makes the state (0.17 nA at tt) and is caught |
