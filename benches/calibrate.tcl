@@ -102,12 +102,14 @@ proc cal::table {picks corners} {
 proc cal::main {argv} {
     variable root; variable target_hz; variable codes; variable runs
     set corners all; set out [file join $root build cal codes.csv]; set simfile ""
+    set pending [file join $root signoff pending]
     foreach {a v} $argv {
         switch -- $a {
             -corners { set corners $v }
             -out { set out $v }
             -sim { set simfile $v }
-            default { puts stderr "usage: tclsh benches/calibrate.tcl ?-corners all|A,B? ?-out FILE? ?-sim FILE?"; exit 1 }
+            -pending { set pending $v }
+            default { puts stderr "usage: tclsh benches/calibrate.tcl ?-corners all|A,B? ?-out FILE? ?-sim FILE? ?-pending FILE?"; exit 1 }
         }
     }
     if {$corners eq "all"} { set corners [corner::names] } else { set corners [split $corners ,] }
@@ -116,8 +118,9 @@ proc cal::main {argv} {
     lassign $win lo hi
     # a corner that has no nodeset (signoff/pending) has no trim run either; a corner whose trim
     # is listed as failing (brief:trim:CORNER) runs, and is PENDING while it fails
-    set listed [nodeset::listed filter]
-    set trimlisted [cal::listed_trim]
+    if {[catch {nodeset::listed filter $pending} listed] || [catch {cal::listed_trim $pending} trimlisted]} {
+        puts stderr "calibrate: can't read the pending list $pending"; exit 1
+    }
     set run [lmap c $corners { expr {$c in $listed ? [continue] : $c} }]
     if {$simfile ne ""} {
         if {[catch {open $simfile} f]} { puts stderr "calibrate: can't read $simfile"; exit 1 }

@@ -10,6 +10,13 @@ namespace eval nodeset {
     # a node holds when it stays within hold_v of its last value over the last window_s
     variable hold_v 1e-4
     variable window_s 0.05
+    # or, where one does not, when Newton from the end state finds an op within near_v of it at
+    # every node: then the op is the nodeset. At ss 0 C the start-up's kick chain and diode
+    # string, off, carry currents under abstol and drift 0.1 to 0.16 mV over 50 ms at any
+    # length of power-up (0.4 to 6.4 s), at reltol 1e-5 too; Newton leaves them near its start
+    variable near_v 1e-3
+    # each circuit's op bench, which starts from a nodeset file (-nodeset) and lists its op
+    variable op_bench {filter op ota ota}
     # the power-up's lengths, tried in turn until every node holds
     variable horizons {0.4 0.8 1.6}
     variable jobs 2
@@ -145,6 +152,25 @@ proc nodeset::worst_move {names rows t0} {
     return [list $worst $wv]
 }
 
+# Newton's check of a power-up's end state: from the op bench's run {status figures output} in
+# dir, {op far node}: the op's node voltages (those of the state), the largest distance from
+# the state and its node; or {"" reason ""} when the run found no op.
+proc nodeset::newton {run dir state} {
+    lassign $run st figs text
+    if {$st} { return [list "" "Newton from it found no op: [string trim [lindex [split [string trim $text] \n] end]]" ""] }
+    if {[catch {nodeset::op_nodes [file join $dir op.nodes]} all]} { return [list "" "Newton's op can't be read: $all" ""] }
+    set op [dict create]
+    set far -1.0; set node ""
+    dict for {k v} $state {
+        if {![dict exists $all $k]} { return [list "" "Newton's op lists no node $k" ""] }
+        set o [dict get $all $k]
+        dict set op $k $o
+        set d [expr {abs($o - $v)}]
+        if {$d > $far} { set far $d; set node $k }
+    }
+    return [list $op $far $node]
+}
+
 # The node voltages of the last row, as a dict.
 proc nodeset::last_state {names rows} {
     set last [lindex $rows end]
@@ -262,7 +288,8 @@ proc nodeset::listed {circuit {file ""}} {
 # A corner listed as not holding runs its first length only: PENDING when it does not hold there,
 # a failure when it holds, until its row goes.
 proc nodeset::generate {circuit netlist corners codes} {
-    variable circuits; variable horizons; variable window_s; variable hold_v; variable root
+    variable circuits; variable horizons; variable window_s; variable hold_v; variable near_v
+    variable op_bench; variable root
     if {![dict exists $circuits $circuit]} { error "nodeset: no circuit '$circuit' (known: [join [dict keys $circuits] {, }])" }
     set bench [dict get $circuits $circuit]
     set tag [nodeset::tag $netlist]
@@ -281,6 +308,23 @@ proc nodeset::generate {circuit netlist corners codes} {
                 -set tstop=$horizon -set tstart=[expr {$horizon - $window_s}]]
         }
         set res [prove::runall $jobs]
+        # the states whose window moves: Newton's op from each, all at once
+        set checks {}
+        set states [dict create]
+        foreach item $todo {
+            lassign $item c code
+            set jt $circuit-$tag-$c-c$code
+            if {$c in $listed || [lindex [dict get $res $jt] 0]} continue
+            if {[catch {nodeset::wrdata [file join $prove::workdir $jt state.dat]} data]} continue
+            lassign $data names rows
+            if {[lindex [nodeset::worst_move $names $rows [expr {$horizon - $window_s}]] 1] <= $hold_v} continue
+            set state [nodeset::last_state $names $rows]
+            dict set states $jt $state
+            set sf [file join $prove::workdir $jt state.nodeset]
+            nodeset::write $sf $state "the power-up's end state, for Newton's check"
+            lappend checks [prove::job newton-$jt [dict get $op_bench $circuit] $c $netlist -code $code -nodeset $sf]
+        }
+        set nres [expr {[llength $checks] ? [prove::runall $checks] : {}}]
         set next {}
         foreach item $todo {
             lassign $item c code
@@ -306,13 +350,26 @@ proc nodeset::generate {circuit netlist corners codes} {
                 }
                 continue
             }
-            if {$dv > $hold_v} {
-                lappend next $item
-                lappend out [list $c $code MOVING $moving]
-                continue
-            }
             set file [nodeset::path $circuit $netlist $c $code]
             set rel [string map [list $root/ ""] [file normalize $netlist]]
+            if {$dv > $hold_v} {
+                lassign [nodeset::newton [dict get $nres newton-$jt] [file join $prove::workdir newton-$jt] [dict get $states $jt]] op far node
+                if {$op eq ""} {
+                    lappend next $item
+                    lappend out [list $c $code MOVING "$moving; $far"]
+                    continue
+                }
+                if {$far > $near_v} {
+                    lappend next $item
+                    lappend out [list $c $code MOVING [format "%s; Newton's op from it lies %.3g mV off at %s" $moving [expr {$far * 1e3}] $node]]
+                    continue
+                }
+                nodeset::write $file $op \
+                    "Newton's op from the power-up of circuit $circuit on $rel at $c, code $code, to [expr {$horizon * 1e3}] ms, within [format %.3g [expr {$far * 1e3}]] mV of its end state at every node; do not edit"
+                lappend out [list $c $code HELD [format "%s: %d nodes, Newton's op from the end state (%s, the furthest node %s at %.3g mV)" \
+                    [file tail $file] [dict size $op] $moving $node [expr {$far * 1e3}]]]
+                continue
+            }
             nodeset::write $file [nodeset::last_state $names $rows] \
                 "from the power-up of circuit $circuit on $rel at $c, code $code, to [expr {$horizon * 1e3}] ms; do not edit"
             set points ?; set secs ?

@@ -131,9 +131,9 @@ proc prove::part_ota {} {
     set sz [prove::sizes]
     set net [file join $root cells biquad.spice]
     # the ota bench's own circuit powered up at each code, since Newton from code 7's nodeset does
-    # not reach codes 0 and 15; ss_slowrc_0c, which has none (signoff/pending), is tried at code 7 only
+    # not reach codes 0 and 15
     foreach code {0 7 15} {
-        set cs [expr {$code == 7 ? {tt ff_fastrc_70c ss_slowrc_0c} : {tt ff_fastrc_70c}}]
+        set cs {tt ff_fastrc_70c ss_slowrc_0c}
         if {[catch {nodeset::ensure ota $net $cs $code} msg]} { variable fails; incr fails; puts "PROVE ota: $msg" }
     }
     set jobs {}

@@ -182,14 +182,23 @@ proc bench::judge_start {figs hand vdd} {
     return [format %.6g $iref]
 }
 
-# The hand analysis's figures of the start bench's end state at a corner and code.
+# The hand analysis's figures of the start bench's end state at a corner and code. The hand
+# analysis gives the VDD current at codes 0, 7 and 15; between them it is taken on the straight
+# line, as the DAC's units add to the line (at tt 4.149 nA a code from 0 to 7, 4.138 from 7 to 15).
 proc bench::hand_end {corner code} {
     variable root
     source [file join $root design sizes.tcl]
-    foreach k [list "predicted $corner.code$code i_vdd" "reference $corner i_ref_a" "reference $corner r_ohm"] {
+    foreach k [list "reference $corner i_ref_a" "reference $corner r_ohm"] {
         if {![dict exists $sizes {*}$k]} { error "design/sizes.tcl gives no [join $k]" }
     }
-    return [dict create i_vdd_na [expr {[dict get $sizes predicted $corner.code$code i_vdd] * 1e9}] \
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "no code $code (0 to 15)" }
+    set lo [expr {$code <= 7 ? 0 : 7}]; set hi [expr {$code <= 7 ? 7 : 15}]
+    foreach c [list $lo $hi] {
+        if {![dict exists $sizes predicted $corner.code$c i_vdd]} { error "design/sizes.tcl gives no predicted $corner.code$c i_vdd" }
+    }
+    set a [dict get $sizes predicted $corner.code$lo i_vdd]; set b [dict get $sizes predicted $corner.code$hi i_vdd]
+    set i [expr {$a + ($b - $a) * ($code - $lo) / double($hi - $lo)}]
+    return [dict create i_vdd_na [expr {$i * 1e9}] \
         i_ref_na [expr {[dict get $sizes reference $corner i_ref_a] * 1e9}] r_ohm [dict get $sizes reference $corner r_ohm]]
 }
 

@@ -257,11 +257,11 @@ proc nl::body {cell sizes} {
             set w [dict get $sizes varactor w]; set l [dict get $sizes varactor l]
             foreach v [list $w $l] { if {![string is double -strict $v]} { nl::fail "varactor: '$v' is not a number" } }
             nl::header [list "varactor: one sg13_lv_pmos of W $w L $l um in its own n-well, gate on NODE, source, drain" \
-                "and well on VCTRL; its two dummies have gate, drain and source on VCTRL; VSS ties the substrate."]
+                "and well on VCTRL; its two dummies have gate, drain and source on VSS (the ptap ring), their well on VCTRL."]
             variable models
             append out ".subckt varactor NODE VCTRL VSS\n"
             append out "XV VCTRL NODE VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1\n"
-            append out "XDUM VCTRL VCTRL VCTRL VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1 m=2\n"
+            append out "XDUM VSS VSS VSS VCTRL [dict get $models p] w=[nl::um $w] l=[nl::um $l] ng=1 m=2\n"
             append out ".ends\n"
         }
         default { nl::fail "no generator for cell '$cell'" }
@@ -326,11 +326,11 @@ proc nl::stack {name sizes block whose} {
 # The input pair and the output of an OTA: A (gate on the inverting side) feeds side a's
 # stack, whose output the PMOS mirror turns to source OUT; B feeds side b's stack, which
 # sinks OUT. The pair sits in its own n-well on its common source.
-proc nl::ota_core {sizes block ga gb stack} {
+proc nl::ota_core {sizes block ga gb stack {well TAIL}} {
     variable out
     set p [nl::sz $sizes $block pair]
-    nl::comp A $p $ga TAIL da TAIL
-    nl::comp B $p $gb TAIL db TAIL
+    nl::comp A $p $ga TAIL da $well
+    nl::comp B $p $gb TAIL db $well
     append out "Xsa da vba oa VSS VSS $stack\n"
     append out "Xsb db vbb OUT VSS VSS $stack\n"
     append out "Xpm oa OUT VDD VDD VSS mirror_p_ota\n"
@@ -369,9 +369,11 @@ proc nl::ota_vc {sizes} {
         "feeds it. A PMOS source on LINE ([dict get $inj par] columns of [dict get $inj ser] units W [dict get $inj w] L [dict get $inj l] um) feeds each output, so the" \
         "common-source device carries more than the follower: A_vc = (gmA + gmB) / (gmA + gmbA) is near 2 although the" \
         "follower's body is on VSS." \
-        "Their outputs vo1 and vo2 drive the PMOS pair ([dict get $p par] units of W [dict get $p w] L [dict get $p l] um a side, in its own n-well" \
-        "on TAIL), whose division and output are those of the current-biased OTA (stack_n_ota1). Every current comes" \
-        "from the trimmed bias line: TAIL the pair's, COMB and LINE the combiners'."]
+        "Their outputs vo1 and vo2 drive the PMOS pair ([dict get $p par] units of W [dict get $p w] L [dict get $p l] um a side, in an n-well" \
+        "on VDD), whose division and output are those of the current-biased OTA (stack_n_ota1). The combiners' outputs sit" \
+        "0.17 V under vcm at ss 0 C; the well's reverse bias lifts the pair's source by about 45 mV there, so that its drains" \
+        "keep some 50 mV over the division's input (6 mV with the well on TAIL, where gm1 fell tenfold)." \
+        "Every current comes from the trimmed bias line: TAIL the pair's, COMB and LINE the combiners'."]
     append out ".subckt ota_vc INP INN OUT TAIL COMB LINE VDD VSS\n"
     nl::comp FA1 $fa INP vo1 VDD
     nl::comp FA2 $fa INN vo2 VDD
@@ -380,7 +382,7 @@ proc nl::ota_vc {sizes} {
     nl::comp INJ1 $inj LINE VDD vo1
     nl::comp INJ2 $inj LINE VDD vo2
     append out "Xcm COMB ncs VSS cvb VSS mirror_n_comb\n"
-    nl::ota_core $sizes ota1 vo2 vo1 stack_n_ota1
+    nl::ota_core $sizes ota1 vo2 vo1 stack_n_ota1 VDD
     append out ".ends\n"
 }
 

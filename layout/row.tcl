@@ -96,14 +96,21 @@ proc row::check_length {who what v min {whose "the kit minimum of "}} {
 #                      20 um from an n-well tie (a bar is a tap piece of its own, apart from
 #                      the ring's diffusion, so that the ring stays one loop)
 #   -well_net NET      the net of a PMOS cell's ntap ring and n-well (VDD)
+#   -dummy_ring inner|outer  the ring that the end dummies' bars run to; outer (a PMOS cell's
+#                      ptap ring, VSS) crosses the ntap ring in metal2
 # Returns a dict of what was drawn: rows (each {y0 tracks}), ring {x1 y1 x2 y2}, straps.
 proc row::block {who name type rows args} {
     variable track_pitch; variable track_clear; variable ring_clear; variable ring_clear_y
     variable strap_pitch; variable well_clear
-    set o [dict create -ports {} -dummy_rows 0 -gap $rules::act_space -tie_bars 0 -well_net VDD]
+    set o [dict create -ports {} -dummy_rows 0 -gap $rules::act_space -tie_bars 0 -well_net VDD -dummy_ring inner]
     foreach {k v} $args {
         if {![dict exists $o $k]} { row::fail $who "unknown block option '$k'" }
         dict set o $k $v
+    }
+    if {[dict get $o -dummy_ring] ni {inner outer}} { row::fail $who "-dummy_ring is inner or outer" }
+    set to_outer [expr {[dict get $o -dummy_ring] eq "outer"}]
+    if {$to_outer && ($type ne "p" || [dict get $o -dummy_rows])} {
+        row::fail $who "-dummy_ring outer needs a PMOS cell without dummy rows"
     }
     set gap [dict get $o -gap]
     set c $rules::cnt_size
@@ -260,8 +267,26 @@ proc row::block {who name type rows args} {
         set by2 [expr {$y0 + [dict get $dg pc_y2]}]
         set c0 [lindex [dict get $dg cols] 0]
         set c1 [lindex [dict get $dg cols] end]
-        draw::rect m1 $rx1 $by1 [expr {[dict get $p x_dl] + $c0 + $c/2.0}] $by2
-        draw::rect m1 [expr {[dict get $p x_dr] + $c1 - $c/2.0}] $by1 $rx2 $by2
+        if {$to_outer} {
+            # the bar stops a metal1 space short of the ntap ring; a via pad at its end takes
+            # it up to metal2, over the ntap ring, down onto the ptap ring
+            set xa [expr {$rx1 + $rules::m1_space}]
+            set xb [expr {$rx2 - $rules::m1_space}]
+            set ym [expr {($by1 + $by2) / 2.0}]
+            set ylo_pad [expr {min($by1, $ym - $half)}]; set yhi_pad [expr {max($by2, $ym + $half)}]
+            draw::rect m1 $xa $ylo_pad [expr {[dict get $p x_dl] + $c0 + $c/2.0}] $yhi_pad
+            draw::rect m1 [expr {[dict get $p x_dr] + $c1 - $c/2.0}] $ylo_pad $xb $yhi_pad
+            set xo1 [expr {$rx1 - $o2 - $rw/2.0}]
+            set xo2 [expr {$rx2 + $o2 + $rw/2.0}]
+            foreach {xv xr} [list [expr {$xa + $half}] $xo1 [expr {$xb - $half}] $xo2] {
+                draw::via1 $xv $ym
+                draw::via1 $xr $ym
+                draw::rect m2 [expr {min($xv, $xr) - $half}] [expr {$ym - $half}] [expr {max($xv, $xr) + $half}] [expr {$ym + $half}]
+            }
+        } else {
+            draw::rect m1 $rx1 $by1 [expr {[dict get $p x_dl] + $c0 + $c/2.0}] $by2
+            draw::rect m1 [expr {[dict get $p x_dr] + $c1 - $c/2.0}] $by1 $rx2 $by2
+        }
         # the track of each net above the row (gates) and below it (columns)
         set ta [dict create]; set tb [dict create]
         set na [llength [dict get $r above]]

@@ -82,5 +82,5 @@ declare cap_int       -rings p -dummies none -caps [dict merge {A {t C1 b VSS} B
 declare res_ref       -rings p -dummies none
 
 # The varactor (layout/varactor.tcl): one row of a gate on NODE between two dummies on
-# VCTRL, in an ntap ring (its own n-well, on VCTRL) inside a ptap ring.
+# VSS, in an ntap ring (its own n-well, on VCTRL) inside a ptap ring.
 declare varactor      -rings {n p} -dummies ends -devices {V {g NODE}}

@@ -1,6 +1,8 @@
 # varactor: a sg13_lv_pmos gate capacitor in its own n-well, drawn by the row machinery. The
-# gate sits on NODE between two dummies on VCTRL, inside an ntap ring on VCTRL (the well) and
-# a ptap ring on VSS; the columns' track, on VCTRL, is joined to the ntap ring.
+# gate sits on NODE between two dummies, inside an ntap ring on VCTRL (the well) and a ptap
+# ring on VSS; the columns' track, on VCTRL, is joined to the ntap ring. The dummies' gates,
+# sources and drains run to the ptap ring: with all four terminals on VCTRL, ngspice's Newton
+# finds no operating point of the filter at the ss 0 C corners.
 
 proc varactor {name args} {
     set o [row::options varactor {-w "" -l ""} {*}$args]
@@ -15,7 +17,7 @@ proc varactor {name args} {
     set unit [mos_unit p $W $L 1]
     set item [dict create cell $unit x 0 geo $geo cnets {VCTRL VCTRL} gnets {NODE}]
     set rows [list [dict create items [list $item] above {NODE} below {VCTRL} dummy [list p $W $L]]]
-    set d [row::block varactor $name p $rows -ports {NODE VCTRL} -well_net VCTRL]
+    set d [row::block varactor $name p $rows -ports {NODE VCTRL} -well_net VCTRL -dummy_ring outer]
 
     # the columns' track runs left onto the ntap ring
     lassign [dict get $d ring] rx1

@@ -285,22 +285,52 @@ test ac-filter "fc, Q, the 1 Hz gain and bp's peak within 1% of the filter bench
 } -result {1 1 1 1 1 1}
 
 # --- the walk against a code's own power-up (review W2) --------------------------------------------
-# At tt the trim's walk reaches code 15 from code 7 by Newton, a code at a time; its op there
-# (the nodeset benches/calibrate.tcl writes) against code 15's own power-up to 400 ms.
+# The trim's walk reaches code 15 from code 7 by Newton, a code at a time; its op there (the
+# nodeset benches/calibrate.tcl writes) against code 15's own power-up to 400 ms: at tt the
+# power-up's state itself, at ss_slowrc_0c the op that Newton finds from it (there the start-up's
+# diode string wanders within the power-up's tolerance, review C11). Both power-ups run at once.
 source [file join $::root benches prove.tcl]
-test walk-own "at tt, the walk's op at code 15 lies within 0.1 mV of code 15's own power-up at every node" -body {
-    set prove::workdir [file join $::work own]
-    set net [file join $::root cells biquad.spice]
-    set res [prove::runall [list [prove::job own powerup tt $net -code 15 -set tstop=0.4 -set tstart=0.35]]]
-    lassign [dict get $res own] st figs text
-    if {$st} { error "the power-up failed: [string trim $text]" }
-    lassign [nodeset::wrdata [file join $prove::workdir own state.dat]] names rows
-    set own [nodeset::last_state $names $rows]
-    set walk [nodeset::read [nodeset::path filter $net tt 15]]
+set ::net [file join $::root cells biquad.spice]
+set prove::workdir [file join $::work own]
+set ::own_runs [prove::runall [list \
+    [prove::job tt powerup tt $::net -code 15 -set tstop=0.4 -set tstart=0.35] \
+    [prove::job ss_slowrc_0c powerup ss_slowrc_0c $::net -code 15 -set tstop=0.4 -set tstart=0.35]]]
+proc own_state {c} {
+    lassign [dict get $::own_runs $c] st figs text
+    if {$st} { error "the power-up at $c failed: [string trim $text]" }
+    lassign [nodeset::wrdata [file join $prove::workdir $c state.dat]] names rows
+    return [nodeset::last_state $names $rows]
+}
+proc furthest {a b} {
     set w 0.0; set wn ""
-    dict for {k v} $own { set d [expr {abs($v - [dict get $walk $k])}]; if {$d > $w} { set w $d; set wn $k } }
-    puts [format "walk against own power-up at tt, code 15: %.4g mV at %s (%d nodes)" [expr {$w * 1e3}] $wn [dict size $own]]
-    list [dict size $own] [expr {$w < 1e-4}]
-} -result [list [dict size [nodeset::read [nodeset::path filter [file join $::root cells biquad.spice] tt 7]]] 1]
+    dict for {k v} $a { set d [expr {abs($v - [dict get $b $k])}]; if {$d > $w} { set w $d; set wn $k } }
+    return [list $w $wn]
+}
+test walk-own "at tt, the walk's op at code 15 lies within 0.1 mV of code 15's own power-up at every node" -body {
+    set own_tt [own_state tt]
+    lassign [furthest $own_tt [nodeset::read [nodeset::path filter $::net tt 15]]] w wn
+    puts [format "walk against own power-up at tt, code 15: %.4g mV at %s (%d nodes)" [expr {$w * 1e3}] $wn [dict size $own_tt]]
+    list [dict size $own_tt] [expr {$w < 1e-4}]
+} -result [list [dict size [nodeset::read [nodeset::path filter $::net tt 7]]] 1]
+test walk-own-ss0 "at ss_slowrc_0c, the walk's op at code 15 lies within 0.1 mV at every node of Newton's op from code 15's own power-up" -body {
+    set c ss_slowrc_0c
+    set ns [file join $::work own_ss0.nodeset]
+    nodeset::write $ns [own_state $c] "from code 15's own power-up at $c (tests/trim.test)"
+    set h [file join $::work hdr_$c.spice]
+    set f [open $h w]; puts -nonewline $f [corner::header [corner::get $c]]; close $f
+    set dir [file join $::work own_op]
+    set e [dict merge [corner::env [corner::get $c]] [dict create SIGNOFF_HEADER $h SIGNOFF_NETLIST $::net SIGNOFF_DIR $dir]]
+    set keep {}
+    dict for {k v} $e { if {[info exists ::env($k)]} { dict set keep $k $::env($k) }; set ::env($k) $v }
+    set st [catch {exec tclsh [file join $::root benches run.tcl] op -code 15 -nodeset $ns 2>@1} out]
+    dict for {k v} $e { if {[dict exists $keep $k]} { set ::env($k) [dict get $keep $k] } else { unset ::env($k) } }
+    if {$st} { error "the op from the own power-up failed: $out" }
+    set op [nodeset::op_nodes [file join $dir op.nodes]]
+    set walk [nodeset::read [nodeset::path filter $::net $c 15]]
+    set w 0.0; set wn ""
+    dict for {k v} $walk { set d [expr {abs($v - [dict get $op $k])}]; if {$d > $w} { set w $d; set wn $k } }
+    puts [format "walk against Newton from the own power-up at %s, code 15: %.4g mV at %s (%d nodes)" $c [expr {$w * 1e3}] $wn [dict size $walk]]
+    list [dict size $walk] [expr {$w < 1e-4}]
+} -result [list [dict size [nodeset::read [nodeset::path filter $::net tt 7]]] 1]
 
 cleanupTests

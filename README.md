@@ -69,7 +69,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | cap_2x2, cap_4x4 | the cap tiler's proof cells: 2 x 2 and 4 x 4 cap_cmim units of 20 x 20 um (all A) inside a ring of dummy units and a ptap ring | A VSS |
 | cap_int | the integrators' caps: C1 (units cap_unit_a) and C2 (cap_unit_b), 40 units each in 10 rows of 8 columns A B B A, inside a ring of dummy units and a ptap ring; top plates on TopMetal1, joined a column at a time and lifted to a TopMetal2 bus below (C1) or above (C2); every bottom plate and dummy on VSS | C1 C2 VSS |
 | res_ref | the reference's rppd resistor at the squares of design/sizes.tcl: 80 segments of 0.5 x 79.78 um in a serpentine joined in metal1, a dummy segment shorted to VSS at each end, in a ptap ring | PLUS MINUS VSS |
-| varactor | the PMOS varactor: one sg13_lv_pmos of W 1 um, L 20 um (design/sizes.tcl) in its own n-well, gate on NODE, source, drain and well on VCTRL, a dummy on VCTRL at each end, in an ntap ring on VCTRL inside a ptap ring | NODE VCTRL VSS |
+| varactor | the PMOS varactor: one sg13_lv_pmos of W 1 um, L 20 um (design/sizes.tcl) in its own n-well, gate on NODE, source, drain and well on VCTRL, a dummy at each end with gate, source and drain on VSS (the ptap ring) in the same well, in an ntap ring on VCTRL inside a ptap ring | NODE VCTRL VSS |
 
 The blocks are schematics only so far (cells/netlist.tcl writes them from design/sizes.tcl;
 each file carries its subcells' definitions before its own, so that it stands alone); they are
@@ -78,7 +78,7 @@ not drawn yet.
 | block | what | ports |
 |---|---|---|
 | ota_cb, ota_cb7 | the current-biased OTA (reference design, Fig. 4) of 5 slices (OTA2, OTA3) and 7 (OTA4, so gm4 / gm3 = 7/5 by count): a PMOS pair in its own n-well on TAIL over a cascoded NMOS division on each side (stack_n, stack_n_ota4, M = 30), side a through mirror_p_ota | INP INN OUT TAIL VDD VSS |
-| ota_vc | OTA1, the voltage-combiner-biased OTA (Figs. 2 and 3) of 6 slices: two cross-coupled combiners (a long NMOS follower over a chain of short units gated by the other input, a common source sunk by mirror_n_comb, and a PMOS injection from LINE into each output) drive a PMOS pair (W 2 L 10 um) over stack_n_ota1 | INP INN OUT TAIL COMB LINE VDD VSS |
+| ota_vc | OTA1, the voltage-combiner-biased OTA (Figs. 2 and 3) of 6 slices: two cross-coupled combiners (a long NMOS follower over a chain of short units gated by the other input, a common source sunk by mirror_n_comb, and a PMOS injection from LINE into each output) drive a PMOS pair (W 2 L 10 um, its n-well on VDD) over stack_n_ota1 | INP INN OUT TAIL COMB LINE VDD VSS |
 | bias | the rppd constant-gm reference (res_ref, a PMOS pair 1:8 each in its own n-well, mirror_n_bias), its start-up (six PMOS diodes and a kick chain of 20 units), and the bias line's mirror mirror_p_bias | LINE UN0 UB0..UB3 T1..T4 COMB VDD VSS |
 | dac | the DAC's current steering: a switch pair a unit, into LINE or to VDD, N0's held on; an inverter a bit | LINE UN0 UB0..UB3 B0..B3 VDD VSS |
 | biquad | the Tow-Thomas of the plan: bias, dac, OTA1 to OTA4, cap_int (C1 on bp, C2 on lp), a varactor on each; its head states the largest load on lp and bp | vdd vss inp inn vcm lp bp vctrl b0 b1 b2 b3 |
@@ -153,8 +153,12 @@ benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-c
 N?` runs the circuit's power-up bench (powerup, or powerup_ota for the ota bench's own top
 level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm, vctrl and the code's
 levels in proportion, then run to 400 ms. A node holds when it stays within 0.1 mV of its
-last value over the last 50 ms; where one does not, the power-up runs again to 800 ms and
-then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.nodeset (its
+last value over the last 50 ms. Where one does not, Newton runs from the end state (the
+circuit's op bench, op or ota, with the state as its nodeset), and where that op lies within
+1 mV of the state at every node, the op itself is written (at ss 0 C the start-up's off kick
+chain and diode string carry currents under abstol and drift 0.1 to 0.16 mV over 50 ms at any
+length of power-up; Newton leaves them near its start); otherwise the power-up runs again to
+800 ms and then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.nodeset (its
 first line names the generator, the netlist, the corner and the code). NETLIST is the top
 subcircuit and a CRC of the netlist's subcircuits without comments and in name order, so that
 signoff's copy of a schematic, which orders the subcircuits its own way, finds the schematic's

@@ -4,6 +4,29 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times with the ss 0 C corners (the varactor's dummies on vss)
+
+With the varactor's dummies on vss (review C10) Newton finds the filter's op at the three ss 0 C
+corners, so `make build` now writes nodesets and calibrates at all 11 corners, and every bench
+of the filter runs there too. The power-up at ss 0 C is the slow one: the start-up's diode
+string never holds to 0.1 mV (review C11), so after each length Newton runs from the end state
+(the op bench, about 30 s) and its op becomes the nodeset; the codes 7 are taken at 400 ms,
+the codes 0 at 800 ms. Seconds are wall-clock of one run on this machine (8 cores) with the
+other runs named beside it.
+
+| run | where it runs | runs | points a run | seconds |
+|---|---|---|---|---|
+| power-up of the filter at ss 0 C, codes 0 and 7 | make build; the trim_msb fault's build | 6 at 400 ms, 3 again at 800 ms, and Newton's op from each state that moves | 695 to 816 | 145 to 210 a power-up, six at once; 589 for the six nodesets (9 min 49 s wall, 2,573 core-seconds) |
+| calibration: the trim at 11 corners | make build | 11 | 1,016 to 1,082 (88 to 154 op iterations, 928 ac points) | 631 wall on 8 cores (3,268 core-seconds), against about 250 at eight corners |
+| steady at the calibrated code | tests/nodeset.test | 11 (three fail at ss 0 C, listed) | 21 to 25 | about 25 |
+| the walk against code 15's own power-up at tt and ss_slowrc_0c | tests/trim.test | 2 power-ups at once and an op | about 430 and 773 | about 60 and 190 |
+
+`.ci/run` was not run on 2 cores at this step either: from the stages above the whole run grows
+by the three corners' power-ups (about 600 core-seconds in the build and again in trim_msb's
+build) and their trim (about 900 core-seconds in the calibration and again in signoff and in
+trim_msb), some 3,000 core-seconds more (1,500 s on two cores): about 12,500 s (210 minutes) on 2 cores
+with the second trim of trim_msb's clean copy (pending brief:ci:two_cores).
+
 ## Stage times at build step 8, second half (trim, calibration and ac)
 
 `make build` now powers the filter up at codes 0 and 7 at every corner and runs the

@@ -38,10 +38,10 @@ subject, on the committed fit and drawn table.
 | U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | the points and minutes of every bench, the two new faults and the calibration's signoff sim are in the CI budget (build step 8, second half); the biquad is not extracted yet (no layout). `.ci/run` on 2 cores is estimated there, over 60 minutes |
 | U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5), 151,300 um2 at C = 24.1 pF (B2); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
 | U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brought it to 89.8 uVrms, a 10.2% margin (now 24.1 pF and 87.5 uVrms with A_vc counted, B1, B2), with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
-| V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners no op (B4, pending brief:nodeset:filter:*) |
+| V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners, since the varactors' dummies sit on vss (C10), Newton from the power-up's state converges, and its op is the nodeset where the start-up's string wanders (C11): at 400 ms at code 7, 800 ms at code 0 |
 | V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); `.ci/run` on a clean clone took 33 min 45 s on 8 cores, about 58 min on 2 cores by its stages (CI budget, build step 8) |
 | W1 | a nodeset written from one netlist is read by benches on another | nodesets named by netlist (top subcircuit and a CRC of its subcircuits in name order), corner and code; a bench fails on a nodeset that misses a node or names one the circuit lacks | signoff's copy of the schematic (subcircuits reordered, .ends named) finds the schematic's nodeset (tests/nodeset.test tag-copy); a nodeset without xf.xbias.pg and one with a node the circuit lacks fail the op bench (op-nodeset-short, op-nodeset-long), so do a garbled and a missing file; the ota proof's top level has its own (circuit ota) |
-| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | Newton from one code's op reaches the next only with the DAC's inverters started on their new rail: from code 7's op with code 6's levels it fails, with bn_0 moved it converges in 16 iterations at tt. A power-up stepped through the codes (one transient, each code held, snapshots by wrnodev) collapses at tt as bit 0 switches (timestep too small at the bias resistor's inner node, with edges of 10 us, 1, 10 and 100 ms, Gear or trapezoidal, reltol 1e-4 or 1e-3), so the trim bench walks instead: codes 0 and 7 from their power-ups, the others from a neighbour's op with the code's levels (benches/nodeset.tcl -compose). At tt the walk's op at code 15 lies within 0.041 mV of code 15's own power-up at every node (tests/trim.test walk-own); at abstol 1 fA Newton failed at ff_slowrc_0c, code 0, from the power-up's state and at ss_slowrc_70c, code 13, from code 12's op, and converged in 4 and 5 iterations at 10 fA, so the op-based decks now use 10 fA. ss_slowrc_0c has no nodeset (B4, pending brief:nodeset:codes:ss_slowrc_0c); the mismatch samples start from the nominal nodeset at tt's code 8 (the op bench's offset row) |
+| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | Newton from one code's op reaches the next only with the DAC's inverters started on their new rail: from code 7's op with code 6's levels it fails, with bn_0 moved it converges in 16 iterations at tt. A power-up stepped through the codes (one transient, each code held, snapshots by wrnodev) collapses at tt as bit 0 switches (timestep too small at the bias resistor's inner node, with edges of 10 us, 1, 10 and 100 ms, Gear or trapezoidal, reltol 1e-4 or 1e-3), so the trim bench walks instead: codes 0 and 7 from their power-ups, the others from a neighbour's op with the code's levels (benches/nodeset.tcl -compose). At tt the walk's op at code 15 lies within 0.041 mV of code 15's own power-up at every node (tests/trim.test walk-own); at abstol 1 fA Newton failed at ff_slowrc_0c, code 0, from the power-up's state and at ss_slowrc_70c, code 13, from code 12's op, and converged in 4 and 5 iterations at 10 fA, so the op-based decks now use 10 fA. at ss_slowrc_0c the walk's op at code 15 lies within 0.037 mV at every node of Newton's op from code 15's own power-up (xf.xota3.db; tests/trim.test walk-own-ss0; at tt 0.009 mV); the mismatch samples start from the nominal nodeset at tt's code 8 (the op bench's offset row) |
 | W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; a corner listed as not holding runs its first length only (the three ss 0 C corners, about 210 s each); the whole `.ci/run` by stages in the CI budget, with what gives way past 55 minutes |
 | W4 | the startup row has no independent reference | the start bench against the checked op (Newton from the nodeset), its end state against the hand analysis, currents through 0 V sources | the start bench solves its op from the nodeset on a second circuit (ngspice applies a nodeset to the first step of a uic transient too, where it stopped the power-up at once), and run.tcl fails a run whose VDD or reference current (the drop across res_ref over the corner's R) lies outside 1.25 of the hand analysis's, or whose lp or bp ends over 50 mV from vcm (tests/nodeset.test start-*); at tt 107.90 nA at the end against an op of 107.90 nA, i_ref 20.51 nA (0.989 of the hand's), lp -1.93 mV, bp +1.21 mV; signoff's run: settle_ms 0 at the 8 corners with a nodeset (453 to 554 points, the reference 0.974 to 1.007 of the hand analysis's), no value at the ss 0 C corners; at tt a run at reltol 1e-5 (872 points) moves no figure more than 0.12% (lp_end_mv -1.9236 against -1.9259 mV) |
 | W5 | the check of a nodeset op, and the fallback, need an op found without a nodeset | no rshunt, no noopiter, no fallback; the op proved steady by a transient from it | the steady bench runs 50 ms from the op and fails past 0.1 mV or 0.1%, or when its transient does not come to 50 ms in 200 points (tests/nodeset.test steady-*): steady at tt and the five ff corners (0.050 mV and 0.0084% at worst), not proved at ss_slowrc_70c and ss_fastrc_70c (9.14 ms in 200 points, pending brief:steady:ss_70c); ngspice's transient op can't be switched off, so run.tcl stops ngspice when it says it starts one (op-no-convergence: from a nodeset of zeros at tt the run ends in 14 s) |
@@ -150,14 +150,14 @@ analysis's run at that commit.
 | B1 | the seed's A_vc = 1 + gmB/gmA ignores the combiner follower's body effect: its body is on vss, so its source sees gm + gmb = I / UT and in weak inversion A_vc = 1/nA + r/nB, 1.57 at tt with one current in both devices | the first ota_vc netlist: gm1 6.80 nS against 8.81 predicted (0.77), gm2 to gm4 at 0.96 | mended: a PMOS source of two line columns feeds each combiner's output, so the chain carries 5/3 of the follower's current (A_vc 2.06 at tt); the hand analysis counts A_vc from each corner's fitted n; gm1 now 1.03 of the prediction at tt, code 7 |
 | B2 | with A_vc counted the noise search picked 38 units a group, whose 76 units the A B B A columns fit only as 4 columns of 19 rows | make sizes at that commit | mended: the search takes unit counts in multiples of 4 (8 columns always fit); C = 40 units, 24.1 pF, 10 rows of 8, worst noise 87.5 uVrms at ff_fastrc_70c; cap_int, res_ref (12,737 squares) and mirror_n_bias (18 columns) redrawn from the sizes |
 | B3 | ngspice's op of the block fails: gmin stepping always, and source stepping after a failed first Newton iteration; after a failed op ngspice ran its 10 us transient op and printed its state as figures (lp at 6 mV, pg above vdd) | the filter bench at tt; the ota bench at ss 0 C | mended in the benches: gmin stepping and the first iteration are skipped and 1 Tohm ties each node to ground (rshunt; about 1 pA a supply on ideal blocks, tests/prove.test); benches/run.tcl fails a run whose output says source stepping failed |
-| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: either the pair and its tail lack headroom or ngspice misses a point that exists | the power-up at the three ss 0 C corners (filter and ota circuits) and Newton from its state | settled in part: the power-up reaches a working point at ss_slowrc_0c, ss_fastrc_0c and ss_highr_lowc_0c (lp and bp within 2 mV of vcm at 400 ms, VDD 87.8 and 107.4 nA at the first two, the tails 5.58, 4.65, 4.65 and 6.51 nA at ss_slowrc_0c, 0.96 of the hand analysis's), every tail with 0.34 V or more; but OTA1's pair has only 8 to 11 mV (B11), and ngspice's Newton finds no op from the power-up's state (100 or 1000 iterations, the kit's tolerances, pivtol 1e-22 and gmin stepping all fail, KLU runs out of memory), nor on a copy without the start-up's string and kick; the start-up's diode string still creeps at 1.6 s at two of them; listed: brief:nodeset:filter:*, brief:nodeset:ota:ss_slowrc_0c, brief:netlist:ota_ss0 |
+| B4 | at ss_slowrc_0c (vcm 0.6 V) no op is found for ota_cb: either the pair and its tail lack headroom or ngspice misses a point that exists | the power-up at the three ss 0 C corners (filter and ota circuits) and Newton from its state | settled: the power-up reaches a working point at the three ss 0 C corners (lp and bp within 2 mV of vcm at 400 ms, the tails 0.96 of the hand analysis's at ss_slowrc_0c), every tail with 0.34 V or more; Newton failed from it because of the varactors' dummies (C10), and with their gates on vss it converges in 4 to 8 iterations; the start-up's string wanders within the model's numbers (C11). OTA1's pair keeps only 8 to 11 mV (B11) |
 | B5 | the bias has two operating points that differ in the start-up's PMOS string and the kick chain's inner nodes: the first op of a session gives the DAC's units 1.55% more current at tt (0.8% at ff 70 C) than every later op | the dac bench | counted: the dac bench solves one op before its codes, so all sit on one state; the ota and filter benches sit on the first; a transient start decides which state a start-up reaches (bias part start); restated at the working point: the benches now start from the power-up, so its state is the one they use (op bench at tt: 107.90 nA); which of the dac bench's two states it equals was not run |
 | B6 | the DAC's off switches leak by gate-edge tunnelling at their channel's 1 V, 3.3 times (tt) and 5.2 times (ff 70 C) what the hand analysis counts at 0.6 V | the dac bench at code 0: 14.2 and 105 pA against 4.3 and 20.4 pA | listed: brief:netlist:dac_leak, tests/misses rows dac-ff_fastrc_70c-span and dac-leak-ff70 (the DAC's span 4.671 at ff 70 C) |
 | B7 | lp sits 9.6 mV above vcm at tt, code 7 (bp 1.8 mV under) with the inputs at vcm: the OTAs' systematic output offsets, which the hand analysis does not count (it counts gate currents only) | the filter bench's op at tt, code 7 | open: near the offset row's 10 mV (stretch); its 40 samples are build step 9 |
 | B8 | the hand analysis counts two combiner sources on the bias line; the netlist draws one (6 columns) and the two injection sources (2 a side) | cells/ota_vc.spice | counted as is: the line's gate area and the estimate's two combiner sources are 2 columns high, a conservative price |
 | B9 | at C = 24.1 pF the OTAs' currents are smaller, and the drawn varactor at vcm + 0.25 V took 1.056 of bp's 10% share (lp 1.011) at ff_slowrc_70c, code 0; the hand analysis put it at 0.982 with the fit's gate current, 8% under the extraction's | tests/varactor.test on signoff's extraction, run by CI at the commit that wrote B1 to B8 | mended: the range is the widest whose gate current at 1.2 times the fit's (its tolerance) holds the share: vcm +- 0.2 V, share 0.786 by hand at worst (ff_slowrc_0c); on the drawn varactor bp takes 0.424 and lp 0.379 at ff_slowrc_70c, the top end's gate current -2.52 pA (hand -2.72 pA) and lp moves 5.96 mV |
 | B10 | the reference has no zero-current state at tt or ss_slowrc_0c, with or without its start-up's kick: at 1 fA given its loop returns 0.30 nA at tt, and its least return below 10% of i_ref is 3.72 times at tt (3.67 at ss 0 C), a gain near K exp(-I R / n UT) (3.69 by hand), so leakage alone starts it | benches/zero_state.tcl on the design, on the fault's copy and on a planted 30 Mohm leak on pg (tests/bias_bench.test) | listed: the fault startup_removed is planted and run by signoff's faults check, and not caught (pending brief:fault:startup_removed, biquad:faults:startup_removed; tests/misses bias_bench.test fault-caught); the state the plan feared exists only with a leak of that size on pg |
-| B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | listed: brief:design:ota1_pair_headroom; the hand analysis is to count OTA1's common source from the combiners' level before the pair, its tail or the division is resized; not done |
+| B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | mended in part: OTA1's pair now sits in an n-well on VDD (cells/netlist.tcl), whose reverse bias lifts its source: the op bench's least pair headroom at ss 0 C is 38 to 49 mV (6 to 9 mV with the well on TAIL), 185 mV at tt; lp_gain_1hz at ss_slowrc_0c 4.64 dB (C12). The hand analysis still takes OTA1's common source from vcm, and gm1 at ss_slowrc_0c, code 15 is 0.446 of it (ota bench): listed, brief:design:ota1_pair_headroom |
 
 ## Found at build step 8, second half (trim, calibration and ac)
 
@@ -175,7 +175,10 @@ wrote them.
 | C6 | the second-order fit's Q over the whole sweep is 0.888 against the phase's 0.712 at tt, code 7 | bench::fit2 on the ac bench's response, 1 to 80 Hz; 0.727 up to 2 f90, 0.715 from 9 to 27 Hz | the ac bench's Q is the phase method's (|H(f90)| / |H(1 Hz)|); tests/trim.test compares it with the fit up to 2 f90 within 3% (past 2 f0 the OTAs' own poles and zeros bend the response) |
 | C7 | a copy of the netlist with each integrator's units at m = 160 gives no op at tt, code 0, from the nominal nodeset (abstol 1 fA), while units of four times the area at m = 40 do | the caps-times-4 probe of review R9 | not explained; the probe used the larger units. The kit's MIM capacitor has 55 mohm in series, 0.34 mohm at m = 160 |
 | C8 | signoff runs a fault's build with OMP_NUM_THREADS = 1, so `nproc` gave the power-ups of trim_msb's build one job | the fault's build log: `-jobs 1` | mended: the Makefile's JOBS counts the cores without OMP_NUM_THREADS |
-| C9 | at ss_highr_lowc_0c Newton from the power-up's state at code 7 finds no op at 10 fA either | the power-up to 1.6 s (holds, 0.057 mV) and the op from it | open: pending brief:nodeset:filter:ss_highr_lowc_0c |
+| C9 | at ss_highr_lowc_0c Newton from the power-up's state at code 7 finds no op at 10 fA either | the power-up to 1.6 s (holds, 0.057 mV) and the op from it | mended by C10 |
+| C10 | at the three ss 0 C corners Newton finds no op from the power-up's state because of the varactors' dummies: with their gate, source, drain and well all on vctrl (four such devices on one source's node) Newton runs out of iterations (500 or 5,000, the kit's tolerances or ours, gmin 1e-15 to 1e-10); without the varactors it converges in 4 iterations, with one varactor in 6, with one dummy a varactor in 5 to 8, with the dummies' gates on vss in 5 to 8; with OTA1's pair 54 or 79 mV further from its division (its well on vdd) it still fails, so that squeeze (B11) is not the cause | op from the power-up's state at ss_slowrc_0c (400 ms) and from the states at ss_fastrc_0c and ss_highr_lowc_0c, on copies of the netlist changed one thing at a time; the ota bench's own circuit, which has no varactor, converges in 6 iterations at ss_slowrc_0c | mended: the varactor's dummies have gate, source and drain on vss (the ptap ring, reached in metal2 over the ntap ring: row::block -dummy_ring outer) and their well on vctrl; the cell passes drc, lvs and pex in signoff and the layout check; at ss_slowrc_70c and ss_fastrc_70c the steady run from the op now reaches 50 ms in 21 points (it stopped at 9.14 ms in 200 before) |
+| C11 | at ss 0 C the start-up's kick chain and diode string, off, carry currents under the benches' abstol of 10 fA: they drift 0.10 to 0.16 mV over 50 ms at 0.4, 0.8, 1.6 and 6.4 s of power-up, and at reltol 1e-5 as at 1e-4 (kick_c0_19 0.157 mV at 400 ms, 3,148 points, 22.7 minutes), so no power-up holds them to 0.1 mV; Newton, whose current tolerance they are under, leaves them near where its start puts them (within 0.26 mV of the state), and a transient from that op moves them again (sp_3 0.323 mV over 50 ms at ss_slowrc_0c, code 11; sp_2 0.229 mV at ss_fastrc_0c, code 6) while the VDD current holds within 0.006% | the power-up at ss_slowrc_0c and ss_fastrc_0c to 6.4 s and at reltol 1e-5 to 400 ms; the op from the states; the steady bench at the calibrated codes (tests/nodeset.test) | in part: where a window moves, Newton runs from the end state (the circuit's op bench, the state as its nodeset), and where its op lies within 1 mV of the state at every node the op is written as the nodeset (benches/nodeset.tcl, tests/nodeset.test newton-*): for the filter's own nodes this is Newton's check; for the string's nodes it says only that Newton left them there. The op is not proved steady at the ss 0 C corners (listed misses; pending brief:steady:ss_0c); the mend is a start-up whose off branch leaves no node to leakage (the bias block, build step 10) |
+| C12 | with the ss 0 C corners running, the ac bench's lp_gain_1hz there was -11.77 dB (ss_slowrc_0c, code 11), -8.37 (ss_fastrc_0c) and -8.06 (ss_highr_lowc_0c) against the row's 0 to 10 dB, and bp's gain -14.6 dB against 5.4 at tt: OTA1's pair had 6 to 9 mV of \|Vds\| (the op bench's least pair headroom), so gm1 fell about tenfold (B11) | signoff's op and ac benches at the 11 corners on the schematic, before the change; the ac bench at ss_slowrc_0c, code 7, on a copy with the pair's well on VDD (6.86 dB, bp 4.04 dB) | mended: the pair's well on VDD; at the calibrated codes lp_gain_1hz is 4.64 dB (ss_slowrc_0c), 6.23 (ss_fastrc_0c), 6.35 (ss_highr_lowc_0c), 8.61 at tt (8.22 before) and 9.03 at most (ss_fastrc_70c), the pair's headroom 38 to 49 mV at ss 0 C (signoff sim op and ac) |
 
 ## The layout check's planted cases (build step 2)
 
