@@ -188,16 +188,20 @@ proc bench::judge_start {figs hand vdd} {
 proc bench::hand_end {corner code} {
     variable root
     source [file join $root design sizes.tcl]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "no code $code (0 to 15)" }
+    set ends [expr {$code in {0 7 15} ? $code : $code < 7 ? {0 7} : {7 15}}]
+    foreach c $ends {
+        if {![dict exists $sizes predicted $corner.code$c i_vdd]} { error "design/sizes.tcl gives no predicted $corner.code$c i_vdd" }
+    }
     foreach k [list "reference $corner i_ref_a" "reference $corner r_ohm"] {
         if {![dict exists $sizes {*}$k]} { error "design/sizes.tcl gives no [join $k]" }
     }
-    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "no code $code (0 to 15)" }
-    set lo [expr {$code <= 7 ? 0 : 7}]; set hi [expr {$code <= 7 ? 7 : 15}]
-    foreach c [list $lo $hi] {
-        if {![dict exists $sizes predicted $corner.code$c i_vdd]} { error "design/sizes.tcl gives no predicted $corner.code$c i_vdd" }
+    lassign $ends lo hi
+    set i [dict get $sizes predicted $corner.code$lo i_vdd]
+    if {$hi ne ""} {
+        set b [dict get $sizes predicted $corner.code$hi i_vdd]
+        set i [expr {$i + ($b - $i) * ($code - $lo) / double($hi - $lo)}]
     }
-    set a [dict get $sizes predicted $corner.code$lo i_vdd]; set b [dict get $sizes predicted $corner.code$hi i_vdd]
-    set i [expr {$a + ($b - $a) * ($code - $lo) / double($hi - $lo)}]
     return [dict create i_vdd_na [expr {$i * 1e9}] \
         i_ref_na [expr {[dict get $sizes reference $corner i_ref_a] * 1e9}] r_ohm [dict get $sizes reference $corner r_ohm]]
 }
