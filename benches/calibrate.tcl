@@ -11,6 +11,8 @@ namespace eval cal {
     variable target_hz 20.0
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable runs [file join $root build signoff biquad.sim.trim spec trim]
+    # the codes that the trim bench's walk starts from their power-ups (benches/run.tcl)
+    variable walk_starts {0 7}
 }
 source [file join $cal::root benches corner.tcl]
 source [file join $cal::root benches nodeset.tcl]
@@ -100,7 +102,7 @@ proc cal::table {picks corners} {
 }
 
 proc cal::main {argv} {
-    variable root; variable target_hz; variable codes; variable runs
+    variable root; variable target_hz; variable codes; variable runs; variable walk_starts
     set corners all; set out [file join $root build cal codes.csv]; set simfile ""
     set pending [file join $root signoff pending]
     foreach {a v} $argv {
@@ -169,11 +171,15 @@ proc cal::main {argv} {
     set f [open $out w]; puts -nonewline $f [cal::table $picks $corners]; close $f
     puts "CAL wrote $out"
     if {$simfile ne ""} return
-    # the walk's ops, a nodeset a code for the benches at the corner's code
+    # the walk's ops, a nodeset a code for the benches at the corner's code; the walk's starts
+    # keep their power-up's nodesets, so that the trim bench under signoff walks from what this
+    # run walked from (at ff_slowrc_0c code 1 from code 0 takes 224 iterations, and from code
+    # 0's own op Newton found none)
     foreach c [dict keys $picks] {
         set dir [file join $runs $c]
         set net [file join $dir cells.spice]
         foreach code $codes {
+            if {$code in $walk_starts} continue
             set l [file join $dir op_c$code.nodes]
             if {[catch {nodeset::op_nodes $l} op]} { puts stderr "calibrate: $c code $code: $op"; exit 1 }
             set d [dict create]
@@ -182,7 +188,7 @@ proc cal::main {argv} {
                 "from the trim bench's op at $c, code $code ([string map [list $root/ ""] $l]); do not edit"
         }
     }
-    puts "CAL wrote the nodesets of codes 0 to 15 at [dict size $picks] corners"
+    puts "CAL wrote the nodesets of codes 0 to 15 but [join $walk_starts { and }] at [dict size $picks] corners"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -179,6 +179,7 @@ wrote them.
 | C10 | at the three ss 0 C corners Newton finds no op from the power-up's state because of the varactors' dummies: with their gate, source, drain and well all on vctrl (four such devices on one source's node) Newton runs out of iterations (500 or 5,000, the kit's tolerances or ours, gmin 1e-15 to 1e-10); without the varactors it converges in 4 iterations, with one varactor in 6, with one dummy a varactor in 5 to 8, with the dummies' gates on vss in 5 to 8; with OTA1's pair 54 or 79 mV further from its division (its well on vdd) it still fails, so that squeeze (B11) is not the cause | op from the power-up's state at ss_slowrc_0c (400 ms) and from the states at ss_fastrc_0c and ss_highr_lowc_0c, on copies of the netlist changed one thing at a time; the ota bench's own circuit, which has no varactor, converges in 6 iterations at ss_slowrc_0c | mended: the varactor's dummies have gate, source and drain on vss (the ptap ring, reached in metal2 over the ntap ring: row::block -dummy_ring outer) and their well on vctrl; the cell passes drc, lvs and pex in signoff and the layout check; at ss_slowrc_70c and ss_fastrc_70c the steady run from the op now reaches 50 ms in 21 points (it stopped at 9.14 ms in 200 before) |
 | C11 | at ss 0 C the start-up's kick chain and diode string, off, carry currents under the benches' abstol of 10 fA: they drift 0.10 to 0.16 mV over 50 ms at 0.4, 0.8, 1.6 and 6.4 s of power-up, and at reltol 1e-5 as at 1e-4 (kick_c0_19 0.157 mV at 400 ms, 3,148 points, 22.7 minutes), so no power-up holds them to 0.1 mV; Newton, whose current tolerance they are under, leaves them near where its start puts them (within 0.26 mV of the state), and a transient from that op moves them again (sp_3 0.323 mV over 50 ms at ss_slowrc_0c, code 11; sp_2 0.229 mV at ss_fastrc_0c, code 6) while the VDD current holds within 0.006% | the power-up at ss_slowrc_0c and ss_fastrc_0c to 6.4 s and at reltol 1e-5 to 400 ms; the op from the states; the steady bench at the calibrated codes (tests/nodeset.test) | in part: where a window moves, Newton runs from the end state (the circuit's op bench, the state as its nodeset), and where its op lies within 1 mV of the state at every node the op is written as the nodeset (benches/nodeset.tcl, tests/nodeset.test newton-*): for the filter's own nodes this is Newton's check; for the string's nodes it says only that Newton left them there. The op is not proved steady at the ss 0 C corners (listed misses; pending brief:steady:ss_0c); the mend is a start-up whose off branch leaves no node to leakage (the bias block, build step 10) |
 | C12 | with the ss 0 C corners running, the ac bench's lp_gain_1hz there was -11.77 dB (ss_slowrc_0c, code 11), -8.37 (ss_fastrc_0c) and -8.06 (ss_highr_lowc_0c) against the row's 0 to 10 dB, and bp's gain -14.6 dB against 5.4 at tt: OTA1's pair had 6 to 9 mV of \|Vds\| (the op bench's least pair headroom), so gm1 fell about tenfold (B11) | signoff's op and ac benches at the 11 corners on the schematic, before the change; the ac bench at ss_slowrc_0c, code 7, on a copy with the pair's well on VDD (6.86 dB, bp 4.04 dB) | mended: the pair's well on VDD; at the calibrated codes lp_gain_1hz is 4.64 dB (ss_slowrc_0c), 6.23 (ss_fastrc_0c), 6.35 (ss_highr_lowc_0c), 8.61 at tt (8.22 before) and 9.03 at most (ss_fastrc_70c), the pair's headroom 38 to 49 mV at ss 0 C (signoff sim op and ac) |
+| C13 | with OTA1's pair well on VDD, the trim's walk at ff_slowrc_0c takes 224 Newton iterations from code 0's op to code 1 (44 before), and from the trim's own op at code 0, which the calibration wrote as code 0's nodeset (bp 1.1 uV off the power-up's start), Newton found no op at code 1 in 500 | the trim bench in signoff's faults check (its clean copy's spec), after the calibration; the trim at ff_slowrc_0c again from the power-up's nodesets: 357 iterations in all, 224 the most | mended in part: the calibration keeps the power-up's nodesets of the walk's starts (codes 0 and 7), so the trim bench under signoff walks from what the calibration walked from (tests/calibrate.test walk-starts); the step from code 0 to code 1 at ff_slowrc_0c stays slow to converge |
 
 ## The layout check's planted cases (build step 2)
 
