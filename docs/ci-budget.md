@@ -21,6 +21,13 @@ other runs named beside it.
 | steady at the calibrated code | tests/nodeset.test | 11 (three fail at ss 0 C, listed) | 21 to 25 | about 25 |
 | the walk against code 15's own power-up at tt and ss_slowrc_0c | tests/trim.test | 2 power-ups at once and an op | about 430 and 773 | about 60 and 190 |
 
+`.ci/run` on a clean clone with an empty HOME (8 cores) at the commit that took the hand's VDD
+current between its codes: build 969 s; tests/all.tcl about 2,200 s (985 passed, 0 failed, 8
+listed misses); signoff's lock, rebuilt, drc, lvs and pex about 70 s; spec 959 s, which ended
+in an error: the trim bench at ff_slowrc_0c found no op at code 1 from the calibration's own op
+at code 0 (review C13, mended at the next commit); the faults check had not ended when these
+lines were written, so the whole run's time is not recorded here.
+
 `.ci/run` was not run on 2 cores at this step either: from the stages above the whole run grows
 by the three corners' power-ups (about 600 core-seconds in the build and again in trim_msb's
 build) and their trim (about 900 core-seconds in the calibration and again in signoff and in
