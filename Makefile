@@ -16,11 +16,11 @@ CONFIG    = signoff/biquad.toml
 # the cores to use; signoff sets OMP_NUM_THREADS to 1 in its runs and its faults' builds
 JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all build layout netlists nodesets calibrate cal signoff test clean limits check-env check-layout techfit sizes drawn
+.PHONY: all build layout netlists nodesets nodesets-vcm power-ups calibrate cal signoff test clean limits check-env check-layout techfit sizes drawn
 
 all: build signoff
 
-build: layout netlists check-layout nodesets calibrate
+build: layout netlists check-layout power-ups calibrate
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder of the process kits"; exit 1; }
@@ -46,6 +46,21 @@ build/op/.built: cells/biquad.spice benches/powerup.sp benches/nodeset.tcl bench
 		benches/corner.tcl signoff/biquad.limits.toml design/sizes.tcl | check-env
 	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 0,7 -jobs $(JOBS)
 	@touch $@
+
+# the power-up at the low end of vcm that the project's own rows hold (signoff/biquad.toml):
+# vcm and vctrl at 0.5 V at the slow corners, each at its code in cal/codes.csv, from which
+# the vcm_end bench walks to the code nearest 20 Hz there
+nodesets-vcm: build/op/.built-vcm
+
+build/op/.built-vcm: cells/biquad.spice benches/powerup.sp benches/nodeset.tcl benches/run.tcl benches/prove.tcl \
+		benches/corner.tcl signoff/biquad.limits.toml design/sizes.tcl cal/codes.csv | check-env
+	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners ss_slowrc_0c,ss_slowrc_70c -code cal \
+		-set vcm=0.5 -set vctrl=0.5 -jobs 2
+	@touch $@
+
+# both sets of power-ups at once
+power-ups:
+	$(MAKE) --no-print-directory -j2 nodesets nodesets-vcm
 
 # the calibration: the trim bench at every corner (signoff sim), the code nearest 20 Hz at
 # each (build/cal/codes.csv, which signoff compares with the committed cal/codes.csv) and the
@@ -80,10 +95,10 @@ check-layout: layout
 	    echo "check-layout: Magic ended without its count line:"; tail -n 20 build/layout_check/run.log; exit 1; fi; \
 	  exit $$s
 
-signoff: layout netlists nodesets calibrate
+signoff: layout netlists power-ups calibrate
 	signoff run $(CONFIG)
 
-test: layout netlists check-layout nodesets calibrate
+test: layout netlists check-layout power-ups calibrate
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"

@@ -63,9 +63,46 @@ proc nodeset::tag {netlist} {
     return [format "%s-%08x" [join $tops +] [zlib crc32 $norm]]
 }
 
-proc nodeset::path {circuit netlist corner code} {
+# A condition off the corner's own params, as -set NAME=VALUE pairs: "" for none, else a part
+# of the files' names ("-vcm0.5-vctrl0.5").
+proc nodeset::cond {sets} {
+    set out ""
+    foreach kv $sets {
+        if {![regexp {^([a-z][a-z0-9_]*)=([-+0-9.eE]+)$} $kv -> k v] || ![string is double -strict $v]} {
+            error "nodeset: a condition is NAME=NUMBER, not '$kv'"
+        }
+        append out -$k$v
+    }
+    return $out
+}
+
+proc nodeset::path {circuit netlist corner code {sets {}}} {
     variable root
-    return [file join $root build op "$circuit-[nodeset::tag $netlist]-$corner-c$code.nodeset"]
+    return [file join $root build op "$circuit-[nodeset::tag $netlist]-$corner[nodeset::cond $sets]-c$code.nodeset"]
+}
+
+# The corner's code in the calibration table (corner,code,fc_hz, a header line, comments '#').
+proc nodeset::cal_code {file corner} {
+    if {![file readable $file]} { error "no calibration table $file (make build writes it: benches/calibrate.tcl)" }
+    set f [open $file]; set text [::read $f]; close $f
+    set found ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#" || $line eq "corner,code,fc_hz"} continue
+        set w [split $line ,]
+        if {[llength $w] != 3 || ![string is integer -strict [lindex $w 1]] || [lindex $w 1] < 0 || [lindex $w 1] > 15 ||
+            ![string is double -strict [lindex $w 2]]} {
+            error "the calibration table $file line $n is not corner,code,fc_hz: $line"
+        }
+        if {[lindex $w 0] eq $corner} {
+            if {$found ne ""} { error "the calibration table $file names $corner twice" }
+            set found [lindex $w 1]
+        }
+    }
+    if {$found eq ""} { error "the calibration table $file has no code for corner $corner" }
+    return $found
 }
 
 # A nodeset file: a dict node -> volts. Errors name the file and the line.
@@ -284,18 +321,34 @@ proc nodeset::listed {circuit {file ""}} {
     return $out
 }
 
-# Power-ups at the corners: a list of {corner status text} for the log, the nodeset files written.
-# A corner listed as not holding runs its first length only: PENDING when it does not hold there,
-# a failure when it holds, until its row goes.
-proc nodeset::generate {circuit netlist corners codes} {
+# The {corner code} pairs of corners and codes, a code "cal" being the corner's in cal/codes.csv.
+proc nodeset::items {corners codes} {
+    variable root
+    set out {}
+    foreach c $corners {
+        foreach code $codes {
+            if {$code eq "cal"} { set code [nodeset::cal_code [file join $root cal codes.csv] $c] }
+            lappend out [list $c $code]
+        }
+    }
+    return $out
+}
+
+# Power-ups at the corners: a list of {corner code status text} for the log, the nodeset files
+# written. A code "cal" is the corner's in cal/codes.csv; sets, a condition off the corner's
+# params (-set NAME=VALUE), goes to every run and into the files' names. A corner listed as not
+# holding runs its first length only: PENDING when it does not hold there, a failure when it
+# holds, until its row goes.
+proc nodeset::generate {circuit netlist corners codes {sets {}}} {
     variable circuits; variable horizons; variable window_s; variable hold_v; variable near_v
     variable op_bench; variable root
     if {![dict exists $circuits $circuit]} { error "nodeset: no circuit '$circuit' (known: [join [dict keys $circuits] {, }])" }
     set bench [dict get $circuits $circuit]
     set tag [nodeset::tag $netlist]
     set listed [nodeset::listed $circuit]
-    set todo {}
-    foreach c $corners { foreach code $codes { lappend todo [list $c $code] } }
+    set todo [nodeset::items $corners $codes]
+    set cond [nodeset::cond $sets]
+    set setargs [concat {*}[lmap kv $sets { list -set $kv }]]
     set out {}
     set keep $prove::workdir
     set prove::workdir [file join $root build op run]
@@ -304,8 +357,8 @@ proc nodeset::generate {circuit netlist corners codes} {
         set jobs {}
         foreach item $todo {
             lassign $item c code
-            lappend jobs [prove::job $circuit-$tag-$c-c$code $bench $c $netlist -code $code \
-                -set tstop=$horizon -set tstart=[expr {$horizon - $window_s}]]
+            lappend jobs [prove::job $circuit-$tag-$c$cond-c$code $bench $c $netlist -code $code \
+                -set tstop=$horizon -set tstart=[expr {$horizon - $window_s}] {*}$setargs]
         }
         set res [prove::runall $jobs]
         # the states whose window moves: Newton's op from each, all at once
@@ -313,7 +366,7 @@ proc nodeset::generate {circuit netlist corners codes} {
         set states [dict create]
         foreach item $todo {
             lassign $item c code
-            set jt $circuit-$tag-$c-c$code
+            set jt $circuit-$tag-$c$cond-c$code
             if {$c in $listed || [lindex [dict get $res $jt] 0]} continue
             if {[catch {nodeset::wrdata [file join $prove::workdir $jt state.dat]} data]} continue
             lassign $data names rows
@@ -322,13 +375,13 @@ proc nodeset::generate {circuit netlist corners codes} {
             dict set states $jt $state
             set sf [file join $prove::workdir $jt state.nodeset]
             nodeset::write $sf $state "the power-up's end state, for Newton's check"
-            lappend checks [prove::job newton-$jt [dict get $op_bench $circuit] $c $netlist -code $code -nodeset $sf]
+            lappend checks [prove::job newton-$jt [dict get $op_bench $circuit] $c $netlist -code $code -nodeset $sf {*}$setargs]
         }
         set nres [expr {[llength $checks] ? [prove::runall $checks] : {}}]
         set next {}
         foreach item $todo {
             lassign $item c code
-            set jt $circuit-$tag-$c-c$code
+            set jt $circuit-$tag-$c$cond-c$code
             lassign [dict get $res $jt] st figs text
             set dir [file join $prove::workdir $jt]
             if {$st} {
@@ -350,8 +403,8 @@ proc nodeset::generate {circuit netlist corners codes} {
                 }
                 continue
             }
-            set file [nodeset::path $circuit $netlist $c $code]
-            set rel [string map [list $root/ ""] [file normalize $netlist]]
+            set file [nodeset::path $circuit $netlist $c $code $sets]
+            set rel "[string map [list $root/ ""] [file normalize $netlist]][expr {[llength $sets] ? " ([join $sets {, }])" : ""}]"
             if {$dv > $hold_v} {
                 lassign [nodeset::newton [dict get $nres newton-$jt] [file join $prove::workdir newton-$jt] [dict get $states $jt]] op far node
                 if {$op eq ""} {
@@ -413,7 +466,7 @@ proc nodeset::main {argv} {
     set netlist [file join $root cells biquad.spice]
     set corners all
     set code 7
-    set compose ""; set out ""; set vdd 1.2
+    set compose ""; set out ""; set vdd 1.2; set sets {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         set v [lindex $argv [incr i]]
@@ -423,9 +476,15 @@ proc nodeset::main {argv} {
             -corners { set corners $v }
             -code {
                 foreach k [split $v ,] {
-                    if {![string is integer -strict $k] || $k < 0 || $k > 15} { puts stderr "nodeset: -code takes codes 0 to 15, comma-separated"; exit 1 }
+                    if {$k ne "cal" && (![string is integer -strict $k] || $k < 0 || $k > 15)} {
+                        puts stderr "nodeset: -code takes codes 0 to 15 or cal (the corner's in cal/codes.csv), comma-separated"; exit 1
+                    }
                 }
                 set code $v
+            }
+            -set {
+                if {[catch {nodeset::cond [list $v]}]} { puts stderr "nodeset: -set takes NAME=NUMBER, not '$v'"; exit 1 }
+                lappend sets $v
             }
             -compose { set compose $v }
             -out { set out $v }
@@ -434,10 +493,11 @@ proc nodeset::main {argv} {
                 if {![string is integer -strict $v] || $v < 1} { puts stderr "nodeset: -jobs takes a count"; exit 1 }
                 set jobs $v
             }
-            default { puts stderr "usage: tclsh benches/nodeset.tcl ?-circuit C? ?-netlist FILE? ?-corners all|A,B? ?-code N,N..? ?-jobs N? | -compose LISTING -code N -vdd V -out FILE"; exit 1 }
+            default { puts stderr "usage: tclsh benches/nodeset.tcl ?-circuit C? ?-netlist FILE? ?-corners all|A,B? ?-code N,N..|cal? ?-set NAME=VALUE ...? ?-jobs N? | -compose LISTING -code N -vdd V -out FILE"; exit 1 }
         }
     }
     if {$compose ne ""} {
+        if {[string first , $code] >= 0 || $code eq "cal"} { puts stderr "nodeset: -compose takes one code 0 to 15"; exit 1 }
         if {$out eq ""} { puts stderr "nodeset: -compose writes to -out FILE"; exit 1 }
         if {[catch {nodeset::compose $compose $code $vdd} d]} { puts stderr $d; exit 1 }
         nodeset::write $out $d "from the op listing [file tail $compose] with the levels of code $code (vdd $vdd V); do not edit"
@@ -448,16 +508,16 @@ proc nodeset::main {argv} {
     foreach c $corners {
         if {[catch {corner::get $c} msg]} { puts stderr $msg; exit 1 }
     }
-    if {[catch {nodeset::generate $circuit $netlist $corners [split $code ,]} out]} { puts stderr $out; exit 1 }
+    if {[catch {nodeset::items $corners [split $code ,]} items]} { puts stderr $items; exit 1 }
+    if {[catch {nodeset::generate $circuit $netlist $corners [split $code ,] $sets} out]} { puts stderr $out; exit 1 }
     set bad 0
     foreach l $out {
         puts [format "NODESET %-18s c%-2s %-7s %s" {*}$l]
     }
-    foreach c $corners {
-        foreach k [split $code ,] {
-            set final [lindex [lmap l $out { expr {[lindex $l 0] eq $c && [lindex $l 1] == $k ? $l : [continue]} }] end]
-            if {[lindex $final 2] ni {HELD PENDING}} { incr bad; puts "NODESET $c c$k: no nodeset written" }
-        }
+    foreach item $items {
+        lassign $item c k
+        set final [lindex [lmap l $out { expr {[lindex $l 0] eq $c && [lindex $l 1] == $k ? $l : [continue]} }] end]
+        if {[lindex $final 2] ni {HELD PENDING}} { incr bad; puts "NODESET $c c$k: no nodeset written" }
     }
     exit [expr {$bad ? 1 : 0}]
 }

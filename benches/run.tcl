@@ -279,29 +279,6 @@ proc bench::walk {starts codes} {
     return $out
 }
 
-# The corner's code in the calibration table (corner,code,fc_hz, a header line, comments '#').
-proc bench::cal_code {file corner} {
-    if {![file readable $file]} { error "no calibration table $file (make build writes it: benches/calibrate.tcl)" }
-    set f [open $file]; set text [read $f]; close $f
-    set found ""
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#" || $line eq "corner,code,fc_hz"} continue
-        set w [split $line ,]
-        if {[llength $w] != 3 || ![string is integer -strict [lindex $w 1]] || [lindex $w 1] < 0 || [lindex $w 1] > 15 ||
-            ![string is double -strict [lindex $w 2]]} {
-            error "the calibration table $file line $n is not corner,code,fc_hz: $line"
-        }
-        if {[lindex $w 0] eq $corner} {
-            if {$found ne ""} { error "the calibration table $file names $corner twice" }
-            set found [lindex $w 1]
-        }
-    }
-    if {$found eq ""} { error "the calibration table $file has no code for corner $corner" }
-    return $found
-}
 
 # An ac response written by wrdata (frequency first, then the named columns): a list of rows
 # {f c1 c2 ...}. Errors on a missing or garbled file, fewer than 3 rows or a falling frequency.
@@ -492,6 +469,37 @@ proc bench::search {fcof target {lo 0} {hi 15}} {
     return [list $best [dict get $seen $best] $runs]
 }
 
+# The calibration rule by steps from a start code: fc rises with the code, so step one code at a
+# time toward the target until fc passes it or the codes end, then take the nearer of the last
+# two in log (the lower on a tie). fcof gives fc at a code (each step from its neighbour's op).
+# {code fc runs}, runs the codes it ran in order; at most hi - lo + 1 runs.
+proc bench::step_search {fcof target start {lo 0} {hi 15}} {
+    if {![string is integer -strict $start] || $start < $lo || $start > $hi} { error "the start code '$start' is not $lo to $hi" }
+    set runs {}
+    set seen [dict create]
+    set c $start
+    set dir 0
+    while {$c >= $lo && $c <= $hi} {
+        set f [{*}$fcof $c]
+        if {![string is double -strict $f] || !($f > 0)} { error "fc at code $c is $f" }
+        lappend runs $c
+        dict set seen $c $f
+        if {!$dir} {
+            set dir [expr {$f < $target ? 1 : -1}]
+        } elseif {($dir > 0 && $f >= $target) || ($dir < 0 && $f < $target)} {
+            break
+        }
+        incr c $dir
+    }
+    set best ""; set bd ""
+    foreach k [lsort -integer [lrange $runs end-1 end]] {
+        set f [dict get $seen $k]
+        set d [expr {abs(log($f / double($target)))}]
+        if {$bd eq "" || $d < $bd} { set bd $d; set best $k }
+    }
+    return [list $best [dict get $seen $best] $runs]
+}
+
 # One run of a bench as a child of this one, in a folder of its own under dir: its figures.
 proc bench::child {dir sub args} {
     variable root
@@ -546,11 +554,71 @@ proc bench::cal_main {argv} {
     puts "steady_pct = [dict get $st steady_pct]"
 }
 
+# The vcm_end bench: the calibration rule at a condition off the corner's own vcm (signoff's
+# row sets vcm and vctrl), then the ac and op benches at the code it picks. The walk starts at
+# the corner's committed code from the condition's own power-up (make build writes its
+# nodeset) and steps one code at a time, each code's ac from its neighbour's op. code, the ac
+# bench's lp figures and the op bench's current and headroom at that code, fits (1 when fc lies
+# within the lp_fc row's limits), runs, points.
+proc bench::vcm_end_main {argv} {
+    variable root
+    if {[llength $argv]} { bench::fail "bench vcm_end takes no argument" }
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCM SIGNOFF_VCTRL} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} { bench::fail "\$$v is not set" }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set sets [list vcm=$::env(SIGNOFF_VCM) vctrl=$::env(SIGNOFF_VCTRL)]
+    set where "at $corner ([join $sets {, }])"
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? $::env(SIGNOFF_DIR) : [file join $root build bench vcm_end]}]
+    file mkdir $dir
+    set vdd [expr {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne "" ? $::env(SIGNOFF_VDD) : 1.2}]
+    if {[info procs ::cal::window] eq ""} { source [file join $root benches calibrate.tcl] }
+    if {[catch {cal::window [file join $root signoff biquad.limits.toml]} win]} { bench::fail $win }
+    lassign $win lo hi
+    if {[catch {nodeset::cal_code [file join $root cal codes.csv] $corner} start]} { bench::fail $start }
+    if {[catch {nodeset::path filter $::env(SIGNOFF_NETLIST) $corner $start $sets} nsfile] || ![file readable $nsfile]} {
+        bench::fail "$where, code $start: no nodeset [expr {[info exists nsfile] ? $nsfile : ""}] (make build writes it: make nodesets-vcm)"
+    }
+    set ::bench::vcm_start [list $start $nsfile]
+    set ::bench::vcm_figs [dict create]
+    set ::bench::vcm_points 0
+    proc ::bench::vcm_fc {dir vdd code} {
+        lassign $::bench::vcm_start start nsfile
+        if {$code != $start} {
+            set from [expr {[dict exists $::bench::vcm_figs [expr {$code - 1}]] ? $code - 1 : $code + 1}]
+            set nsfile [file join $dir ns_c$code.nodeset]
+            set d [nodeset::compose [file join $dir ac_c$from op.nodes] $code $vdd]
+            nodeset::write $nsfile $d "from the op of code $from with the levels of code $code; do not edit"
+        }
+        set f [bench::child $dir ac_c$code ac -code $code -nodeset $nsfile]
+        set ::bench::vcm_points [expr {$::bench::vcm_points + [dict get $f points]}]
+        dict set ::bench::vcm_figs $code $f
+        return [dict get $f lp_fc_hz]
+    }
+    if {[catch {bench::step_search [list ::bench::vcm_fc $dir $vdd] $cal::target_hz $start} r]} { bench::fail "$where: $r" }
+    lassign $r code fc runs
+    set ac [dict get $::bench::vcm_figs $code]
+    set op [nodeset::op_nodes [file join $dir ac_c$code op.nodes]]
+    set d [dict create]
+    dict for {k v} $op { if {[string first # $k] < 0} { dict set d $k $v } }
+    set opns [file join $dir op_c$code.nodeset]
+    nodeset::write $opns $d "from the ac bench's op at code $code; do not edit"
+    if {[catch {bench::child $dir op op -code $code -nodeset $opns} o]} { bench::fail "$where, code $code: $o" }
+    puts "code = $code"
+    puts "lp_fc_hz = [format %.6g $fc]"
+    puts "fits = [expr {$fc >= $lo && $fc <= $hi ? 1 : 0}]"
+    foreach k {lp_gain_1hz_db lp_q} { puts "$k = [dict get $ac $k]" }
+    foreach k {i_core_ua headroom_pair_v headroom_tail_v} { puts "$k = [dict get $o $k]" }
+    puts "runs = [llength $runs]"
+    puts "points = [expr {$::bench::vcm_points + [dict get $o points]}]"
+}
+
 proc bench::main {argv} {
     variable root
     variable benches
     set name [lindex $argv 0]
     if {$name eq "cal"} { bench::cal_main [lrange $argv 1 end]; return }
+    if {$name eq "vcm_end"} { bench::vcm_end_main [lrange $argv 1 end]; return }
     if {$name eq ""} { bench::fail "usage: tclsh benches/run.tcl BENCH ?-code N? ?-nodeset-code N | -nodeset FILE? ?-template FILE? ?-set NAME=VALUE ...?" }
     if {![dict exists $benches $name]} { bench::fail "unknown bench '$name' (known: [join [dict keys $benches] {, }])" }
     set spec [dict get $benches $name]
@@ -604,7 +672,7 @@ proc bench::main {argv} {
             bench::fail "bench $name starts from a corner's nodeset: \$SIGNOFF_CORNER is not set"
         }
         if {$code eq "cal"} {
-            if {[catch {bench::cal_code [file join $root cal codes.csv] $::env(SIGNOFF_CORNER)} code]} { bench::fail $code }
+            if {[catch {nodeset::cal_code [file join $root cal codes.csv] $::env(SIGNOFF_CORNER)} code]} { bench::fail $code }
         }
     }
     if {$circuit ne "" && $percode ne ""} {

@@ -28,6 +28,7 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        estimate reads it
     tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor, op, start, trim, ac, cal), as signoff runs it
     make nodesets      the filter's power-up at every corner, codes 0 and 7: the nodesets (build/op/)
+    make nodesets-vcm  the same at the slow corners with vcm and vctrl at 0.5 V, at each corner's code
     make calibrate     benches/calibrate.tcl: the trim bench at every corner (signoff sim), the
                        code nearest 20 Hz at each (build/cal/codes.csv) and a nodeset a code
     make cal           copies build/cal/codes.csv to cal/codes.csv, the committed table that
@@ -149,16 +150,19 @@ with no value, ngspice missing or failing, or a figure missing, repeated or not 
 ### The working point
 
 The filter's benches (op, start, trim, ac, filter, ota) start Newton from a nodeset: the state that the circuit reaches when it is powered up. `tclsh
-benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-code N? ?-jobs
-N?` runs the circuit's power-up bench (powerup, or powerup_ota for the ota bench's own top
-level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm, vctrl and the code's
-levels in proportion, then run to 400 ms. A node holds when it stays within 0.1 mV of its
+benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-code N,..|cal?
+?-set NAME=VALUE ...? ?-jobs N?` runs the circuit's power-up bench (powerup, or powerup_ota for
+the ota bench's own top level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm,
+vctrl and the code's levels in proportion, then run to 400 ms. -code cal takes each corner's
+code in cal/codes.csv; -set runs the power-up at a condition off the corner's params
+(vcm=0.5) and puts it into the file's name. A node holds when it stays within 0.1 mV of its
 last value over the last 50 ms. Where one does not, Newton runs from the end state (the
 circuit's op bench, op or ota, with the state as its nodeset), and where that op lies within
 1 mV of the state at every node, the op itself is written (at ss 0 C the start-up's off kick
 chain and diode string carry currents under abstol and drift 0.1 to 0.16 mV over 50 ms at any
 length of power-up; Newton leaves them near its start); otherwise the power-up runs again to
-800 ms and then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.nodeset (its
+800 ms and then 1.6 s. The end state is written to build/op/CIRCUIT-NETLIST-CORNER-cCODE.nodeset
+(with a condition, CORNER-vcm0.5-vctrl0.5; its
 first line names the generator, the netlist, the corner and the code). NETLIST is the top
 subcircuit and a CRC of the netlist's subcircuits without comments and in name order, so that
 signoff's copy of a schematic, which orders the subcircuits its own way, finds the schematic's
@@ -166,7 +170,9 @@ nodeset, and an extraction (whose node names differ) gets its own. A capacitor's
 no node at DC, so the name leaves it out: a netlist that differs from another only in its
 capacitors (a C element's value, the parameters of an instance of the kit's MIM capacitor)
 shares its nodesets. `make build` writes the filter's at the 11 corners, codes 0 and 7 (`make
-nodesets`, `-code 0,7`).
+nodesets`, `-code 0,7`), and at the slow corners ss_slowrc_0c and ss_slowrc_70c with vcm and
+vctrl at 0.5 V, at each corner's committed code (`make nodesets-vcm`), for the vcm_end bench;
+the two sets run at once.
 
 ngspice keeps a nodeset in its circuit, and Newton from one code's state does not reach the
 next code when the DAC's inverters start on the wrong rail (from code 7's state with code
@@ -235,6 +241,16 @@ iterations of its op (from ngspice's `rusage totiter`).
   found. code, fc_hz, fits (1 when fc lies within the lp_fc row's limits), lp_q and
   lp_gain_1hz_db at that code (the second review's case 2), runs, points,
   steady_mv, steady_pct; it fails when the sample's op is not steady.
+- vcm_end: a [[bench]] of signoff on cell biquad for the project's rows at the low end of vcm
+  (lp_fc_vcm_low, lp_gain_1hz_vcm_low, lp_q_vcm_low, core_current_vcm_low in
+  signoff/biquad.toml): at ss_slowrc_0c and ss_slowrc_70c with vcm and vctrl at 0.5 V (the
+  rows' `at`, $SIGNOFF_VCM and $SIGNOFF_VCTRL), the calibration rule at that condition. It
+  starts at the corner's committed code from the condition's power-up (make nodesets-vcm) and
+  steps one code at a time toward 20 Hz, each code's ac from its neighbour's op
+  (bench::step_search, nodeset::compose), until fc passes 20 Hz or the codes end, and takes
+  the nearer of the last two codes in log; then the op bench at that code from its ac's op.
+  code, lp_fc_hz, fits, lp_gain_1hz_db, lp_q, i_core_ua, headroom_pair_v, headroom_tail_v,
+  runs, points.
 - powerup, powerup_ota: the power-ups that benches/nodeset.tcl runs (window_points,
   i_vdd_na, and for the filter lp_mv and bp_mv at the end); each writes state.dat.
 
