@@ -37,14 +37,14 @@ build/gds/.built: $(wildcard layout/*.tcl) design/sizes.tcl | check-env
 
 netlists: build/netlists/.checked
 
-# the filter's working point at every corner, codes 0 and 7: a power-up a corner and code,
-# written as the nodeset from which the filter's benches start Newton (build/op/); the trim
-# bench walks from these two to the other codes
+# the filter's working point at every corner, code 7: a power-up a corner, written as the
+# nodeset from which the filter's benches start Newton (build/op/); the trim bench walks from
+# it to the other codes
 nodesets: build/op/.built
 
 build/op/.built: cells/biquad.spice benches/powerup.sp benches/nodeset.tcl benches/run.tcl benches/prove.tcl \
 		benches/corner.tcl signoff/biquad.limits.toml design/sizes.tcl | check-env
-	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 0,7 -jobs $(JOBS)
+	tclsh benches/nodeset.tcl -circuit filter -netlist cells/biquad.spice -corners all -code 7 -jobs $(JOBS)
 	@touch $@
 
 # the power-up at the low end of vcm that the project's own rows hold (signoff/biquad.toml):

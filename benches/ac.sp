@@ -6,7 +6,7 @@
 {nodeset}
 * Newton from the nodeset at tight tolerances, no gmin or source stepping (benches/op.sp);
 * keepopinfo keeps the ac's op, whose listing is checked against the nodeset
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500 keepopinfo
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500 pivrel=1 keepopinfo
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vctrl vctrl 0 {vctrl}

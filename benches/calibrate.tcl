@@ -12,7 +12,7 @@ namespace eval cal {
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable runs [file join $root build signoff biquad.sim.trim spec trim]
     # the codes that the trim bench's walk starts from their power-ups (benches/run.tcl)
-    variable walk_starts {0 7}
+    variable walk_starts {7}
 }
 source [file join $cal::root benches corner.tcl]
 source [file join $cal::root benches nodeset.tcl]

@@ -6,10 +6,12 @@
 {nodeset}
 * Newton from the nodeset at tight tolerances, and no gmin or source stepping: an op not found
 * from the nodeset fails. abstol 10 fA, under the chains' picoamperes: at 1 fA Newton finds no
-* op from the power-up's state at ff_slowrc_0c, code 0 (4 iterations at 10 fA), nor at code 13
-* from code 12's op at ss_slowrc_70c (5). Up to 500 iterations: code 2 from code 3's op took
-* 125 at tt.
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500
+* op from the power-up's state at ff_slowrc_0c, code 0, nor at code 13 from code 12's op at
+* ss_slowrc_70c. Up to 500 iterations: code 2 from code 3's op took 125 at tt.
+* pivrel 1, the sparse solver's strictest pivot choice: at its default (1e-3) Newton crawls
+* at the low codes (991 iterations at ff_slowrc_0c, code 0, from a state within 0.08 mV of the
+* op, 9 at pivrel 1; code 1 from code 0's op at ss_fastrc_0c none in 5,000, 60 at pivrel 1).
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500 pivrel=1
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vctrl vctrl 0 {vctrl}

@@ -25,9 +25,11 @@ Xf vdd 0 inp vcm vcm lp bp vctrl b0 b1 b2 b3 biquad
 Clp lp 0 {c_lp}
 Cbp bp 0 {c_bp}
 Ilp lp 0 {i_lp}
+* A step limit of 1 ms: at 5 ms the step collapses at the ss 0 C corners while bp slews up
+* and OTA2 holds lp at 0 V (17 to 33 ms in), on nodes of the reference far from the OTAs.
 .control
 set num_threads=1
-tran 1u {tstop} {tstart} 5m uic
+tran 1u {tstop} {tstart} 1m uic
 set wr_vecnames
 set wr_singlescale
 wrdata state.dat all

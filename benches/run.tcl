@@ -24,7 +24,7 @@ namespace eval bench {
         start {figures {points settle_ms i_vdd_end_na i_vdd_op_na v_rs_end lp_end_mv bp_end_mv}
                params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} reltol 1e-4} nodeset filter companion start_op}
         trim  {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter
-               percode {companion trim_code codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} starts {0 7}} text {script}}
+               percode {companion trim_code codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} starts {7}} text {script}}
         ac    {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter}
         powerup {figures {window_points i_vdd_na lp_mv bp_mv} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} tstop {} tstart {}}}
         powerup_ota {figures {window_points i_vdd_na} params {vcm {} tstop {} tstart {}}}

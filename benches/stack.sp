@@ -3,15 +3,15 @@
 * Run by benches/run.tcl stack -set iin=I, which fills in the corner's and the cell's
 * includes, vdd, iin (the diode's input current, A) and vout (the output's voltage, V).
 * Xdut: iin into IN, OUT held at vout; ratio = I(OUT) / iin. Xleak: the same cell with IN
-* and VB (every gate) at 0 V and OUT at vout: the chain's current at Vgs = 0.
+* (every gate) at 0 V and OUT at vout: the chain's current at Vgs = 0.
 {header}
 {netlist}
 Vdd vdd 0 {vdd}
 Iin vdd in {iin}
 Vout out 0 {vout}
-Xdut in vb out 0 0 stack_n
+Xdut in out 0 0 stack_n
 Vleak outl 0 {vout}
-Xleak 0 0 outl 0 0 stack_n
+Xleak 0 outl 0 0 stack_n
 .control
 set num_threads=1
 op

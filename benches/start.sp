@@ -33,7 +33,8 @@ Ilp lp 0 {i_lp}
 set num_threads=1
 * ngspice's transient op can't be switched off; at 1 ns it ends at once (run.tcl fails the run)
 optran 1 0 0 1n 1n 0
-tran 1u 1 0 5m uic
+* steps of 1 ms at most, as in the power-up: at 5 ms the step collapses at ss 0 C while bp slews
+tran 1u 1 0 1m uic
 let n = length(time)
 echo FIG points $&n
 let iend = -i(vdd)[n - 1] * 1e9

@@ -4,7 +4,7 @@
 {nodeset}
 * Newton from the nodeset at tight tolerances, and no gmin or source stepping: an op not found
 * from the nodeset fails (benches/op.sp gives the tolerances' reasons).
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500 pivrel=1
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Vctrl vctrl 0 {vctrl}

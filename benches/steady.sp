@@ -7,7 +7,7 @@
 {nodeset}
 * Newton from the nodeset at tight tolerances, and no gmin or source stepping: an op not found
 * from the nodeset fails (benches/op.sp gives the tolerances' reasons).
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0 srcsteps=0 itl1=500 pivrel=1
 * the transient's initial solution is not listed: the circuit has over 4,000 nodes
 .option noinit
 Vdd vdd 0 {vdd}

@@ -299,40 +299,34 @@ proc nl::caparray {cell sizes} {
 }
 
 # A series current-division stack with its diode (reference design, Fig. 4), from an OTA's
-# sizes: the diode's columns of gates on VB under cascodes on IN, and one chain on VB (split
-# at n1) under its cascodes on IN, drain OUT.
+# sizes: the diode's columns and the stack's one chain (split at n1), every gate on IN.
 proc nl::stack {name sizes block whose} {
     variable out
-    set d [nl::sz $sizes $block ndiode]; set ci [nl::sz $sizes $block ncasc_in]
-    set s [nl::sz $sizes $block nstack]; set co [nl::sz $sizes $block ncasc_out]
+    set d [nl::sz $sizes $block ndiode]; set s [nl::sz $sizes $block nstack]
     set w [dict get $d w]; set l [dict get $d l]
-    nl::header [list "$name: $whose series current-division stack with its diode (reference design, Fig. 4):" \
-        "the diode, [dict get $d par] columns of [dict get $d ser] gates on VB (drain VB) under [dict get $ci ser] on IN (drain IN);" \
-        "the stack, one chain of [dict get $s ser] gates on VB (split at n1) under [dict get $co ser] on IN, drain OUT."]
-    append out ".subckt $name IN VB OUT S VSS\n"
-    for {set c 0} {$c < [dict get $d par]} {incr c} {
-        nl::chain d_c${c} n VB S VB [dict get $d ser] $w $l
-        nl::chain d_c${c}_c n IN VB IN [dict get $ci ser] $w $l
-    }
-    set sb [dict get $s ser]
-    set sa [expr {$sb / 2}]
-    nl::chain s_a n VB S n1 $sa $w $l
-    nl::chain s_b n VB n1 Z [expr {$sb - $sa}] $w $l
-    nl::chain s_c n IN Z OUT [dict get $co ser] $w $l
+    set g [dict get $d par]; set sd [dict get $d ser]; set ss [dict get $s ser]
+    nl::header [list "$name: $whose series current-division stack with its diode (reference design, Fig. 4), every gate" \
+        "on IN: the diode, $g columns of $sd gates in series, drain IN; the stack, one chain of $ss gates (split at n1)," \
+        "drain OUT. I(OUT) = I(IN) $sd / ($g x $ss), 1/[format %g [expr {double($g) * $ss / $sd}]] by count."]
+    append out ".subckt $name IN OUT S VSS\n"
+    for {set c 0} {$c < $g} {incr c} { nl::chain d_c${c} n IN S IN $sd $w $l }
+    set sa [expr {$ss / 2}]
+    nl::chain s_a n IN S n1 $sa $w $l
+    nl::chain s_b n IN n1 OUT [expr {$ss - $sa}] $w $l
     nl::dummies n $w $l 2
     append out ".ends\n"
 }
 
 # The input pair and the output of an OTA: A (gate on the inverting side) feeds side a's
 # stack, whose output the PMOS mirror turns to source OUT; B feeds side b's stack, which
-# sinks OUT. The pair sits in its own n-well on its common source.
+# sinks OUT. The pair's n-well is on `well`.
 proc nl::ota_core {sizes block ga gb stack {well TAIL}} {
     variable out
     set p [nl::sz $sizes $block pair]
     nl::comp A $p $ga TAIL da $well
     nl::comp B $p $gb TAIL db $well
-    append out "Xsa da vba oa VSS VSS $stack\n"
-    append out "Xsb db vbb OUT VSS VSS $stack\n"
+    append out "Xsa da oa VSS VSS $stack\n"
+    append out "Xsb db OUT VSS VSS $stack\n"
     append out "Xpm oa OUT VDD VDD VSS mirror_p_ota\n"
 }
 
@@ -344,9 +338,10 @@ proc nl::ota_cb {name sizes block stack what} {
     set s [nl::sz $sizes $block nstack]
     nl::header [list "$name: the current-biased OTA (reference design, Fig. 4) of $g slices, for $what." \
         "TAIL takes the tail current from the bias line's mirror. The PMOS pair, [dict get $p par] units of W [dict get $p w] L [dict get $p l] um" \
-        "a side in its own n-well on TAIL, feeds on each side a cascoded NMOS division stack ($stack: a diode of" \
-        "[dict get $d par] columns, a chain of [expr {[dict get $s ser] * 2}] units): side a's output through the PMOS mirror sources OUT," \
-        "side b's sinks it, so I(OUT) = gm (V(INP) - V(INN)) with gm the pair's over the division ratio."]
+        "a side in its own n-well on TAIL, feeds on each side an NMOS series division stack ($stack: a diode of" \
+        "[dict get $d par] columns of [dict get $d ser] units and a chain of [dict get $s ser] units, all gated by the diode's drain): side a's output" \
+        "through the PMOS mirror sources OUT, side b's sinks it, so I(OUT) = gm (V(INP) - V(INN)) with gm the pair's" \
+        "over the division ratio. Each pair drain sits one diode Vgs over VSS."]
     append out ".subckt $name INP INN OUT TAIL VDD VSS\n"
     nl::ota_core $sizes $block INN INP $stack
     append out ".ends\n"
@@ -371,8 +366,8 @@ proc nl::ota_vc {sizes} {
         "follower's body is on VSS." \
         "Their outputs vo1 and vo2 drive the PMOS pair ([dict get $p par] units of W [dict get $p w] L [dict get $p l] um a side, in an n-well" \
         "on VDD), whose division and output are those of the current-biased OTA (stack_n_ota1). The combiners' outputs sit" \
-        "0.17 V under vcm at ss 0 C; the well's reverse bias lifts the pair's source by about 45 mV there, so that its drains" \
-        "keep some 50 mV over the division's input (6 mV with the well on TAIL, where gm1 fell tenfold)." \
+        "0.17 V under vcm at ss 0 C, and the well's reverse bias lifts the pair's source by about 45 mV there, which adds" \
+        "to the pair's |Vds| over its drains (one diode Vgs over VSS)." \
         "Every current comes from the trimmed bias line: TAIL the pair's, COMB and LINE the combiners'."]
     append out ".subckt ota_vc INP INN OUT TAIL COMB LINE VDD VSS\n"
     nl::comp FA1 $fa INP vo1 VDD

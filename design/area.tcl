@@ -84,12 +84,12 @@ proc size::device_blocks {} {
     foreach k {ota1 ota2 ota3 ota4} { lappend tails [dict get [ota_devices $k] tail] }
     lappend b [list mirror_p_bias 1 [list [line_diode] {*}$tails [combiner_source] [combiner_source]]]
     set side2 {}
-    foreach n {ndiode ncasc_in nstack ncasc_out} { lappend side2 [dict get [ota_devices ota2] $n] }
+    foreach n {ndiode nstack} { lappend side2 [dict get [ota_devices ota2] $n] }
     foreach k {ota1 ota2 ota3 ota4} {
         set dv [ota_devices $k]
         lappend b [list mirror_p_ota 1 [list [dict get $dv pdiode] [dict get $dv pout]]]
         set side {}
-        foreach n {ndiode ncasc_in nstack ncasc_out} { lappend side [dict get $dv $n] }
+        foreach n {ndiode nstack} { lappend side [dict get $dv $n] }
         lappend b [list [expr {$side eq $side2 ? "stack_n" : ""}] 2 $side]
         lappend b [list "" 2 [list [dict get $dv pair]]]
     }

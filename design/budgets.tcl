@@ -113,6 +113,28 @@ proc size::max_load {pts node s3} {
 }
 
 
+# The least headroom, {value where}: every pair's |Vds| over its division's input and every
+# tail's, at each end of the vcm range, every corner and code (weak inversion needs 4 UT).
+proc size::headroom_worst {res} {
+    variable ch
+    set l {}
+    foreach cn [corner_names] {
+        set cx [corner $cn]
+        for {set c 0} {$c < 16} {incr c} {
+            set iline [dict get [pt $res $cn $c] i_line]
+            foreach vcm [dict get $ch vcm_range] {
+                set o [ota_points $cx $iline $vcm]
+                foreach k {ota1 ota2 ota3 ota4} {
+                    foreach part {pair tail} {
+                        lappend l [list [dict get $o $k headroom_$part] "$k $part, $cn code $c, vcm $vcm V"]
+                    }
+                }
+            }
+        }
+    }
+    return [worst min $l]
+}
+
 proc size::budgets {res} {
     variable ch; variable des
     set b {}
@@ -209,15 +231,8 @@ proc size::budgets {res} {
         lappend l [list [dict get $p i_comb] "combiner, $cn code 15"] [list [dict get $p ota1 i_d] "pair side, $cn code 15"]
     }
     lassign [worst max $l] v w; lappend b [list ota1_branch $v max 20e-9 A $w]
-    # headroom at code 15: the pair's and the tail's |Vds| (weak inversion needs 4 UT)
-    set l {}
-    foreach cn $cns {
-        set p [pt $res $cn 15]
-        foreach k {ota1 ota2 ota3 ota4} {
-            lappend l [list [dict get $p $k headroom_pair] "$k pair, $cn code 15"] [list [dict get $p $k headroom_tail] "$k tail, $cn code 15"]
-        }
-    }
-    lassign [worst min $l] v w; lappend b [list headroom $v min 0.12 V $w]
+    lassign [headroom_worst $res] v w
+    lappend b [list headroom $v min 0.12 V $w]
     # start-up: the kick device's current in the working state, against I_ref
     set l {}
     foreach cn $cns {
@@ -279,18 +294,17 @@ proc size::preds {res} {
         dict set e tol 0.2
         dict set p $name $e
     }
-    # OTA2's cascoded division at three corners, code 7, output at vcm, within 10%
+    # OTA2's division at three corners, code 7, output at vcm, within 10%
     foreach {key cn} $bc {
         set r [pt $res $cn [dict get $ch code_centre]]
         set cx [corner $cn]
         set mc [dict get $cx mos]; set tc [dict get $cx temp]
         set d [dict get $dv ndiode]; set o [dict get $dv nstack]
-        set ci [dict get $dv ncasc_in]; set co [dict get $dv ncasc_out]
         set iin [dict get $r ota2 i_d]
         set vout [dict get $cx vcm]
-        lassign [mirror_c $d $o $ci $co $mc $tc $iin $vout] iout
-        set e [dict create kind cmirror corner $mc temp $tc type n unit [dict get [cdict $d] unit]]
-        foreach {part c} [list diode $d casc_in $ci out $o casc_out $co] {
+        lassign [mirror $d $o $mc $tc $iin $vout] iout
+        set e [dict create kind mirror corner $mc temp $tc type n unit [dict get [cdict $d] unit]]
+        foreach {part c} [list diode $d out $o] {
             dict set e $part [dict create par [dict get $c par] ser [dict get $c ser] w [dict get $c w]]
         }
         dict set e iin [format %.5g $iin]; dict set e vout $vout

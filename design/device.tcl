@@ -212,6 +212,12 @@ proc size::vg_sat {c corner temp i} {
     set ut [ut $temp]
     return [expr {$vt + $n * $ut * [Finv [expr {$i / [ispec $c $corner $temp]}]]}]
 }
+# The source's level over the body (both magnitudes, so a PMOS counts down from its well) at
+# which c carries i with its gate at vg over the body. The fit's law is bulk-referenced,
+# I = Is F((Vg - VT0) / (n UT) - Vs / UT), so a source lifted by vs needs its gate n vs higher.
+proc size::vs_body {c corner temp i vg} {
+    return [expr {($vg - [vg_sat $c $corner $temp $i]) / [tf n [dict get $c fam] $corner $temp]}]
+}
 # diode: the gate load on its node tunnels at |Vgs|
 proc size::vg_diode {c corner temp i {gate {0 0}}} {
     set fam [dict get $c fam]

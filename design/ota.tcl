@@ -1,28 +1,21 @@
-# The OTAs of the hand analysis: their composites by slice count, the cascoded series
-# division that sets each gm, and each OTA's currents, gm and output conductance at a
-# corner and bias line current.
+# The OTAs of the hand analysis: their composites by slice count, the series division that
+# sets each gm, and each OTA's currents, gm, levels and output conductance at a corner, a
+# bias line current and an input common mode.
 
 proc size::series_count {g j} {
     variable ch
     return [expr {[dict get $ch base] / $g * $j}]
 }
-# Every composite of OTA k, by role. The NMOS diode and stack are series chains whose top
-# casc_frac units are the cascodes (gates on X) and the rest the mirror (gates on Y).
+# Every composite of OTA k, by role. The NMOS diode is g columns of s_diode units and the
+# stack one chain of base j / g units, all gates on the diode's drain, so M = base j / s_diode.
 proc size::ota_devices {k} {
     variable ch
     set g [dict get $ch slices $k]
     set ni [dict get $ch ninf]
     set d [dict create]
-    # diode: g columns of s_diode; stack: one column of base j / g, so M = base j / s_diode
-    set sd [dict get $ni s_diode]
-    set ss [series_count $g [dict get $ni j_stack]]
-    set ci [expr {max(1, int(round($sd * [dict get $ni casc_frac])))}]
-    set co [expr {max(1, int(round($ss * [dict get $ni casc_frac])))}]
     set w [dict get $ni w]; set l [dict get $ni l]
-    dict set d ndiode    [comp nstk $w $l $g [expr {$sd - $ci}]]
-    dict set d ncasc_in  [comp nstk $w $l $g $ci]
-    dict set d nstack    [comp nstk $w $l 1 [expr {$ss - $co}]]
-    dict set d ncasc_out [comp nstk $w $l 1 $co]
+    dict set d ndiode [comp nstk $w $l $g [dict get $ni s_diode]]
+    dict set d nstack [comp nstk $w $l 1 [series_count $g [dict get $ni j_stack]]]
     # PMOS output mirror 1:1, the same in every OTA; tail one column a slice
     dict set d pdiode [comp pl 0.3 10.0 1 [dict get $ch pout ser]]
     dict set d pout   [dict get $d pdiode]
@@ -33,7 +26,7 @@ proc size::ota_devices {k} {
     return $d
 }
 # devices drawn once a side (all but the PMOS output mirror)
-proc size::ota_twice {name} { return [expr {$name in {pair ndiode ncasc_in nstack ncasc_out}}] }
+proc size::ota_twice {name} { return [expr {$name in {pair ndiode nstack}}] }
 proc size::division_ratio {} {
     variable ch
     set ni [dict get $ch ninf]
@@ -71,75 +64,99 @@ proc size::combiner_devices {} {
         comb_inject [comp pl 0.3 10.0 [dict get $ch comb inject] [dict get $ch tail ser]]]
 }
 
-# The four OTAs at corner cx with the line's diode carrying iline: a dict ota1..ota4 of
-# each one's figures, i_comb (the combiner diode's branch, OTA1's largest) and i_otas, their
-# whole VDD current.
-proc size::ota_points {cx iline} {
+# Each combiner's follower carries its half of the sink less the injection, in columns of
+# the combiner source: {follower current, output level} with the combiner source carrying
+# i_comb and the inputs at vcm. The follower's body is on vss, so its source sits at
+# vs_body, under vcm by more than its Vgs alone.
+proc size::comb_level {mc tc vcm i_comb} {
+    variable ch
+    set cols [expr {[dict get $ch comb sink] / 2.0 - [dict get $ch comb inject]}]
+    set i [expr {$i_comb * $cols / [dict get $ch comb units]}]
+    return [list $i [vs_body [dict get [combiner_devices] comb_follow] $mc $tc $i $vcm]]
+}
+# The pair's common source with each side carrying id and its gates at vg. OTA1's pair sits
+# in an n-well on vdd, so its source is found from vdd by vs_body; the others' wells are on
+# their own source.
+proc size::pair_source {k pair mc tc id vg} {
+    variable ch
+    if {$k ne "ota1"} { return [expr {$vg + [vg_sat $pair $mc $tc $id]}] }
+    set vdd [dict get $ch vdd]
+    return [expr {$vdd - [vs_body $pair $mc $tc $id [expr {$vdd - $vg}]]}]
+}
+
+# The four OTAs at corner cx with the line's diode carrying iline and the inputs at vcm (the
+# corner's own when not given): a dict ota1..ota4 of each one's figures, i_comb (the
+# combiner diode's branch, OTA1's largest), i_follow and v_comb (each combiner's follower
+# current and output level, OTA1's pair gates) and i_otas, their whole VDD current.
+proc size::ota_points {cx iline {vcm ""}} {
     variable ch; variable des
     set mc [dict get $cx mos]; set tc [dict get $cx temp]
-    set vcm [dict get $cx vcm]; set vdd [dict get $ch vdd]
+    if {$vcm eq ""} { set vcm [dict get $cx vcm] }
+    set vdd [dict get $ch vdd]
     set ut [ut $tc]
     set ld [line_diode]
     set M [division_ratio]
     set r [dict create]
+    # OTA1's two combiner branches, from the line
+    set ic1 [expr {$iline * [sq [combiner_source]] / [sq $ld]}]
+    lassign [comb_level $mc $tc $vcm $ic1] ifol vcomb
     set itot 0.0
     foreach k {ota1 ota2 ota3 ota4} {
         set g [dict get $ch slices $k]
         set dv [ota_devices $k]
         set tail [dict get $dv tail]
         set pair [dict get $dv pair]
+        set vg [expr {$k eq "ota1" ? $vcomb : $vcm}]
         # tail, its drain at the pair's common source
         set it_nom [expr {$iline * [sq $tail] / [sq $ld]}]
-        set vcs [expr {$vcm + [vg_sat $pair $mc $tc [expr {$it_nom / 2}]]}]
+        set vcs [pair_source $k $pair $mc $tc [expr {$it_nom / 2}] $vg]
         lassign [mirror $ld $tail $mc $tc $iline [expr {$vdd - $vcs}] [gl_sum [dict get $des line_gate] [gl_scale [gl $tail] -1]]] itail - etail
         set id [expr {$itail / 2}]
-        set vsgp [vg_sat $pair $mc $tc $id]
-        set vcs [expr {$vcm + $vsgp}]
+        set vcs [pair_source $k $pair $mc $tc $id $vg]
+        set vsgp [expr {$vcs - $vg}]
         set icp [ic $pair $mc $tc $id]
         set np [tf n [dict get $pair fam] $mc $tc]
         set gmp [expr {$id * [gmfac $icp] / ($np * $ut)}]
-        # division: side b sinks the output, side a feeds the PMOS diode
+        # division: side b sinks the output, side a feeds the PMOS diode; the pair's drain
+        # sits at the diode chain's Vgs
         set nd_ [dict get $dv ndiode]; set ns [dict get $dv nstack]
-        set nci [dict get $dv ncasc_in]; set nco [dict get $dv ncasc_out]
-        lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id $vcm] iob vgsd enb vxo vzo
+        lassign [mirror $nd_ $ns $mc $tc $id $vcm] iob vx enb
         set pd [dict get $dv pdiode]
-        set vsgpc [vg_diode $pd $mc $tc [expr {$iob}]]
-        lassign [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vdd - $vsgpc}]] ias - ena
+        set vsgpc [vg_diode $pd $mc $tc $iob]
+        lassign [mirror $nd_ $ns $mc $tc $id [expr {$vdd - $vsgpc}]] ias - ena
         lassign [mirror $pd [dict get $dv pout] $mc $tc $ias [expr {$vdd - $vcm}]] ioa - ep
         set avc [expr {$k eq "ota1" ? [avc $mc $tc] : 1.0}]
         # a pair with no current (a line eaten by gate current) has no gm, whatever its mirrors' errors
         set gm [expr {$gmp > 0 ? $avc * $gmp / 2 * ((1 + $ena) * (1 + $ep) + (1 + $enb)) / $M : 0.0}]
         # output conductance of sink and source, by +-10 mV at the output
         set dv_ 0.01
-        set gsink [expr {([lindex [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vcm + $dv_}]] 0] \
-                          - [lindex [mirror_c $nd_ $ns $nci $nco $mc $tc $id [expr {$vcm - $dv_}]] 0]) / (2 * $dv_)}]
+        set gsink [expr {([lindex [mirror $nd_ $ns $mc $tc $id [expr {$vcm + $dv_}]] 0] \
+                          - [lindex [mirror $nd_ $ns $mc $tc $id [expr {$vcm - $dv_}]] 0]) / (2 * $dv_)}]
         set vo [expr {$vdd - $vcm}]
         set gsrc [expr {$ioa * ([irel pl $mc $tc [expr {$vo + $dv_}]] - [irel pl $mc $tc [expr {$vo - $dv_}]]) \
                         / (2 * $dv_ * [irel pl $mc $tc $vo])}]
-        dict set r $k [dict create g $g i_tail $itail i_d $id ic_pair $icp vsg_pair $vsgp v_cs $vcs \
+        dict set r $k [dict create g $g i_tail $itail i_d $id ic_pair $icp vsg_pair $vsgp v_gate $vg v_cs $vcs \
             gm_pair $gmp gm $gm i_out_a $ioa i_out_b $iob i_stack_a $ias go [expr {$gsink + $gsrc}] \
-            vgs_ndiode $vgsd ic_ndiode [ic $nd_ $mc $tc $id] vsg_pdiode $vsgpc v_x $vxo v_z $vzo \
+            vgs_ndiode $vx ic_ndiode [ic $nd_ $mc $tc $id] vsg_pdiode $vsgpc v_x $vx \
             ic_pdiode [ic $pd $mc $tc $ias] \
             err.tail $etail err.stack_b $enb err.stack_a $ena err.pmirror $ep \
-            i_off [expr {$ioa - $iob}] headroom_pair [expr {$vcs - $vxo}] headroom_tail [expr {$vdd - $vcs}] \
-            headroom_out [expr {$vcm - $vzo}]]
+            i_off [expr {$ioa - $iob}] headroom_pair [expr {$vcs - $vx}] headroom_tail [expr {$vdd - $vcs}]]
         set itot [expr {$itot + $itail + $ias + $ioa}]
     }
-    # OTA1's two combiner branches, from the line
-    set ic1 [expr {$iline * [sq [combiner_source]] / [sq $ld]}]
     dict set r i_comb $ic1
+    dict set r i_follow $ifol
+    dict set r v_comb $vcomb
     dict set r i_otas [expr {$itot + $ic1 * (1.0 + [dict get $ch comb sink] / double([dict get $ch comb units]))}]
     return $r
 }
 
 # The division stack's bench (cell stack_n, OTA2's side b): the ratio I_out / I_in with the
-# output at vcm, at codes 0 and 15 of three corners, and at ff 70 C the whole chain's
-# Vgs = 0 current with its drain at vcm. Keys name the MOS corner and temperature.
+# output at vcm, at codes 0 and 15 of three corners, and at ff 70 C the stack's Vgs = 0
+# current with its drain at vcm. Keys name the MOS corner and temperature.
 proc size::stack_bench {res} {
     variable ch
     set dv [ota_devices ota2]
     set d [dict get $dv ndiode]; set o [dict get $dv nstack]
-    set ci [dict get $dv ncasc_in]; set co [dict get $dv ncasc_out]
     set t ""
     foreach {key cn} [bench_corners] {
         set cx [corner $cn]
@@ -147,14 +164,13 @@ proc size::stack_bench {res} {
         set vout [dict get $cx vcm]
         foreach code {0 15} {
             set iin [dict get [pt $res $cn $code] ota2 i_d]
-            lassign [mirror_c $d $o $ci $co $mc $tc $iin $vout] iout
+            lassign [mirror $d $o $mc $tc $iin $vout] iout
             append t "    $key.code$code {corner $mc temp $tc iin [fmt $iin] vout $vout ratio [fmt [expr {$iout / $iin}]]}\n"
         }
     }
-    set chain [comp nstk [dict get $o w] [dict get $o l] 1 [expr {[dict get $o ser] + [dict get $co ser]}]]
     set cn [dict get [bench_corners] ff70]
     set vout [dict get [corner $cn] vcm]
-    set i0 [expr {[isat $chain ff 70 0.0] * [irel nstk ff 70 $vout]}]
+    set i0 [expr {[isat $o ff 70 0.0] * [irel nstk ff 70 $vout]}]
     append t "    leak_ff70 {corner ff temp 70 vout $vout i0 [fmt $i0] iout_code0 [fmt [dict get [pt $res $cn 0] ota2 i_out_b]]}\n"
     return $t
 }

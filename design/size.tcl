@@ -91,6 +91,7 @@ proc size::choices {} {
     return {
         fc_hz 20.0
         vdd 1.2
+        vcm_range {0.5 0.6}
         code_centre 7
         n0 4
         bits 4
@@ -98,7 +99,7 @@ proc size::choices {} {
         gain_slices {5 6}
         noise_target {stretch 50.0 binding 90.0}
         base 210
-        ninf {w 2.0 l 0.13 s_diode 42 j_stack 6 casc_frac 0.5}
+        ninf {w 2.0 l 0.13 s_diode 42 j_stack 6}
         pout {ser 4}
         tail {ser 4}
         line_mult 1
@@ -110,7 +111,7 @@ proc size::choices {} {
         res  {w 0.5 pitch 1.0 head 2.0 segments 80}
         startup {pdiodes 6 pser 1 kick_ser 20}
         cp {units 2 vout_min 0.4 vout_max 0.8}
-        cap  {side 20.0 gap 2.0}
+        cap  {side 20.0 gap 2.0 units_drawn 40}
         varactor {w 1.0 l 20.0}
         gate_margin 1.2
         sim {us_per_device_point 14.2 corners 11 cores 2 limit_min 30}
@@ -223,6 +224,10 @@ proc size::analyse {{units 0} {g1 ""}} {
         set best [lindex $options 0]
         foreach o $options { if {[lindex $o 2 5] < [lindex $best 2 5]} { set best $o } }
         lassign $best g1 nu
+        # C is not cut under the drawn array (cap_int): a smaller array that holds the noise
+        # target would redraw the array, the reference and its resistor for less margin on a
+        # noise row that no bench measures yet
+        set nu [expr {max($nu, [dict get $ch cap units_drawn])}]
         dict set ch slices ota1 $g1
         size_for $nu
         set res [dict create search $search choices $ch options $options]
@@ -408,8 +413,8 @@ proc size::report {res budgets status} {
                 switch -- $n {
                     pair { set id [dict get $o i_d] }
                     tail { set id [dict get $o i_tail] }
-                    ndiode - ncasc_in { set id [dict get $o i_d] }
-                    nstack - ncasc_out { set id [dict get $o i_out_b] }
+                    ndiode { set id [dict get $o i_d] }
+                    nstack { set id [dict get $o i_out_b] }
                     pdiode { set id [dict get $o i_stack_a] }
                     pout { set id [dict get $o i_out_a] }
                 }

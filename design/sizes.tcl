@@ -15,14 +15,12 @@ set sizes {
     cap_unit {side 20.0 gap 2.0 units_per_integrator 40 rows 10 cols 8 dummy_ring 1}
     vctrl_range {lo_from_vcm -0.2 hi_from_vcm 0.2}
     startup_pdiodes 6
-    largest_load {lp_f 2.004e-12 bp_f 4.424e-13 lp_dc_a 3.369e-12}
+    largest_load {lp_f 2.253e-12 bp_f 1.524e-12 lp_dc_a 3.265e-12}
   }
   devices {
     ota1 {
-      ndiode {type n fit nstk w 2 l 0.13 par 6 ser 21}
-      ncasc_in {type n fit nstk w 2 l 0.13 par 6 ser 21}
-      nstack {type n fit nstk w 2 l 0.13 par 1 ser 105}
-      ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 105}
+      ndiode {type n fit nstk w 2 l 0.13 par 6 ser 42}
+      nstack {type n fit nstk w 2 l 0.13 par 1 ser 210}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
       tail {type p fit pl w 0.3 l 10 par 6 ser 4}
@@ -36,30 +34,24 @@ set sizes {
       comb_inject {type p fit pl w 0.3 l 10 par 2 ser 4}
     }
     ota2 {
-      ndiode {type n fit nstk w 2 l 0.13 par 5 ser 21}
-      ncasc_in {type n fit nstk w 2 l 0.13 par 5 ser 21}
-      nstack {type n fit nstk w 2 l 0.13 par 1 ser 126}
-      ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 126}
+      ndiode {type n fit nstk w 2 l 0.13 par 5 ser 42}
+      nstack {type n fit nstk w 2 l 0.13 par 1 ser 252}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
       tail {type p fit pl w 0.3 l 10 par 5 ser 4}
       pair {type p fit pm w 0.3 l 1 par 20 ser 1}
     }
     ota3 {
-      ndiode {type n fit nstk w 2 l 0.13 par 5 ser 21}
-      ncasc_in {type n fit nstk w 2 l 0.13 par 5 ser 21}
-      nstack {type n fit nstk w 2 l 0.13 par 1 ser 126}
-      ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 126}
+      ndiode {type n fit nstk w 2 l 0.13 par 5 ser 42}
+      nstack {type n fit nstk w 2 l 0.13 par 1 ser 252}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
       tail {type p fit pl w 0.3 l 10 par 5 ser 4}
       pair {type p fit pm w 0.3 l 1 par 20 ser 1}
     }
     ota4 {
-      ndiode {type n fit nstk w 2 l 0.13 par 7 ser 21}
-      ncasc_in {type n fit nstk w 2 l 0.13 par 7 ser 21}
-      nstack {type n fit nstk w 2 l 0.13 par 1 ser 90}
-      ncasc_out {type n fit nstk w 2 l 0.13 par 1 ser 90}
+      ndiode {type n fit nstk w 2 l 0.13 par 7 ser 42}
+      nstack {type n fit nstk w 2 l 0.13 par 1 ser 180}
       pdiode {type p fit pl w 0.3 l 10 par 1 ser 4}
       pout {type p fit pl w 0.3 l 10 par 1 ser 4}
       tail {type p fit pl w 0.3 l 10 par 7 ser 4}
@@ -96,124 +88,124 @@ set sizes {
       inv_n {type n fit nlong w 2 l 10 par 1 ser 1}
     }
   }
-  resistor {squares 12737 w 0.5 segments 80 l_total 6368 r_tt_ohm 3.245e+06 area_um2 6880 k 8}
+  resistor {squares 13210 w 0.5 segments 80 l_total 6605 r_tt_ohm 3.365e+06 area_um2 7137 k 8}
   varactor {w 1.0 l 20.0}
   stack_bench {
-    tt.code0 {corner tt temp 27 iin 1.036e-09 vout 0.55 ratio 0.03222}
-    tt.code15 {corner tt temp 27 iin 4.926e-09 vout 0.55 ratio 0.03304}
-    ff70.code0 {corner ff temp 70 iin 1.325e-09 vout 0.5 ratio 0.03332}
-    ff70.code15 {corner ff temp 70 iin 6.291e-09 vout 0.5 ratio 0.03294}
-    ss0.code0 {corner ss temp 0 iin 8.72e-10 vout 0.6 ratio 0.03234}
-    ss0.code15 {corner ss temp 0 iin 4.142e-09 vout 0.6 ratio 0.03294}
-    leak_ff70 {corner ff temp 70 vout 0.5 i0 3.635e-12 iout_code0 4.414e-11}
+    tt.code0 {corner tt temp 27 iin 9.975e-10 vout 0.55 ratio 0.0336}
+    tt.code15 {corner tt temp 27 iin 4.746e-09 vout 0.55 ratio 0.03401}
+    ff70.code0 {corner ff temp 70 iin 1.277e-09 vout 0.5 ratio 0.03586}
+    ff70.code15 {corner ff temp 70 iin 6.063e-09 vout 0.5 ratio 0.03452}
+    ss0.code0 {corner ss temp 0 iin 8.411e-10 vout 0.6 ratio 0.03286}
+    ss0.code15 {corner ss temp 0 iin 3.995e-09 vout 0.6 ratio 0.03346}
+    leak_ff70 {corner ff temp 70 vout 0.5 i0 3.635e-12 iout_code0 4.578e-11}
   }
   reference {
-    tt {r_ohm 3.245e+06 n 1.194 ut_v 0.02586 i_nutlnk_a 1.978e-08 i_ref_a 2.073e-08}
-    ss_slowrc_0c {r_ohm 3.552e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.608e-08 i_ref_a 1.739e-08}
-    ss_slowrc_70c {r_ohm 3.595e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 2.026e-08 i_ref_a 2.155e-08}
-    ss_fastrc_0c {r_ohm 2.908e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.964e-08 i_ref_a 2.123e-08}
-    ss_fastrc_70c {r_ohm 2.943e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 2.474e-08 i_ref_a 2.639e-08}
-    ff_slowrc_0c {r_ohm 3.552e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 1.674e-08 i_ref_a 1.748e-08}
-    ff_slowrc_70c {r_ohm 3.595e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.035e-08 i_ref_a 2.178e-08}
-    ff_fastrc_0c {r_ohm 2.908e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 2.045e-08 i_ref_a 2.143e-08}
-    ff_fastrc_70c {r_ohm 2.943e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.485e-08 i_ref_a 2.666e-08}
-    ff_lowr_highc_70c {r_ohm 2.943e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.485e-08 i_ref_a 2.666e-08}
-    ss_highr_lowc_0c {r_ohm 3.552e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.608e-08 i_ref_a 1.739e-08}
+    tt {r_ohm 3.365e+06 n 1.194 ut_v 0.02586 i_nutlnk_a 1.908e-08 i_ref_a 1.997e-08}
+    ss_slowrc_0c {r_ohm 3.684e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.551e-08 i_ref_a 1.678e-08}
+    ss_slowrc_70c {r_ohm 3.728e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 1.953e-08 i_ref_a 2.078e-08}
+    ss_fastrc_0c {r_ohm 3.016e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.894e-08 i_ref_a 2.047e-08}
+    ss_fastrc_70c {r_ohm 3.052e+06 n 1.184 ut_v 0.02957 i_nutlnk_a 2.386e-08 i_ref_a 2.544e-08}
+    ff_slowrc_0c {r_ohm 3.684e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 1.615e-08 i_ref_a 1.684e-08}
+    ff_slowrc_70c {r_ohm 3.728e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 1.962e-08 i_ref_a 2.1e-08}
+    ff_fastrc_0c {r_ohm 3.016e+06 n 1.215 ut_v 0.02354 i_nutlnk_a 1.972e-08 i_ref_a 2.065e-08}
+    ff_fastrc_70c {r_ohm 3.052e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.396e-08 i_ref_a 2.57e-08}
+    ff_lowr_highc_70c {r_ohm 3.052e+06 n 1.189 ut_v 0.02957 i_nutlnk_a 2.396e-08 i_ref_a 2.57e-08}
+    ss_highr_lowc_0c {r_ohm 3.684e+06 n 1.167 ut_v 0.02354 i_nutlnk_a 1.551e-08 i_ref_a 1.678e-08}
   }
-  q_mismatch {tt.code7 {sigma_q 0.031 sigma_gm_ota1 0.02522 sigma_gm_ota2 0.02543 sigma_gm_ota3 0.02543 sigma_gm_ota4 0.02525}}
-  chargepump {units 2 i_cp_a {tt 2.303e-09 ss_slowrc_0c 1.933e-09 ss_slowrc_70c 2.395e-09 ss_fastrc_0c 2.359e-09 ss_fastrc_70c 2.932e-09 ff_slowrc_0c 1.942e-09 ff_slowrc_70c 2.42e-09 ff_fastrc_0c 2.381e-09 ff_fastrc_70c 2.961e-09 ff_lowr_highc_70c 2.961e-09 ss_highr_lowc_0c 1.933e-09}}
+  q_mismatch {tt.code7 {sigma_q 0.02556 sigma_gm_ota1 0.02084 sigma_gm_ota2 0.02111 sigma_gm_ota3 0.02111 sigma_gm_ota4 0.02075}}
+  chargepump {units 2 i_cp_a {tt 2.219e-09 ss_slowrc_0c 1.864e-09 ss_slowrc_70c 2.308e-09 ss_fastrc_0c 2.275e-09 ss_fastrc_70c 2.826e-09 ff_slowrc_0c 1.871e-09 ff_slowrc_70c 2.333e-09 ff_fastrc_0c 2.295e-09 ff_fastrc_70c 2.854e-09 ff_lowr_highc_70c 2.854e-09 ss_highr_lowc_0c 1.864e-09}}
   predicted {
-    tt.code0 {fc_hz 7.054 q 0.7065 gain_db 8.126 i_vdd 8.106e-08 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 2.728e-09 gm_ota2 1.07e-09 gm_ota3 1.07e-09 gm_ota4 1.514e-09}
-    tt.code7 {fc_hz 20 q 0.7111 gain_db 8.013 i_vdd 1.101e-07 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 7.586e-09 gm_ota2 3.014e-09 gm_ota3 3.014e-09 gm_ota4 4.236e-09}
-    tt.code15 {fc_hz 34.71 q 0.7121 gain_db 7.919 i_vdd 1.432e-07 i_ref 2.073e-08 i_u 1.152e-09 gm_ota1 1.3e-08 gm_ota2 5.223e-09 gm_ota3 5.223e-09 gm_ota4 7.33e-09}
-    ss_slowrc_0c.code0 {fc_hz 6.133 q 0.7077 gain_db 8.348 i_vdd 6.805e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 2.672e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.443e-09}
-    ss_slowrc_0c.code7 {fc_hz 17.15 q 0.7106 gain_db 8.254 i_vdd 9.238e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 7.364e-09 gm_ota2 2.846e-09 gm_ota3 2.846e-09 gm_ota4 4.002e-09}
-    ss_slowrc_0c.code15 {fc_hz 29.78 q 0.7116 gain_db 8.167 i_vdd 1.202e-07 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 1.264e-08 gm_ota2 4.934e-09 gm_ota3 4.934e-09 gm_ota4 6.929e-09}
-    ss_slowrc_70c.code0 {fc_hz 6.139 q 0.7117 gain_db 8.515 i_vdd 8.433e-08 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 2.712e-09 gm_ota2 1.017e-09 gm_ota3 1.017e-09 gm_ota4 1.428e-09}
-    ss_slowrc_70c.code7 {fc_hz 16.97 q 0.7128 gain_db 8.431 i_vdd 1.145e-07 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 7.412e-09 gm_ota2 2.807e-09 gm_ota3 2.807e-09 gm_ota4 3.934e-09}
-    ss_slowrc_70c.code15 {fc_hz 29.3 q 0.7129 gain_db 8.348 i_vdd 1.49e-07 i_ref 2.155e-08 i_u 1.197e-09 gm_ota1 1.268e-08 gm_ota2 4.846e-09 gm_ota3 4.846e-09 gm_ota4 6.793e-09}
-    ss_fastrc_0c.code0 {fc_hz 9.185 q 0.7085 gain_db 8.333 i_vdd 8.305e-08 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 3.265e-09 gm_ota2 1.251e-09 gm_ota3 1.251e-09 gm_ota4 1.764e-09}
-    ss_fastrc_0c.code7 {fc_hz 25.65 q 0.711 gain_db 8.227 i_vdd 1.128e-07 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 8.975e-09 gm_ota2 3.48e-09 gm_ota3 3.48e-09 gm_ota4 4.89e-09}
-    ss_fastrc_0c.code15 {fc_hz 44.47 q 0.7119 gain_db 8.124 i_vdd 1.467e-07 i_ref 2.123e-08 i_u 1.179e-09 gm_ota1 1.536e-08 gm_ota2 6.026e-09 gm_ota3 6.026e-09 gm_ota4 8.459e-09}
-    ss_fastrc_70c.code0 {fc_hz 9.205 q 0.712 gain_db 8.503 i_vdd 1.033e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 3.321e-09 gm_ota2 1.247e-09 gm_ota3 1.247e-09 gm_ota4 1.75e-09}
-    ss_fastrc_70c.code7 {fc_hz 25.4 q 0.713 gain_db 8.404 i_vdd 1.402e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 9.047e-09 gm_ota2 3.436e-09 gm_ota3 3.436e-09 gm_ota4 4.816e-09}
-    ss_fastrc_70c.code15 {fc_hz 43.85 q 0.713 gain_db 8.304 i_vdd 1.825e-07 i_ref 2.639e-08 i_u 1.466e-09 gm_ota1 1.544e-08 gm_ota2 5.933e-09 gm_ota3 5.933e-09 gm_ota4 8.315e-09}
-    ff_slowrc_0c.code0 {fc_hz 5.834 q 0.7056 gain_db 8.049 i_vdd 6.84e-08 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 2.463e-09 gm_ota2 9.748e-10 gm_ota3 9.748e-10 gm_ota4 1.38e-09}
-    ff_slowrc_0c.code7 {fc_hz 16.04 q 0.7054 gain_db 7.978 i_vdd 9.273e-08 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 6.721e-09 gm_ota2 2.681e-09 gm_ota3 2.681e-09 gm_ota4 3.799e-09}
-    ff_slowrc_0c.code15 {fc_hz 28.16 q 0.7077 gain_db 7.881 i_vdd 1.207e-07 i_ref 1.748e-08 i_u 9.71e-10 gm_ota1 1.163e-08 gm_ota2 4.692e-09 gm_ota3 4.692e-09 gm_ota4 6.626e-09}
-    ff_slowrc_70c.code0 {fc_hz 6.123 q 0.7095 gain_db 8.245 i_vdd 8.484e-08 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 2.631e-09 gm_ota2 1.017e-09 gm_ota3 1.017e-09 gm_ota4 1.43e-09}
-    ff_slowrc_70c.code7 {fc_hz 16.46 q 0.7099 gain_db 8.179 i_vdd 1.152e-07 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 7.012e-09 gm_ota2 2.732e-09 gm_ota3 2.732e-09 gm_ota4 3.844e-09}
-    ff_slowrc_70c.code15 {fc_hz 28.41 q 0.7111 gain_db 8.096 i_vdd 1.498e-07 i_ref 2.178e-08 i_u 1.21e-09 gm_ota1 1.197e-08 gm_ota2 4.709e-09 gm_ota3 4.709e-09 gm_ota4 6.617e-09}
-    ff_fastrc_0c.code0 {fc_hz 8.732 q 0.7052 gain_db 8.042 i_vdd 8.387e-08 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 3.016e-09 gm_ota2 1.194e-09 gm_ota3 1.194e-09 gm_ota4 1.693e-09}
-    ff_fastrc_0c.code7 {fc_hz 24.21 q 0.7063 gain_db 7.946 i_vdd 1.137e-07 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 8.257e-09 gm_ota2 3.307e-09 gm_ota3 3.307e-09 gm_ota4 4.678e-09}
-    ff_fastrc_0c.code15 {fc_hz 42.39 q 0.7083 gain_db 7.834 i_vdd 1.48e-07 i_ref 2.143e-08 i_u 1.191e-09 gm_ota1 1.423e-08 gm_ota2 5.773e-09 gm_ota3 5.773e-09 gm_ota4 8.145e-09}
-    ff_fastrc_70c.code0 {fc_hz 9.075 q 0.7111 gain_db 8.236 i_vdd 1.039e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 3.179e-09 gm_ota2 1.231e-09 gm_ota3 1.231e-09 gm_ota4 1.729e-09}
-    ff_fastrc_70c.code7 {fc_hz 24.65 q 0.7103 gain_db 8.152 i_vdd 1.41e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 8.561e-09 gm_ota2 3.347e-09 gm_ota3 3.347e-09 gm_ota4 4.705e-09}
-    ff_fastrc_70c.code15 {fc_hz 42.52 q 0.7114 gain_db 8.053 i_vdd 1.834e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 1.458e-08 gm_ota2 5.766e-09 gm_ota3 5.766e-09 gm_ota4 8.098e-09}
-    ff_lowr_highc_70c.code0 {fc_hz 7.425 q 0.7111 gain_db 8.236 i_vdd 1.039e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 3.179e-09 gm_ota2 1.231e-09 gm_ota3 1.231e-09 gm_ota4 1.729e-09}
-    ff_lowr_highc_70c.code7 {fc_hz 20.16 q 0.7103 gain_db 8.152 i_vdd 1.41e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 8.561e-09 gm_ota2 3.347e-09 gm_ota3 3.347e-09 gm_ota4 4.705e-09}
-    ff_lowr_highc_70c.code15 {fc_hz 34.79 q 0.7114 gain_db 8.053 i_vdd 1.834e-07 i_ref 2.666e-08 i_u 1.481e-09 gm_ota1 1.458e-08 gm_ota2 5.766e-09 gm_ota3 5.766e-09 gm_ota4 8.098e-09}
-    ss_highr_lowc_0c.code0 {fc_hz 7.496 q 0.7077 gain_db 8.348 i_vdd 6.805e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 2.672e-09 gm_ota2 1.022e-09 gm_ota3 1.022e-09 gm_ota4 1.443e-09}
-    ss_highr_lowc_0c.code7 {fc_hz 20.97 q 0.7106 gain_db 8.254 i_vdd 9.238e-08 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 7.364e-09 gm_ota2 2.846e-09 gm_ota3 2.846e-09 gm_ota4 4.002e-09}
-    ss_highr_lowc_0c.code15 {fc_hz 36.4 q 0.7116 gain_db 8.167 i_vdd 1.202e-07 i_ref 1.739e-08 i_u 9.663e-10 gm_ota1 1.264e-08 gm_ota2 4.934e-09 gm_ota3 4.934e-09 gm_ota4 6.929e-09}
-    noise_uvrms 87.53
-    noise_corner ff_fastrc_70c
+    tt.code0 {fc_hz 7.123 q 0.7022 gain_db 8.104 i_vdd 7.811e-08 i_ref 1.997e-08 i_u 1.109e-09 gm_ota1 2.77e-09 gm_ota2 1.086e-09 gm_ota3 1.086e-09 gm_ota4 1.536e-09}
+    tt.code7 {fc_hz 20 q 0.7065 gain_db 7.998 i_vdd 1.061e-07 i_ref 1.997e-08 i_u 1.109e-09 gm_ota1 7.635e-09 gm_ota2 3.029e-09 gm_ota3 3.029e-09 gm_ota4 4.26e-09}
+    tt.code15 {fc_hz 34.56 q 0.7076 gain_db 7.908 i_vdd 1.38e-07 i_ref 1.997e-08 i_u 1.109e-09 gm_ota1 1.304e-08 gm_ota2 5.227e-09 gm_ota3 5.227e-09 gm_ota4 7.339e-09}
+    ss_slowrc_0c.code0 {fc_hz 6.014 q 0.7031 gain_db 8.357 i_vdd 6.564e-08 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 2.644e-09 gm_ota2 1.007e-09 gm_ota3 1.007e-09 gm_ota4 1.426e-09}
+    ss_slowrc_0c.code7 {fc_hz 16.84 q 0.7068 gain_db 8.262 i_vdd 8.913e-08 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 7.284e-09 gm_ota2 2.806e-09 gm_ota3 2.806e-09 gm_ota4 3.951e-09}
+    ss_slowrc_0c.code15 {fc_hz 29.23 q 0.708 gain_db 8.177 i_vdd 1.16e-07 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 1.25e-08 gm_ota2 4.861e-09 gm_ota3 4.861e-09 gm_ota4 6.832e-09}
+    ss_slowrc_70c.code0 {fc_hz 6.173 q 0.7073 gain_db 8.495 i_vdd 8.131e-08 i_ref 2.078e-08 i_u 1.154e-09 gm_ota1 2.742e-09 gm_ota2 1.027e-09 gm_ota3 1.027e-09 gm_ota4 1.443e-09}
+    ss_slowrc_70c.code7 {fc_hz 16.93 q 0.7085 gain_db 8.417 i_vdd 1.104e-07 i_ref 2.078e-08 i_u 1.154e-09 gm_ota1 7.439e-09 gm_ota2 2.813e-09 gm_ota3 2.813e-09 gm_ota4 3.945e-09}
+    ss_slowrc_70c.code15 {fc_hz 29.14 q 0.7086 gain_db 8.338 i_vdd 1.437e-07 i_ref 2.078e-08 i_u 1.154e-09 gm_ota1 1.268e-08 gm_ota2 4.84e-09 gm_ota3 4.84e-09 gm_ota4 6.786e-09}
+    ss_fastrc_0c.code0 {fc_hz 9.012 q 0.704 gain_db 8.341 i_vdd 8.01e-08 i_ref 2.047e-08 i_u 1.137e-09 gm_ota1 3.231e-09 gm_ota2 1.233e-09 gm_ota3 1.233e-09 gm_ota4 1.744e-09}
+    ss_fastrc_0c.code7 {fc_hz 25.18 q 0.7073 gain_db 8.235 i_vdd 1.088e-07 i_ref 2.047e-08 i_u 1.137e-09 gm_ota1 8.875e-09 gm_ota2 3.43e-09 gm_ota3 3.43e-09 gm_ota4 4.826e-09}
+    ss_fastrc_0c.code15 {fc_hz 43.62 q 0.7084 gain_db 8.136 i_vdd 1.416e-07 i_ref 2.047e-08 i_u 1.137e-09 gm_ota1 1.518e-08 gm_ota2 5.933e-09 gm_ota3 5.933e-09 gm_ota4 8.335e-09}
+    ss_fastrc_70c.code0 {fc_hz 9.241 q 0.7076 gain_db 8.484 i_vdd 9.955e-08 i_ref 2.544e-08 i_u 1.413e-09 gm_ota1 3.352e-09 gm_ota2 1.258e-09 gm_ota3 1.258e-09 gm_ota4 1.766e-09}
+    ss_fastrc_70c.code7 {fc_hz 25.3 q 0.7087 gain_db 8.391 i_vdd 1.352e-07 i_ref 2.544e-08 i_u 1.413e-09 gm_ota1 9.067e-09 gm_ota2 3.439e-09 gm_ota3 3.439e-09 gm_ota4 4.821e-09}
+    ss_fastrc_70c.code15 {fc_hz 43.55 q 0.7087 gain_db 8.296 i_vdd 1.76e-07 i_ref 2.544e-08 i_u 1.413e-09 gm_ota1 1.544e-08 gm_ota2 5.918e-09 gm_ota3 5.918e-09 gm_ota4 8.297e-09}
+    ff_slowrc_0c.code0 {fc_hz 5.621 q 0.6939 gain_db 8.077 i_vdd 6.592e-08 i_ref 1.684e-08 i_u 9.357e-10 gm_ota1 2.426e-09 gm_ota2 9.536e-10 gm_ota3 9.536e-10 gm_ota4 1.365e-09}
+    ff_slowrc_0c.code7 {fc_hz 15.87 q 0.6982 gain_db 7.977 i_vdd 8.94e-08 i_ref 1.684e-08 i_u 9.357e-10 gm_ota1 6.728e-09 gm_ota2 2.675e-09 gm_ota3 2.675e-09 gm_ota4 3.805e-09}
+    ff_slowrc_0c.code15 {fc_hz 27.88 q 0.7011 gain_db 7.879 i_vdd 1.163e-07 i_ref 1.684e-08 i_u 9.357e-10 gm_ota1 1.164e-08 gm_ota2 4.68e-09 gm_ota3 4.68e-09 gm_ota4 6.629e-09}
+    ff_slowrc_70c.code0 {fc_hz 6.358 q 0.7025 gain_db 8.229 i_vdd 8.182e-08 i_ref 2.1e-08 i_u 1.166e-09 gm_ota1 2.76e-09 gm_ota2 1.065e-09 gm_ota3 1.065e-09 gm_ota4 1.502e-09}
+    ff_slowrc_70c.code7 {fc_hz 16.85 q 0.7029 gain_db 8.155 i_vdd 1.111e-07 i_ref 2.1e-08 i_u 1.166e-09 gm_ota1 7.245e-09 gm_ota2 2.819e-09 gm_ota3 2.819e-09 gm_ota4 3.974e-09}
+    ff_slowrc_70c.code15 {fc_hz 28.94 q 0.7041 gain_db 8.071 i_vdd 1.445e-07 i_ref 2.1e-08 i_u 1.166e-09 gm_ota1 1.231e-08 gm_ota2 4.835e-09 gm_ota3 4.835e-09 gm_ota4 6.806e-09}
+    ff_fastrc_0c.code0 {fc_hz 8.392 q 0.6935 gain_db 8.071 i_vdd 8.082e-08 i_ref 2.065e-08 i_u 1.147e-09 gm_ota1 2.963e-09 gm_ota2 1.166e-09 gm_ota3 1.166e-09 gm_ota4 1.669e-09}
+    ff_fastrc_0c.code7 {fc_hz 23.95 q 0.6994 gain_db 7.944 i_vdd 1.096e-07 i_ref 2.065e-08 i_u 1.147e-09 gm_ota1 8.263e-09 gm_ota2 3.298e-09 gm_ota3 3.298e-09 gm_ota4 4.683e-09}
+    ff_fastrc_0c.code15 {fc_hz 41.96 q 0.702 gain_db 7.832 i_vdd 1.427e-07 i_ref 2.065e-08 i_u 1.147e-09 gm_ota1 1.424e-08 gm_ota2 5.756e-09 gm_ota3 5.756e-09 gm_ota4 8.143e-09}
+    ff_fastrc_70c.code0 {fc_hz 9.448 q 0.7031 gain_db 8.216 i_vdd 1.002e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 3.347e-09 gm_ota2 1.293e-09 gm_ota3 1.293e-09 gm_ota4 1.823e-09}
+    ff_fastrc_70c.code7 {fc_hz 25.16 q 0.7034 gain_db 8.128 i_vdd 1.36e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 8.821e-09 gm_ota2 3.443e-09 gm_ota3 3.443e-09 gm_ota4 4.851e-09}
+    ff_fastrc_70c.code15 {fc_hz 43.17 q 0.7043 gain_db 8.029 i_vdd 1.769e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 1.494e-08 gm_ota2 5.898e-09 gm_ota3 5.898e-09 gm_ota4 8.299e-09}
+    ff_lowr_highc_70c.code0 {fc_hz 7.73 q 0.7031 gain_db 8.216 i_vdd 1.002e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 3.347e-09 gm_ota2 1.293e-09 gm_ota3 1.293e-09 gm_ota4 1.823e-09}
+    ff_lowr_highc_70c.code7 {fc_hz 20.59 q 0.7034 gain_db 8.128 i_vdd 1.36e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 8.821e-09 gm_ota2 3.443e-09 gm_ota3 3.443e-09 gm_ota4 4.851e-09}
+    ff_lowr_highc_70c.code15 {fc_hz 35.32 q 0.7043 gain_db 8.029 i_vdd 1.769e-07 i_ref 2.57e-08 i_u 1.427e-09 gm_ota1 1.494e-08 gm_ota2 5.898e-09 gm_ota3 5.898e-09 gm_ota4 8.299e-09}
+    ss_highr_lowc_0c.code0 {fc_hz 7.351 q 0.7031 gain_db 8.357 i_vdd 6.564e-08 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 2.644e-09 gm_ota2 1.007e-09 gm_ota3 1.007e-09 gm_ota4 1.426e-09}
+    ss_highr_lowc_0c.code7 {fc_hz 20.59 q 0.7068 gain_db 8.262 i_vdd 8.913e-08 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 7.284e-09 gm_ota2 2.806e-09 gm_ota3 2.806e-09 gm_ota4 3.951e-09}
+    ss_highr_lowc_0c.code15 {fc_hz 35.72 q 0.708 gain_db 8.177 i_vdd 1.16e-07 i_ref 1.678e-08 i_u 9.32e-10 gm_ota1 1.25e-08 gm_ota2 4.861e-09 gm_ota3 4.861e-09 gm_ota4 6.832e-09}
+    noise_uvrms 85.91
+    noise_corner ss_fastrc_70c
     noise_corners {
-      tt {code 7 fc_hz 20 uvrms 76.79 fc_low_hz 19.14 uvrms_low 79.71}
-      ss_slowrc_0c {code 9 fc_hz 20.31 uvrms 68.93 fc_low_hz 19.21 uvrms_low 72.13}
-      ss_slowrc_70c {code 9 fc_hz 20.05 uvrms 77.48 fc_low_hz 19.22 uvrms_low 80.25}
-      ss_fastrc_0c {code 5 fc_hz 20.94 uvrms 71.65 fc_low_hz 18.84 uvrms_low 78.29}
-      ss_fastrc_70c {code 5 fc_hz 20.78 uvrms 80.24 fc_low_hz 18.86 uvrms_low 87.15}
-      ff_slowrc_0c {code 10 fc_hz 20.58 uvrms 68.89 fc_low_hz 19.25 uvrms_low 72.76}
-      ff_slowrc_70c {code 9 fc_hz 19.47 uvrms 79.49 fc_low_hz 19.27 uvrms_low 80.18}
-      ff_fastrc_0c {code 5 fc_hz 19.68 uvrms 76.32 fc_low_hz 18.94 uvrms_low 78.89}
-      ff_fastrc_70c {code 5 fc_hz 20.14 uvrms 82.58 fc_low_hz 18.85 uvrms_low 87.53}
-      ff_lowr_highc_70c {code 7 fc_hz 20.16 uvrms 77.19 fc_low_hz 19.07 uvrms_low 80.92}
-      ss_highr_lowc_0c {code 7 fc_hz 20.97 uvrms 71.56 fc_low_hz 19.06 uvrms_low 77.52}
+      tt {code 7 fc_hz 20 uvrms 75.67 fc_low_hz 19.14 uvrms_low 78.55}
+      ss_slowrc_0c {code 9 fc_hz 19.94 uvrms 68.99 fc_low_hz 19.27 uvrms_low 70.98}
+      ss_slowrc_70c {code 9 fc_hz 19.99 uvrms 76.48 fc_low_hz 19.28 uvrms_low 78.81}
+      ss_fastrc_0c {code 5 fc_hz 20.55 uvrms 71.79 fc_low_hz 18.84 uvrms_low 77.31}
+      ss_fastrc_70c {code 5 fc_hz 20.73 uvrms 79.21 fc_low_hz 18.86 uvrms_low 85.91}
+      ff_slowrc_0c {code 10 fc_hz 20.37 uvrms 68.36 fc_low_hz 19.25 uvrms_low 71.61}
+      ff_slowrc_70c {code 9 fc_hz 19.89 uvrms 76.49 fc_low_hz 19.28 uvrms_low 78.54}
+      ff_fastrc_0c {code 5 fc_hz 19.46 uvrms 75.88 fc_low_hz 18.94 uvrms_low 77.7}
+      ff_fastrc_70c {code 5 fc_hz 20.62 uvrms 79.41 fc_low_hz 18.87 uvrms_low 85.8}
+      ff_lowr_highc_70c {code 7 fc_hz 20.59 uvrms 74.34 fc_low_hz 19.08 uvrms_low 79.25}
+      ss_highr_lowc_0c {code 7 fc_hz 20.59 uvrms 71.7 fc_low_hz 19.06 uvrms_low 76.54}
     }
-    noise_tt_uvrms 76.79
-    noise_flicker_uvrms 46.01
-    thd_db -49.39
-    area_um2 1.513e+05
-    trim_span_tt 4.92
+    noise_tt_uvrms 75.67
+    noise_flicker_uvrms 45.96
+    thd_db -49.33
+    area_um2 1.493e+05
+    trim_span_tt 4.852
   }
   budgets {
-    i_vdd {value 1.834e-07 max 1e-06 unit A at {ff_fastrc_70c code 15} status PASS}
-    trim_span_tt {value 4.92 min 4.3 unit 1 at {tt} status PASS}
+    i_vdd {value 1.769e-07 max 1e-06 unit A at {ff_fastrc_70c code 15} status PASS}
+    trim_span_tt {value 4.852 min 4.3 unit 1 at {tt} status PASS}
     fc_nonrising_steps {value 0 max 0 unit 1 at {tt} status PASS}
-    fc_window_miss_hz {value 0.9627 max 2 unit Hz at {ss_highr_lowc_0c} status PASS}
-    q_min {value 0.7052 min 0.6 unit 1 at {ff_fastrc_0c code 0} status PASS}
-    q_max {value 0.713 max 0.8 unit 1 at {ss_fastrc_70c code 15} status PASS}
-    q_min_3sigma {value 0.6293 min 0.6 unit 1 at {ss_highr_lowc_0c code 0} status PASS}
-    q_max_3sigma {value 0.7876 max 0.8 unit 1 at {ss_slowrc_0c code 7} status PASS}
-    gain_min_db {value 7.834 min 0 unit dB at {ff_fastrc_0c code 15} status PASS}
-    gain_max_db {value 8.515 max 10 unit dB at {ss_slowrc_70c code 0} status PASS}
-    mirror_error {value 0.03519 max 0.05 unit 1 at {ota2.pmirror, ff_slowrc_0c code 0} status PASS}
-    gate_current_share {value 0.7858 max 1 unit 1 at {bp, ff_slowrc_0c code 0, vctrl = vcm +- 0.20 V} status PASS}
-    ic_pair_code15 {value 0.03385 max 0.05 unit 1 at {ota1, ss_fastrc_70c code 15} status PASS}
-    ic_ndiode_code0 {value 0.0004738 min 0.3 unit 1 at {ota1 ndiode, tt code 0} status PENDING}
-    vgs_ndiode_ut_ff70 {value 2.984 min 4 unit UT at {ota2 ndiode, ff_slowrc_70c code 0} status PENDING}
-    ota1_branch {value 1.536e-08 max 2e-08 unit A at {combiner, ff_fastrc_70c code 15} status PASS}
-    headroom {value 0.1344 min 0.12 unit V at {ota4 pair, ss_fastrc_0c code 15} status PASS}
-    startup_kick_share {value 0.001547 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
-    cp_leak_share {value 0.01349 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
+    fc_window_miss_hz {value 0.7317 max 2 unit Hz at {ss_fastrc_70c} status PASS}
+    q_min {value 0.6935 min 0.6 unit 1 at {ff_fastrc_0c code 0} status PASS}
+    q_max {value 0.7087 max 0.8 unit 1 at {ss_fastrc_70c code 15} status PASS}
+    q_min_3sigma {value 0.6339 min 0.6 unit 1 at {ff_fastrc_0c code 0} status PASS}
+    q_max_3sigma {value 0.7691 max 0.8 unit 1 at {ss_slowrc_0c code 7} status PASS}
+    gain_min_db {value 7.832 min 0 unit dB at {ff_fastrc_0c code 15} status PASS}
+    gain_max_db {value 8.495 max 10 unit dB at {ss_slowrc_70c code 0} status PASS}
+    mirror_error {value 0.1233 max 0.05 unit 1 at {ota4.stack_a, ff_slowrc_70c code 0} status PENDING}
+    gate_current_share {value 0.7957 max 1 unit 1 at {bp, ff_slowrc_0c code 0, vctrl = vcm +- 0.20 V} status PASS}
+    ic_pair_code15 {value 0.03266 max 0.05 unit 1 at {ota1, ss_fastrc_70c code 15} status PASS}
+    ic_ndiode_code0 {value 0.0007256 min 0.3 unit 1 at {ref ndiode, tt} status PENDING}
+    vgs_ndiode_ut_ff70 {value 3.556 min 4 unit UT at {ref ndiode, ff_slowrc_70c} status PENDING}
+    ota1_branch {value 1.48e-08 max 2e-08 unit A at {combiner, ff_fastrc_70c code 15} status PASS}
+    headroom {value 0.3048 min 0.12 unit V at {ota1 pair, ss_fastrc_0c code 15, vcm 0.5 V} status PASS}
+    startup_kick_share {value 0.001605 max 0.01 unit 1 at {ff_slowrc_70c} status PASS}
+    cp_leak_share {value 0.01399 max 0.02 unit 1 at {ff_slowrc_70c} status PASS}
     thd_bench_min {value 22.34 max 30 unit min at {4815 device units, 11 corners on 2 cores} status PASS}
-    area {value 1.513e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
-    noise {value 87.53 max 100 unit uVrms at {ff_fastrc_70c, lowest calibrated fc} status PASS}
-    thd {value -49.39 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
+    area {value 1.493e+05 max 1.2e+05 unit um2 at {bounding box estimate} status PENDING}
+    noise {value 85.91 max 100 unit uVrms at {ss_fastrc_70c, lowest calibrated fc} status PASS}
+    thd {value -49.33 max -40 unit dB at {tt code 7, 5 mV at 8.544921875 Hz} status PASS}
   }
   pred {
-    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.16532 vds 0.6 id 2.8527e-09 gm 8.9216e-08 tol 0.2}
-    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind device corner tt temp 27 vgs 0.24346 vds 0.6 id 9.8168e-11 gm 2.6784e-09 tol 0.2}
-    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind device corner tt temp 27 vgs 0.35620 vds 0.6 id 5.7116e-09 gm 1.2874e-07 tol 0.2}
-    stack_tt {kind cmirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.8527e-09 vout 0.55 ratio 0.032893 tol 0.1}
-    stack_ff70 {kind cmirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 3.6457e-09 vout 0.5 ratio 0.032945 tol 0.1}
-    stack_ss0 {kind cmirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 21 w 2.0} casc_in {par 5 ser 21 w 2.0} out {par 1 ser 126 w 2.0} casc_out {par 1 ser 126 w 2.0} iin 2.3968e-09 vout 0.6 ratio 0.032791 tol 0.1}
-    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 4} out {par 5 ser 4} iin 1.2672e-08 vout 0.71532 ratio 0.45352 tol 0.1}
-    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 4.4222e-11 vout 0.5 ratio 0.98774 tol 0.1}
-    leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 126 kind leak corner ff temp 70 vds 0.5 i0 6.2034e-12 tol 0.2}
+    device_pair_ota2 {type p unit {w 0.3 l 1.0} par 20 ser 1 kind device corner tt temp 27 vgs 0.16412 vds 0.6 id 2.7482e-09 gm 8.595e-08 tol 0.2}
+    device_nstack_ota2 {type n unit {w 2.0 l 0.13} par 1 ser 252 kind device corner tt temp 27 vgs 0.26714 vds 0.6 id 9.3785e-11 gm 2.5586e-09 tol 0.2}
+    device_tail_ota2 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind device corner tt temp 27 vgs 0.35455 vds 0.6 id 5.5025e-09 gm 1.2487e-07 tol 0.2}
+    stack_tt {kind mirror corner tt temp 27 type n unit {w 2.0 l 0.13} diode {par 5 ser 42 w 2.0} out {par 1 ser 252 w 2.0} iin 2.7482e-09 vout 0.55 ratio 0.033996 tol 0.1}
+    stack_ff70 {kind mirror corner ff temp 70 type n unit {w 2.0 l 0.13} diode {par 5 ser 42 w 2.0} out {par 1 ser 252 w 2.0} iin 3.5142e-09 vout 0.5 ratio 0.034724 tol 0.1}
+    stack_ss0 {kind mirror corner ss temp 0 type n unit {w 2.0 l 0.13} diode {par 5 ser 42 w 2.0} out {par 1 ser 252 w 2.0} iin 2.3116e-09 vout 0.6 ratio 0.033334 tol 0.1}
+    mirror_tail_tt {kind mirror corner tt temp 27 type p unit {w 0.3 l 10.0} diode {par 11 ser 4} out {par 5 ser 4} iin 1.2208e-08 vout 0.71412 ratio 0.45353 tol 0.1}
+    mirror_pout_ff70 {kind mirror corner ff temp 70 type p unit {w 0.3 l 10.0} diode {par 1 ser 4} out {par 1 ser 4} iin 4.7058e-11 vout 0.5 ratio 0.98779 tol 0.1}
+    leak_nstack_ff70 {type n unit {w 2.0 l 0.13} par 1 ser 252 kind leak corner ff temp 70 vds 0.5 i0 3.6351e-12 tol 0.2}
     leak_tail_ff70 {type p unit {w 0.3 l 10.0} par 5 ser 4 kind leak corner ff temp 70 vds 0.6 i0 9.5116e-12 tol 0.2}
     gate_varactor_ff70 {kind gate corner ff temp 70 type p w 1.0 l 20.0 vg 0.5 vwell 0.7 ig -2.719e-12 tol 0.2}
-    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.5 vwell 0.57273 ig -1.9398e-12 tol 0.2}
+    gate_pair_ff70 {kind gate corner ff temp 70 type p w 6.0 l 1.0 vg 0.5 vwell 0.57138 ig -1.904e-12 tol 0.2}
   }
 }

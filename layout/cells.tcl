@@ -73,8 +73,7 @@ set layout_cells [list \
         -cascode [cells::get bias ref_ncasc_in ser]] \
     stack_n [list tile_stack stack_n -w [cells::get ota2 ndiode w] -l [cells::get ota2 ndiode l] \
         -columns [cells::get ota2 ndiode par] \
-        -diode [list [cells::get ota2 ndiode ser] [cells::get ota2 ncasc_in ser]] \
-        -stack [list [cells::get ota2 nstack ser] [cells::get ota2 ncasc_out ser]]] \
+        -diode [cells::get ota2 ndiode ser] -stack [cells::get ota2 nstack ser]] \
     chargepump_mirror_n {cp::mirror_n chargepump [dict get $sizes devices chargepump]} \
     chargepump_mirror_p {cp::mirror_p chargepump [dict get $sizes devices chargepump]} \
     chargepump {chargepump chargepump [dict get $sizes devices chargepump]} \

@@ -55,10 +55,9 @@ declare mirror_p_bias -rings {n p} -dummies ends -devices [mirror_devices 6] -ce
 declare mirror_n_bias -rings p -dummies ends -devices [mirror_devices 8 1] -centroid [mirror_pairs 8 1]
 
 # The division stack (layout/tile_stack.tcl): one row, dummies at both ends, a ptap ring.
-# Its diode's and stack's centroids are not declared: with an odd column count (OTA2's five)
-# the middle column's bottom chain sits left of the stack and its cascode right of it, so
-# the diode's bottom gates lie about 8.8 um left of the stack's (project review table, M6).
-declare stack_n       -rings p -dummies ends
+# Every gate is on IN, so the diode is chosen by the chains that reach IN and the stack by
+# the chain that reaches OUT; their centroids must coincide.
+declare stack_n       -rings p -dummies ends -devices {D {g IN via IN} N {g IN via OUT}} -centroid {{D N}}
 
 # The charge pump's mirror rows, built alone as well: the cascoded NMOS 1:1:1 and the PMOS 1:1.
 declare chargepump_mirror_n -rings p -dummies ends -devices [mirror_devices 3 1] -centroid [mirror_pairs 3 1]

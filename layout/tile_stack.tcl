@@ -1,21 +1,6 @@
-# tile_stack: the series current-division stack of the current-biased OTA (the reference
-# design's Fig. 4: N1 to N5 in series under one gate, dividing the current of the diode N6),
-# cascoded as the hand analysis sizes it (design/sizes.tcl, ndiode, ncasc_in, nstack,
-# ncasc_out), tiled in one row by the row machinery (layout/row.tcl).
-#
-#   tile_stack NAME -w W -l L -columns G -diode {SB SC} -stack {SB SC}
-#
-# The diode (N6): G columns in parallel, each a strip of SB gates on VB, a contact on VB
-# (the bottom chain diode-connected), and SC cascode gates on IN, its drain on IN where the
-# input current enters. The stack: one chain of SB gates on VB and SC cascode gates on IN,
-# drain OUT; its current is the diode's divided by M = G (SB + SC)_stack / (SB + SC)_diode.
-# Row, from the left: a dummy; G/2 diode columns; with an odd G, the bottom chain of the
-# middle column; the stack's first bottom half, its cascode chain, its second bottom half;
-# with an odd G, the middle column's cascode chain; the other G/2 columns, each the mirror
-# image of its partner on the left; a dummy. So the diode's units sit on both sides of the
-# stack, the stack's bottom chain is split about its cascode (its gates' centroid at the
-# row's centre when SB is even), and the diode's is centred but for the middle column of an
-# odd G. Ports: IN, VB, OUT, S (the sources), and the ring's VSS. NMOS only.
+# The series current-division stack (the reference design's Fig. 4): G diode columns and one
+# chain, every gate on IN, tiled in one row whose right half mirrors its left about the stack,
+# so that the diode's gates and the stack's share their centroid at the row's centre.
 
 namespace eval stack {}
 
@@ -30,54 +15,58 @@ proc stack::options {args} {
     set g [dict get $o -columns]
     if {![string is integer -strict $g] || $g < 1} { stack::fail "columns must be a whole number of 1 or more, not '$g'" }
     foreach k {-diode -stack} {
-        set v [dict get $o $k]
-        if {[llength $v] != 2} { stack::fail "$k takes {bottom cascode} gate counts, not '$v'" }
-        foreach n $v {
-            if {![string is integer -strict $n] || $n < 1} { stack::fail "$k: gate count '$n' is not a whole number of 1 or more" }
-        }
+        set n [dict get $o $k]
+        if {![string is integer -strict $n] || $n < 1} { stack::fail "$k takes a gate count, a whole number of 1 or more, not '$n'" }
     }
-    if {[lindex [dict get $o -stack] 0] < 2} { stack::fail "the stack's bottom chain needs two gates at least, to split about its cascode" }
+    set ss [dict get $o -stack]
+    if {$ss % 2} { stack::fail "the stack's gate count $ss is odd, so its chain doesn't halve about the row's centre" }
+    set sd [dict get $o -diode]
+    if {$g % 2 && $sd % 2} {
+        stack::fail "the diode's gate count $sd is odd, so the middle one of $g columns doesn't halve about the stack"
+    }
     return $o
 }
 
-# An item of the row: a strip of the pattern with its column nets and a net per gate group.
-proc stack::item {W L pattern cnets groupnets x} {
+# An item of the row: a strip of the pattern with its column nets, every gate on IN.
+proc stack::item {W L pattern cnets x} {
     set cell [mos_strip n $W $L $pattern]
     set geo [row::strip_geo $W $L $pattern]
-    set gn [lmap grp [dict get $geo groups] { dict get $groupnets $grp }]
-    return [dict create cell $cell x $x geo $geo cnets $cnets gnets $gn]
+    return [dict create cell $cell x $x geo $geo cnets $cnets gnets [lrepeat [llength [dict get $geo groups]] IN]]
+}
+
+proc stack::strip {n} {
+    return [concat c [lrepeat $n g0] c]
+}
+
+# The row's parts from the left, each {gates {column nets}}: the left columns (S to IN), the
+# lower half of an odd G's middle column (S to mid), the stack's lower half (S to n1); then
+# the same mirrored, each part's low end at the outer side: the stack's upper half (n1 to
+# OUT), the middle column's (mid to IN), the right columns.
+proc stack::parts {G sd ss} {
+    set parts {}
+    for {set i 0} {$i < $G / 2} {incr i} { lappend parts [list $sd {S IN}] }
+    if {$G % 2} { lappend parts [list [expr {$sd / 2}] {S mid}] }
+    lappend parts [list [expr {$ss / 2}] {S n1}]
+    lappend parts [list [expr {$ss / 2}] {OUT n1}]
+    if {$G % 2} { lappend parts [list [expr {$sd / 2}] {IN mid}] }
+    for {set i 0} {$i < $G / 2} {incr i} { lappend parts [list $sd {IN S}] }
+    return $parts
 }
 
 proc tile_stack {name args} {
     set o [stack::options {*}$args]
-    dict with o {}
-    set W ${-w}; set L ${-l}; set G ${-columns}
-    lassign ${-diode} db dc
-    lassign ${-stack} sb sc
+    set W [dict get $o -w]; set L [dict get $o -l]; set G [dict get $o -columns]
     set gap $rules::act_space
-    set gn {0 VB 1 IN}
-    set g0 [lrepeat $db g0]; set g1 [lrepeat $dc g1]
-    set col_l [concat c $g0 c $g1 c]
-    set col_r [lreverse $col_l]
-    set sa [expr {$sb / 2}]; set sbb [expr {$sb - $sa}]
-    # parts from the left: {pattern column-nets}
-    set parts {}
-    for {set i 0} {$i < $G / 2} {incr i} { lappend parts [list $col_l {S VB IN}] }
-    if {$G % 2} { lappend parts [list [concat c $g0 c] {S VB}] }
-    lappend parts [list [concat c [lrepeat $sa g0] c] {S n1}]
-    lappend parts [list [concat c [lrepeat $sc g1] c] {Z OUT}]
-    lappend parts [list [concat c [lrepeat $sbb g0] c] {n1 Z}]
-    if {$G % 2} { lappend parts [list [concat c $g1 c] {VB IN}] }
-    for {set i 0} {$i < $G / 2} {incr i} { lappend parts [list $col_r {IN VB S}] }
     set items {}
     set x 0.0
-    foreach p $parts {
-        lassign $p pat cn
-        set it [stack::item $W $L $pat $cn $gn $x]
+    foreach p [stack::parts $G [dict get $o -diode] [dict get $o -stack]] {
+        lassign $p n cn
+        set it [stack::item $W $L [stack::strip $n] $cn $x]
         lappend items $it
         set x [expr {$x + [dict get $it geo width] + $gap}]
     }
-    set rows [list [dict create items $items above {VB IN} below {S VB IN n1 Z OUT} dummy [list n $W $L]]]
-    row::block tile_stack $name n $rows -ports {IN VB OUT S} -gap $gap
+    set below [expr {$G % 2 ? {S IN mid n1 OUT} : {S IN n1 OUT}}]
+    set rows [list [dict create items $items above {IN} below $below dummy [list n $W $L]]]
+    row::block tile_stack $name n $rows -ports {IN OUT S} -gap $gap
     return $name
 }

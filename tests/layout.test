@@ -68,10 +68,17 @@ foreach {name call pattern} {
     m-rows         {tile_mirror t -ratio {1 2} -fingers 2 -rows 4}             {ERROR tile_mirror: 6 slots don't fill 4 rows evenly}
     m-l-min        {tile_mirror t -ratio {2 2} -l 0.1}                         {ERROR tile_mirror: L = 0.1 um is below the kit minimum of 0.13 um}
     m-narrow-strip {tile_mirror t -ratio {2 2} -w 0.2 -l 0.13 -series 2}       {ERROR mos_strip: W = 0.2 um is narrower than a contact column*}
-    s-diode        {tile_stack t -columns 2 -diode {4} -stack {4 4}}           {ERROR tile_stack: -diode takes {bottom cascode} gate counts, not '4'}
-    s-columns      {tile_stack t -columns 0 -diode {4 4} -stack {4 4}}         {ERROR tile_stack: columns must be a whole number of 1 or more, not '0'}
-    s-short        {tile_stack t -columns 2 -diode {4 4} -stack {1 4}}         {ERROR tile_stack: the stack's bottom chain needs two gates at least*}
-    s-narrow       {tile_stack t -w 0.2 -columns 2 -diode {4 4} -stack {4 4}}  {ERROR tile_stack: W = 0.2 um is below 0.30 um}
+    s-diode-two    {tile_stack t -columns 2 -diode {4 4} -stack 4}             {ERROR tile_stack: -diode takes a gate count, a whole number of 1 or more, not '4 4'}
+    s-diode-zero   {tile_stack t -columns 2 -diode 0 -stack 4}                 {ERROR tile_stack: -diode takes a gate count, a whole number of 1 or more, not '0'}
+    s-diode-none   {tile_stack t -columns 2 -stack 4}                          {ERROR tile_stack: -diode takes a gate count, a whole number of 1 or more, not ''}
+    s-stack-text   {tile_stack t -columns 2 -diode 4 -stack four}              {ERROR tile_stack: -stack takes a gate count, a whole number of 1 or more, not 'four'}
+    s-stack-zero   {tile_stack t -columns 2 -diode 4 -stack 0}                 {ERROR tile_stack: -stack takes a gate count, a whole number of 1 or more, not '0'}
+    s-stack-one    {tile_stack t -columns 2 -diode 4 -stack 1}                 {ERROR tile_stack: the stack's gate count 1 is odd, so its chain doesn't halve about the row's centre}
+    s-stack-odd    {tile_stack t -columns 2 -diode 4 -stack 7}                 {ERROR tile_stack: the stack's gate count 7 is odd, so its chain doesn't halve about the row's centre}
+    s-middle-odd   {tile_stack t -columns 3 -diode 3 -stack 4}                 {ERROR tile_stack: the diode's gate count 3 is odd, so the middle one of 3 columns doesn't halve about the stack}
+    s-columns      {tile_stack t -columns 0 -diode 4 -stack 4}                 {ERROR tile_stack: columns must be a whole number of 1 or more, not '0'}
+    s-narrow       {tile_stack t -w 0.295 -columns 2 -diode 4 -stack 4}        {ERROR tile_stack: W = 0.295 um is below 0.30 um}
+    s-old-option   {tile_stack t -columns 2 -diode 4 -stack 4 -cascode 2}      {ERROR tile_stack: unknown option '-cascode'*}
 } {
     test refuse-$name "refused: $call" -body {
         string match $pattern [tile $call]
@@ -84,8 +91,9 @@ foreach {name call} {
     m-series-p     {tile_mirror t -type p -ratio {1 1} -w 0.3 -l 10 -series 4}
     m-cascode-n    {tile_mirror t -type n -ratio {1 1 2} -w 2.0 -l 0.13 -series 2 -cascode 2}
     m-rows-p       {tile_mirror t -type p -ratio {3 1} -w 0.3 -l 2.0 -series 2 -rows 2}
-    s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode {3 3} -stack {6 5}}
-    s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode {2 2} -stack {4 4}}
+    s-odd-columns  {tile_stack t -w 2.0 -l 0.13 -columns 3 -diode 4 -stack 6}
+    s-even-columns {tile_stack t -w 2.0 -l 0.13 -columns 2 -diode 3 -stack 4}
+    s-least        {tile_stack t -w 0.3 -l 0.13 -columns 1 -diode 2 -stack 2}
 } {
     test accept-$name "drawn: $call" -body {
         tile $call

@@ -107,8 +107,8 @@ test size-pending-holds "a listed budget that holds fails the run until its row 
 
 test size-committed "design/sizes.tcl is what design/size.tcl writes from design/techfit.csv" -body {
     lassign [size_run -o build/tests/size/sizes.tcl] st out
-    if {$st} { return "exit $st: [lrange [split $out \n] end-5 end]" }
     set ::full $out
+    if {$st} { return "exit $st: [lrange [split $out \n] end-5 end]" }
     expr {[slurp [file join $::dir sizes.tcl]] eq [slurp [file join $::root design sizes.tcl]]}
 } -result 1
 

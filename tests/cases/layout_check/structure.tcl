@@ -25,8 +25,9 @@ declare lc_empty           -rings p -dummies ends
 declare guard_ring         -rings p -dummies none
 # the mirror tiler's planted case: a 1:1 row whose output is off centre
 declare lc_mirror_off      -rings p -dummies ends -devices {A {g IN via IN} O1 {g IN via OUT1}} -centroid {{A O1}}
-# the stack tiler's planted case: its left end dummy missing
+# the stack tiler's planted cases: its left end dummy missing; its stack right of its diode
 declare lc_stack_no_dummy  -rings p -dummies ends
+declare lc_stack_off       -rings p -dummies ends -devices {D {g IN via IN} N {g IN via OUT}} -centroid {{D N}}
 # the cap arrays' planted cases: a dummy of cap_4x4's ring deleted; an A/B array whose
 # columns run B A B A
 declare lc_cap_ring        -rings p -dummies none -caps {A {t A b VSS} D {t VSS b VSS}} -capring D

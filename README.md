@@ -27,7 +27,7 @@ and mismatch, pass DRC and LVS, and still work after extraction.
                        by kind, a PMOS long from L = 5 um and an NMOS from 1 um; the area
                        estimate reads it
     tclsh benches/run.tcl BENCH    the one bench driver (cp, stack, varactor, op, start, trim, ac, cal), as signoff runs it
-    make nodesets      the filter's power-up at every corner, codes 0 and 7: the nodesets (build/op/)
+    make nodesets      the filter's power-up at every corner, code 7: the nodesets (build/op/)
     make nodesets-vcm  the same at the slow corners with vcm and vctrl at 0.5 V, at each corner's code
     make calibrate     benches/calibrate.tcl: the trim bench at every corner (signoff sim), the
                        code nearest 20 Hz at each (build/cal/codes.csv) and a nodeset a code
@@ -64,7 +64,7 @@ absent, runs `make build`, then `make test` with an empty HOME, and ends with a 
 | mirror_p_ota | the OTAs' PMOS output mirror 1:1 (chains of 4 gates of 0.3 x 10 um, drawn as halves: A B B A) | IN OUT1 S VDD VSS |
 | mirror_p_bias | the bias line's PMOS mirror 11:6:5:5:7:6 (the line's diode; the tails of OTA1 to OTA4; OTA1's combiner source), four rows with ntap bars between them | IN OUT1..OUT5 S VDD VSS |
 | mirror_n_bias | the reference's cascoded NMOS mirror 18:18:1:4:1:2:4:8 (its diode; its mirror; the start-up's column; the DAC's N0, b0 to b3 units), chains of 6 gates under 2 cascode gates, W 2 um, L 0.13 um | IN OUT1..OUT7 S VB VSS |
-| stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 21 + 21 gates, the stack one chain of 126 + 126 (M = 30), cascoded | IN VB OUT S VSS |
+| stack_n | OTA2's series current-division stack (reference design, Fig. 4): a diode of 5 columns of 42 gates and the stack, one chain of 252 (M = 30), every gate on IN, W 2 um, L 0.13 um | IN OUT S VSS |
 | chargepump_mirror_n, chargepump_mirror_p | the charge pump's two mirror rows built alone, so that the layout check judges their centroids (signoff judges them inside chargepump) | as mirror_n_bias / mirror_p_ota |
 | chargepump | the loop's charge pump: a cascoded NMOS 1:1:1 row and a PMOS 1:1 row from ibias, a PMOS steering pair on the up current, an NMOS one on the down current, two CMOS inverters (upb, dnb), each a tiled cell, in one ptap ring | up dn ibias out vdd vss |
 | cap_2x2, cap_4x4 | the cap tiler's proof cells: 2 x 2 and 4 x 4 cap_cmim units of 20 x 20 um (all A) inside a ring of dummy units and a ptap ring | A VSS |
@@ -78,8 +78,8 @@ not drawn yet.
 
 | block | what | ports |
 |---|---|---|
-| ota_cb, ota_cb7 | the current-biased OTA (reference design, Fig. 4) of 5 slices (OTA2, OTA3) and 7 (OTA4, so gm4 / gm3 = 7/5 by count): a PMOS pair in its own n-well on TAIL over a cascoded NMOS division on each side (stack_n, stack_n_ota4, M = 30), side a through mirror_p_ota | INP INN OUT TAIL VDD VSS |
-| ota_vc | OTA1, the voltage-combiner-biased OTA (Figs. 2 and 3) of 6 slices: two cross-coupled combiners (a long NMOS follower over a chain of short units gated by the other input, a common source sunk by mirror_n_comb, and a PMOS injection from LINE into each output) drive a PMOS pair (W 2 L 10 um, its n-well on VDD) over stack_n_ota1 | INP INN OUT TAIL COMB LINE VDD VSS |
+| ota_cb, ota_cb7 | the current-biased OTA (reference design, Fig. 4) of 5 slices (OTA2, OTA3) and 7 (OTA4, so gm4 / gm3 = 7/5 by count): a PMOS pair in its own n-well on TAIL over an NMOS series division on each side (stack_n, stack_n_ota4: 5 or 7 diode columns of 42 units, a chain of 252 or 180, M = 30), each pair drain one diode Vgs over VSS, side a through mirror_p_ota | INP INN OUT TAIL VDD VSS |
+| ota_vc | OTA1, the voltage-combiner-biased OTA (Figs. 2 and 3) of 6 slices: two cross-coupled combiners (a long NMOS follower over a chain of short units gated by the other input, a common source sunk by mirror_n_comb, and a PMOS injection from LINE into each output) drive a PMOS pair (W 2 L 10 um, its n-well on VDD) over stack_n_ota1 (6 diode columns of 42 units, a chain of 210, M = 30) | INP INN OUT TAIL COMB LINE VDD VSS |
 | bias | the rppd constant-gm reference (res_ref, a PMOS pair 1:8 each in its own n-well, mirror_n_bias), its start-up (six PMOS diodes and a kick chain of 20 units), and the bias line's mirror mirror_p_bias | LINE UN0 UB0..UB3 T1..T4 COMB VDD VSS |
 | dac | the DAC's current steering: a switch pair a unit, into LINE or to VDD, N0's held on; an inverter a bit | LINE UN0 UB0..UB3 B0..B3 VDD VSS |
 | biquad | the Tow-Thomas of the plan: bias, dac, OTA1 to OTA4, cap_int (C1 on bp, C2 on lp), a varactor on each; its head states the largest load on lp and bp | vdd vss inp inn vcm lp bp vctrl b0 b1 b2 b3 |
@@ -127,9 +127,18 @@ The mirror tiler (`tile_mirror`) makes every device's unit count even, drawing e
 two halves where a count is odd (a finger group halved, or a series chain halved, its halves
 joined through a node of their own), fills the first half of its slots by an interleave and
 the second by the point reflection of the first, so that every device's centroid sits at
-the array's centre in x and y (design review T3). The stack tiler (`tile_stack`) puts the
-diode's columns on both sides of the stack and splits the stack's bottom chain about its
-cascode.
+the array's centre in x and y (design review T3).
+
+The stack tiler, `tile_stack NAME ?-w W? ?-l L? -columns G -diode SD -stack SS`, draws the
+division stack of the reference design's Fig. 4 in one row, every gate on IN: G diode
+columns of SD gates in series from S to IN, and the stack, one chain of SS gates from S to
+OUT, which carries I(IN) SD / (G SS). The stack's chain is split into two halves at the
+row's centre, joined by a node of their own, and the diode's columns are shared equally
+between the two sides. With an odd G the middle column is split the same way, a half beside
+each half of the stack. The right half of the row is the mirror image of the left, so the
+diode's and the stack's gate centroids meet at the centre, which the layout check judges. An
+odd SS, and an odd SD with an odd G, are refused. Its ports are IN, OUT and S, and the ring's
+VSS.
 
 ## Benches
 
@@ -153,9 +162,9 @@ The filter's benches (op, start, trim, ac, filter, ota) start Newton from a node
 benches/nodeset.tcl ?-circuit filter|ota? ?-netlist FILE? ?-corners all|A,B? ?-code N,..|cal?
 ?-set NAME=VALUE ...? ?-jobs N?` runs the circuit's power-up bench (powerup, or powerup_ota for
 the ota bench's own top level) at each corner: every node at 0 V, VDD ramped in 1 ms with vcm,
-vctrl and the code's levels in proportion, then run to 400 ms. -code cal takes each corner's
-code in cal/codes.csv; -set runs the power-up at a condition off the corner's params
-(vcm=0.5) and puts it into the file's name. A node holds when it stays within 0.1 mV of its
+vctrl and the code's levels in proportion, then run to 400 ms with steps of at most 1 ms.
+-code cal takes each corner's code in cal/codes.csv; -set runs the power-up at a condition off
+the corner's params (vcm=0.5) and puts it into the file's name. A node holds when it stays within 0.1 mV of its
 last value over the last 50 ms. Where one does not, Newton runs from the end state (the
 circuit's op bench, op or ota, with the state as its nodeset), and where that op lies within
 1 mV of the state at every node, the op itself is written (at ss 0 C the start-up's off kick
@@ -169,8 +178,8 @@ signoff's copy of a schematic, which orders the subcircuits its own way, finds t
 nodeset, and an extraction (whose node names differ) gets its own. A capacitor's value moves
 no node at DC, so the name leaves it out: a netlist that differs from another only in its
 capacitors (a C element's value, the parameters of an instance of the kit's MIM capacitor)
-shares its nodesets. `make build` writes the filter's at the 11 corners, codes 0 and 7 (`make
-nodesets`, `-code 0,7`), and at the slow corners ss_slowrc_0c and ss_slowrc_70c with vcm and
+shares its nodesets. `make build` writes the filter's at the 11 corners, code 7 (`make
+nodesets`, `-code 7`), and at the slow corners ss_slowrc_0c and ss_slowrc_70c with vcm and
 vctrl at 0.5 V, at each corner's committed code (`make nodesets-vcm`), for the vcm_end bench;
 the two sets run at once.
 
@@ -190,8 +199,9 @@ nodeset of that netlist, corner and code (of code M with -nodeset-code M, or a f
 missing or garbled, when ngspice warns that it names a node the circuit lacks, when the op's
 listing (op.nodes, ngspice's `print all`) holds a node that the nodeset misses, and when
 ngspice finds no operating point from it. The decks set tight tolerances (reltol 1e-4, abstol
-1 fA, vntol 0.1 uV), up to 500 Newton iterations (from code 3's op, code 2 takes 125 at tt)
-and no gmin or source stepping. ngspice's last fallback, a transient from
+10 fA, vntol 0.1 uV), up to 500 Newton iterations (from code 3's op, code 2 takes 125 at tt),
+the sparse solver's strictest pivoting (pivrel 1: at its default Newton crawls at the low
+codes) and no gmin or source stepping. ngspice's last fallback, a transient from
 zero whose end it takes for an op, can't be switched off: run.tcl stops ngspice as soon as it
 says it starts one and fails the run. Each such bench also gets op_iterations, the Newton
 iterations of its op (from ngspice's `rusage totiter`).
@@ -217,8 +227,9 @@ iterations of its op (from ngspice's `rusage totiter`).
   fails. Also points, i_vdd_end_na, i_vdd_op_na, i_ref_end_na.
 - trim: a [[bench]] of signoff on cell biquad: lp's response at the 16 codes in one ngspice
   session, each code its own circuit (benches/trim_code.sp: its levels and nodeset) loaded with
-  ngspice's source. Codes 0 and 7 start from their power-up's nodesets; 1 to 3 walk up from
-  0, 6 to 4 down from 7 and 8 to 15 up from 7, each from the op of the code before it
+  ngspice's source. Code 7 starts from its power-up's nodeset; 6 to 0 walk down from it and 8
+  to 15 up, each from the op of the code before it, so that every bit that switches on finds a
+  bit already on to lend its nodes
   (bench::walk, nodeset::compose). Each ac runs from 1 Hz to 80 Hz at 30 points a decade (58
   points); fc_c0 to fc_c15 are 3 dB under the 1 Hz gain (bench::fc3db). monotonic is 1 when
   fc rises at every step up, least_step the least ratio of a step and least_step_code its
@@ -407,15 +418,17 @@ Every device is whole units of one fitted unit: an NMOS chain unit of W 2 um at 
 (short units in series keep the threshold the halo gives them, so they leak far less than
 one long device), a long PMOS mirror unit (0.3 x 10 um) and the PMOS input units; ratios are
 made by counts. Every NMOS mirror's output is held at its diode's Vds (the chains' top units
-are cascodes). The circuit and the reasons for its sizes are in the project's design notes of
-the hand analysis (docs folder).
+are cascodes), except in the OTAs' division stacks, which are plain series chains under one
+gate. The circuit and the reasons for its sizes are in the project's design notes of the
+hand analysis (docs folder).
 
 The noise row holds at every corner at the calibrated code, so the noise is integrated at
 each corner twice: at the code nearest 20 Hz in log, and at the lowest fc the calibration
 rule can leave there, fc = 20 Hz / sqrt(r) where r is the step between the two codes around
 20 Hz (a fractional code, found by secants). C and the gain ratio are chosen together: for
 each gain option the smallest array whose worst noise is 90 uVrms or less (a tenth under the
-row), then the option of least area. The area estimate counts the drawn cells at their boxes
+row), then the option of least area, and C is never cut under the drawn array (cap_int,
+40 units a side). The area estimate counts the drawn cells at their boxes
 (design/drawn.csv, which `make drawn` writes from the built layouts) and prices each device
 not drawn yet at its gate area times the box-to-gate ratio of the drawn cells of its kind.
 
@@ -424,7 +437,9 @@ codes 0, 7 and 15 of each corner; the table of the choice and the table of gain 
 the noise at every corner; the gate current into bp and lp, the largest load and the area;
 and its budgets: the whole current, the trim span, fc monotonic and within reach of 18 to
 22 Hz, Q and gain with a 3-sigma mismatch spread, each mirror's ratio error, the gate
-current's share, the inversion of pairs and diodes, headroom, start-up, the charge pump's
+current's share, the inversion of pairs and diodes, headroom (every pair's and tail's |Vds|
+at both ends of the vcm range, 0.5 and 0.6 V, at every corner and code, OTA1's pair counted
+from the combiners' output level), start-up, the charge pump's
 steering error, the thd bench's minutes on two cores, area, noise and THD. It also sizes the
 charge pump (two of the reference's units) and predicts the division stack's ratio for its
 bench. It exits 1 when a budget fails that signoff/pending does not list as
@@ -436,7 +451,7 @@ The code is split by subject, each file of design/ a part a designer can look fo
 | file | what |
 |---|---|
 | device.tcl | the fit's reader and the device model (EKV, drain factor, Vgs = 0 current, gate current, mirrors) |
-| ota.tcl | the OTAs' composites by slice count, the cascoded division, each OTA at a corner |
+| ota.tcl | the OTAs' composites by slice count, the series division, each OTA at a corner |
 | bias.tcl | the reference, the DAC, the start-up, the calibration rule, the charge pump |
 | filter.tcl | the low-pass algebra and the whole block at one corner and code |
 | noise.tcl | the noise and THD models, and the noise at every corner |

@@ -8,7 +8,7 @@ until that test or run has landed and passes. Cases of the second review of the 
 rows H1 to H5, below the table; what build step 4 found (the mirror, stack and charge pump
 tilers) in rows M1 to M6; what the repair of the hand analysis found in rows N1 to N6; what
 drawing the passives found (cap arrays, resistor, varactor) in rows P1 to P6 and VR1 to VR3;
-what writing the block netlists found in rows B1 to B11; the rows V1, V2 and W1 to W5 are those of the shared design review on the working point; what the trim, the calibration and the ac bench found in rows C1 to C9.
+what writing the block netlists found in rows B1 to B11; the rows V1, V2 and W1 to W5 are those of the shared design review on the working point; what the trim, the calibration and the ac bench found in rows C1 to C14.
 Figures marked "make sizes" are from its run at the commit that split the analysis by
 subject, on the committed fit and drawn table.
 
@@ -103,7 +103,7 @@ wait for the netlists (pending brief:predict:*).
 | M3 | four rows of PMOS put P+ Activ more than 20 um from an n-well tie (LU.a) | signoff drc on mirror_p_bias: 20 LU.a places | mended: the row machinery draws an ntap bar between the rows of a PMOS array, a tap piece apart from the ring; drc passes |
 | M4 | a cascode row drawn under its bottom row's slots left its 2-gate strips 2.2 um apart, so the layout check split it into rows without end dummies | make check-layout on chargepump's NMOS row | mended: the cascode row has its own pitch, centred on the bottom row; its dummies hug it |
 | M5 | the drawn PMOS bias row (mirror_p_bias) is 22,889 um2, about all of the area estimate's devices (23,600 um2 for 4,653 units), and the eight division stacks take about 12,200 um2 more | signoff's figures mirror_p_bias.area_um2 and stack_n.area_um2 | the estimate is rebuilt on the drawn figures (U4, N5): 156,400 um2, over the row; listed: stretch:area, brief:sizes:area |
-| M6 | with an odd column count (OTA2's five), the stack's diode can't be centred in one row: the middle column's bottom chain sits left of the stack and its cascode right, so the diode's bottom gates' centroid lies about 8.8 um left of the stack's (by the tiler's geometry: the split column 43.9 um from the centre, one column in five) | layout/tile_stack.tcl's geometry | not mended: the cell is declared without a centroid pair; by arithmetic, a threshold gradient of 1 mV/mm over 8.8 um is 8.8 uV, 0.02% of the current at n UT (36 mV) |
+| M6 | with an odd column count (OTA2's five), the stack's diode can't be centred in one row: the middle column's bottom chain sits left of the stack and its cascode right, so the diode's bottom gates' centroid lies about 8.8 um left of the stack's (by the tiler's geometry: the split column 43.9 um from the centre, one column in five) | layout/tile_stack.tcl's geometry | mended: the tiler splits the middle column's chain in halves either side of the stack, and stack_n declares the diode's and the stack's centroids as a pair (make check-layout) |
 
 ## Found at the repair of the hand analysis
 
@@ -157,7 +157,7 @@ analysis's run at that commit.
 | B8 | the hand analysis counts two combiner sources on the bias line; the netlist draws one (6 columns) and the two injection sources (2 a side) | cells/ota_vc.spice | counted as is: the line's gate area and the estimate's two combiner sources are 2 columns high, a conservative price |
 | B9 | at C = 24.1 pF the OTAs' currents are smaller, and the drawn varactor at vcm + 0.25 V took 1.056 of bp's 10% share (lp 1.011) at ff_slowrc_70c, code 0; the hand analysis put it at 0.982 with the fit's gate current, 8% under the extraction's | tests/varactor.test on signoff's extraction, run by CI at the commit that wrote B1 to B8 | mended: the range is the widest whose gate current at 1.2 times the fit's (its tolerance) holds the share: vcm +- 0.2 V, share 0.786 by hand at worst (ff_slowrc_0c); on the drawn varactor bp takes 0.424 and lp 0.379 at ff_slowrc_70c, the top end's gate current -2.52 pA (hand -2.72 pA) and lp moves 5.96 mV |
 | B10 | the reference has no zero-current state at tt or ss_slowrc_0c, with or without its start-up's kick: at 1 fA given its loop returns 0.30 nA at tt, and its least return below 10% of i_ref is 3.72 times at tt (3.67 at ss 0 C), a gain near K exp(-I R / n UT) (3.69 by hand), so leakage alone starts it | benches/zero_state.tcl on the design, on the fault's copy and on a planted 30 Mohm leak on pg (tests/bias_bench.test) | listed: the fault startup_removed is planted and run by signoff's faults check, and not caught (pending brief:fault:startup_removed, biquad:faults:startup_removed; tests/misses bias_bench.test fault-caught); the state the plan feared exists only with a leak of that size on pg |
-| B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | mended in part: OTA1's pair now sits in an n-well on VDD (cells/netlist.tcl), whose reverse bias lifts its source: the op bench's least pair headroom at ss 0 C is 38 to 49 mV (6 to 9 mV with the well on TAIL), 185 mV at tt; lp_gain_1hz at ss_slowrc_0c 4.64 dB (C12). The hand analysis still takes OTA1's common source from vcm, and gm1 at ss_slowrc_0c, code 15 is 0.446 of it (ota bench): listed, brief:design:ota1_pair_headroom |
+| B11 | OTA1's PMOS pair has 11 mV of \|Vds\| at ss_slowrc_0c and ss_highr_lowc_0c and 8 mV at ss_fastrc_0c (126 mV at tt): its gates are the combiners' outputs, 0.174 V under vcm at ss 0 C, while the NMOS division's input sits at 0.736 V; the hand analysis takes OTA1's common source from vcm, as for OTA2 to OTA4 (OTA2's pair has 116 mV there) | the power-up's end state at the three ss 0 C corners and tt (the node voltages, labelled by reading each state file) | mended by C14: the divisions are plain series chains, and the hand analysis counts OTA1's common source from the combiners' level |
 
 ## Found at build step 8, second half (trim, calibration and ac)
 
@@ -180,6 +180,7 @@ wrote them.
 | C11 | at ss 0 C the start-up's kick chain and diode string, off, carry currents under the benches' abstol of 10 fA: they drift 0.10 to 0.16 mV over 50 ms at 0.4, 0.8, 1.6 and 6.4 s of power-up, and at reltol 1e-5 as at 1e-4 (kick_c0_19 0.157 mV at 400 ms, 3,148 points, 22.7 minutes), so no power-up holds them to 0.1 mV; Newton, whose current tolerance they are under, leaves them near where its start puts them (within 0.26 mV of the state), and a transient from that op moves them again (sp_3 0.323 mV over 50 ms at ss_slowrc_0c, code 11; sp_2 0.229 mV at ss_fastrc_0c, code 6) while the VDD current holds within 0.006% | the power-up at ss_slowrc_0c and ss_fastrc_0c to 6.4 s and at reltol 1e-5 to 400 ms; the op from the states; the steady bench at the calibrated codes (tests/nodeset.test) | in part: where a window moves, Newton runs from the end state (the circuit's op bench, the state as its nodeset), and where its op lies within 1 mV of the state at every node the op is written as the nodeset (benches/nodeset.tcl, tests/nodeset.test newton-*): for the filter's own nodes this is Newton's check; for the string's nodes it says only that Newton left them there. The op is not proved steady at the ss 0 C corners (listed misses; pending brief:steady:ss_0c); the mend is a start-up whose off branch leaves no node to leakage (the bias block, build step 10) |
 | C12 | with the ss 0 C corners running, the ac bench's lp_gain_1hz there was -11.77 dB (ss_slowrc_0c, code 11), -8.37 (ss_fastrc_0c) and -8.06 (ss_highr_lowc_0c) against the row's 0 to 10 dB, and bp's gain -14.6 dB against 5.4 at tt: OTA1's pair had 6 to 9 mV of \|Vds\| (the op bench's least pair headroom), so gm1 fell about tenfold (B11) | signoff's op and ac benches at the 11 corners on the schematic, before the change; the ac bench at ss_slowrc_0c, code 7, on a copy with the pair's well on VDD (6.86 dB, bp 4.04 dB) | mended: the pair's well on VDD; at the calibrated codes lp_gain_1hz is 4.64 dB (ss_slowrc_0c), 6.23 (ss_fastrc_0c), 6.35 (ss_highr_lowc_0c), 8.61 at tt (8.22 before) and 9.03 at most (ss_fastrc_70c), the pair's headroom 38 to 49 mV at ss 0 C (signoff sim op and ac) |
 | C13 | with OTA1's pair well on VDD, the trim's walk at ff_slowrc_0c takes 224 Newton iterations from code 0's op to code 1 (44 before), and from the trim's own op at code 0, which the calibration wrote as code 0's nodeset (bp 1.1 uV off the power-up's start), Newton found no op at code 1 in 500 | the trim bench in signoff's faults check (its clean copy's spec), after the calibration; the trim at ff_slowrc_0c again from the power-up's nodesets: 357 iterations in all, 224 the most | mended in part: the calibration keeps the power-up's nodesets of the walk's starts (codes 0 and 7), so the trim bench under signoff walks from what the calibration walked from (tests/calibrate.test walk-starts); the step from code 0 to code 1 at ff_slowrc_0c stays slow to converge |
+| C14 | at vcm 0.5 V the pairs' drains sat two stacked diode Vgs up (0.77 V, ss 0 C), so no code fit at ss_slowrc_0c | rows *_vcm_low (vcm_end bench) | mended: plain series divisions, drains at 0.39 V; figures in signoff/pending |
 
 ## The layout check's planted cases (build step 2)
 
