@@ -1,8 +1,8 @@
-* stand-in biquad for the start bench's own tests: the reference draws 20.73 nA through 3.245 Mohm
+* stand-in biquad for the start bench's own tests: the reference draws 20.73 nA through 3.365 Mohm
 * (the hand analysis's at tt), and the rest of the VDD current jumps at 20 ms to a total of
 * 121.12 nA against an op of 110.1 nA; lp sits 0 V above vcm and bp at vcm
 .subckt bias VDD VSS
-Rr VDD rs 3.245e6
+Rr VDD rs 3.365e6
 Ir rs VSS 20.73n
 .ends
 .subckt biquad vdd vss inp inn vcm lp bp vctrl b0 b1 b2 b3

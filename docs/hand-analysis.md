@@ -21,7 +21,7 @@ Without a cascode the chain's current follows its drain. Side b's drain sits at 
 chain's current is least, the hand analysis puts OTA4's side a 12.3% over its ratio
 (ff_slowrc_70c), against the mirror_error budget's 5%. OTA2's diode and stack alone in
 ngspice at that point (mos_ff, 70 C, 1.04 nA into the diode) give +16.3% with the drain at
-1.08 V and +1.5% at 0.5 V; the cascoded division that the chains replaced gave +11% there.
+1.08 V and +1.5% at 0.5 V.
 The budget is listed as pending (brief:sizes:mirror_error). At vcm the hand's ratio reads
 1 to 7% above the simulated one (OTA2's diode and stack alone: 1.079 of 1/30 by hand against
 1.006 at ff_fastrc_70c and 1.2 nA, 1.008 against 0.963 at tt, 0.998 against 0.987 at
