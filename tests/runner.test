@@ -17,5 +17,12 @@ test runner-crash "a file without its summary fails" \
     -body { runner crash } -result {1 {0 passed, 1 failed}}
 test runner-skip "a skipped test fails" \
     -body { runner skip } -result {1 {1 passed, 1 failed}}
+test runner-lane "files of the signoff lane run one after another, the others beside them, all summed" \
+    -body { runner lane } -result {0 {3 passed, 0 failed}}
+test runner-order "each file's output is printed in file order, whatever order they end in" -body {
+    catch {exec tclsh [file join $::root tests all.tcl] [file join $::root tests cases runner lane] 2>@1} out
+    set order [lmap l [split $out \n] { expr {[regexp {^(\S+)\.test:\s+Total} $l -> n] ? $n : [continue]} }]
+    set order
+} -result {a stack varactor}
 
 cleanupTests

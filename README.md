@@ -491,6 +491,18 @@ bias below 0 V. The rows (device, corner, temp_c, quantity, value, unit) are the
 The second lengths nstk40 and pl4 have no noise rows. `tclsh design/fit.tcl -help` prints the
 fit's options.
 
+## Tests
+
+`tclsh tests/all.tcl ?DIR?` runs each tests/*.test (tcltest) in its own tclsh, as many at once
+as the machine has cores ($TEST_JOBS sets another count), and prints each file's output in
+file order once all have ended. The files that call signoff (calibrate, cap_figures, resistor,
+stack, varactor) run one after another in a lane of their own, since signoff's runs share its
+folders under build/. tests/misses lists the known misses, a row each: FILE TEST reason. A
+listed test is still run and printed and does not fail the run while it fails; once it no
+longer fails, its row must go, and the run fails until it does. A file that crashes, prints no
+tcltest summary or skips a test fails. The last line is `N passed, N failed`, the listed
+misses counted apart.
+
 ## Repository
 
     layout/     rules.tcl (rule numbers with their names), leaf.tcl (mos_unit, mos_strip,
