@@ -267,13 +267,18 @@ proc nodeset::mismatch {missing extra} {
 # finds it in 16 iterations when it starts on the right one (tt); from code 3's op it finds
 # code 2 only with the switched bit's own nodes moved too.
 proc nodeset::compose {listing code vdd} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "nodeset: code '$code' is not 0 to 15" }
-    if {![string is double -strict $vdd] || $vdd <= 0} { error "nodeset: vdd '$vdd' is not a positive number" }
     set op [nodeset::op_nodes $listing]
     set out [dict create]
     dict for {k v} $op { if {[string first # $k] < 0} { dict set out $k $v } }
+    return [nodeset::compose_nodes $out $code $vdd $listing]
+}
+
+# The same from a dict node -> volts (a nodeset file's, say); what names its source in errors.
+proc nodeset::compose_nodes {out code vdd what} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "nodeset: code '$code' is not 0 to 15" }
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "nodeset: vdd '$vdd' is not a positive number" }
     foreach b {0 1 2 3} {
-        if {![dict exists $out b$b]} { error "nodeset: $listing names no node b$b" }
+        if {![dict exists $out b$b]} { error "nodeset: $what names no node b$b" }
         set was($b) [expr {[dict get $out b$b] > $vdd / 2}]
         set now($b) [expr {($code >> $b) & 1}]
     }
@@ -285,7 +290,7 @@ proc nodeset::compose {listing code vdd} {
         }
     }
     foreach b {0 1 2 3} {
-        if {![dict exists $out [lindex [lsearch -inline -glob [dict keys $owned] *bn_$b] 0]]} { error "nodeset: $listing names no node bn_$b" }
+        if {![dict exists $out [lindex [lsearch -inline -glob [dict keys $owned] *bn_$b] 0]]} { error "nodeset: $what names no node bn_$b" }
     }
     set new $out
     dict for {k o} $owned {

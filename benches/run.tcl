@@ -24,7 +24,7 @@ namespace eval bench {
         start {figures {points settle_ms i_vdd_end_na i_vdd_op_na v_rs_end lp_end_mv bp_end_mv}
                params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} reltol 1e-4} nodeset filter companion start_op}
         trim  {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter
-               percode {companion trim_code codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} starts {7}} text {script}}
+               percode {companion trim_code codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} chain 4 starts {7}} text {script}}
         ac    {figures {} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {}} nodeset filter}
         powerup {figures {window_points i_vdd_na lp_mv bp_mv} params {vcm {} vctrl {} c_lp {} c_bp {} i_lp {} tstop {} tstart {}}}
         powerup_ota {figures {window_points i_vdd_na} params {vcm {} tstop {} tstart {}}}
@@ -120,6 +120,88 @@ proc bench::ngspice {deck} {
     }
     set st [catch {close $ch} msg opts]
     return [list $st $out $opts]
+}
+
+# bench::ngspice on the same deck in each of dirs, an ngspice a folder: a list of {status
+# output options}, in the order of dirs. The sessions run side by side while the machine has a
+# core free of ngspice runs (its own and others'), otherwise one after another; either way each
+# session is the same, so the figures are too. When one session says it starts ngspice's
+# transient op, the others are stopped and those not started are not run. cores: the machine's
+# (nproc) unless given.
+proc bench::ngspice_side {dirs deck {cores ""}} {
+    variable side
+    set side [dict create]
+    set ::bench::side_stop 0
+    if {$cores eq ""} { set cores [exec sh -c "env -u OMP_NUM_THREADS nproc"] }
+    set queue $dirs
+    set k 0
+    while 1 {
+        set running [llength [lmap {n s} $side { expr {[dict exists $s st] ? [continue] : $n} }]]
+        while {[llength $queue] && !$::bench::side_stop && (!$running || [bench::ngspice_count] < $cores)} {
+            bench::side_start [incr k] [lindex $queue 0] $deck
+            set queue [lrange $queue 1 end]
+            incr running
+        }
+        if {!$running} break
+        set id [after 2000 {set ::bench::side_event tick}]
+        vwait ::bench::side_event
+        after cancel $id
+    }
+    set res {}
+    foreach d $dirs {
+        set r [list 1 "" [dict create -errorcode STOPPED]]
+        dict for {n s} $side {
+            if {[dict get $s dir] ne $d} continue
+            set opts [dict get $s opts]
+            if {[dict get $s stopped]} { dict set opts -errorcode STOPPED }
+            set r [list [dict get $s st] [dict get $s out] $opts]
+        }
+        lappend res $r
+    }
+    return $res
+}
+proc bench::side_start {n dir deck} {
+    variable side
+    set old [pwd]
+    cd $dir
+    set ch [open "|ngspice -b $deck 2>@1" r]
+    cd $old
+    fconfigure $ch -blocking 0
+    dict set side $n [dict create dir $dir ch $ch out "" stopped 0]
+    fileevent $ch readable [list bench::side_read $n]
+}
+# The ngspice runs on the machine now, any user's.
+proc bench::ngspice_count {} {
+    set n 0
+    foreach f [glob -nocomplain /proc/\[0-9\]*/comm] {
+        if {[catch {open $f} ch]} continue
+        if {[string trim [read $ch]] eq "ngspice"} { incr n }
+        close $ch
+    }
+    return $n
+}
+proc bench::side_read {n} {
+    variable side
+    set ch [dict get $side $n ch]
+    while {[gets $ch line] >= 0} {
+        dict with side $n { append out $line \n }
+        if {[string match -nocase "*transient op started*" $line]} {
+            set ::bench::side_stop 1
+            dict for {m s} $side {
+                if {[dict exists $s st]} continue
+                if {$m != $n} { dict set side $m stopped 1 }
+                catch {exec kill {*}[pid [dict get $s ch]]}
+            }
+            break
+        }
+    }
+    if {[eof $ch] || [regexp -nocase {transient op started} [dict get $side $n out]]} {
+        fconfigure $ch -blocking 1
+        set st [catch {close $ch} msg opts]
+        dict set side $n st $st
+        dict set side $n opts $opts
+    }
+    set ::bench::side_event 1
 }
 
 # The op's Newton iterations from ngspice's 'rusage totiter' lines, which count every analysis
@@ -253,15 +335,16 @@ proc bench::derived {name dir out nodes figs code} {
     return $more
 }
 
-# The trim's walk through the codes: a flat list {code from ...} in the session's order, from ""
-# at a start (its power-up's nodeset), otherwise the code whose op it starts from. Each start
-# comes first, then the codes towards the next start up to half way, then the codes above the
-# last start; codes under the first start walk down from it.
-proc bench::walk {starts codes} {
+# The trim's walk through the codes, as chains that run side by side: each a flat list {code
+# from ...} in its session's order. A code belongs to its nearest start (the lower on a tie).
+# From each start the codes under it walk down and those over it walk up, in chains of at most
+# size codes; in each chain a code starts from the op of the code before it. The start heads its
+# first chain down from its power-up's nodeset (from ""); every other chain starts from the
+# start's power-up nodeset with its own head's levels (from pS).
+proc bench::chains {starts codes size} {
+    if {![string is integer -strict $size] || $size < 1} { error "the walk's chains take at least 1 code, not '$size'" }
     set starts [lsort -integer -unique $starts]
     foreach s $starts { if {$s ni $codes} { error "the walk's start $s is not one of its codes" } }
-    set out {}
-    set done {}
     foreach s $starts { set owner($s) $s }
     foreach c $codes {
         if {[info exists owner($c)]} continue
@@ -269,12 +352,21 @@ proc bench::walk {starts codes} {
         foreach s $starts { if {$s < $c} { set below $s } elseif {$above eq ""} { set above $s } }
         if {$below eq ""} { set owner($c) $above } elseif {$above eq "" || $c - $below <= $above - $c} { set owner($c) $below } else { set owner($c) $above }
     }
+    set out {}
     foreach s $starts {
-        lappend out $s ""
-        set down [lsort -integer -decreasing [lmap c $codes { expr {$owner($c) == $s && $c < $s ? $c : [continue]} }]]
+        set down [concat $s [lsort -integer -decreasing [lmap c $codes { expr {$owner($c) == $s && $c < $s ? $c : [continue]} }]]]
         set up [lsort -integer -increasing [lmap c $codes { expr {$owner($c) == $s && $c > $s ? $c : [continue]} }]]
-        foreach c $down { lappend out $c [expr {$c + 1}] }
-        foreach c $up { lappend out $c [expr {$c - 1}] }
+        foreach seq [list $down $up] {
+            for {set i 0} {$i < [llength $seq]} {incr i $size} {
+                set chain {}
+                set prev ""
+                foreach c [lrange $seq $i [expr {$i + $size - 1}]] {
+                    if {$prev ne ""} { lappend chain $c $prev } elseif {$c == $s} { lappend chain $c "" } else { lappend chain $c p$s }
+                    set prev $c
+                }
+                lappend out $chain
+            }
+        }
     }
     return $out
 }
@@ -679,34 +771,44 @@ proc bench::main {argv} {
         if {$code ne "" || $nscode ne "" || $nsgiven ne ""} { bench::fail "bench $name runs every code from its own nodeset: give no -code or -nodeset" }
         set where "at $::env(SIGNOFF_CORNER)"
         set pcodes [dict get $percode codes]
-        set walk [bench::walk [dict get $percode starts] $pcodes]
-        set pfiles [dict create]
-        set startnodes ""
-        foreach {c from} $walk {
-            if {$from ne ""} continue
-            if {[catch {nodeset::path $circuit $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) $c} f] || [catch {nodeset::read $f} ns]} {
-                bench::fail "$where, code $c: [expr {[info exists ns] ? $ns : $f}] (make build writes the nodesets)"
-            }
-            if {$startnodes eq ""} { set startnodes $ns }
-            dict set pfiles $c $f
-        }
-        set script {}
+        if {[catch {bench::chains [dict get $percode starts] $pcodes [dict get $percode chain]} chains]} { bench::fail $chains }
         set vdd [expr {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne "" ? $::env(SIGNOFF_VDD) : 1.2}]
-        set order {}
-        foreach {c from} $walk {
-            lappend order $c
-            if {$from ne ""} {
-                dict set pfiles $c ns_c$c.nodeset
-                lappend script "shell tclsh [file join $root benches nodeset.tcl] -compose op_c$from.nodes -code $c -vdd $vdd -out ns_c$c.nodeset"
+        set starts [dict create]
+        foreach s [dict get $percode starts] {
+            if {[catch {nodeset::path $circuit $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) $s} f] || [catch {nodeset::read $f} ns]} {
+                bench::fail "$where, code $s: [expr {[info exists ns] ? $ns : $f}] (make build writes the nodesets)"
             }
-            lappend script "source [dict get $percode companion]_c$c.sp" "ac dec 30 1 80" "rusage totiter" \
-                "let lpm = mag(v(lp))" "let lpp = vp(lp)" "let bpm = mag(v(bp))" "let bpp = vp(bp)" \
-                "wrdata ac_c$c.dat lpm lpp bpm bpp" "setplot op1" "print all > op_c$c.nodes" "destroy all" "remcirc"
+            dict set starts $s [list $f $ns]
+        }
+        set startnodes [lindex [dict get $starts [lindex [dict get $percode starts] 0]] 1]
+        set pfiles [dict create]
+        set scripts {}
+        set heads {}
+        set order {}
+        foreach chain $chains {
+            set script {}
+            foreach {c from} $chain {
+                lappend order $c
+                if {$from eq ""} {
+                    dict set pfiles $c [lindex [dict get $starts $c] 0]
+                } else {
+                    dict set pfiles $c ns_c$c.nodeset
+                    if {[string index $from 0] ne "p"} {
+                        lappend script "shell tclsh [file join $root benches nodeset.tcl] -compose op_c$from.nodes -code $c -vdd $vdd -out ns_c$c.nodeset"
+                    }
+                }
+                lappend script "source [dict get $percode companion]_c$c.sp" "ac dec 30 1 80" "rusage totiter" \
+                    "let lpm = mag(v(lp))" "let lpp = vp(lp)" "let bpm = mag(v(bp))" "let bpp = vp(bp)" \
+                    "wrdata ac_c$c.dat lpm lpp bpm bpp" "setplot op1" "print all > op_c$c.nodes" "destroy all" "remcirc"
+            }
+            lappend scripts [join $script \n]
+            lappend heads [lrange $chain 0 1]
         }
         set pnodes [dict create]
         foreach c $pcodes { dict set pnodes $c $startnodes }
         set pcodes $order
-        dict set values script [join $script \n]
+        # each chain's session gets its own script in place of this line
+        dict set values script "* @chain@"
     } elseif {$circuit ne ""} {
         if {$code eq ""} { bench::fail "bench $name starts from the nodeset of a code: give -code N or -code cal" }
         set where "at $::env(SIGNOFF_CORNER), code $code"
@@ -784,25 +886,74 @@ proc bench::main {argv} {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $kit]} { bench::fail "no kit .spiceinit at $kit" }
     file copy -force $kit [file join $dir .spiceinit]
-    foreach {file deck} $filled {
-        set f [open [file join $dir $file] w]; puts -nonewline $f $deck; close $f
-    }
     if {[auto_execok ngspice] eq ""} { bench::fail "ngspice is not on PATH" }
-    set old [pwd]
-    cd $dir
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
     foreach f [concat {op.nodes steady.dat state.dat ac.dat} [glob -nocomplain -tails -directory $dir ac_c*.dat op_c*.nodes ns_c*.nodeset]] { file delete [file join $dir $f] }
-    lassign [bench::ngspice $name.sp] st out opts
-    cd $old
-    set f [open [file join $dir $name.out] w]; puts -nonewline $f $out; close $f
-    if {[regexp -nocase {transient op started} $out]} {
-        bench::fail "[string trim "$where: ngspice found no operating point and started its transient op; the run was stopped" ": "] (its output: [file join $dir $name.out])"
-    }
-    if {$st} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { bench::fail "[string trim "$where: ngspice exited [lindex $ec 2]" ": "] (its output: [file join $dir $name.out])" }
-        bench::fail "ngspice did not run: [lindex [split $out \n] 0]"
+    if {$circuit ne "" && $percode ne ""} {
+        # a folder and an ngspice session a chain, side by side; their responses and op
+        # listings are gathered into dir
+        set subs {}
+        foreach chain $chains script $scripts head $heads {
+            lassign $head hc from
+            set sub [file join $dir walk_c$hc]
+            file delete -force $sub
+            file mkdir $sub
+            file copy -force $kit [file join $sub .spiceinit]
+            foreach {file deck} $filled {
+                if {$file eq "$name.sp"} {
+                    set deck [string map [list "* @chain@" $script] $deck]
+                } elseif {![regexp {_c(\d+)\.sp$} $file -> fc] || $fc ni [dict keys $chain]} {
+                    continue
+                }
+                set f [open [file join $sub $file] w]; puts -nonewline $f $deck; close $f
+            }
+            if {[string index $from 0] eq "p"} {
+                set s [string range $from 1 end]
+                lassign [dict get $starts $s] sf sn
+                if {[catch {nodeset::compose_nodes $sn $hc $vdd $sf} d]} { bench::fail "$where, code $hc: $d" }
+                nodeset::write [file join $sub ns_c$hc.nodeset] $d "from the power-up's nodeset of code $s ([file tail $sf]) with the levels of code $hc; do not edit"
+            }
+            lappend subs $sub
+        }
+        set out ""
+        set rs [bench::ngspice_side $subs $name.sp]
+        foreach sub $subs head $heads r $rs {
+            set f [open [file join $sub $name.out] w]; puts -nonewline $f [lindex $r 1]; close $f
+            if {[regexp -nocase {transient op started} [lindex $r 1]]} {
+                bench::fail "$where, the chain from code [lindex $head 0]: ngspice found no operating point and started its transient op; the run was stopped (its output: [file join $sub $name.out])"
+            }
+        }
+        foreach sub $subs head $heads r $rs {
+            lassign $r st sout opts
+            set w "$where, the chain from code [lindex $head 0]"
+            if {$st} {
+                set ec [dict get $opts -errorcode]
+                if {[lindex $ec 0] eq "CHILDSTATUS"} { bench::fail "$w: ngspice exited [lindex $ec 2] (its output: [file join $sub $name.out])" }
+                if {[lindex $ec 0] eq "STOPPED"} { bench::fail "$w: stopped, as another chain started ngspice's transient op (its output: [file join $sub $name.out])" }
+                bench::fail "ngspice did not run: [lindex [split $sout \n] 0]"
+            }
+            append out $sout
+            foreach f [glob -nocomplain -tails -directory $sub ac_c*.dat op_c*.nodes] { file rename -force [file join $sub $f] [file join $dir $f] }
+        }
+        set f [open [file join $dir $name.out] w]; puts -nonewline $f $out; close $f
+    } else {
+        foreach {file deck} $filled {
+            set f [open [file join $dir $file] w]; puts -nonewline $f $deck; close $f
+        }
+        set old [pwd]
+        cd $dir
+        lassign [bench::ngspice $name.sp] st out opts
+        cd $old
+        set f [open [file join $dir $name.out] w]; puts -nonewline $f $out; close $f
+        if {[regexp -nocase {transient op started} $out]} {
+            bench::fail "[string trim "$where: ngspice found no operating point and started its transient op; the run was stopped" ": "] (its output: [file join $dir $name.out])"
+        }
+        if {$st} {
+            set ec [dict get $opts -errorcode]
+            if {[lindex $ec 0] eq "CHILDSTATUS"} { bench::fail "[string trim "$where: ngspice exited [lindex $ec 2]" ": "] (its output: [file join $dir $name.out])" }
+            bench::fail "ngspice did not run: [lindex [split $out \n] 0]"
+        }
     }
     set log [file join $dir $name.out]
     if {[catch {bench::parse $out [dict get $spec figures]} got]} { bench::fail "[string trim "$where: $got" ": "] (its output: $log)" }

@@ -160,15 +160,27 @@ test trim-iterations "a session that printed fewer iteration counts than codes i
     bench::derived_codes trim $dir [join [lrange [split $out \n] 0 2] \n] $pn $order
 } -returnCodes error -result "ngspice printed 3 'Total iterations' lines for 4 codes"
 
-test walk-two "the walk from codes 0 and 7: up from 0 to 3, down from 7 to 4, up from 7 to 15" -body {
-    bench::walk {7 0} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-} -result {0 {} 1 0 2 1 3 2 7 {} 6 7 5 6 4 5 8 7 9 8 10 9 11 10 12 11 13 12 14 13 15 14}
-test walk-one "from code 7 alone: down to 0, then up to 15" -body {
-    bench::walk {7} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-} -result {7 {} 6 7 5 6 4 5 3 4 2 3 1 2 0 1 8 7 9 8 10 9 11 10 12 11 13 12 14 13 15 14}
-test walk-bad "a start that is not a code is an error" -body {
-    bench::walk {16} {0 1 2}
+test chains-four "from code 7 in chains of 4: 7 to 4 from its power-up, 3 to 0, 8 to 11 and 12 to 15 each from code 7's power-up at its head's levels" -body {
+    bench::chains {7} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 4
+} -result {{7 {} 6 7 5 6 4 5} {3 p7 2 3 1 2 0 1} {8 p7 9 8 10 9 11 10} {12 p7 13 12 14 13 15 14}}
+test chains-long "chains longer than the walk: one down from 7 to 0, one up from 8" -body {
+    bench::chains {7} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 16
+} -result {{7 {} 6 7 5 6 4 5 3 4 2 3 1 2 0 1} {8 p7 9 8 10 9 11 10 12 11 13 12 14 13 15 14}}
+test chains-two-starts "from codes 0 and 7: each code to its nearest start, the lower on a tie" -body {
+    bench::chains {7 0} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 4
+} -result {{0 {}} {1 p0 2 1 3 2} {7 {} 6 7 5 6 4 5} {8 p7 9 8 10 9 11 10} {12 p7 13 12 14 13 15 14}}
+test chains-top "from code 15: four chains down, none up" -body {
+    bench::chains {15} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 4
+} -result {{15 {} 14 15 13 14 12 13} {11 p15 10 11 9 10 8 9} {7 p15 6 7 5 6 4 5} {3 p15 2 3 1 2 0 1}}
+test chains-odd "a last chain shorter than the others" -body {
+    bench::chains {2} {0 1 2 3 4 5 6} 3
+} -result {{2 {} 1 2 0 1} {3 p2 4 3 5 4} {6 p2}}
+test chains-bad "a start that is not a code is an error" -body {
+    bench::chains {16} {0 1 2} 4
 } -returnCodes error -result "the walk's start 16 is not one of its codes"
+test chains-size "a chain of no code is an error" -body {
+    bench::chains {7} {0 1 2 7} 0
+} -returnCodes error -result "the walk's chains take at least 1 code, not '0'"
 
 # --- the cal bench's search ------------------------------------------------------------------------
 proc tab {t c} { incr ::evals; return [lindex $t $c] }
@@ -284,6 +296,54 @@ test compose-no-bn "a listing without a bit's inverse is an error" -body {
 test compose-code "a code past 15 is an error" -body {
     nodeset::compose [put c7c.nodes $::listing] 16 1.2
 } -returnCodes error -result "nodeset: code '16' is not 0 to 15"
+
+test compose-nodes "code 12 from a nodeset file's nodes (the chains' heads): as from the same listing" -body {
+    set ns [dict create]
+    dict for {k v} [nodeset::op_nodes [put c7d.nodes $::listing]] { if {[string first # $k] < 0} { dict set ns $k $v } }
+    expr {[nodeset::compose_nodes $ns 12 1.2 c7d] eq [nodeset::compose [put c7e.nodes $::listing] 12 1.2]}
+} -result 1
+
+# --- the chains' sessions side by side, on a stand-in for ngspice ---------------------------------
+# The stand-in, first on PATH, runs the script 'act' in the folder it is started in.
+set ::fakebin [file join $::work bin]
+file mkdir $::fakebin
+put bin/ngspice "#!/bin/sh\n# stand-in for ngspice in tests/trim.test: runs the folder's own script\nexec sh ./act\n"
+file attributes [file join $::fakebin ngspice] -permissions 0755
+proc side {acts {cores 1000}} {
+    set dirs {}
+    set k 0
+    foreach a $acts {
+        set d [file join $::work side[incr k]]
+        file delete -force $d; file mkdir $d
+        set f [open [file join $d act] w]; puts $f $a; close $f
+        lappend dirs $d
+    }
+    set path $::env(PATH)
+    set ::env(PATH) $::fakebin:$path
+    set r [bench::ngspice_side $dirs deck.sp $cores]
+    set ::env(PATH) $path
+    return [lmap x $r { list [lindex $x 0] [string trim [lindex $x 1]] [expr {[dict exists [lindex $x 2] -errorcode] ? [lindex [dict get [lindex $x 2] -errorcode] 0] : "NONE"}] }]
+}
+test side-order "side by side: each session's output and status, in the order of the folders, the slower first" -body {
+    side {{sleep 1; echo one} {echo two} {echo three; exit 3}}
+} -result {{0 one NONE} {0 two NONE} {1 three CHILDSTATUS}}
+test side-stop "a session that starts the transient op stops the others still running" -body {
+    lmap x [side {{echo one} {exec sleep 20} {sleep 1; echo 'Note: transient op started'; exec sleep 20}}] { lindex $x 0 }
+} -result {0 1 1}
+test side-stopped "the stopped session is told apart from the one that started the transient op" -body {
+    set r [side {{exec sleep 20} {sleep 1; echo 'transient op started'; exec sleep 20}}]
+    list [lindex $r 0 2] [string match -nocase "*transient op started*" [lindex $r 1 1]]
+} -result {STOPPED 1}
+test side-serial "with no core free the sessions run one after another, in order" -body {
+    side {{sleep 1; echo one} {echo two}} 0
+} -result {{0 one NONE} {0 two NONE}}
+test side-serial-stop "one after another, a session after the one that starts the transient op is not run" -body {
+    set r [side {{echo 'transient op started'; exec sleep 20} {echo two}} 0]
+    list [lindex $r 1] [string match -nocase "*transient op started*" [lindex $r 0 1]]
+} -result {{1 {} STOPPED} 1}
+test side-count "the machine's ngspice runs are counted from /proc" -body {
+    string is integer -strict [bench::ngspice_count]
+} -result 1
 
 # --- the ac bench at tt, code 7 (make build writes the nodeset) -----------------------------------
 # Its Q from the phase against a least-squares fit of the second-order response to the same

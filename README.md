@@ -225,12 +225,15 @@ iterations of its op (from ngspice's `rusage totiter`).
   from the drop across res_ref (v_rs_end and the corner's R), each within 1.25 of the hand
   analysis's, and lp and bp within 50 mV of vcm (lp_end_mv, bp_end_mv); otherwise the run
   fails. Also points, i_vdd_end_na, i_vdd_op_na, i_ref_end_na.
-- trim: a [[bench]] of signoff on cell biquad: lp's response at the 16 codes in one ngspice
-  session, each code its own circuit (benches/trim_code.sp: its levels and nodeset) loaded with
-  ngspice's source. Code 7 starts from its power-up's nodeset; 6 to 0 walk down from it and 8
-  to 15 up, each from the op of the code before it, so that every bit that switches on finds a
-  bit already on to lend its nodes
-  (bench::walk, nodeset::compose). Each ac runs from 1 Hz to 80 Hz at 30 points a decade (58
+- trim: a [[bench]] of signoff on cell biquad: lp's response at the 16 codes in four ngspice
+  sessions side by side, a folder each (walk_cN, after the chain's first code), each code its
+  own circuit (benches/trim_code.sp: its levels and nodeset) loaded with ngspice's source. Code
+  7 starts from its power-up's nodeset and walks down to 4; 3 to 0, 8 to 11 and 12 to 15 each
+  start from code 7's power-up nodeset at their first code's levels. In a chain each code
+  starts from the op of the code before it, and every bit that switches on finds a bit already
+  on to lend its nodes (bench::chains, nodeset::compose). When one session starts ngspice's
+  transient op the others are stopped and the run fails. The responses and op listings are
+  gathered into the bench's folder. Each ac runs from 1 Hz to 80 Hz at 30 points a decade (58
   points); fc_c0 to fc_c15 are 3 dB under the 1 Hz gain (bench::fc3db). monotonic is 1 when
   fc rises at every step up, least_step the least ratio of a step and least_step_code its
   upper code, span fc at code 15 over code 0; op_iterations (the sum over the codes),

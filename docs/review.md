@@ -167,7 +167,7 @@ wrote them.
 
 | ID | finding | shown by | state |
 |---|---|---|---|
-| C1 | ngspice keeps a nodeset in its circuit and applies it at every op (INITFIX), and `reset` or `alterparam` reads the whole netlist again; so one session can't start each code from its own nodeset without reading the circuit again, about 8 s a code, and every op also costs about 3 s in its first load | rusage of an op run twice and of `source` and `reset` at tt: 7.4 s of subcircuit expansion a reading, 3.1 s of load for 5 iterations (70 ms an iteration past the first) | the trim bench reads a circuit a code in one session (13 s a code at tt); its cost is in the CI budget; pending brief:ci:two_cores |
+| C1 | ngspice keeps a nodeset in its circuit and applies it at every op (INITFIX), and `reset` or `alterparam` reads the whole netlist again; so one session can't start each code from its own nodeset without reading the circuit again, about 8 s a code, and every op also costs about 3 s in its first load | rusage of an op run twice and of `source` and `reset` at tt: 7.4 s of subcircuit expansion a reading, 3.1 s of load for 5 iterations (70 ms an iteration past the first) | the trim bench reads a circuit a code, in four sessions side by side (bench::chains), since signoff's faults check runs the trim at one corner after another; its cost is in the CI budget; pending brief:ci:two_cores |
 | C2 | Newton from one code's state fails at the next code when the DAC's inverters start on the wrong rail | op at code 6 from code 7's nodeset: fails; with b0 and bn_0 at code 6's levels, 16 iterations (tt) | mended: nodeset::compose sets the levels, the inverses and the switched bits' own nodes; tests/trim.test compose-* |
 | C3 | a power-up stepped through the codes collapses as a bit switches ("timestep too small" at the bias resistor's inner node, tt, code 15 to 14) | the stepped power-up with edges of 10 us, 1, 10 and 100 ms, Gear and trapezoidal, reltol 1e-4 and 1e-3: each stops where the bit's level passes mid-rail | not mended: the codes are reached by the walk (C2) instead; the cause is not found |
 | C4 | at abstol 1 fA Newton fails from a good start | op at ff_slowrc_0c, code 0, from the power-up's state, and at ss_slowrc_70c, code 13, from code 12's op: no op at 1 fA, 4 and 5 iterations at 10 fA | mended: the op-based decks take abstol 10 fA (the power-up's), itl1 500 |
