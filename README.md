@@ -500,7 +500,8 @@ fit's options.
 as the machine has cores ($TEST_JOBS sets another count), and prints each file's output in
 file order once all have ended. The files that call signoff (calibrate, cap_figures, resistor,
 stack, varactor) run one after another in a lane of their own, since signoff's runs share its
-folders under build/. tests/misses lists the known misses, a row each: FILE TEST reason. A
+folders under build/. tests/prove.test, which the others end long before, runs the proof with
+as many runs at once as the machine has cores. tests/misses lists the known misses, a row each: FILE TEST reason. A
 listed test is still run and printed and does not fail the run while it fails; once it no
 longer fails, its row must go, and the run fails until it does. A file that crashes, prints no
 tcltest summary or skips a test fails. The last line is `N passed, N failed`, the listed

@@ -41,7 +41,7 @@ subject, on the committed fit and drawn table.
 | V1 | the filter's operating point is slow, not unique, and missing at ss 0 C | the power-up (benches/nodeset.tcl) at the 11 corners writes nodesets; the op-based benches start Newton from them with no shunt; the op proved steady; figures independent of the analyses' order | at tt, code 7: 4 Newton iterations from the nodeset (1,610 by source stepping with the shunts), 24 s a run of the op bench of which about 15 s parse the deck; lp 1.92 mV under vcm (9.6 mV over with the shunts, B7), steady over 50 ms within 0.025 mV and 0.005% (steady bench); ac alone and ac after an op give the same fc, Q and gains (tests/nodeset.test order-independent). Nodesets hold at 8 corners within 400 ms (338 to 456 points); at the ss 0 C corners, since the varactors' dummies sit on vss (C10), Newton from the power-up's state converges, and its op is the nodeset where the start-up's string wanders (C11): at 400 ms at code 7, 800 ms at code 0 |
 | V2 | CI grows with every source-stepped op | each op-based bench prints op_iterations; the CI budget by measured stages on 2 cores | no source-stepped op is left in the filter's benches (the bias and dac benches of the bias block keep theirs); `.ci/run` on a clean clone took 33 min 45 s on 8 cores, about 58 min on 2 cores by its stages (CI budget, build step 8) |
 | W1 | a nodeset written from one netlist is read by benches on another | nodesets named by netlist (top subcircuit and a CRC of its subcircuits in name order), corner and code; a bench fails on a nodeset that misses a node or names one the circuit lacks | signoff's copy of the schematic (subcircuits reordered, .ends named) finds the schematic's nodeset (tests/nodeset.test tag-copy); a nodeset without xf.xbias.pg and one with a node the circuit lacks fail the op bench (op-nodeset-short, op-nodeset-long), so do a garbled and a missing file; the ota proof's top level has its own (circuit ota) |
-| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | Newton from one code's op reaches the next only with the DAC's inverters started on their new rail: from code 7's op with code 6's levels it fails, with bn_0 moved it converges in 16 iterations at tt. A power-up stepped through the codes (one transient, each code held, snapshots by wrnodev) collapses at tt as bit 0 switches (timestep too small at the bias resistor's inner node, with edges of 10 us, 1, 10 and 100 ms, Gear or trapezoidal, reltol 1e-4 or 1e-3), so the trim bench walks instead: codes 0 and 7 from their power-ups, the others from a neighbour's op with the code's levels (benches/nodeset.tcl -compose). At tt the walk's op at code 15 lies within 0.041 mV of code 15's own power-up at every node (tests/trim.test walk-own); at abstol 1 fA Newton failed at ff_slowrc_0c, code 0, from the power-up's state and at ss_slowrc_70c, code 13, from code 12's op, and converged in 4 and 5 iterations at 10 fA, so the op-based decks now use 10 fA. at ss_slowrc_0c the walk's op at code 15 lies within 0.037 mV at every node of Newton's op from code 15's own power-up (xf.xota3.db; tests/trim.test walk-own-ss0; at tt 0.009 mV); the mismatch samples start from the nominal nodeset at tt's code 8 (the op bench's offset row) |
+| W2 | one power-up a corner gives no start for the other codes | at tt and ss_slowrc_0c, Newton from code 7's nodeset against each code's own power-up at codes 0 and 15 | Newton from one code's op reaches the next only with the DAC's inverters started on their new rail: from code 7's op with code 6's levels it fails, with bn_0 moved it converges in 16 iterations at tt. A power-up stepped through the codes (one transient, each code held, snapshots by wrnodev) collapses at tt as bit 0 switches (timestep too small at the bias resistor's inner node, with edges of 10 us, 1, 10 and 100 ms, Gear or trapezoidal, reltol 1e-4 or 1e-3), so the trim bench walks instead: codes 0 and 7 from their power-ups, the others from a neighbour's op with the code's levels (benches/nodeset.tcl -compose). At tt the walk's op at code 15 lies within 0.041 mV of code 15's own power-up at every node (tests/trim.test walk-own); at abstol 1 fA Newton failed at ff_slowrc_0c, code 0, from the power-up's state and at ss_slowrc_70c, code 13, from code 12's op, and converged in 4 and 5 iterations at 10 fA, so the op-based decks now use 10 fA. with the walk in four chains (bench::chains), the op at code 15 lies within 0.030 mV of code 15's own power-up at tt (lp) and within 0.057 mV of Newton's op from it at ss_slowrc_0c (xf.xbias.sp_4; tests/trim.test walk-own and walk-own-ss0, in the CI run of the commit that made the chains); the mismatch samples start from the nominal nodeset at tt's code 8 (the op bench's offset row) |
 | W3 | the point shares leave 5 minutes for everything else | the whole `.ci/run` budgeted from its measured stages; the power-up stops when every node holds | a node holds when it stays within 0.1 mV of its last value over the last 50 ms; the power-up runs to 400 ms, and where a node still moves, to 800 ms and 1.6 s; a corner listed as not holding runs its first length only (the three ss 0 C corners, about 210 s each); the whole `.ci/run` by stages in the CI budget, with what gives way past 55 minutes |
 | W4 | the startup row has no independent reference | the start bench against the checked op (Newton from the nodeset), its end state against the hand analysis, currents through 0 V sources | the start bench solves its op from the nodeset on a second circuit (ngspice applies a nodeset to the first step of a uic transient too, where it stopped the power-up at once), and run.tcl fails a run whose VDD or reference current (the drop across res_ref over the corner's R) lies outside 1.25 of the hand analysis's, or whose lp or bp ends over 50 mV from vcm (tests/nodeset.test start-*); at tt 107.90 nA at the end against an op of 107.90 nA, i_ref 20.51 nA (0.989 of the hand's), lp -1.93 mV, bp +1.21 mV; signoff's run: settle_ms 0 at the 8 corners with a nodeset (453 to 554 points, the reference 0.974 to 1.007 of the hand analysis's), no value at the ss 0 C corners; at tt a run at reltol 1e-5 (872 points) moves no figure more than 0.12% (lp_end_mv -1.9236 against -1.9259 mV) |
 | W5 | the check of a nodeset op, and the fallback, need an op found without a nodeset | no rshunt, no noopiter, no fallback; the op proved steady by a transient from it | the steady bench runs 50 ms from the op and fails past 0.1 mV or 0.1%, or when its transient does not come to 50 ms in 200 points (tests/nodeset.test steady-*): steady at tt and the five ff corners (0.050 mV and 0.0084% at worst), not proved at ss_slowrc_70c and ss_fastrc_70c (9.14 ms in 200 points, pending brief:steady:ss_70c); ngspice's transient op can't be switched off, so run.tcl stops ngspice when it says it starts one (op-no-convergence: from a nodeset of zeros at tt the run ends in 14 s) |
