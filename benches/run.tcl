@@ -170,13 +170,14 @@ proc bench::side_start {n dir deck} {
     dict set side $n [dict create dir $dir ch $ch out "" stopped 0]
     fileevent $ch readable [list bench::side_read $n]
 }
-# The ngspice runs on the machine now, any user's.
-proc bench::ngspice_count {} {
+# The ngspice runs on the machine now, any user's (procfs: /proc unless given). A process that
+# ends while it is read is not counted.
+proc bench::ngspice_count {{procfs /proc}} {
     set n 0
-    foreach f [glob -nocomplain /proc/\[0-9\]*/comm] {
-        if {[catch {open $f} ch]} continue
-        if {[string trim [read $ch]] eq "ngspice"} { incr n }
-        close $ch
+    foreach f [glob -nocomplain -directory $procfs -type d \[0-9\]*] {
+        if {[catch {open [file join $f comm]} ch]} continue
+        if {![catch {read $ch} name] && [string trim $name] eq "ngspice"} { incr n }
+        catch {close $ch}
     }
     return $n
 }

@@ -344,6 +344,16 @@ test side-serial-stop "one after another, a session after the one that starts th
 test side-count "the machine's ngspice runs are counted from /proc" -body {
     string is integer -strict [bench::ngspice_count]
 } -result 1
+test side-count-names "only processes named ngspice count; one whose name can't be read (it ended) does not" -body {
+    set p [file join $::work proc]
+    file delete -force $p
+    foreach {pid name} {101 ngspice 102 sh 103 ngspice 104 ngspice-x} { file mkdir [file join $p $pid]; put proc/$pid/comm "$name\n" }
+    file mkdir [file join $p 105]
+    file mkdir [file join $p 106 comm]
+    file mkdir [file join $p self]
+    put proc/self/comm "ngspice\n"
+    bench::ngspice_count $p
+} -result 2
 
 # --- the ac bench at tt, code 7 (make build writes the nodeset) -----------------------------------
 # Its Q from the phase against a least-squares fit of the second-order response to the same
