@@ -4,6 +4,84 @@ The plan's target is `.ci/run` under 60 minutes on 2 cores, within a CI limit of
 Times below are wall-clock seconds measured on this machine (8 cores; the 2-core column ran
 under `taskset -c 0,1`), on a clean clone with an empty HOME and the shared folder beside it.
 
+## Stage times with the trim in four chains
+
+The landing before this step was lost: its CI ran past 7,200 s, killed in signoff's faults
+check. That check runs each fault's benches one at a time, a corner after another: the
+trim_msb fault's trim at the 11 corners on the patched netlist, after its build's 11
+power-ups; run without the spec check, it also runs the clean copy's op, ac and trim at the 11
+corners beside it (seen in the faults check run alone at the commit that ran the test files
+side by side, stopped after 40 minutes: the clean copy's op at 11 corners 20 s each, its ac 20
+to 30 s each, then the trim at tt 251 s; trim_msb's trim at tt 382 s). With the trim at about
+400 s a corner, trim_msb's 11 trims alone are over 4,400 s.
+
+The trim bench now walks in four chains of four codes, each its own ngspice session in a
+folder of its own: 7 to 4 from code 7's power-up, and 3 to 0, 8 to 11 and 12 to 15 each from
+code 7's power-up nodeset at its first code's levels. The chains run side by side while fewer
+ngspice runs than cores are on the machine, and one after another otherwise, so the faults
+check gets four cores a trim and the calibration and the spec check, whose pools already fill
+the cores, are not overloaded. Four chains a corner at eight corners at once took 22 GB (about
+700 MB a session) and 15.6 minutes for the calibration (6,885 core-seconds, against 4,400 at
+one session a corner). Each chain's session is the same whichever way it runs, so the figures
+are too: the calibration gives the committed table, and tt's op iterations are 101 as before.
+
+Readings of this step, each from ngspice's `rusage` in a run alone unless said:
+
+| what | pivrel 1 (the decks') | default pivot (1e-3) |
+|---|---|---|
+| the filter's deck read (tt): subcircuit and parameter expansion of 609,052 lines | about 9 s | the same |
+| op at tt, code 7, from its nodeset | 5 iterations, 7.4 s: load 3.4 s, reorder 3.9 s | 4 iterations, 3.7 s: load 3.4 s, reorder 0.2 s |
+| ff_slowrc_0c, code 0, from code 1's op, and 58 ac points (four runs at once) | 28 iterations, 33.4 s: reorder 9.0 s, ac 7.3 s, fill-in 140,793 | 14 iterations, 18.4 s: reorder 0.6 s, ac 0.9 s, fill-in 13,515 |
+| the trim at ff_slowrc_0c, one session (two at once) | 408.6 s, 120 iterations | 259.1 s, 93 iterations; fc within 0.02% |
+| each code from code 7's state in one circuit, codes 7 to 0 and 8 (tt, ff_slowrc_0c, ss_slowrc_0c, ss_fastrc_0c; eight runs at once) | 15 to 69 iterations a code, about 20 most (about 6 a code in the walk, from the code before) | 393 at ff_slowrc_0c code 4, 617 at ss_fastrc_0c code 1 |
+| memory of one session | about 700 MB | |
+
+The pivot stays at 1: at the default Newton still crawls from a far state (the last row), and
+at pivrel 0.01 the ff_slowrc_0c case above took 798 iterations (12 at 0.1). What pivrel 1
+costs is the reorder and the fill-in, which makes the 58 ac points eight times dearer. Nor
+does one circuit for all codes pay: from code 7's state the 14 or so iterations more a code
+cost about what the reading saves.
+
+| run | where it runs | runs | readings a run | points a run | seconds a run |
+|---|---|---|---|---|---|
+| power-up of the filter, code 7 | make build; the trim_msb fault's build | 11 | 1, and 1 more at ss 0 C (Newton's op from the end state) | 641 to 692 at 400 ms | 51 to 111 (eight at once) |
+| power-up at vcm 0.5 V | make build (nodesets-vcm) | 2 | as above | as above | about 110 to 200 |
+| trim (four chains of four codes, an op and 58 ac points a code) | make build (calibration), signoff's spec, the trim_msb fault | 11 each | 16 | 1,026 to 1,138 (98 to 210 op iterations, 928 ac points) | 100 for two corners at once on 8 cores (four sessions each) |
+| start | signoff | 11 | 2 | 1,240 to 1,479 | about 110 to 150 |
+| cal (4 or 5 ac runs, then steady) | signoff, 40 samples at tt | 40 | 5 or 6 | about 270 | about 135 (eight at once) |
+| vcm_end (an ac at the committed code, one at its neighbour, then the op) | signoff | 2 | 3 | 132 to 136 | about 60 |
+
+| stage | what runs | 8 cores, seconds | core-seconds | 2 cores, estimated |
+|---|---|---|---|---|
+| install | nothing was absent | 0 | 0 | 0 |
+| build | `make build`: layouts, netlists, the layout check, 13 power-ups, the calibration | 944 | 5,565 | about 2,800 |
+| test: tests/all.tcl | 1052 passed, 0 failed, 8 listed misses | 854 | 3,059 | about 1,550 |
+| test: signoff to its spec | lock 0, rebuilt 0, drc 37, lvs 34, pex 34, spec 1,643 (SIGNOFF OPEN at the end) | 1,643 | 12,684 | about 6,350 |
+| test: signoff's faults | six of seven caught; startup_removed listed (brief:fault:startup_removed). trim_msb's build and its trim at 11 corners, four chains a corner | 1,371 | 5,579 | about 2,800 |
+| whole `.ci/run` | `3 passed, 0 failed` | 4,812 (80 min) | 26,886 | about 13,500 (225 min) |
+
+Core-seconds are the machine's busy time over each stage (/proc/stat, read every 20 s),
+nothing else running. The 2-core column is those core-seconds on two cores; `.ci/run` was not
+run under `taskset -c 0,1` at this step: it would take near four hours. In signoff's faults
+check the clean copy's op, ac and trim did not run this time: the spec check had run in the
+same call, and the faults check ran trim_msb's build and trim alone (1,371 s).
+
+Runs that made these figures: `.ci/run` on a clean clone with an empty HOME of the commit that
+skips a process that ends while its name is read (4,812 s on 8 cores); the readings, the faults
+check alone (stopped) and the trim runs by `signoff sim` were on the commit that ran the test
+files side by side and on its copies with one option changed.
+
+## Stage times with the divisions as plain series chains
+
+With the OTAs' divisions as plain series chains the benches changed in three ways that move the
+budget. `make build` powers the filter up at code 7 alone at every corner (11 power-ups, not
+22), because the trim now walks from code 7 only, and it powers up the two conditions of the
+rows at the low end of vcm (ss_slowrc_0c and ss_slowrc_70c with vcm at 0.5 V) beside them. The
+power-up and the start bench step at 1 ms at most, so a 400 ms power-up takes 640 to 690 points
+(338 to 456 at 5 ms) and the start bench 1,240 to 1,479 (447 to 844). The op-based decks pivot
+at pivrel 1, whose cost is in the section above. And tests/all.tcl runs its files side by side,
+one a core, those that call signoff in one lane.
+
 ## Stage times with the ss 0 C corners (the varactor's dummies on vss)
 
 With the varactor's dummies on vss (review C10) Newton finds the filter's op at the three ss 0 C

@@ -34,7 +34,7 @@ subject, on the committed fit and drawn table.
 | T4 | step 8 can't run without step 9's calibration table | step 8's landing with every bench run | the calibration comes first in the issue: `make build` runs benches/calibrate.tcl (the trim bench by signoff sim at every corner with a nodeset) and writes build/cal/codes.csv; the committed cal/codes.csv holds 8 corners, and op, start and ac read it (-code cal), failing at a corner it lacks (tests/trim.test cal-missing-corner); signoff's [[rebuilt]] compares the two tables |
 | T5 | the plan's CI would run the full sign-off three times | the stage times in docs/ci-budget.md | holds: `make build` builds only (layouts, netlists, the layout check), CI's build stage runs it, and the sign-off runs once, inside `make test` (CI budget, "Stage times", build step 4) |
 | U1 | the THD bench's 0.2 ms step limit breaks its point share | the thd bench's point count at 11 corners, and the quarter-step comparison outside CI within 0.5 dB | open: the thd bench is build step 9. The hand analysis's budget thd_bench_min now counts the bench as planned, 0.25 s of settling and 4096 points at 5 kHz at a 0.3 ms step, 3,564 points a corner: 21.1 minutes at 11 corners on 2 cores for 4,557 device units (make sizes), inside its 30; pending brief:sizes:thd_bench_min removed |
-| U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | the trim bench runs its 16 codes in one ngspice session, but ngspice keeps a nodeset in its circuit, so each code is a circuit of its own, loaded with source: about 13 s a code at tt, of which some 8 s read the netlist and 3 s the op's first load, 0.6 s the 58 ac points; 1,023 to 1,065 points a corner (95 to 137 op iterations, 928 ac points). Calibration reads the trim's printout (one signoff sim call); ac sweeps 1 to 80 Hz at 30 points a decade (58 points, 62 to 68 points with the op). The cal bench is not built (pending brief:bench:cal) |
+| U2 | the 20,000-point share of the ac-type runs is about half of what they need | the trim bench's 16 codes in one ngspice session, the calibration reading its table, narrow sweeps, each bench's point count | the trim bench runs its 16 codes in four ngspice sessions of four codes (bench::chains), and ngspice keeps a nodeset in its circuit, so each code is a circuit of its own, loaded with source: about 13 s a code at tt, of which some 8 s read the netlist and 3 s the op's first load, 0.6 s the 58 ac points; 1,023 to 1,065 points a corner (95 to 137 op iterations, 928 ac points). Calibration reads the trim's printout (one signoff sim call); ac sweeps 1 to 80 Hz at 30 points a decade (58 points, 62 to 68 points with the op). The cal bench is not built (pending brief:bench:cal) |
 | U3 | CI can't end within 60 minutes as planned, and the biquad is extracted more than once | the table of points and minutes for every bench, fault and extraction in the CI budget, with the whole CI on 2 cores against 60 minutes | the points and minutes of every bench, the two new faults and the calibration's signoff sim are in the CI budget (build step 8, second half); the biquad is not extracted yet (no layout). `.ci/run` on 2 cores is estimated there, over 60 minutes |
 | U4 | folding the MOS rows recovers no area, so the area row is passed | make layout's box of each cell, the estimate from drawn figures, then the PMOS rows drawn lower | estimate done here: make layout prints each cell's box (LAYOUT AREA, equal to signoff's CELL.area_um2 for all 13 cells), design/drawn.csv keeps them with each cell's gate area by kind (tests/drawn.test compares it with a fresh layout), and make sizes counts the drawn blocks at their boxes and the rest at the drawn ratios (47.4 for long PMOS, 12.7 for NMOS chains): 156,400 um2 (N5), 151,300 um2 at C = 24.1 pF (B2); open: the rows drawn lower and the floorplan (build step 10), pending brief:sizes:area and stretch:area |
 | U5 | noise is not budgeted at the small-C corners or at the lowest calibrated fc | size.tcl's noise at all 11 corners with each corner's C, at the calibrated code and at the lowest fc the calibration rule can leave, and C chosen again with margin | holds (make sizes): at the former 20.5 pF the worst is 101.0 uVrms (ss_fastrc_70c, fc 18.85 Hz), over the row; C = 29.0 pF brought it to 89.8 uVrms, a 10.2% margin (now 24.1 pF and 87.5 uVrms with A_vc counted, B1, B2), with every other budget but the listed area met; tests/noise.test, tests/bias.test (bias-calibrated-low) and tests/size.test (size-noise-margin); the .noise comparison waits for the noise bench (brief:predict:noise) |
