@@ -60,7 +60,8 @@ cost about what the reading saves.
 | test: signoff's faults | six of seven caught; startup_removed listed (brief:fault:startup_removed). trim_msb's build and its trim at 11 corners, four chains a corner | 1,371 | 5,579 | about 2,800 |
 | whole `.ci/run` | `3 passed, 0 failed` | 4,812 (80 min) | 26,886 | about 13,500 (225 min) |
 
-Core-seconds are the machine's busy time over each stage (/proc/stat, read every 20 s),
+The whole run, 80 minutes on 8 cores, is inside the CI limit of 120 minutes but over 60
+minutes on 8 cores, and far over the plan's 60 minutes on 2 cores. Core-seconds are the machine's busy time over each stage (/proc/stat, read every 20 s),
 nothing else running. The 2-core column is those core-seconds on two cores; `.ci/run` was not
 run under `taskset -c 0,1` at this step: it would take near four hours. In signoff's faults
 check the clean copy's op, ac and trim did not run this time: the spec check had run in the
